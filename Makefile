@@ -1,0 +1,64 @@
+SHELL := /bin/bash
+PYTHON_BASE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+EMBERLIB := PYTHONPATH=$(CURDIR) $(PYTHON) -m emberlib
+export PDK := ihp-sg13g2
+
+SAMPLE_CELLS := sg13g2_dlhq_1
+SAMPLE_CORNERS := slow_1p08V_125C slow_1p08V_150C
+FIRST_CORNER := slow_1p08V_150C
+cells = $(foreach cell,$(1),--cell $(cell))
+corners = $(foreach corner,$(1),--corner $(corner))
+
+.PHONY: all setup liberty sample merge test unit signoff pending fault-tables clean
+
+all: setup
+	$(EMBERLIB) characterise $(call cells,sg13g2_dlhq_1) --corner $(FIRST_CORNER) --out liberty
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(PYTHON) -c 'import tomllib; p = tomllib.load(open("pyproject.toml", "rb"))["project"]; \
+	    print("\n".join(p["dependencies"] + p["optional-dependencies"]["test"]))' > build/requirements.txt
+	$(VENV)/bin/pip install --quiet -r build/requirements.txt
+	touch $@
+
+# committed per-cell files, characterised at both sample corners
+liberty: setup
+	$(EMBERLIB) characterise $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --out liberty
+
+# the CI sample, built afresh under build/
+sample: setup
+	rm -rf build/liberty build/lib build/tables
+	$(EMBERLIB) characterise $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --out build/liberty
+	$(MAKE) --no-print-directory merge
+
+merge: setup
+	$(EMBERLIB) merge $(call corners,$(SAMPLE_CORNERS)) --source build/liberty --out build/lib
+
+# a planted fault's copy remakes only what its catch reads
+fault-tables:
+	$(EMBERLIB) characterise --cell sg13g2_dlhq_1 --corner slow_1p08V_150C --only leakage,GATE-Q --out build/liberty
+	$(EMBERLIB) merge --corner slow_1p08V_150C --source build/liberty --out build/lib
+
+unit: setup
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q
+
+signoff:
+	signoff run signoff/sample.toml
+
+pending:
+	@echo "signoff/pending (what is not built or not met yet):"
+	@sed 's/^/  /' signoff/pending
+
+test: setup
+	$(MAKE) --no-print-directory unit
+	$(MAKE) --no-print-directory sample
+	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build

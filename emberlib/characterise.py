@@ -1,0 +1,353 @@
+"""Tables for one cell at one corner: delay and slew, pin capacitance and leakage."""
+
+import hashlib
+import json
+from pathlib import Path
+
+from . import EmberError
+from . import decks as deckgen
+from . import measure
+from .cells import levels_after, load_cells
+from .corners import load_corners
+from .header import cell_index, matched_header
+from .kit import find_kit, internal_nodes
+from .runner import Deck, RunStats, run
+
+SETTLE_NS = 1.0
+DELAY_WINDOW_NS = 4.5
+CHARGE_WINDOW_NS = 1.0
+TAIL_NS = 0.1
+MAX_STEP = "2p"
+DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+GROUPS = ("arcs", "capacitance", "leakage")
+
+
+class CharacteriseError(EmberError):
+    pass
+
+
+def arc_bound(value_a, value_b, percent=5.0, picoseconds=2.0, time_unit_s=1e-9):
+    """Largest difference two delays may show and still count as one: 5% or 2 ps, the larger."""
+    return max(percent / 100 * max(abs(value_a), abs(value_b)), picoseconds * 1e-12 / time_unit_s)
+
+
+def slowest(candidates, key):
+    """Index of the candidate with the largest key; the first one wins a tie."""
+    if not candidates:
+        raise CharacteriseError("no candidate to pick the slowest from")
+    best = 0
+    for index, candidate in enumerate(candidates):
+        if key(candidate) > key(candidates[best]):
+            best = index
+    return best
+
+
+def largest(values):
+    if not values:
+        raise CharacteriseError("no value to take the largest of")
+    return max(values)
+
+
+def table_sum(table):
+    return sum(sum(row) for row in table)
+
+
+def states_agree(tables, names, time_unit_s):
+    """True when every entry of every named table lies within the arc bound across the states."""
+    for name in names:
+        for row in range(len(tables[0][name])):
+            for column in range(len(tables[0][name][row])):
+                values = [table[name][row][column] for table in tables]
+                if max(values) - min(values) > arc_bound(max(values), min(values), time_unit_s=time_unit_s):
+                    return False
+    return True
+
+
+def choose_states(states, time_unit_s):
+    """Which state each plain table holds, and whether per-state tables with `when` are written.
+
+    The plain table of an edge holds the slowest state, because STA takes it for every state.
+    Where the states differ by more than the arc bound, the per-state tables are written too,
+    so min analysis sees the fastest.
+    """
+    plain = {}
+    for edge in ("rise", "fall"):
+        plain[edge] = slowest(states, key=lambda state: table_sum(state[f"cell_{edge}"]))
+    names = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    per_state = len(states) > 1 and not states_agree(states, names, time_unit_s)
+    return plain, per_state
+
+
+class Context:
+    def __init__(self, cell_name, corner_name, kit=None, root="."):
+        self.root = Path(root)
+        self.kit = kit or find_kit()
+        corners = load_corners(self.root / "corners.toml", self.kit)
+        if corner_name not in corners:
+            raise CharacteriseError(f"corner {corner_name} is not in corners.toml")
+        self.corner = corners[corner_name]
+        self.cell = load_cells(self.root / "cells.toml", self.kit, [cell_name])[cell_name]
+        self.header = matched_header(self.kit, self.corner.header)
+        self.levels = measure.thresholds(self.header)
+        self.time_unit = self.header.time_unit_s
+        self.cap_unit = self.header.capacitance_unit_f
+
+    def grid(self, arc):
+        template_name, indices = cell_index(self.kit, self.corner.header, self.cell.name, arc.pin, arc.related,
+                                            arc.timing_type)
+        template = self.header.templates[template_name]
+        slews = indices[0] or template.indices[0]
+        loads = indices[1] or template.indices[1]
+        added = self.cell.added_indices.get(arc.name, {})
+        slews = sorted(set(slews) | set(added.get("index_1", [])))
+        loads = sorted(set(loads) | set(added.get("index_2", [])))
+        return template_name, slews, loads
+
+    def ramps(self, slew):
+        """Full-swing ramp (ns) per direction for a Liberty slew given in library time units."""
+        slew_ns = slew * self.time_unit / 1e-9
+        return {True: self.levels.ramp(slew_ns, "rise"), False: self.levels.ramp(slew_ns, "fall")}
+
+    def fast_ramps(self):
+        template = self.header.templates[DELAY_TEMPLATE]
+        return self.ramps(template.indices[0][0])
+
+
+def delay_deck(context, arc, state_number, slew_number, slews, loads, step=MAX_STEP):
+    cell, corner, levels = context.cell, context.corner, context.levels
+    state = arc.states[state_number]
+    points, marks, stop = deckgen.stimulus([state.rise, state.fall], cell.inputs, corner.vdd, context.fast_ramps(),
+                                           context.ramps(slews[slew_number]), SETTLE_NS, DELAY_WINDOW_NS)
+    output = arc.pin.lower()
+    lines = []
+    for edge, mark in zip(("rise", "fall"), marks):
+        input_edge = "rise" if mark.rising else "fall"
+        after = mark.start * 1e-9
+        for copy in range(1, len(loads) + 1):
+            node = f"{output}_{copy}"
+            tag = f"{edge[0]}{copy}"
+            lines.append(measure.delay_statement(f"d{tag}", mark.pin.lower(), node, input_edge, edge, levels,
+                                                 corner.vdd, after))
+            lines.append(measure.slew_statement(f"s{tag}", node, edge, levels, corner.vdd, after))
+            lines.append(measure.level_statement(f"a{tag}", node, after))
+            lines.append(measure.level_statement(f"b{tag}", node, (mark.end + DELAY_WINDOW_NS) * 1e-9))
+    title = (f"delay {cell.name} {arc.related} to {arc.pin} ({arc.timing_type}) state {state_number + 1} "
+             f"slew {slews[slew_number]:g} at {corner.name}")
+    text = deckgen.render("delay.sp", corner, context.kit, title, stimulus=deckgen.sources(points),
+                          loads=[f"{load * context.cap_unit / 1e-12:.6g}" for load in loads],
+                          ports=deckgen.ports(cell), cell=cell.name, output=output, step=step,
+                          stop=f"{stop + TAIL_NS:.6g}n", measures=lines)
+    name = f"{corner.name}/{cell.name}/delay-{arc.name}-{arc.timing_type}-state{state_number + 1}-slew{slew_number + 1}"
+    return Deck(name, text)
+
+
+def delay_rows(context, deck, result, loads):
+    """One row per edge of delay and slew, in library time units, after checking the output settled."""
+    rows = {}
+    for edge in ("rise", "fall"):
+        delays, slews = [], []
+        for copy in range(1, len(loads) + 1):
+            tag = f"{edge[0]}{copy}"
+            try:
+                measure.check_settled(result[f"a{tag}"], result[f"b{tag}"], edge == "rise", context.corner.vdd,
+                                      f"{deck.name} {edge} at load {copy}")
+            except measure.MeasureError as error:
+                raise CharacteriseError(str(error)) from None
+            delays.append(result[f"d{tag}"] / context.time_unit)
+            slews.append(measure.slew_value(result[f"s{tag}"], context.levels) / context.time_unit)
+        rows[f"cell_{edge}"] = delays
+        rows[f"{edge}_transition"] = slews
+    return rows
+
+
+def capacitance_deck(context, group, step=MAX_STEP):
+    cell, corner = context.cell, context.corner
+    fast = context.fast_ramps()
+    copies, lines = [], []
+    stops = []
+    pin = group["pin"]
+    for number, state in enumerate(group["states"], 1):
+        sequence = state["setup"] + [{pin: (1, True)}, {pin: (0, True)}]
+        points, marks, stop = deckgen.stimulus([sequence], cell.inputs, corner.vdd, fast, fast, SETTLE_NS,
+                                               CHARGE_WINDOW_NS)
+        stops.append(stop)
+        copies.append({"number": number, "stimulus": deckgen.sources(points)})
+        for mark in marks:
+            edge = "r" if mark.rising else "f"
+            lines.append(measure.charge_statement(f"q{edge}{number}", f"v{pin.lower()}_{number}", mark.start * 1e-9,
+                                                  (mark.end + CHARGE_WINDOW_NS) * 1e-9))
+    title = f"capacitance {cell.name} pin {pin} at {corner.name}"
+    load = context.header.templates[DELAY_TEMPLATE].indices[1][0] * context.cap_unit / 1e-12
+    text = deckgen.render("capacitance.sp", corner, context.kit, title, copies=copies,
+                          ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name,
+                          outputs=[name.lower() for name in cell.outputs], load=f"{load:.6g}", step=step,
+                          stop=f"{max(stops):.6g}n", measures=lines)
+    return Deck(f"{corner.name}/{cell.name}/capacitance-{pin}", text)
+
+
+def capacitance_values(context, group, result):
+    """Rise and fall capacitance per state, and the largest of each, in library units."""
+    vdd = context.corner.vdd
+    per_state = {}
+    for number, state in enumerate(group["states"], 1):
+        per_state[state["name"]] = {
+            "rise": measure.capacitance_value(result[f"qr{number}"], vdd) / context.cap_unit,
+            "fall": measure.capacitance_value(result[f"qf{number}"], -vdd) / context.cap_unit,
+        }
+    for name, values in per_state.items():
+        for edge, value in values.items():
+            if value <= 0:
+                raise CharacteriseError(f"{context.cell.name} pin {group['pin']} {edge} in state {name}: "
+                                        f"capacitance {value:.3g} is not positive")
+    rise = largest([values["rise"] for values in per_state.values()])
+    fall = largest([values["fall"] for values in per_state.values()])
+    return {"rise": rise, "fall": fall, "capacitance": largest([rise, fall]), "states": per_state}
+
+
+def state_deck(context, step=MAX_STEP):
+    """A transient that drives a copy per leakage state into it, and reads every node at the end."""
+    cell, corner = context.cell, context.corner
+    fast = context.fast_ramps()
+    copies, stops = [], []
+    for number, state in enumerate(cell.leakage, 1):
+        points, _, stop = deckgen.stimulus([state["setup"]], cell.inputs, corner.vdd, fast, fast, SETTLE_NS, 0.0)
+        stops.append(stop)
+        copies.append({"number": number, "stimulus": deckgen.sources(points)})
+    stop = max(stops) + SETTLE_NS
+    lines = []
+    for number in range(1, len(cell.leakage) + 1):
+        for node in state_nodes(context, number):
+            lines.append(measure.level_statement(node_measure(number, node), node, stop * 1e-9))
+    text = deckgen.render("state.sp", corner, context.kit, f"leakage states {cell.name} at {corner.name}",
+                          copies=copies, ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name, step=step,
+                          stop=f"{stop + TAIL_NS:.6g}n", measures=lines)
+    return Deck(f"{corner.name}/{cell.name}/leakage-states", text)
+
+
+def state_nodes(context, number):
+    outputs = [f"{pin.lower()}_{number}" for pin in context.cell.outputs]
+    return outputs + [f"x{number}.{node}" for node in internal_nodes(context.kit, context.cell.name)]
+
+
+def node_measure(number, node):
+    return f"n{number}_" + node.replace(".", "_")
+
+
+def leakage_deck(context, states):
+    """Operating points of every leakage state, started from the node voltages the state deck found."""
+    cell, corner = context.cell, context.corner
+    copies, lines = [], []
+    for number, state in enumerate(cell.leakage, 1):
+        levels = levels_after(state["setup"], cell.inputs)
+        nodeset = [(node, f"{states[node_measure(number, node)]:.6g}") for node in state_nodes(context, number)]
+        copies.append({"number": number, "nodeset": nodeset,
+                       "inputs": [(pin.lower(), f"{level * corner.vdd:.6g}") for pin, level in levels.items()]})
+        lines.append(measure.current_statement(f"i{number}", f"vdd_{number}", 1e-12))
+    text = deckgen.render("leakage.sp", corner, context.kit, f"leakage {cell.name} at {corner.name}", copies=copies,
+                          ports=deckgen.ports(cell, shared_inputs=False, own_supply=True), cell=cell.name,
+                          measures=lines)
+    return Deck(f"{corner.name}/{cell.name}/leakage", text)
+
+
+def leakage_values(context, result):
+    values = []
+    for number, state in enumerate(context.cell.leakage, 1):
+        power = measure.leakage_value(result[f"i{number}"], context.corner.vdd) / context.header.leakage_unit_w
+        if power <= 0:
+            raise CharacteriseError(f"{context.cell.name} leakage in state {state['when']} is {power:.3g}, not positive")
+        values.append({"when": state["when"], "value": power})
+    return values
+
+
+def characterise(cell_name, corner_name, only=None, workers=None, tables="build/tables", root=".", kit=None,
+                 stats=None):
+    """Simulate and assemble the tables of one cell and corner, and store them as JSON.
+
+    `only` names groups to remake (arc names such as "GATE-Q", "capacitance", "leakage"); the
+    rest is taken from the stored tables, which must exist.
+    """
+    context = Context(cell_name, corner_name, kit=kit, root=root)
+    cell = context.cell
+    path = Path(tables) / corner_name / f"{cell_name}.json"
+    known = {arc.name for arc in cell.arcs} | {"capacitance", "leakage"}
+    if only:
+        unknown = set(only) - known
+        if unknown:
+            raise CharacteriseError(f"--only names {', '.join(sorted(unknown))}, not among {', '.join(sorted(known))}")
+        if not path.exists():
+            raise CharacteriseError(f"--only needs the stored tables {path}, which do not exist")
+        stored = json.loads(path.read_text())
+    else:
+        stored = None
+    wanted = set(only) if only else known
+
+    jobs = []
+    grids = {}
+    for arc in cell.arcs:
+        if arc.name not in wanted:
+            continue
+        grids[arc.name] = context.grid(arc)
+        _, slews, loads = grids[arc.name]
+        for state_number in range(len(arc.states)):
+            for slew_number in range(len(slews)):
+                jobs.append((("arc", arc.name, state_number, slew_number),
+                             delay_deck(context, arc, state_number, slew_number, slews, loads)))
+    if "capacitance" in wanted:
+        for group in cell.capacitance:
+            jobs.append((("capacitance", group["pin"]), capacitance_deck(context, group)))
+    if "leakage" in wanted:
+        jobs.append((("states",), state_deck(context)))
+
+    stats = stats if stats is not None else RunStats()
+    results = dict(zip((tag for tag, _ in jobs), run([deck for _, deck in jobs], workers=workers, kit=context.kit,
+                                                     stats=stats)))
+    decks = dict(jobs)
+    if "leakage" in wanted:
+        results[("leakage",)] = run([leakage_deck(context, results[("states",)])], workers=workers,
+                                    kit=context.kit, stats=stats)[0]
+
+    tables = stored or {"cell": cell_name, "corner": corner_name, "arcs": {}, "capacitance": {}, "leakage": []}
+    for arc in cell.arcs:
+        if arc.name not in wanted:
+            continue
+        template, slews, loads = grids[arc.name]
+        states = []
+        for state_number, state in enumerate(arc.states):
+            table = {name: [] for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+            for slew_number in range(len(slews)):
+                tag = ("arc", arc.name, state_number, slew_number)
+                rows = delay_rows(context, decks[tag], results[tag], loads)
+                for name, row in rows.items():
+                    table[name].append(row)
+            states.append({"when": state.when, **table})
+        plain, per_state = choose_states(states, context.time_unit)
+        tables["arcs"][arc.name] = {
+            "pin": arc.pin, "related": arc.related, "timing_type": arc.timing_type,
+            "timing_sense": arc.timing_sense, "template": template, "index_1": slews, "index_2": loads,
+            "states": states, "plain": plain, "per_state": per_state,
+        }
+    if "capacitance" in wanted:
+        tables["capacitance"] = {group["pin"]: capacitance_values(context, group, results[("capacitance", group["pin"])])
+                                 for group in cell.capacitance}
+    if "leakage" in wanted:
+        tables["leakage"] = leakage_values(context, results[("leakage",)])
+    run_digest = hashlib.sha256(json.dumps(sorted(tables_digest_input(tables))).encode()).hexdigest()[:16]
+    tables["run"] = {"digest": run_digest, "decks": stats.decks, "simulated": stats.simulated,
+                     "cached": stats.cached, "core_seconds": round(stats.core_seconds, 1)}
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(tables, indent=1, sort_keys=True))
+    return tables
+
+
+def tables_digest_input(tables):
+    """What identifies a run's figures: every table value, rounded to the written precision."""
+    items = []
+    for name, arc in sorted(tables["arcs"].items()):
+        for number, state in enumerate(arc["states"]):
+            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                items.append(f"{name}/{number}/{key}:" + ",".join(f"{v:.6g}" for row in state[key] for v in row))
+    for pin, values in sorted(tables["capacitance"].items()):
+        items.append(f"cap/{pin}:{values['rise']:.6g},{values['fall']:.6g}")
+    for state in tables["leakage"]:
+        items.append(f"leak/{state['when']}:{state['value']:.6g}")
+    return items

@@ -1,0 +1,252 @@
+"""Liberty text for one cell and corner, and the merge of a corner's cells."""
+
+import re
+from pathlib import Path
+
+from . import EmberError
+from .header import THRESHOLDS, UNITS
+from .kit import cell_area, ngspice_version
+
+PROCESS_SPECIFICATION = ("SG13G2 Process Specification, section 1.2 (Process Control), gives -40 C to 125 C as "
+                         "the range over which the temperature coefficients of the models were extracted")
+
+
+class LibertyError(EmberError):
+    pass
+
+
+def number(value):
+    text = f"{value:.6g}"
+    return "0" if text == "-0" else text
+
+
+def vector(values):
+    return '"' + ", ".join(number(value) for value in values) + '"'
+
+
+def library_name(corner):
+    return f"emberlib_{corner.name}"
+
+
+def role_text(corner):
+    if corner.extrapolated:
+        return (f"Corner {corner.name} ({corner.role}): {corner.temp:g} C lies outside the models' -40 C to 125 C. "
+                f"The {PROCESS_SPECIFICATION}, so every figure in this file is extrapolated beyond the models.")
+    if corner.shipped:
+        return f"Corner {corner.name} ({corner.role}): the kit ships this corner, so its tables are compared with ours."
+    return f"Corner {corner.name} ({corner.role}): inside the models' -40 C to 125 C."
+
+
+def comment(lines):
+    body = []
+    for line in lines:
+        words, current = line.split(), ""
+        for word in words:
+            if current and len(current) + len(word) > 96:
+                body.append(current)
+                current = word
+            else:
+                current = f"{current} {word}".strip()
+        body.append(current)
+    return "/*\n" + "\n".join(f" * {line}".rstrip() for line in body) + "\n */\n"
+
+
+def header_text(corner, header, templates):
+    """The library attributes, copied by name from the shipped header of the corner's header source."""
+    attributes = header.attributes
+    lines = [f"library ({library_name(corner)}) {{", "  delay_model : table_lookup;"]
+    for name in UNITS:
+        value = attributes[name]
+        if name == "capacitive_load_unit":
+            lines.append(f"  {name} ({value[0]},{value[1]});")
+        else:
+            lines.append(f'  {name} : "{value}";')
+    for name in THRESHOLDS:
+        lines.append(f"  {name} : {attributes[name]};")
+    lines.append(f"  slew_derate_from_library : {attributes['slew_derate_from_library']};")
+    lines.append(f"  default_max_transition : {attributes['default_max_transition']};")
+    lines += [
+        f"  nom_process : {number(header.nom_process)};",
+        f"  nom_temperature : {number(corner.temp)};",
+        f"  nom_voltage : {number(corner.vdd)};",
+        f"  voltage_map (VDD, {number(corner.vdd)});",
+        "  voltage_map (VSS, 0);",
+        f"  operating_conditions ({corner.name}) {{",
+        f"    process : {number(header.nom_process)};",
+        f"    temperature : {number(corner.temp)};",
+        f"    voltage : {number(corner.vdd)};",
+        "  }",
+        f"  default_operating_conditions : {corner.name};",
+    ]
+    for name in templates:
+        template = header.templates[name]
+        lines.append(f"  {template.kind} ({name}) {{")
+        for position, variable in enumerate(template.variables, 1):
+            lines.append(f"    variable_{position} : {variable};")
+        for position, index in enumerate(template.indices, 1):
+            lines.append(f"    index_{position} ({vector(index)});")
+        lines.append("  }")
+    return "\n".join(lines) + "\n"
+
+
+def table_group(name, template, index_1, index_2, values, indent):
+    pad = " " * indent
+    rows = [f"{pad}    {vector(row)}" for row in values]
+    return "\n".join([
+        f"{pad}{name} ({template}) {{",
+        f"{pad}  index_1 ({vector(index_1)});",
+        f"{pad}  index_2 ({vector(index_2)});",
+        f"{pad}  values ( \\",
+        ", \\\n".join(rows) + " \\",
+        f"{pad}  );",
+        f"{pad}}}",
+    ])
+
+
+def timing_groups(arc):
+    """The plain timing group, holding the slowest state per edge, and per-state groups where written."""
+    groups = []
+    names = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+    variants = [(None, arc["plain"])]
+    if arc["per_state"]:
+        variants += [(state["when"], {"rise": number_, "fall": number_})
+                     for number_, state in enumerate(arc["states"])]
+    for when, chosen in variants:
+        lines = ["    timing () {", f'      related_pin : "{arc["related"]}";']
+        if when:
+            lines.append(f'      when : "{when}";')
+            lines.append(f'      sdf_cond : "{when}";')
+        lines += [f"      timing_sense : {arc['timing_sense']};", f"      timing_type : {arc['timing_type']};"]
+        for edge in ("rise", "fall"):
+            state = arc["states"][chosen[edge]]
+            for name in names[edge]:
+                lines.append(table_group(name, arc["template"], arc["index_1"], arc["index_2"], state[name], 6))
+        lines.append("    }")
+        groups.append("\n".join(lines))
+    return groups
+
+
+def state_notes(tables):
+    notes = []
+    for name, arc in sorted(tables["arcs"].items()):
+        for edge in ("rise", "fall"):
+            state = arc["states"][arc["plain"][edge]]
+            count = len(arc["states"])
+            taken = f"state {arc['plain'][edge] + 1} of {count}" + (f' ({state["when"]})' if state["when"] else "")
+            notes.append(f"{name} {edge}: the plain table holds {taken}"
+                         + ("; per-state tables with when are written too." if arc["per_state"]
+                            else ", the slowest; all legal states agree within the arc bound." if count > 1
+                            else ", the only legal state."))
+    return notes
+
+
+def cell_text(cell, tables, kit, header):
+    leakage = tables["leakage"]
+    average = sum(state["value"] for state in leakage) / len(leakage)
+    lines = [f"  cell ({cell.name}) {{",
+             f"    area : {number(cell_area(kit, cell.name))};",
+             f'    cell_footprint : "{cell.footprint}";',
+             f"    cell_leakage_power : {number(average)};",
+             "    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
+             "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }"]
+    for state in leakage:
+        lines += ["    leakage_power () {", f'      when : "{state["when"]}";', f"      value : {number(state['value'])};",
+                  '      related_pg_pin : "VDD";', "    }"]
+    if cell.latch:
+        latch = cell.latch
+        lines += [f"    latch ({','.join(latch['state'])}) {{", f'      data_in : "{latch["data_in"]}";',
+                  f'      enable : "{latch["enable"]}";']
+        for key in ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+            if key in latch:
+                lines.append(f'      {key} : "{latch[key]}";')
+        lines.append("    }")
+    if cell.ff:
+        ff = cell.ff
+        lines += [f"    ff ({','.join(ff['state'])}) {{", f'      next_state : "{ff["next_state"]}";',
+                  f'      clocked_on : "{ff["clocked_on"]}";']
+        for key in ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+            if key in ff:
+                lines.append(f'      {key} : "{ff[key]}";')
+        lines.append("    }")
+    max_transition = header.attributes["default_max_transition"]
+    for pin in cell.inputs:
+        values = tables["capacitance"].get(pin)
+        if values is None:
+            raise LibertyError(f"{cell.name}: no capacitance for input {pin}")
+        lines.append(f"    pin ({pin}) {{")
+        if pin in cell.clocks:
+            lines.append("      clock : true;")
+        lines += ["      direction : input;", '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
+                  f"      capacitance : {number(values['capacitance'])};",
+                  f"      rise_capacitance : {number(values['rise'])};",
+                  f"      fall_capacitance : {number(values['fall'])};",
+                  f"      max_transition : {max_transition};", "    }"]
+    for pin, function in cell.outputs.items():
+        arcs = [arc for arc in tables["arcs"].values() if arc["pin"] == pin]
+        lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
+                  '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";']
+        if arcs:
+            lines.append(f"      max_capacitance : {number(max(arcs[0]['index_2']))};")
+        for arc in arcs:
+            lines += ["  " + line for group in timing_groups(arc) for line in group.splitlines()]
+        lines.append("    }")
+    lines.append("  }")
+    return "\n".join(lines) + "\n"
+
+
+def write_cell_library(path, cell, corner, tables, header, kit, command):
+    templates = sorted({arc["template"] for arc in tables["arcs"].values()})
+    missing = [name for name in templates if name not in header.templates]
+    if missing:
+        raise LibertyError(f"templates {', '.join(missing)} are not in the shipped header")
+    expected = {arc.name for arc in cell.arcs}
+    if set(tables["arcs"]) != expected:
+        raise LibertyError(f"{cell.name} at {corner.name}: tables hold arcs {sorted(tables['arcs'])}, "
+                           f"the description {sorted(expected)}")
+    notes = [
+        f"Generated file: written by emberlib ({command}). Do not edit; characterise again instead.",
+        role_text(corner),
+        f"Run {tables['run']['digest']}: {tables['run']['decks']} ngspice decks, {ngspice_version()}, kit {kit.name}, "
+        f"sections {corner.mos}, {corner.res}, {corner.cap}, plain cell netlists.",
+        f"Header attributes are copied from the kit's shipped {corner.header} Liberty.",
+    ] + state_notes(tables)
+    text = comment(notes) + header_text(corner, header, templates) + cell_text(cell, tables, kit, header) + "}\n"
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+CELL = re.compile(r"^  cell \(", re.MULTILINE)
+
+
+def split_library(text, path):
+    start = text.find("library (")
+    first = CELL.search(text)
+    end = text.rstrip().rfind("}")
+    if start < 0 or first is None or end < first.start():
+        raise LibertyError(f"{path} is not a one-library file with cells")
+    return text[:start], text[start:first.start()], text[first.start():end]
+
+
+def merge(paths, out, corner):
+    """One library for a corner: the header once, then every cell."""
+    if not paths:
+        raise LibertyError(f"no Liberty file to merge for {corner}")
+    header, cells, sources = None, [], []
+    for path in sorted(paths):
+        text = Path(path).read_text()
+        _, library_header, body = split_library(text, path)
+        if header is None:
+            header = library_header
+        elif library_header != header:
+            raise LibertyError(f"{path} has a header that differs from the other files of {corner}")
+        cells.append(body)
+        run = re.search(r"Run ([0-9a-f]+):", text)
+        sources.append(f"{path} (run {run.group(1) if run else 'unknown'})")
+    text = comment([f"Generated file: merged by emberlib (make merge) from " + ", ".join(sources) + "."])
+    text += header + "".join(cells) + "}\n"
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out

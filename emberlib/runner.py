@@ -1,0 +1,241 @@
+"""The one way ngspice is started: a joblib pool with a content-hash cache."""
+
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from joblib import Parallel, delayed
+
+from . import EmberError
+from .kit import files_read, find_kit, ngspice_version
+
+CPU_OVER_WALL = 1.1
+MEASURE = re.compile(r"^\s*\.meas(?:ure)?\s+tran\s+(\w+)", re.IGNORECASE | re.MULTILINE)
+RESULT = re.compile(r"^(\w+)\s+=\s+(\S+)")
+FAILED_MEASURE = re.compile(r"^\s*Error:\s+measure\s+(\w+)", re.IGNORECASE)
+FAILED_STATEMENT = re.compile(r"^\s*\.meas(?:ure)?\s+tran\s+(\w+).*failed!\s*$", re.IGNORECASE)
+NOT_CONVERGED = re.compile(r"timestep too small|time step too small|tran simulation\(s\) aborted", re.IGNORECASE)
+TRAN = re.compile(r"^(\s*\.tran\s+\S+\s+\S+\s+\S+\s+)(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
+
+
+class RunError(EmberError):
+    pass
+
+
+@dataclass
+class Deck:
+    name: str
+    text: str
+    may_fail: tuple = ()
+    measures: list = field(default_factory=list)
+
+    def __post_init__(self):
+        self.measures = MEASURE.findall(self.text)
+        repeated = {name for name in self.measures if self.measures.count(name) > 1}
+        if repeated:
+            raise RunError(f"{self.name}: measure names repeat in the deck ({', '.join(sorted(repeated))})")
+        unknown = set(self.may_fail) - set(self.measures)
+        if unknown:
+            raise RunError(f"{self.name}: may_fail names measures the deck lacks ({', '.join(sorted(unknown))})")
+        if not re.search(r"^\s*set\s+num_threads\s*=\s*1\s*$", self.text, re.MULTILINE):
+            raise RunError(f"{self.name}: the deck does not set num_threads=1")
+        if re.search(r"^\s*run\s*$", self.text, re.MULTILINE | re.IGNORECASE):
+            raise RunError(f"{self.name}: the deck's control block holds a run, which simulates twice in batch mode")
+
+
+@lru_cache(maxsize=None)
+def _file_digest(path, size, mtime):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def digest(path):
+    stat = Path(path).stat()
+    return _file_digest(str(path), stat.st_size, stat.st_mtime_ns)
+
+
+def cache_key(text, kit):
+    """SHA-256 over the deck, every file it reads, the .spiceinit, the OSDI files and the ngspice version."""
+    key = hashlib.sha256()
+    key.update(b"deck\0" + text.encode())
+    for path in files_read(text, kit.source_path()):
+        key.update(f"\0file {path.name}\0{digest(path)}".encode())
+    key.update(b"\0spiceinit\0" + kit.spiceinit.read_bytes())
+    for path in kit.osdi_files():
+        key.update(f"\0osdi {path.name}\0{digest(path)}".encode())
+    key.update(b"\0ngspice\0" + ngspice_version().encode())
+    return key.hexdigest()
+
+
+def parse_output(deck, output):
+    """Measures from an ngspice batch log, or the reason the run failed."""
+    values, failed, errors = {}, set(), []
+    for line in output.splitlines():
+        match = FAILED_MEASURE.match(line) or FAILED_STATEMENT.match(line)
+        if match:
+            failed.add(match.group(1).lower())
+            continue
+        if re.match(r"^\s*error\b", line, re.IGNORECASE):
+            errors.append(line.strip())
+            continue
+        match = RESULT.match(line)
+        if match and match.group(1).lower() in {name.lower() for name in deck.measures}:
+            name = match.group(1).lower()
+            if name in values:
+                return None, f"measure {name} is printed twice"
+            try:
+                values[name] = float(match.group(2))
+            except ValueError:
+                return None, f"measure {name} does not parse ({match.group(2)!r})"
+    if errors:
+        return None, "ngspice error: " + errors[0]
+    allowed = {name.lower() for name in deck.may_fail}
+    result = {}
+    for name in deck.measures:
+        key = name.lower()
+        if key in failed:
+            if key not in allowed:
+                return None, f"measure {name} failed and its template does not allow that"
+            result[key] = None
+            continue
+        if key not in values:
+            return None, f"measure {name} is missing from the output"
+        if not math.isfinite(values[key]):
+            return None, f"measure {name} is not finite ({values[key]})"
+        result[key] = values[key]
+    return result, None
+
+
+def _halve_step(text):
+    match = TRAN.search(text)
+    if not match:
+        return None
+    step = match.group(2)
+    number = re.match(r"([\d.eE+-]+)([a-zA-Z]*)", step)
+    return TRAN.sub(lambda m: f"{m.group(1)}{float(number.group(1)) / 2:g}{number.group(2)}{m.group(3)}", text, count=1)
+
+
+def _environment(kit):
+    environment = dict(os.environ)
+    environment.update(PDK_ROOT=str(kit.root.parent), PDK=kit.name, OMP_NUM_THREADS="1")
+    return environment
+
+
+@dataclass
+class Outcome:
+    measures: dict = None
+    error: str = None
+    cpu: float = 0.0
+    wall: float = 0.0
+    retried: bool = False
+
+
+def simulate(deck, kit, runs):
+    """Run one deck in this worker's own folder."""
+    folder = Path(runs) / f"worker-{os.getpid()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(kit.spiceinit, folder / ".spiceinit")
+    text = deck.text
+    outcome = Outcome()
+    for attempt in (1, 2):
+        outcome.retried = attempt > 1
+        (folder / "deck.sp").write_text(text)
+        log = folder / "deck.log"
+        start = time.monotonic()
+        with open(log, "w") as stream:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
+                                       stderr=subprocess.STDOUT, env=_environment(kit))
+            _, status, usage = os.wait4(process.pid, 0)
+        wall = time.monotonic() - start
+        cpu = usage.ru_utime + usage.ru_stime
+        outcome.cpu += cpu
+        outcome.wall += wall
+        output = log.read_text(errors="replace")
+        code = os.waitstatus_to_exitcode(status)
+        if NOT_CONVERGED.search(output) and attempt == 1:
+            halved = _halve_step(text)
+            if halved:
+                text = halved
+                continue
+        if code != 0:
+            error = f"ngspice exited with {code}"
+        elif cpu > CPU_OVER_WALL * wall:
+            error = f"CPU over wall is {cpu / wall:.2f}, above {CPU_OVER_WALL}: ngspice ran more than one thread"
+        else:
+            result, error = parse_output(deck, output)
+            if error is None:
+                outcome.measures = result
+                return outcome
+        kept = Path(runs) / "failed" / (re.sub(r"[^\w.-]+", "_", deck.name) + ".log")
+        kept.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(log, kept)
+        shutil.copyfile(folder / "deck.sp", kept.with_suffix(".sp"))
+        outcome.error = f"{deck.name}: {error} (log {kept})"
+        return outcome
+    outcome.error = f"{deck.name}: did not converge with the halved step"
+    return outcome
+
+
+def _store(cache, key, result):
+    path = Path(cache) / key[:2] / f"{key}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(f".{os.getpid()}.tmp")
+    temporary.write_text(json.dumps(result, sort_keys=True))
+    os.replace(temporary, path)
+
+
+def _load(cache, key):
+    path = Path(cache) / key[:2] / f"{key}.json"
+    if not path.exists():
+        return None
+    return json.loads(path.read_text())
+
+
+@dataclass
+class RunStats:
+    decks: int = 0
+    cached: int = 0
+    simulated: int = 0
+    retried: int = 0
+    core_seconds: float = 0.0
+
+
+def run(decks, workers=None, cache="build/cache", runs="build/runs", kit=None, stats=None, progress=True):
+    """Measures for every deck, in order; raises RunError naming each failed deck."""
+    kit = kit or find_kit()
+    stats = stats if stats is not None else RunStats()
+    keys = [cache_key(deck.text, kit) for deck in decks]
+    results = [_load(cache, key) for key in keys]
+    todo = [index for index, result in enumerate(results) if result is None]
+    stats.decks += len(decks)
+    stats.cached += len(decks) - len(todo)
+    workers = workers or int(os.environ.get("EMBERLIB_WORKERS", 0)) or os.cpu_count()
+    failures = []
+    if todo:
+        jobs = (delayed(simulate)(decks[index], kit, runs) for index in todo)
+        pool = Parallel(n_jobs=min(workers, len(todo)), backend="loky", return_as="generator")
+        for done, (index, outcome) in enumerate(zip(todo, pool(jobs)), 1):
+            stats.core_seconds += outcome.cpu
+            stats.retried += outcome.retried
+            if outcome.error:
+                failures.append(outcome.error)
+            else:
+                stats.simulated += 1
+                _store(cache, keys[index], outcome.measures)
+                results[index] = outcome.measures
+            if progress and sys.stderr.isatty():
+                print(f"\r  decks: {done} run, {len(decks) - len(todo)} cached, {len(todo) - done} left ",
+                      end="", file=sys.stderr, flush=True)
+        if progress and sys.stderr.isatty():
+            print(file=sys.stderr)
+    if failures:
+        raise RunError(f"{len(failures)} of {len(decks)} decks failed:\n  " + "\n  ".join(failures))
+    return results
