@@ -11,7 +11,7 @@ FIRST_CORNER := slow_1p08V_150C
 cells = $(foreach cell,$(1),--cell $(cell))
 corners = $(foreach corner,$(1),--corner $(corner))
 
-.PHONY: all setup liberty sample merge test unit signoff pending fault-tables clean
+.PHONY: all setup liberty sample merge check test unit signoff report pending fault-tables clean
 
 all: setup
 	$(EMBERLIB) characterise $(call cells,sg13g2_dlhq_1) --corner $(FIRST_CORNER) --out liberty
@@ -44,21 +44,32 @@ fault-tables:
 	$(EMBERLIB) characterise --cell sg13g2_dlhq_1 --corner slow_1p08V_150C --only leakage,GATE-Q --out build/liberty
 	$(EMBERLIB) merge --corner slow_1p08V_150C --source build/liberty --out build/lib
 
+# own accuracy check of pin capacitance on the sample just built
+check: setup
+	$(EMBERLIB) check-capacitance $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) \
+	    --liberty build/liberty --report build/reports/capacitance-check.md
+
 unit: setup
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q
 
 signoff:
 	signoff run signoff/sample.toml
 
+# the committed summary of the last signoff run; not part of CI
+report:
+	$(EMBERLIB) report-signoff --commit $$(git rev-parse --short HEAD) --out reports/signoff-sample.md
+
 pending:
 	@echo "signoff/pending (what is not built or not met yet):"
 	@sed 's/^/  /' signoff/pending
 
+# the pending list is printed before signoff, so CI shows it whatever the verdict
 test: setup
 	$(MAKE) --no-print-directory unit
 	$(MAKE) --no-print-directory sample
-	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory check
 	$(MAKE) --no-print-directory pending
+	$(MAKE) --no-print-directory signoff
 
 clean:
 	rm -rf build

@@ -8,6 +8,8 @@ from pathlib import Path
 from . import EmberError
 from .characterise import Context, characterise
 from .liberty import merge, write_cell_library
+from .owncheck import capacitance_report, check_capacitance
+from .report import load_report, signoff_summary
 from .runner import RunStats
 
 
@@ -32,6 +34,9 @@ def summary(path, tables, stats, seconds, context):
              f"  decks {stats.decks} ({stats.simulated} simulated, {stats.retried} of them retried with a halved step, "
              f"{stats.cached} cached), "
              f"{stats.core_seconds:.0f} core-seconds, {seconds:.0f} s wall"]
+    for kind, entry in sorted(stats.kinds.items()):
+        lines.append(f"  {kind} decks: {entry['decks']} ({entry['simulated']} simulated), "
+                     f"{entry['core_seconds']:.1f} core-seconds")
     for name, arc in sorted(tables["arcs"].items()):
         for edge in ("rise", "fall"):
             table = arc["states"][arc["plain"][edge]][f"cell_{edge}"]
@@ -53,6 +58,35 @@ def command_merge(arguments):
         print(f"{out}: {len(paths)} cells")
 
 
+def command_check_capacitance(arguments):
+    rows = []
+    for cell_name in arguments.cell:
+        for corner_name in arguments.corner:
+            rows += check_capacitance(cell_name, corner_name, arguments.liberty, workers=arguments.workers)
+    command = "python -m emberlib check-capacitance " + " ".join(
+        [f"--cell {cell}" for cell in arguments.cell] + [f"--corner {corner}" for corner in arguments.corner]
+        + [f"--liberty {arguments.liberty}"])
+    text = capacitance_report(rows, command)
+    print(text, end="")
+    if arguments.report:
+        Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.report).write_text(text)
+    misses = [row for row in rows if not row.passed]
+    if misses:
+        raise EmberError(f"{len(misses)} capacitance rows miss the bound of 3% or 0.1 fF: " + ", ".join(
+            f"{row.cell}/{row.corner}/{row.pin}/{row.attribute} {row.error_ff:+.4f} fF" for row in misses))
+
+
+def command_report(arguments):
+    report = load_report(arguments.report)
+    command = f"python -m emberlib report-signoff --report {arguments.report}"
+    text = signoff_summary(report, command, arguments.commit)
+    if arguments.out:
+        Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+        Path(arguments.out).write_text(text)
+    print(text, end="")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m emberlib")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -71,6 +105,20 @@ def main(argv=None):
     join.add_argument("--source", default="liberty")
     join.add_argument("--out", default="build/lib")
     join.set_defaults(handler=command_merge)
+
+    check = commands.add_parser("check-capacitance", help="pin capacitance against a second simulation")
+    check.add_argument("--cell", action="append", required=True)
+    check.add_argument("--corner", action="append", required=True)
+    check.add_argument("--liberty", default="liberty", help="folder of the per-cell Liberty files")
+    check.add_argument("--report", help="markdown file for the result table")
+    check.add_argument("--workers", type=int)
+    check.set_defaults(handler=command_check_capacitance)
+
+    summary_report = commands.add_parser("report-signoff", help="a short markdown summary of signoff's report.json")
+    summary_report.add_argument("--report", default="build/signoff/sample/report.json")
+    summary_report.add_argument("--commit", required=True, help="the commit signoff ran on")
+    summary_report.add_argument("--out")
+    summary_report.set_defaults(handler=command_report)
 
     arguments = parser.parse_args(argv)
     try:

@@ -82,7 +82,7 @@ def parse_sequence(steps, inputs, where, measured):
     return parsed
 
 
-def load_cells(path="cells.toml", kit=None, names=None):
+def load_cells(kit, path="cells.toml", names=None):
     path = Path(path)
     try:
         table = tomllib.loads(path.read_text())
@@ -111,14 +111,10 @@ def _cell(name, entry, kit, path):
     outputs = entry.get("outputs", {})
     if not outputs:
         raise CellError(f"{where} has no outputs")
-    if kit is not None:
-        ports = subckt_ports(kit, name)
-    else:
-        ports = entry.get("ports") or []
-    if kit is not None:
-        missing = [pin for pin in list(outputs) + list(SUPPLIES) if pin not in ports]
-        if missing:
-            raise CellError(f"{where}: {', '.join(missing)} not among the netlist's ports {ports}")
+    ports = subckt_ports(kit, name)
+    missing = [pin for pin in list(outputs) + list(SUPPLIES) if pin not in ports]
+    if missing:
+        raise CellError(f"{where}: {', '.join(missing)} not among the netlist's ports {ports}")
     inputs = [pin for pin in ports if pin not in outputs and pin not in SUPPLIES]
     cell = Cell(name=name, footprint=entry.get("footprint", ""), description=entry.get("description", ""),
                 ports=ports, inputs=inputs, outputs=dict(outputs), clocks=list(entry.get("clocks", [])),

@@ -86,7 +86,7 @@ class Context:
         if corner_name not in corners:
             raise CharacteriseError(f"corner {corner_name} is not in corners.toml")
         self.corner = corners[corner_name]
-        self.cell = load_cells(self.root / "cells.toml", self.kit, [cell_name])[cell_name]
+        self.cell = load_cells(self.kit, self.root / "cells.toml", [cell_name])[cell_name]
         self.header = matched_header(self.kit, self.corner.header)
         self.levels = measure.thresholds(self.header)
         self.time_unit = self.header.time_unit_s

@@ -109,8 +109,8 @@ def timing_groups(arc):
     names = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
     variants = [(None, arc["plain"])]
     if arc["per_state"]:
-        variants += [(state["when"], {"rise": number_, "fall": number_})
-                     for number_, state in enumerate(arc["states"])]
+        variants += [(state["when"], {"rise": index, "fall": index})
+                     for index, state in enumerate(arc["states"])]
     for when, chosen in variants:
         lines = ["    timing () {", f'      related_pin : "{arc["related"]}";']
         if when:

@@ -36,10 +36,15 @@ class Deck:
     name: str
     text: str
     may_fail: tuple = ()
+    vectors: tuple = ()
     measures: list = field(default_factory=list)
 
     def __post_init__(self):
         self.measures = MEASURE.findall(self.text)
+        if self.vectors and self.measures:
+            raise RunError(f"{self.name}: a deck that logs vectors cannot hold .meas (ngspice drops them with -r)")
+        if self.vectors and not re.search(r"^\s*set\s+filetype\s*=\s*ascii\s*$", self.text, re.MULTILINE):
+            raise RunError(f"{self.name}: a deck that logs vectors must set filetype=ascii")
         repeated = {name for name in self.measures if self.measures.count(name) > 1}
         if repeated:
             raise RunError(f"{self.name}: measure names repeat in the deck ({', '.join(sorted(repeated))})")
@@ -114,6 +119,32 @@ def parse_output(deck, output):
     return result, None
 
 
+def parse_raw(path, names):
+    """Vectors from an ngspice ASCII raw file, by name, with time first."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        return None, f"raw file {path} was not written"
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        variables = [lines[start + n].split()[1].lower() for n in range(count)]
+        values_start = lines.index("Values:") + 1
+        numbers = [float(word) for line in lines[values_start:] for word in line.split()]
+    except (StopIteration, ValueError, IndexError) as error:
+        return None, f"raw file {path} does not parse ({error})"
+    if len(numbers) != points * (count + 1):
+        return None, f"raw file {path} holds {len(numbers)} numbers, not {points} points of {count} vectors"
+    table = {name: numbers[position + 1::count + 1] for position, name in enumerate(variables)}
+    missing = [name for name in ("time",) + tuple(names) if name.lower() not in table]
+    if missing:
+        return None, f"raw file {path} lacks {', '.join(missing)}"
+    if not all(math.isfinite(value) for name in ("time",) + tuple(names) for value in table[name.lower()]):
+        return None, f"raw file {path} holds a value that is not finite"
+    return {name: table[name.lower()] for name in ("time",) + tuple(names)}, None
+
+
 def _halve_step(text):
     match = TRAN.search(text)
     if not match:
@@ -148,10 +179,12 @@ def simulate(deck, kit, runs):
     for attempt in (1, 2):
         outcome.retried = attempt > 1
         (folder / "deck.sp").write_text(text)
+        (folder / "vectors.raw").unlink(missing_ok=True)
         log = folder / "deck.log"
         start = time.monotonic()
         with open(log, "w") as stream:
-            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream,
+            command = ["ngspice", "-b", "deck.sp"] + (["-r", "vectors.raw"] if deck.vectors else [])
+            process = subprocess.Popen(command, cwd=folder, stdout=stream,
                                        stderr=subprocess.STDOUT, env=_environment(kit))
             _, status, usage = os.wait4(process.pid, 0)
         wall = time.monotonic() - start
@@ -171,6 +204,9 @@ def simulate(deck, kit, runs):
             error = f"CPU over wall is {cpu / wall:.2f}, above {CPU_OVER_WALL}: ngspice ran more than one thread"
         else:
             result, error = parse_output(deck, output)
+            if error is None and deck.vectors:
+                vectors, error = parse_raw(folder / "vectors.raw", deck.vectors)
+                result = {"vectors": vectors}
             if error is None:
                 outcome.measures = result
                 return outcome
@@ -206,6 +242,14 @@ class RunStats:
     simulated: int = 0
     retried: int = 0
     core_seconds: float = 0.0
+    kinds: dict = field(default_factory=dict)
+
+    def add(self, deck, seconds, simulated):
+        kind = deck.name.rsplit("/", 1)[-1].split("-", 1)[0]
+        entry = self.kinds.setdefault(kind, {"decks": 0, "simulated": 0, "core_seconds": 0.0})
+        entry["decks"] += 1
+        entry["simulated"] += simulated
+        entry["core_seconds"] += seconds
 
 
 def run(decks, workers=None, cache="build/cache", runs="build/runs", kit=None, stats=None, progress=True):
@@ -215,6 +259,9 @@ def run(decks, workers=None, cache="build/cache", runs="build/runs", kit=None, s
     keys = [cache_key(deck.text, kit) for deck in decks]
     results = [_load(cache, key) for key in keys]
     todo = [index for index, result in enumerate(results) if result is None]
+    for index, result in enumerate(results):
+        if result is not None:
+            stats.add(decks[index], 0.0, 0)
     stats.decks += len(decks)
     stats.cached += len(decks) - len(todo)
     workers = workers or int(os.environ.get("EMBERLIB_WORKERS", 0)) or os.cpu_count()
@@ -225,6 +272,7 @@ def run(decks, workers=None, cache="build/cache", runs="build/runs", kit=None, s
         for done, (index, outcome) in enumerate(zip(todo, pool(jobs)), 1):
             stats.core_seconds += outcome.cpu
             stats.retried += outcome.retried
+            stats.add(decks[index], outcome.cpu, 1)
             if outcome.error:
                 failures.append(outcome.error)
             else:

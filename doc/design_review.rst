@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan was reviewed before design work against concrete failing cases, and later changes add their own rows.
+Each row gives the case that failed, its severity, the fix, and the test or run that covers it. A row whose part is
+not built yet names the ``signoff/pending`` row that stands for it.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - high
+     - A setup trial at the tight end never switches the output, so the delay measure fails and a designed fail
+       becomes a run error. A latch closing on GATE makes no output edge, so the push-out reference is undefined.
+     - Trials are judged from measures every trial produces, crossing measures that may fail are listed by the
+       template, and the reference depends on the timing type.
+     - The runner side is built: a failed measure is an error unless the deck lists it in ``may_fail``
+       (``tests/test_runner.py``). The search itself is not built: pending ``emberlib-own:search``.
+   * - R2
+     - high
+     - Kit setup entries of sg13g2_dfrbp_2 step by 190 ps and pulse widths reach 4.1 ns, so a narrow bracket around
+       the neighbour misses every second entry.
+     - Start from a linear extrapolation of the two previous entries and double outward at most eight times.
+     - Not built: pending ``emberlib-own:search``.
+   * - R3
+     - high
+     - ngspice on this machine runs two OpenMP threads whatever OMP_NUM_THREADS says, so eight workers run sixteen
+       threads. Our trial deck took 2.42 s of CPU for 1.30 s of wall time without the setting.
+     - Every deck sets ``num_threads=1`` in a ``.control`` block without ``run``. The runner rejects a deck that
+       lacks it and a run whose CPU over wall exceeds 1.1, and a measure printed twice.
+     - ``tests/test_runner.py`` (a real deck below 1.1, each measure once, decks without the setting or with
+       ``run`` rejected).
+   * - R4
+     - high
+     - A sample cell built at one corner only fails signoff at the other corner on every landing.
+     - Every sample cell is built at both sample corners. The CI path design uses only sample cells.
+     - ``signoff run signoff/sample.toml`` whole in CI. The path design is not built: pending
+       ``emberlib-own:paths``.
+   * - R5
+     - high
+     - Each planted patch changes text that every deck carries, so a full rebuild per fault costs a whole sample.
+     - Each fault's build remakes only the leakage and GATE to Q tables of sg13g2_dlhq_1 at slow_1p08V_150C and
+       merges them into the copy's library.
+     - The three ``[[fault]]`` entries, caught by ``arcs`` in CI. CI time in ``reports/performance.md``.
+   * - R6
+     - high
+     - A global step of a twentieth of the smallest ramp made the release five to eight hours on eight cores.
+     - ngspice's own step control with PWL breakpoints and a maximum step, proven per template against a 0.1 ps
+       run. See R14 for the step we use.
+     - ``tests/test_timestep.py``. Decks and core-seconds in ``reports/performance.md``.
+   * - R7
+     - medium
+     - The verifier gave OpenSTA an ideal clock while the deck drove a 0.33 ns ramp, and the port load was missing
+       from the deck.
+     - ``set_clock_transition`` and a load at each output port, and a check that STA's slew and load equal the
+       deck's.
+     - Not built: pending ``emberlib-own:verifier``.
+   * - R8
+     - medium
+     - ``write_path_spice`` decks hold D constant and start the flop from its DC point, so one edge never comes,
+       and they step at 0.1 ps over three cycles.
+     - The prepared deck steps the data input or pulses the reset, uses our own ``.tran`` and fails a row whose
+       edge is missing.
+     - Not built: pending ``emberlib-own:verifier``.
+   * - R9
+     - high
+     - If one reader supplied both the measure thresholds and the written header, a delay threshold read from the
+       slew attribute would be written into the Liberty too, and signoff would agree with it.
+     - The Liberty writer copies the shipped header attributes by name; the measurement reads its thresholds
+       through its own accessor, where the fault is planted.
+     - The ``delay_threshold_from_slew`` fault, caught by ``arcs`` on the GATE to Q fall delay (399 ps against
+       300 ps in ngspice). ``tests/test_header.py`` checks every written threshold against the shipped one.
+
+Second review of the plan
+-------------------------
+
+These cases were raised by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R10
+     - high
+     - A delay table holding only the slowest side state is also used by STA for early arrivals. With RESET_B to
+       Q at 300 ps in one CLK state and 240 ps in the other, a hold path reported with 30 ps of slack really has
+       -30 ps.
+     - The slowest state alone is written only where every legal state agrees within the arc bound at every
+       entry. Otherwise the per-state tables are written with ``when`` as well.
+     - ``choose_states`` in ``emberlib/characterise.py``, tested with unequal states in both orders
+       (``tests/test_characterise.py``). The first cell with more than one legal state is sg13g2_dfrbp_2.
+   * - R11
+     - high
+     - A flop hold trial that only checks that Q keeps its old level misses the harder case, where Q must switch
+       while D falls just after the edge, so the written hold is too small.
+     - Hold is searched from both stored states, the switching trial within ``(1 + p)`` of its relaxed delay, and
+       the larger value is written. The rule is in ``doc/method.rst``.
+     - Not built: pending ``emberlib-own:case:flop-hold-opposite-state``.
+   * - R12
+     - high
+     - The constraint and capacitance bounds are checked on the CI sample only, so a 20 ps error in an SCE setup
+       of sg13g2_sdfbbp_1 at fast_1p65V_150C passes signoff's 30% test unseen.
+     - ``make release-check`` runs the own checks on every released cell and corner, records the results and fails
+       on a miss or a missing result.
+     - Not built: pending ``emberlib-own:release-check``.
+   * - R13
+     - high
+     - The generic pass rules are wrong for the clock gate: a runt GCLK pulse passes a disable setup trial, and
+       the enable hold trial demands that GCLK keeps its old level, so only a gate disabled too early passes.
+     - The clock gate gets its own rows: disable setup and enable hold must keep GCLK low with no glitch over 10%,
+       enable setup and disable hold must give a full pulse within ``(1 + p)`` of the reference. The rule is in
+       ``doc/method.rst``.
+     - Not built: pending ``emberlib-own:case:clock-gate-pass-rules``.
+
+Findings during the build
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R14
+     - high
+     - The planned maximum step of about 20 ps put the rise slew of sg13g2_dlhq_1 at 1 fF 5.7 ps (22%) high on a
+       trial deck at slow_1p08V_150C, against a 0.1 ps run.
+     - A maximum step of 2 ps (0.06 ps worst difference on the same trial deck). The release budget grows with it,
+       and ``reports/performance.md`` records the measured cost.
+     - ``tests/test_timestep.py``.
+   * - R15
+     - high
+     - Leakage read from a transient holds the charging current of floating stack nodes: 4225 pW against 2104 pW
+       at the operating point for ``D&!GATE&!Q`` of sg13g2_dlhq_1 at slow_1p08V_125C. Signoff's ``arcs`` check
+       failed on it.
+     - A transient sets each state, and the operating point of each state is computed with the transient's node
+       voltages as ``.nodeset``.
+     - ``signoff run signoff/sample.toml`` (leakage items of ``arcs``) and a second simulation in
+       ``tests/test_measure.py``.

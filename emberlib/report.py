@@ -1,0 +1,68 @@
+"""Short markdown reports drawn from signoff's report.json."""
+
+import json
+from pathlib import Path
+
+from . import EmberError
+
+
+class ReportError(EmberError):
+    pass
+
+
+def load_report(path):
+    path = Path(path)
+    if not path.exists():
+        raise ReportError(f"{path} does not exist: run signoff first")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path} does not parse as JSON: {error}") from None
+    for key in ("verdict", "checks", "figures"):
+        if key not in report:
+            raise ReportError(f"{path} has no {key}")
+    return report
+
+
+def arc_errors(report):
+    """Relative error of every delay and slew item of signoff's arcs check, in percent, by kind."""
+    errors = {}
+    for item in report["checks"].get("arcs", {}).get("items", []):
+        if "table_ps" not in item:
+            continue
+        parts = item["name"].split("/")
+        kind = parts[2] + (" between points" if parts[-1] == "between" else " on the grid")
+        simulated = item["ngspice_ps"]
+        reference = max(simulated, key=lambda value: abs(value - item["table_ps"]))
+        if reference == 0:
+            raise ReportError(f"{item['name']}: ngspice gives 0 ps")
+        error = (item["table_ps"] - reference) / reference * 100
+        errors.setdefault(kind, []).append((abs(error), error, item["name"]))
+    return errors
+
+
+def signoff_summary(report, command, commit):
+    lines = ["# Signoff of the CI sample", "",
+             f"Made by `{command}` on commit {commit}, from signoff's report.json.", "",
+             f"Verdict: SIGNOFF {report['verdict']}.", "",
+             "| check | status | items |", "|---|---|---|"]
+    for name, check in report["checks"].items():
+        items = check.get("items", [])
+        passed = sum(1 for item in items if item.get("status") == "pass")
+        lines.append(f"| {name} | {check['status']} | {passed} of {len(items)} passed |")
+    lines += ["", "## Figures", ""]
+    for name, value in sorted(report["figures"].items()):
+        lines.append(f"- `{name}` = {value:.3g}")
+    errors = arc_errors(report)
+    if errors:
+        lines += ["", "## Delay and slew against signoff's ngspice runs", "",
+                  "| items | count | worst error | worst item |", "|---|---|---|---|"]
+        for kind, values in sorted(errors.items()):
+            worst = max(values)
+            lines.append(f"| {kind} | {len(values)} | {worst[1]:+.2f}% | `{worst[2]}` |")
+    faults = report["checks"].get("faults", {}).get("items", [])
+    if faults:
+        lines += ["", "## Planted faults", "", "| fault | status | catch |", "|---|---|---|"]
+        for item in faults:
+            lines.append(f"| {item['name']} | {item['status']} | {item.get('text', '')} |")
+    return "\n".join(lines) + "\n"
