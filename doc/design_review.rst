@@ -24,7 +24,8 @@ Findings on the plan
      - Trials are judged from measures every trial produces, crossing measures that may fail are listed by the
        template, and the reference depends on the timing type.
      - The runner side is built: a failed measure is an error unless the deck lists it in ``may_fail``
-       (``tests/test_runner.py``). The search itself is not built: pending ``emberlib-own:search``.
+       (``test_failed_measure_not_allowed`` and ``test_failed_measure_allowed`` in ``tests/test_runner.py``).
+       The search itself is not built: pending ``emberlib-own:search``.
    * - R2
      - high
      - Kit setup entries of sg13g2_dfrbp_2 step by 190 ps and pulse widths reach 4.1 ns, so a narrow bracket around
@@ -37,8 +38,8 @@ Findings on the plan
        threads. Our trial deck took 2.42 s of CPU for 1.30 s of wall time without the setting.
      - Every deck sets ``num_threads=1`` in a ``.control`` block without ``run``. The runner rejects a deck that
        lacks it and a run whose CPU over wall exceeds 1.1, and a measure printed twice.
-     - ``tests/test_runner.py`` (a real deck below 1.1, each measure once, decks without the setting or with
-       ``run`` rejected).
+     - ``test_one_thread_and_one_print``, ``test_deck_needs_one_thread`` and ``test_deck_rejects_run_in_control``
+       in ``tests/test_runner.py``, and the limit itself in ``tests/test_runner_limits.py``.
    * - R4
      - high
      - A sample cell built at one corner only fails signoff at the other corner on every landing.
@@ -56,7 +57,8 @@ Findings on the plan
      - A global step of a twentieth of the smallest ramp made the release five to eight hours on eight cores.
      - ngspice's own step control with PWL breakpoints and a maximum step, proven per template against a 0.1 ps
        run. See R14 for the step we use.
-     - ``tests/test_timestep.py``. Decks and core-seconds in ``reports/performance.md``.
+     - ``test_design_step_against_reference`` in ``tests/test_timestep.py``. Decks and core-seconds in
+       ``reports/performance.md``.
    * - R7
      - medium
      - The verifier gave OpenSTA an ideal clock while the deck drove a 0.33 ns ramp, and the port load was missing
@@ -78,7 +80,8 @@ Findings on the plan
      - The Liberty writer copies the shipped header attributes by name; the measurement reads its thresholds
        through its own accessor, where the fault is planted.
      - The ``delay_threshold_from_slew`` fault, caught by ``arcs`` on the GATE to Q fall delay (399 ps against
-       300 ps in ngspice). ``tests/test_header.py`` checks every written threshold against the shipped one.
+       300 ps in ngspice). ``test_written_header_is_shipped`` in ``tests/test_header.py`` checks every written
+       threshold, derate and unit against the shipped one.
 
 Second review of the plan
 -------------------------
@@ -98,11 +101,14 @@ These cases were raised by reading the plan and the specification.
      - high
      - A delay table holding only the slowest side state is also used by STA for early arrivals. With RESET_B to
        Q at 300 ps in one CLK state and 240 ps in the other, a hold path reported with 30 ps of slack really has
-       -30 ps.
+       -30 ps. A trial at slow_1p08V_125C (31 ps ramp, 23.4 fF) gave 513.5 ps with CLK low and 458.7 ps with
+       CLK high for RESET_B falling to Q of sg13g2_dfrbp_2, a 10.7% spread.
      - The slowest state alone is written only where every legal state agrees within the arc bound at every
        entry. Otherwise the per-state tables are written with ``when`` as well.
      - ``choose_states`` in ``emberlib/characterise.py``, tested with unequal states in both orders
-       (``tests/test_characterise.py``). The first cell with more than one legal state is sg13g2_dfrbp_2.
+       (``test_states_apart_write_per_state`` in ``tests/test_characterise.py``) and written with ``when``
+       (``test_per_state_arc`` in ``tests/test_liberty.py``). Both arcs of sg13g2_dlhq_1 have one legal state;
+       the first cell with more is sg13g2_dfrbp_2.
    * - R11
      - high
      - A flop hold trial that only checks that Q keeps its old level misses the harder case, where Q must switch
@@ -142,9 +148,10 @@ Findings during the build
      - high
      - The planned maximum step of about 20 ps put the rise slew of sg13g2_dlhq_1 at 1 fF 5.7 ps (22%) high on a
        trial deck at slow_1p08V_150C, against a 0.1 ps run.
-     - A maximum step of 2 ps (0.06 ps worst difference on the same trial deck). The release budget grows with it,
-       and ``reports/performance.md`` records the measured cost.
-     - ``tests/test_timestep.py``.
+     - A maximum step of 1.9 ps (0.06 ps worst difference on a GATE to Q deck at the largest slew; 2 ps gave the
+       same accuracy but hit ngspice's "timestep too small" at PWL corners). The release budget grows with it, and
+       ``reports/performance.md`` records the measured cost.
+     - ``test_design_step_against_reference`` in ``tests/test_timestep.py``.
    * - R15
      - high
      - Leakage read from a transient holds the charging current of floating stack nodes: 4225 pW against 2104 pW
@@ -152,5 +159,5 @@ Findings during the build
        failed on it.
      - A transient sets each state, and the operating point of each state is computed with the transient's node
        voltages as ``.nodeset``.
-     - ``signoff run signoff/sample.toml`` (leakage items of ``arcs``) and a second simulation in
-       ``tests/test_measure.py``.
+     - ``signoff run signoff/sample.toml`` (leakage items of ``arcs``) and a second simulation with hand-picked
+       nodesets in ``tests/test_leakage.py``.

@@ -64,16 +64,17 @@ slew).
 Time step
 ~~~~~~~~~
 
-The transient runs with ``.tran 2p STOP 0 2p``. We first tried a maximum step of 20 ps, as the architecture
+The transient runs with ``.tran 1.9p STOP 0 1.9p``. We first tried a maximum step of 20 ps, as the architecture
 proposed, on a D to Q trial deck at slow_1p08V_150C (1 fF and 300 fF loads, 31 ps input ramp) and compared it
 with a run at 0.1 ps. At the 1 fF load the output edge is only 26 ps (20% to 80%) wide, and linear interpolation
 between 20 ps points put the rise slew 5.7 ps (22%) high. At 5 ps the worst difference was still 0.29 ps, and at
-2 ps it was 0.06 ps (fall slew at 1 fF). ``tests/test_timestep.py`` keeps that comparison within 0.1 ps for the
-delay and capacitance templates.
+2 ps it was 0.06 ps (fall slew at 1 fF). On the GATE to Q deck at the largest slew, 1.9 ps gave 0.06 ps at worst.
+``tests/test_timestep.py`` keeps that comparison within 0.1 ps for the delay and capacitance templates.
 
-ngspice occasionally stops with "timestep too small" right at a PWL corner when the maximum step is 2 ps. The
-runner then runs the deck once more with the step halved, as it does for any run that does not converge, and the
-summary counts such retries.
+The step is 1.9 ps rather than 2 ps because of an ngspice hazard we have not traced to its cause. With a 2 ps step,
+a run sometimes stopped with "timestep too small" (a step of 2.5e-24 s) exactly at a PWL corner, at 16.179 ns on
+that GATE to Q deck and at 6 ns on a sg13g2_dfrbp_2 trial, and both ran through at 1.9 ps. A run that still does
+not converge is run once more with the step halved, and the summary counts such retries.
 
 Measurement
 -----------

@@ -75,8 +75,8 @@ def parse_step(text, inputs, where):
 def parse_sequence(steps, inputs, where, measured):
     parsed = [parse_step(text, inputs, f"{where} step {number + 1}") for number, text in enumerate(steps)]
     marks = [(n, pin) for n, step in enumerate(parsed) for pin, (_, mark) in step.items() if mark]
-    if measured and (len(marks) != 1 or marks[0][0] != len(parsed) - 1):
-        raise CellError(f"{where}: exactly one edge, in the last step, must carry the mark *")
+    if measured and (len(marks) != 1 or marks[0][0] != len(parsed) - 1 or len(parsed) < 2):
+        raise CellError(f"{where}: exactly one edge, in the last step and after a set-up step, must carry the mark *")
     if not measured and marks:
         raise CellError(f"{where}: a set-up sequence has no measured edge")
     return parsed
@@ -141,6 +141,9 @@ def _cell(name, entry, kit, path):
             states.append(ArcState(state.get("when", ""), sequences["rise"], sequences["fall"]))
         if not states:
             raise CellError(f"{label}: no side state")
+        whens = [state.when for state in states]
+        if len(states) > 1 and (not all(whens) or len(set(whens)) != len(whens)):
+            raise CellError(f"{label}: with more than one side state, each needs its own when")
         cell.arcs.append(Arc(arc["pin"], arc["related"], arc["timing_type"], arc["timing_sense"], states))
     cell.constraints = list(entry.get("constraint", []))
     for number, group in enumerate(entry.get("capacitance", [])):
@@ -149,6 +152,8 @@ def _cell(name, entry, kit, path):
             raise CellError(f"{label}: {group.get('pin')} is not an input")
         states = []
         for state in group.get("states", []):
+            if not state.get("setup"):
+                raise CellError(f"{label} {state.get('name')}: empty set-up")
             setup = parse_sequence(state["setup"], inputs, f"{label} {state.get('name')}", measured=False)
             if _level_after(setup, group["pin"]) != 0:
                 raise CellError(f"{label} {state.get('name')}: the set-up must leave {group['pin']} low")

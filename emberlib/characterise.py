@@ -17,7 +17,7 @@ SETTLE_NS = 1.0
 DELAY_WINDOW_NS = 4.5
 CHARGE_WINDOW_NS = 1.0
 TAIL_NS = 0.1
-MAX_STEP = "2p"
+MAX_STEP = "1.9p"
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 GROUPS = ("arcs", "capacitance", "leakage")
 

@@ -8,6 +8,9 @@ from pathlib import Path
 from . import EmberError
 from .kit import library_sections
 
+# SG13G2 Process Specification, section 1.2: temperature coefficients extracted for -40 C < T < 125 C
+MODEL_TEMPERATURES = (-40.0, 125.0)
+SECTIONS = {"ss": "wcs", "tt": "typ", "ff": "bcs"}
 NAME = re.compile(r"^(slow|typ|fast)_(\d+)p(\d+)V_(m?\d+)C$")
 PROCESS = {"slow": "ss", "typ": "tt", "fast": "ff"}
 
@@ -34,7 +37,8 @@ class Corner:
 
     @property
     def extrapolated(self):
-        return "extrapolated" in self.role
+        low, high = MODEL_TEMPERATURES
+        return not low <= self.temp <= high
 
 
 def load_corners(path="corners.toml", kit=None):
@@ -74,6 +78,12 @@ def _check(corner, path):
         raise CornerError(f"{path}: {corner.name} has vdd {corner.vdd}")
     if float(temp.replace("m", "-")) != corner.temp:
         raise CornerError(f"{path}: {corner.name} has temp {corner.temp}")
+    if corner.res != f"res_{SECTIONS[corner.process]}" or corner.cap != f"cap_{SECTIONS[corner.process]}":
+        raise CornerError(f"{path}: {corner.name} takes {corner.res} and {corner.cap}, not the "
+                          f"{SECTIONS[corner.process]} sections of its process")
+    if ("extrapolated" in corner.role) != corner.extrapolated:
+        raise CornerError(f"{path}: {corner.name} at {corner.temp:g} C has role {corner.role!r}, but the models cover "
+                          f"{MODEL_TEMPERATURES[0]:g} C to {MODEL_TEMPERATURES[1]:g} C")
 
 
 def check_against_kit(corners, kit):

@@ -99,6 +99,8 @@ def stimulus(sequences, inputs, vdd, fast_ramp, measured_ramp, settle, window):
             length = settle
             for pin, (level, mark) in step.items():
                 if mark:
+                    if first:
+                        raise DeckError(f"the measured edge of {pin} is in the first step, which holds from time zero")
                     if level == levels[pin]:
                         raise DeckError(f"the measured step leaves {pin} at {level}")
                     marks.append(Edge(pin, level == 1, time, measured_ramp[level == 1]))

@@ -108,6 +108,8 @@ def timing_groups(arc):
     groups = []
     names = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
     variants = [(None, arc["plain"])]
+    if arc["per_state"] and not all(state["when"] for state in arc["states"]):
+        raise LibertyError(f"{arc['related']} to {arc['pin']}: a per-state table needs a when in every state")
     if arc["per_state"]:
         variants += [(state["when"], {"rise": index, "fall": index})
                      for index, state in enumerate(arc["states"])]
@@ -206,7 +208,8 @@ def write_cell_library(path, cell, corner, tables, header, kit, command):
     notes = [
         f"Generated file: written by emberlib ({command}). Do not edit; characterise again instead.",
         role_text(corner),
-        f"Run {tables['run']['digest']}: {tables['run']['decks']} ngspice decks, {ngspice_version()}, kit {kit.name}, "
+        f"Run {tables['run']['digest']}: {tables['run']['decks']} ngspice decks, {ngspice_version().split(' :')[0]}, "
+        f"kit {kit.name}, "
         f"sections {corner.mos}, {corner.res}, {corner.cap}, plain cell netlists.",
         f"Header attributes are copied from the kit's shipped {corner.header} Liberty.",
     ] + state_notes(tables)

@@ -10,7 +10,6 @@ import subprocess
 import sys
 import time
 from dataclasses import dataclass, field
-from functools import lru_cache
 from pathlib import Path
 
 from joblib import Parallel, delayed
@@ -57,20 +56,20 @@ class Deck:
             raise RunError(f"{self.name}: the deck's control block holds a run, which simulates twice in batch mode")
 
 
-@lru_cache(maxsize=None)
-def _file_digest(path, size, mtime):
+def digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def digest(path):
-    stat = Path(path).stat()
-    return _file_digest(str(path), stat.st_size, stat.st_mtime_ns)
+def cache_key(text, kit, may_fail=(), vectors=()):
+    """SHA-256 over the deck, every file it reads, the .spiceinit, the OSDI files and the ngspice version.
 
-
-def cache_key(text, kit):
-    """SHA-256 over the deck, every file it reads, the .spiceinit, the OSDI files and the ngspice version."""
+    The measures a deck may fail and the vectors it logs are part of the key too, because they change
+    what a stored result means.
+    """
     key = hashlib.sha256()
     key.update(b"deck\0" + text.encode())
+    key.update(b"\0may_fail\0" + ",".join(sorted(may_fail)).encode())
+    key.update(b"\0vectors\0" + ",".join(vectors).encode())
     for path in files_read(text, kit.source_path()):
         key.update(f"\0file {path.name}\0{digest(path)}".encode())
     key.update(b"\0spiceinit\0" + kit.spiceinit.read_bytes())
@@ -145,6 +144,13 @@ def parse_raw(path, names):
     return {name: table[name.lower()] for name in ("time",) + tuple(names)}, None
 
 
+def single_threaded(cpu, wall):
+    """A run counts as single-threaded while its CPU time stays within 1.1 times its wall time."""
+    if wall <= 0:
+        raise RunError(f"wall time {wall} s is not positive")
+    return cpu <= CPU_OVER_WALL * wall
+
+
 def _halve_step(text):
     match = TRAN.search(text)
     if not match:
@@ -200,8 +206,8 @@ def simulate(deck, kit, runs):
                 continue
         if code != 0:
             error = f"ngspice exited with {code}"
-        elif cpu > CPU_OVER_WALL * wall:
-            error = f"CPU over wall is {cpu / wall:.2f}, above {CPU_OVER_WALL}: ngspice ran more than one thread"
+        elif not single_threaded(cpu, wall):
+            error = f"CPU over wall is {cpu / wall:.3f}, above {CPU_OVER_WALL}: ngspice ran more than one thread"
         else:
             result, error = parse_output(deck, output)
             if error is None and deck.vectors:
@@ -256,7 +262,7 @@ def run(decks, workers=None, cache="build/cache", runs="build/runs", kit=None, s
     """Measures for every deck, in order; raises RunError naming each failed deck."""
     kit = kit or find_kit()
     stats = stats if stats is not None else RunStats()
-    keys = [cache_key(deck.text, kit) for deck in decks]
+    keys = [cache_key(deck.text, kit, deck.may_fail, deck.vectors) for deck in decks]
     results = [_load(cache, key) for key in keys]
     todo = [index for index, result in enumerate(results) if result is None]
     for index, result in enumerate(results):

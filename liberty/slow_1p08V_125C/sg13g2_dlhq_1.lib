@@ -3,8 +3,8 @@
  * --corner slow_1p08V_125C). Do not edit; characterise again instead.
  * Corner slow_1p08V_125C (shipped, low-supply edge): the kit ships this corner, so its tables are
  * compared with ours.
- * Run 370d9e55176a7040: 18 ngspice decks, ngspice-45 : Circuit level simulation program, kit
- * ihp-sg13g2, sections mos_ss, res_wcs, cap_wcs, plain cell netlists.
+ * Run a34126ce000201b1: 18 ngspice decks, ngspice-45, kit ihp-sg13g2, sections mos_ss, res_wcs,
+ * cap_wcs, plain cell netlists.
  * Header attributes are copied from the kit's shipped slow_1p08V_125C Liberty.
  * D-Q rise: the plain table holds state 1 of 1 (GATE), the only legal state.
  * D-Q fall: the plain table holds state 1 of 1 (GATE), the only legal state.
@@ -96,9 +96,9 @@ library (emberlib_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.0026543;
-      rise_capacitance : 0.00265319;
-      fall_capacitance : 0.0026543;
+      capacitance : 0.00265514;
+      rise_capacitance : 0.00265514;
+      fall_capacitance : 0.00265425;
       max_transition : 2.5074;
     }
     pin (GATE) {
@@ -106,9 +106,9 @@ library (emberlib_slow_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00305869;
-      rise_capacitance : 0.00305711;
-      fall_capacitance : 0.00305869;
+      capacitance : 0.00305856;
+      rise_capacitance : 0.00305681;
+      fall_capacitance : 0.00305856;
       max_transition : 2.5074;
     }
     pin (Q) {
@@ -125,52 +125,52 @@ library (emberlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.259435, 0.361919, 0.42957, 0.541054, 0.727486, 1.03807, 1.55562", \
-            "0.294031, 0.396517, 0.464165, 0.57565, 0.762081, 1.07266, 1.59021", \
-            "0.324776, 0.427263, 0.494911, 0.606395, 0.792827, 1.10341, 1.62096", \
-            "0.371411, 0.473899, 0.541545, 0.653031, 0.839462, 1.15004, 1.6676", \
-            "0.438126, 0.540612, 0.608263, 0.71975, 0.906184, 1.21676, 1.73432", \
-            "0.531477, 0.633967, 0.70162, 0.813112, 0.999549, 1.31013, 1.82769", \
-            "0.66115, 0.763694, 0.831357, 0.94286, 1.12931, 1.4399, 1.95746" \
+            "0.259436, 0.361921, 0.429571, 0.541056, 0.727487, 1.03807, 1.55562", \
+            "0.294028, 0.396515, 0.464164, 0.575648, 0.76208, 1.07266, 1.59021", \
+            "0.324775, 0.427261, 0.49491, 0.606394, 0.792825, 1.1034, 1.62096", \
+            "0.37141, 0.473898, 0.541544, 0.65303, 0.839462, 1.15004, 1.6676", \
+            "0.438125, 0.540612, 0.608262, 0.719749, 0.906183, 1.21676, 1.73432", \
+            "0.531476, 0.633967, 0.70162, 0.813111, 0.999549, 1.31013, 1.82769", \
+            "0.661152, 0.763698, 0.831359, 0.942862, 1.12931, 1.4399, 1.95746" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0253396, 0.158002, 0.25407, 0.413283, 0.680056, 1.12476, 1.86594", \
-            "0.0253473, 0.158001, 0.25407, 0.413282, 0.680054, 1.12475, 1.86594", \
-            "0.0253445, 0.158004, 0.25407, 0.413283, 0.680056, 1.12476, 1.86594", \
-            "0.0253688, 0.158005, 0.254069, 0.413283, 0.680057, 1.12476, 1.86594", \
-            "0.0253668, 0.158006, 0.254072, 0.413284, 0.680057, 1.12476, 1.86594", \
-            "0.0254201, 0.15801, 0.254074, 0.413285, 0.680057, 1.12476, 1.86594", \
-            "0.0257169, 0.158037, 0.254086, 0.41329, 0.680059, 1.12476, 1.86594" \
+            "0.0253543, 0.158, 0.254069, 0.413283, 0.680056, 1.12476, 1.86594", \
+            "0.0253545, 0.158002, 0.254069, 0.413283, 0.680054, 1.12475, 1.86594", \
+            "0.0253399, 0.158001, 0.25407, 0.413283, 0.680056, 1.12476, 1.86594", \
+            "0.0253491, 0.158006, 0.254071, 0.413282, 0.680057, 1.12476, 1.86594", \
+            "0.0253744, 0.158006, 0.254071, 0.413282, 0.680057, 1.12476, 1.86594", \
+            "0.0254319, 0.15801, 0.254073, 0.413283, 0.680057, 1.12476, 1.86594", \
+            "0.0256974, 0.158037, 0.254085, 0.413289, 0.680058, 1.12476, 1.86594" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.225657, 0.316456, 0.374026, 0.468803, 0.627249, 0.89113, 1.32229", \
-            "0.259765, 0.350563, 0.408133, 0.50291, 0.661355, 0.925247, 1.35776", \
-            "0.289852, 0.38065, 0.438219, 0.532997, 0.691443, 0.955343, 1.38899", \
-            "0.334251, 0.425056, 0.482628, 0.577406, 0.735853, 0.999765, 1.43517", \
-            "0.394715, 0.485531, 0.543106, 0.637887, 0.796336, 1.06026, 1.49782", \
-            "0.473613, 0.564468, 0.622051, 0.716838, 0.875291, 1.13922, 1.57843", \
-            "0.572159, 0.663147, 0.720748, 0.815546, 0.974007, 1.23794, 1.67769" \
+            "0.22566, 0.316458, 0.374028, 0.468804, 0.627251, 0.891131, 1.32229", \
+            "0.259763, 0.350562, 0.408131, 0.502908, 0.661354, 0.925246, 1.35776", \
+            "0.28985, 0.380649, 0.438218, 0.532996, 0.691442, 0.955342, 1.38898", \
+            "0.33425, 0.425053, 0.482625, 0.577404, 0.735851, 0.999763, 1.43517", \
+            "0.394714, 0.48553, 0.543106, 0.637886, 0.796335, 1.06026, 1.49782", \
+            "0.473612, 0.564468, 0.62205, 0.716837, 0.87529, 1.13922, 1.57843", \
+            "0.572158, 0.663147, 0.720747, 0.815546, 0.974006, 1.23794, 1.67769" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0230049, 0.128498, 0.204714, 0.331508, 0.544127, 0.898569, 1.48933", \
-            "0.0230016, 0.128495, 0.204715, 0.331512, 0.544129, 0.89857, 1.48933", \
-            "0.0230044, 0.128495, 0.204716, 0.331512, 0.544128, 0.898569, 1.48933", \
-            "0.0230127, 0.1285, 0.204714, 0.331512, 0.544129, 0.898569, 1.48933", \
-            "0.0230518, 0.128509, 0.204718, 0.331511, 0.544129, 0.898569, 1.48933", \
-            "0.0231521, 0.128523, 0.204723, 0.331512, 0.544129, 0.898569, 1.48933", \
-            "0.0234136, 0.128577, 0.204744, 0.331519, 0.544131, 0.898569, 1.48932" \
+            "0.0229788, 0.128496, 0.204715, 0.331511, 0.544128, 0.898569, 1.48933", \
+            "0.0229968, 0.128494, 0.204714, 0.331511, 0.544129, 0.898569, 1.48933", \
+            "0.0230052, 0.128495, 0.204714, 0.331511, 0.544129, 0.898569, 1.48933", \
+            "0.0230082, 0.128498, 0.204716, 0.331512, 0.544129, 0.898569, 1.48933", \
+            "0.0230493, 0.12851, 0.204718, 0.331511, 0.544129, 0.898569, 1.48933", \
+            "0.0231488, 0.128518, 0.204723, 0.331513, 0.544129, 0.898569, 1.48933", \
+            "0.0234188, 0.128576, 0.204746, 0.331518, 0.54413, 0.898569, 1.48932" \
           );
         }
       }
@@ -182,52 +182,52 @@ library (emberlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.226888, 0.329618, 0.397263, 0.508741, 0.695165, 1.00574, 1.52329", \
-            "0.261009, 0.363741, 0.431385, 0.542864, 0.729288, 1.03986, 1.55741", \
-            "0.291064, 0.393795, 0.46144, 0.572918, 0.759344, 1.06992, 1.58747", \
-            "0.33854, 0.441267, 0.508914, 0.620397, 0.806825, 1.1174, 1.63495", \
-            "0.407662, 0.510389, 0.578038, 0.68953, 0.875967, 1.18655, 1.70411", \
-            "0.503258, 0.60601, 0.673672, 0.785182, 0.971637, 1.28223, 1.7998", \
-            "0.625816, 0.728789, 0.796468, 0.908005, 1.09449, 1.40511, 1.92269" \
+            "0.226889, 0.329619, 0.397265, 0.508743, 0.695167, 1.00574, 1.52329", \
+            "0.261009, 0.363739, 0.431385, 0.542863, 0.729288, 1.03986, 1.55741", \
+            "0.291064, 0.393794, 0.461438, 0.572918, 0.759343, 1.06992, 1.58747", \
+            "0.338539, 0.441266, 0.508912, 0.620396, 0.806825, 1.1174, 1.63495", \
+            "0.407661, 0.510388, 0.578037, 0.68953, 0.875966, 1.18655, 1.70411", \
+            "0.503257, 0.60601, 0.673671, 0.785182, 0.971637, 1.28223, 1.7998", \
+            "0.62582, 0.728794, 0.796473, 0.90801, 1.09449, 1.40511, 1.92269" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0256728, 0.158015, 0.254071, 0.413282, 0.680055, 1.12475, 1.86594", \
-            "0.0256903, 0.158017, 0.254071, 0.413283, 0.680056, 1.12475, 1.86594", \
-            "0.0256757, 0.158019, 0.254072, 0.413284, 0.680057, 1.12476, 1.86594", \
-            "0.0257073, 0.158021, 0.254073, 0.413284, 0.680057, 1.12476, 1.86594", \
-            "0.0257791, 0.158027, 0.254076, 0.413284, 0.680057, 1.12476, 1.86594", \
-            "0.0260483, 0.158049, 0.254084, 0.413288, 0.680056, 1.12475, 1.86594", \
-            "0.0269994, 0.158138, 0.254124, 0.413303, 0.680063, 1.12476, 1.86595" \
+            "0.0256745, 0.158013, 0.25407, 0.413283, 0.680055, 1.12475, 1.86594", \
+            "0.0256784, 0.158014, 0.25407, 0.413282, 0.680056, 1.12476, 1.86594", \
+            "0.0256856, 0.158017, 0.254072, 0.413282, 0.680057, 1.12476, 1.86594", \
+            "0.0257105, 0.158018, 0.254073, 0.413283, 0.680057, 1.12476, 1.86594", \
+            "0.0257828, 0.158024, 0.254075, 0.413285, 0.680058, 1.12476, 1.86594", \
+            "0.0260803, 0.158049, 0.254084, 0.413287, 0.680056, 1.12475, 1.86594", \
+            "0.0270077, 0.158136, 0.254122, 0.413303, 0.680063, 1.12476, 1.86595" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.236154, 0.327312, 0.384879, 0.479654, 0.638099, 0.902022, 1.34122", \
-            "0.271335, 0.362493, 0.42006, 0.514835, 0.673279, 0.937203, 1.3765", \
-            "0.302535, 0.393694, 0.451261, 0.546036, 0.70448, 0.968404, 1.40778", \
-            "0.349304, 0.440466, 0.498032, 0.592807, 0.751251, 1.01517, 1.45467", \
-            "0.414308, 0.505472, 0.563039, 0.657813, 0.816257, 1.08018, 1.51982", \
-            "0.49781, 0.588983, 0.646549, 0.741324, 0.899768, 1.16369, 1.60344", \
-            "0.597548, 0.688743, 0.746312, 0.841086, 0.99953, 1.26345, 1.70324" \
+            "0.236155, 0.327314, 0.384881, 0.479656, 0.638101, 0.902024, 1.34123", \
+            "0.271334, 0.362492, 0.420059, 0.514834, 0.673279, 0.937202, 1.3765", \
+            "0.302532, 0.393692, 0.451259, 0.546034, 0.704478, 0.968402, 1.40777", \
+            "0.349303, 0.440464, 0.498031, 0.592805, 0.75125, 1.01517, 1.45466", \
+            "0.414307, 0.505471, 0.563038, 0.657812, 0.816256, 1.08018, 1.51982", \
+            "0.497816, 0.58899, 0.646556, 0.741331, 0.899774, 1.1637, 1.60344", \
+            "0.597542, 0.688739, 0.746307, 0.841082, 0.999526, 1.26345, 1.70323" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0237495, 0.128537, 0.204729, 0.331513, 0.544128, 0.898567, 1.48932", \
-            "0.0237449, 0.128539, 0.204729, 0.331513, 0.544128, 0.898566, 1.48933", \
-            "0.0237335, 0.128542, 0.204726, 0.331513, 0.544128, 0.898566, 1.48933", \
-            "0.0237506, 0.128539, 0.204729, 0.331513, 0.544128, 0.898567, 1.48933", \
-            "0.0237623, 0.128541, 0.204729, 0.331512, 0.544127, 0.898566, 1.48932", \
-            "0.0237772, 0.128544, 0.204731, 0.331513, 0.544127, 0.898566, 1.48932", \
-            "0.0237954, 0.128555, 0.204737, 0.331517, 0.544129, 0.898567, 1.48933" \
+            "0.0237401, 0.128537, 0.204728, 0.331513, 0.544128, 0.898567, 1.48933", \
+            "0.0237315, 0.128541, 0.204729, 0.331513, 0.544128, 0.898566, 1.48933", \
+            "0.0237414, 0.12854, 0.204727, 0.331512, 0.544128, 0.898567, 1.48933", \
+            "0.0237355, 0.128541, 0.204729, 0.331513, 0.544128, 0.898567, 1.48933", \
+            "0.0237478, 0.12854, 0.204727, 0.331512, 0.544127, 0.898567, 1.48933", \
+            "0.0237616, 0.128544, 0.204728, 0.331512, 0.544127, 0.898566, 1.48933", \
+            "0.0237986, 0.128555, 0.204737, 0.331516, 0.544129, 0.898567, 1.48933" \
           );
         }
       }

@@ -1,0 +1,70 @@
+import copy
+import dataclasses
+import shutil
+from functools import lru_cache
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from emberlib import characterise, runner
+from emberlib.header import matched_header
+from emberlib.kit import Kit, find_kit
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+CELL = "sg13g2_dlhq_1"
+HEADER_SOURCE = "slow_1p08V_125C"
+WORKERS = 2
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return find_kit()
+
+
+@pytest.fixture(scope="session")
+def header(kit):
+    return matched_header(kit, HEADER_SOURCE)
+
+
+@pytest.fixture(scope="session")
+def context_150(kit):
+    return characterise.Context(CELL, "slow_1p08V_150C", kit=kit, root=ROOT)
+
+
+@lru_cache(maxsize=None)
+def parsed(path):
+    path = Path(path)
+    assert path.exists(), f"{path} does not exist"
+    return parse_liberty(path.read_text())
+
+
+def shipped_library(kit, corner):
+    return parsed(str(kit.liberty(corner)))
+
+
+def copy_kit(kit, folder, parts):
+    """A kit under `folder`/ihp-sg13g2 that holds copies of the named parts of the real one."""
+    root = Path(folder) / kit.name
+    for part in parts:
+        shutil.copytree(kit.root / part, root / part, symlinks=True)
+    return Kit(kit.name, root)
+
+
+def with_corner(context, **changes):
+    other = copy.copy(context)
+    other.corner = dataclasses.replace(context.corner, **changes)
+    return other
+
+
+def spice_deck(name, body, measures=(), may_fail=()):
+    """A small deck around `body` with the control block every deck carries."""
+    lines = [f"* emberlib test {name}", *body, ".control", "set num_threads=1", ".endc", *measures, ".end", ""]
+    return runner.Deck(name, "\n".join(lines), may_fail=tuple(may_fail))
+
+
+def run_decks(decks, kit, folder, stats=None, runs="runs"):
+    folder = Path(folder)
+    return runner.run(decks, workers=WORKERS, cache=folder / "cache", runs=folder / runs, kit=kit, stats=stats,
+                      progress=False)

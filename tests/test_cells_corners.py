@@ -1,0 +1,150 @@
+import re
+import tomllib
+
+import pytest
+
+from emberlib.cells import CellError, load_cells
+from emberlib.corners import CornerError, load_corners
+from emberlib.kit import KitError, find_kit
+from conftest import CELL, HEADER_SOURCE, ROOT, shipped_library
+
+CELLS = ROOT / "cells.toml"
+
+
+def shipped_string(value):
+    return str(value).strip('"')
+
+
+# cells.toml against the kit
+
+def verilog_ports(kit, cell):
+    text = kit.verilog.read_text()
+    module = re.search(rf"^module {cell} \((.*?)\);(.*?)^endmodule", text, re.MULTILINE | re.DOTALL)
+    assert module, f"{cell} has no module in {kit.verilog}"
+    directions = {}
+    for direction, names in re.findall(r"^\s*(input|output)\s+([^;]+);", module.group(2), re.MULTILINE):
+        for name in names.split(","):
+            directions[name.strip()] = direction
+    ports = [port.strip() for port in module.group(1).split(",")]
+    return ports, directions
+
+
+def test_ports_match_verilog(kit):
+    cell = load_cells(kit, CELLS, [CELL])[CELL]
+    ports, directions = verilog_ports(kit, CELL)
+    assert sorted(cell.ports) == sorted(ports + ["VDD", "VSS"])
+    assert sorted(cell.outputs) == sorted(port for port in ports if directions[port] == "output")
+    assert sorted(cell.inputs) == sorted(port for port in ports if directions[port] == "input")
+
+
+def test_functions_match_shipped(kit):
+    cell = load_cells(kit, CELLS, [CELL])[CELL]
+    shipped = shipped_library(kit, HEADER_SOURCE).get_group("cell", CELL)
+    for pin, function in cell.outputs.items():
+        assert shipped_string(shipped.get_group("pin", pin)["function"]) == function, pin
+    latch = shipped.get_group("latch")
+    assert [str(name) for name in latch.args] == cell.latch["state"]
+    for key in ("data_in", "enable"):
+        assert shipped_string(latch[key]) == cell.latch[key], key
+
+
+# garbled cells.toml
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"D=1*"', '"D=2*"', r"step word 'D=2\*' is not PIN=0 or PIN=1"),
+    ('"D=1*"', '"E=1*"', "E is not an input"),
+    ('rise = ["GATE=1 D=0", "D=1*"]', 'rise = ["GATE=1* D=0", "D=1*"]', "exactly one edge, in the last step"),
+    ('rise = ["GATE=1 D=0", "D=1*"]', 'rise = ["GATE=1 D=0", "GATE=0*"]', "the measured edge is on GATE, not D"),
+    ('{ name = "GATE high", setup = ["GATE=1 D=0"] }', '{ name = "GATE high", setup = ["GATE=1 D=1"] }',
+     "the set-up must leave D low"),
+    ('when = "D&GATE&Q"\nsetup = ["GATE=1 D=1"]', 'when = "D&GATE&Q"\nsetup = ["GATE=1 D=1*"]',
+     "a set-up sequence has no measured edge"),
+    ('footprint = "dlhq"', 'footprint = "dlhq', "does not parse"),
+])
+def test_garbled_cells(kit, tmp_path, old, new, message):
+    text = CELLS.read_text()
+    assert old in text, old
+    path = tmp_path / "cells.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(CellError, match=message):
+        load_cells(kit, path, [CELL])
+
+
+def test_missing_cells_file(kit, tmp_path):
+    with pytest.raises(CellError, match="absent.toml does not exist"):
+        load_cells(kit, tmp_path / "absent.toml")
+
+
+# corners.toml
+
+def test_corners_match_limits(kit):
+    corners = load_corners(ROOT / "corners.toml", kit)
+    limits = tomllib.loads((ROOT / "signoff" / "emberlib.limits.toml").read_text())["corner"]
+    assert len(corners) == 13
+    assert sorted(corners) == sorted(limit["name"] for limit in limits)
+    for limit in limits:
+        corner = corners[limit["name"]]
+        expected = (limit["process"], limit["vdd"], limit["temp"], "res_" + limit.get("res", "typ"),
+                    "cap_" + limit.get("cap", "typ"))
+        assert (corner.process, corner.vdd, corner.temp, corner.res, corner.cap) == expected, corner.name
+
+
+BASE = {"name": "slow_1p08V_150C", "process": "ss", "mos": "mos_ss", "res": "res_wcs", "cap": "cap_wcs",
+        "vdd": 1.08, "temp": 150, "header": "slow_1p08V_125C", "role": "new, extrapolated"}
+
+
+def one_corner(tmp_path, **changes):
+    entry = {**BASE, **changes}
+    lines = ["[[corner]]"] + [f"{key} = {value!r}".replace("'", '"') for key, value in entry.items()]
+    path = tmp_path / "corners.toml"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_one_corner_loads(kit, tmp_path):
+    corner = load_corners(one_corner(tmp_path), kit)["slow_1p08V_150C"]
+    assert corner.extrapolated and not corner.shipped
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"mos": "mos_ff"}, "has process ss and section mos_ff"),
+    ({"res": "res_wxs"}, "takes res_wxs and cap_wcs, not the wcs sections of its process"),
+    ({"cap": "cap_bcs"}, "takes res_wcs and cap_bcs, not the wcs sections of its process"),
+    ({"header": "typ_1p20V_150C"}, "header source typ_1p20V_150C is not a shipped corner"),
+    ({"vdd": 1.081}, "has vdd 1.081"),
+    ({"temp": 125}, "has temp 125"),
+    ({"role": "shipped"}, "has role 'shipped', but the models cover -40 C to 125 C"),
+    ({"name": "slow_1p08V_125C", "temp": 125, "role": "new"}, "disagrees with the kit's shipped corners"),
+    ({"name": "slow_1.08V_150C"}, "does not follow the kit's pattern"),
+])
+def test_wrong_corner(kit, tmp_path, changes, message):
+    with pytest.raises(CornerError, match=message):
+        load_corners(one_corner(tmp_path, **changes), kit)
+
+
+def test_missing_or_garbled_corners(tmp_path):
+    with pytest.raises(CornerError, match="absent.toml does not exist"):
+        load_corners(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[corner]]\nname = \n")
+    with pytest.raises(CornerError, match="does not parse"):
+        load_corners(garbled)
+
+
+# kit
+
+def test_unknown_kit():
+    with pytest.raises(KitError, match="'nokit' is not supported"):
+        find_kit("nokit")
+
+
+def test_kit_needs_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(KitError, match="PDK_ROOT is not set"):
+        find_kit()
+
+
+def test_kit_incomplete(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match="kit ihp-sg13g2 is incomplete .* missing .*sg13g2_stdcell.spice"):
+        find_kit()

@@ -1,0 +1,159 @@
+import pytest
+
+from emberlib.characterise import (CharacteriseError, arc_bound, capacitance_values, choose_states, largest,
+                                   leakage_values, slowest)
+from emberlib.decks import DeckError, Edge, stimulus
+
+NS = 1e-9
+
+
+# slowest and largest
+
+def test_slowest_either_order():
+    assert slowest([1.0, 2.0], key=lambda value: value) == 1
+    assert slowest([2.0, 1.0], key=lambda value: value) == 0
+
+
+def test_slowest_tie_takes_first():
+    candidates = [("a", 2.0), ("b", 2.0), ("c", 1.0)]
+    assert slowest(candidates, key=lambda candidate: candidate[1]) == 0
+
+
+def test_largest_either_order():
+    assert largest([0.0026, 0.0031]) == 0.0031
+    assert largest([0.0031, 0.0026]) == 0.0031
+
+
+def test_empty_lists_fail():
+    with pytest.raises(CharacteriseError, match="no candidate"):
+        slowest([], key=lambda value: value)
+    with pytest.raises(CharacteriseError, match="no value"):
+        largest([])
+
+
+def charges(rise_femto, fall_femto, vdd):
+    result = {}
+    for number, (rise, fall) in enumerate(zip(rise_femto, fall_femto), 1):
+        result[f"qr{number}"] = -rise * 1e-15 * vdd
+        result[f"qf{number}"] = fall * 1e-15 * vdd
+    return result
+
+
+def test_capacitance_takes_the_largest_state(context_150):
+    group = {"pin": "D", "states": [{"name": "first"}, {"name": "second"}]}
+    vdd = context_150.corner.vdd
+    for rise, fall in (([2.6, 2.8], [2.9, 2.7]), ([2.8, 2.6], [2.7, 2.9])):
+        values = capacitance_values(context_150, group, charges(rise, fall, vdd))
+        assert values["rise"] == pytest.approx(0.0028)
+        assert values["fall"] == pytest.approx(0.0029)
+        assert values["capacitance"] == pytest.approx(0.0029)
+
+
+def test_capacitance_must_be_positive(context_150):
+    group = {"pin": "D", "states": [{"name": "first"}, {"name": "second"}]}
+    result = charges([2.6, -0.1], [2.7, 2.7], context_150.corner.vdd)
+    with pytest.raises(CharacteriseError, match="pin D rise in state second: capacitance .* is not positive"):
+        capacitance_values(context_150, group, result)
+
+
+def test_leakage_must_be_positive(context_150):
+    result = {f"i{number}": -1e-6 for number in range(1, len(context_150.cell.leakage) + 1)}
+    assert all(state["value"] > 0 for state in leakage_values(context_150, result))
+    result["i2"] = 1e-9
+    with pytest.raises(CharacteriseError, match="leakage in state !D&!GATE&Q is .* not positive"):
+        leakage_values(context_150, result)
+
+
+# per-state tables
+
+def state(rise, fall=0.5, when=""):
+    """A 2x2 table set whose rise entries are `rise` plus a fixed spread."""
+    spread = [[0.0, 0.1], [0.2, 0.3]]
+    table = lambda base: [[base + step for step in row] for row in spread]
+    return {"when": when, "cell_rise": table(rise), "rise_transition": table(0.1),
+            "cell_fall": table(fall), "fall_transition": table(0.1)}
+
+
+def test_states_apart_write_per_state():
+    fast, slow = state(1.0, fall=0.6), state(1.06, fall=0.5)
+    plain, per_state = choose_states([fast, slow], NS)
+    assert per_state is True
+    assert plain == {"rise": 1, "fall": 0}
+    plain, per_state = choose_states([slow, fast], NS)
+    assert per_state is True
+    assert plain == {"rise": 0, "fall": 1}
+
+
+def test_states_within_bound():
+    plain, per_state = choose_states([state(1.0), state(1.04)], NS)
+    assert per_state is False
+    assert plain["rise"] == 1
+
+
+def test_one_state():
+    assert choose_states([state(1.0)], NS) == ({"rise": 0, "fall": 0}, False)
+
+
+@pytest.mark.parametrize("low, high, agree", [
+    (1.0, 1.0520, True),    # 5% of 1.0520 is 52.6 ps
+    (1.0, 1.0530, False),   # 5% of 1.0530 is 52.65 ps
+    (0.010, 0.0119, True),  # 2 ps beats 5% of 11.9 ps
+    (0.010, 0.0121, False),
+])
+def test_arc_bound_limits(low, high, agree):
+    assert arc_bound(low, high) == arc_bound(high, low)
+    assert (high - low <= arc_bound(low, high)) is agree
+    single = lambda value: {"when": "", **{name: [[value]] for name in
+                                          ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}}
+    for states in ([single(low), single(high)], [single(high), single(low)]):
+        assert choose_states(states, NS)[1] is (not agree)
+
+
+def test_arc_bound_values():
+    assert arc_bound(1.0, 0.5) == pytest.approx(0.05)
+    assert arc_bound(0.01, 0.02) == pytest.approx(0.002)
+    assert arc_bound(10.0, 20.0, time_unit_s=1e-12) == pytest.approx(2.0)
+
+
+# stimulus
+
+INPUTS = ["D", "GATE"]
+FAST = {True: 0.05, False: 0.04}
+MEASURED = {True: 0.2, False: 0.1}
+
+
+def build(sequences, fast=FAST, settle=1.0):
+    return stimulus(sequences, INPUTS, 1.0, fast, MEASURED, settle, 2.0)
+
+
+def test_short_sequence():
+    rise = [{"GATE": (1, False), "D": (0, False)}, {"GATE": (0, False)}, {"D": (1, True)}]
+    fall = [{"D": (0, True)}]
+    points, marks, stop = build([rise, fall])
+    assert points == {"D": [(0.0, 0.0), (2.0, 0.0), (2.2, 1.0), (4.2, 1.0), (4.3, 0.0)],
+                      "GATE": [(0.0, 1.0), (1.0, 1.0), (1.04, 0.0)]}
+    assert marks == [Edge("D", True, 2.0, 0.2), Edge("D", False, 4.2, 0.1)]
+    assert stop == pytest.approx(6.3)
+
+
+def test_first_step_holds_from_zero():
+    points, marks, _ = build([[{"GATE": (1, False), "D": (1, False)}, {"GATE": (0, True)}]])
+    assert points["D"] == [(0.0, 1.0)]
+    assert points["GATE"] == [(0.0, 1.0), (1.0, 1.0), (1.1, 0.0)]
+    assert marks == [Edge("GATE", False, 1.0, 0.1)]
+
+
+def test_measured_step_must_move_the_pin():
+    with pytest.raises(DeckError, match="the measured step leaves D at 0"):
+        build([[{"GATE": (1, False)}, {"D": (0, True)}]])
+
+
+def test_measured_edge_in_first_step_fails():
+    with pytest.raises(DeckError):
+        build([[{"D": (1, True)}]])
+
+
+def test_setup_ramp_must_fit_the_step():
+    build([[{"GATE": (1, False)}, {"D": (1, True)}]], fast={True: 0.99, False: 0.04})
+    with pytest.raises(DeckError, match="does not fit a 1.0 ns step"):
+        build([[{"GATE": (1, False)}, {"D": (1, True)}]], fast={True: 1.01, False: 0.04})
