@@ -11,7 +11,7 @@ FIRST_CORNER := slow_1p08V_150C
 cells = $(foreach cell,$(1),--cell $(cell))
 corners = $(foreach corner,$(1),--corner $(corner))
 
-.PHONY: all setup liberty sample merge check test unit signoff report pending fault-tables clean
+.PHONY: all setup liberty sample merge check map test unit signoff report pending fault-tables clean
 
 all: setup
 	$(EMBERLIB) characterise $(call cells,sg13g2_dlhq_1) --corner $(FIRST_CORNER) --out liberty
@@ -49,6 +49,11 @@ check: setup
 	$(EMBERLIB) check-capacitance $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) \
 	    --liberty build/liberty --report build/reports/capacitance-check.md
 
+# Yosys maps a latch stage onto every merged sample library
+map: setup
+	$(EMBERLIB) map --design designs/latch_stage.v --top latch_stage --expect sg13g2_dlhq_1=2 \
+	    $(foreach corner,$(SAMPLE_CORNERS),--liberty build/lib/$(corner)/emberlib_$(corner).lib)
+
 unit: setup
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q
 
@@ -63,13 +68,12 @@ pending:
 	@echo "signoff/pending (what is not built or not met yet):"
 	@sed 's/^/  /' signoff/pending
 
-# the pending list is printed before signoff, so CI shows it whatever the verdict
+# the pending list is printed first, so CI shows it whatever fails later
 test: setup
-	$(MAKE) --no-print-directory unit
-	$(MAKE) --no-print-directory sample
-	$(MAKE) --no-print-directory check
-	$(MAKE) --no-print-directory pending
-	$(MAKE) --no-print-directory signoff
+	@for stage in pending unit sample check map signoff; do \
+	    echo "[$$(date +%T)] make $$stage"; \
+	    $(MAKE) --no-print-directory $$stage || exit 1; \
+	done; echo "[$$(date +%T)] make test done"
 
 clean:
 	rm -rf build

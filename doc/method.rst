@@ -119,6 +119,13 @@ and signoff's ``arcs`` check caught it. We therefore set each state with a trans
 node at its end, and compute the operating point of each state with those voltages as ``.nodeset``
 (``leakage.sp``).
 
+Mapping
+-------
+
+``make map`` has Yosys synthesise ``designs/latch_stage.v`` (two transparent latch bits) and map it with
+``dfflibmap`` onto each merged sample library. The check passes only when the design holds exactly two
+sg13g2_dlhq_1 and no generic cell is left, so a library whose latch group Yosys cannot use fails CI.
+
 Runner and cache
 ----------------
 

@@ -8,6 +8,7 @@ from pathlib import Path
 from . import EmberError
 from .characterise import Context, characterise
 from .liberty import merge, write_cell_library
+from .mapping import map_design
 from .owncheck import capacitance_report, check_capacitance
 from .report import load_report, signoff_summary
 from .runner import RunStats
@@ -87,6 +88,18 @@ def command_report(arguments):
     print(text, end="")
 
 
+def command_map(arguments):
+    expected = {}
+    for item in arguments.expect:
+        name, _, count = item.partition("=")
+        if not count.isdigit():
+            raise EmberError(f"--expect {item!r} is not CELL=COUNT")
+        expected[name] = int(count)
+    for liberty in arguments.liberty:
+        counts = map_design(arguments.design, arguments.top, liberty, expected)
+        print(f"{arguments.design} mapped with {liberty}: " + ", ".join(f"{name} x{count}" for name, count in counts.items()))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m emberlib")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -119,6 +132,13 @@ def main(argv=None):
     summary_report.add_argument("--commit", required=True, help="the commit signoff ran on")
     summary_report.add_argument("--out")
     summary_report.set_defaults(handler=command_report)
+
+    mapping = commands.add_parser("map", help="map a small design with Yosys onto written libraries")
+    mapping.add_argument("--design", required=True)
+    mapping.add_argument("--top", required=True)
+    mapping.add_argument("--liberty", action="append", required=True)
+    mapping.add_argument("--expect", action="append", required=True, help="CELL=COUNT, every cell the map must give")
+    mapping.set_defaults(handler=command_map)
 
     arguments = parser.parse_args(argv)
     try:

@@ -19,7 +19,6 @@ CHARGE_WINDOW_NS = 1.0
 TAIL_NS = 0.1
 MAX_STEP = "1.9p"
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
-GROUPS = ("arcs", "capacitance", "leakage")
 
 
 class CharacteriseError(EmberError):

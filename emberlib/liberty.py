@@ -247,7 +247,7 @@ def merge(paths, out, corner):
         cells.append(body)
         run = re.search(r"Run ([0-9a-f]+):", text)
         sources.append(f"{path} (run {run.group(1) if run else 'unknown'})")
-    text = comment([f"Generated file: merged by emberlib (make merge) from " + ", ".join(sources) + "."])
+    text = comment(["Generated file: merged by emberlib (make merge) from " + ", ".join(sources) + "."])
     text += header + "".join(cells) + "}\n"
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -167,7 +167,7 @@ def worst_row(rows):
 
 def capacitance_report(rows, command):
     worst = worst_row(rows)
-    lines = [f"# Pin capacitance against a second simulation", "",
+    lines = ["# Pin capacitance against a second simulation", "",
              f"Made by `{command}`. The second deck ramps the pin at the second slew index and integrates the "
              "logged source current; the bound is 3% or 0.1 fF, whichever is larger.", "",
              "| cell | corner | pin | attribute | written (fF) | second (fF) | error (fF) | bound (fF) | result |",
