@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before design work against concrete failing cases, and later changes add their own rows.
+The findings below were raised against the plan before design work, each with a concrete failing case, and later
+changes add their own rows.
 Each row gives the case that failed, its severity, the fix, and the test or run that covers it. A row whose part is
 not built yet names the ``signoff/pending`` row that stands for it.
 

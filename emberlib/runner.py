@@ -199,12 +199,15 @@ def simulate(deck, kit, runs):
         outcome.wall += wall
         output = log.read_text(errors="replace")
         code = os.waitstatus_to_exitcode(status)
-        if NOT_CONVERGED.search(output) and attempt == 1:
+        converged = not NOT_CONVERGED.search(output)
+        if not converged and attempt == 1:
             halved = _halve_step(text)
             if halved:
                 text = halved
                 continue
-        if code != 0:
+        if not converged:
+            error = "did not converge" + (", also with the step halved" if attempt > 1 else "")
+        elif code != 0:
             error = f"ngspice exited with {code}"
         elif not single_threaded(cpu, wall):
             error = f"CPU over wall is {cpu / wall:.3f}, above {CPU_OVER_WALL}: ngspice ran more than one thread"
@@ -222,8 +225,6 @@ def simulate(deck, kit, runs):
         shutil.copyfile(folder / "deck.sp", kept.with_suffix(".sp"))
         outcome.error = f"{deck.name}: {error} (log {kept})"
         return outcome
-    outcome.error = f"{deck.name}: did not converge with the halved step"
-    return outcome
 
 
 def _store(cache, key, result):
@@ -264,18 +265,18 @@ def run(decks, workers=None, cache="build/cache", runs="build/runs", kit=None, s
     stats = stats if stats is not None else RunStats()
     keys = [cache_key(deck.text, kit, deck.may_fail, deck.vectors) for deck in decks]
     results = [_load(cache, key) for key in keys]
-    todo = [index for index, result in enumerate(results) if result is None]
+    to_run = [index for index, result in enumerate(results) if result is None]
     for index, result in enumerate(results):
         if result is not None:
             stats.add(decks[index], 0.0, 0)
     stats.decks += len(decks)
-    stats.cached += len(decks) - len(todo)
+    stats.cached += len(decks) - len(to_run)
     workers = workers or int(os.environ.get("EMBERLIB_WORKERS", 0)) or os.cpu_count()
     failures = []
-    if todo:
-        jobs = (delayed(simulate)(decks[index], kit, runs) for index in todo)
-        pool = Parallel(n_jobs=min(workers, len(todo)), backend="loky", return_as="generator")
-        for done, (index, outcome) in enumerate(zip(todo, pool(jobs)), 1):
+    if to_run:
+        jobs = (delayed(simulate)(decks[index], kit, runs) for index in to_run)
+        pool = Parallel(n_jobs=min(workers, len(to_run)), backend="loky", return_as="generator")
+        for done, (index, outcome) in enumerate(zip(to_run, pool(jobs)), 1):
             stats.core_seconds += outcome.cpu
             stats.retried += outcome.retried
             stats.add(decks[index], outcome.cpu, 1)
@@ -286,7 +287,7 @@ def run(decks, workers=None, cache="build/cache", runs="build/runs", kit=None, s
                 _store(cache, keys[index], outcome.measures)
                 results[index] = outcome.measures
             if progress and sys.stderr.isatty():
-                print(f"\r  decks: {done} run, {len(decks) - len(todo)} cached, {len(todo) - done} left ",
+                print(f"\r  decks: {done} run, {len(decks) - len(to_run)} cached, {len(to_run) - done} left ",
                       end="", file=sys.stderr, flush=True)
         if progress and sys.stderr.isatty():
             print(file=sys.stderr)

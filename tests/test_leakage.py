@@ -9,7 +9,7 @@ CORNER = "slow_1p08V_125C"
 
 
 def plain_operating_point(context, gate, data, nodeset, tmp_path):
-    """Supply power of one copy at its operating point, from a deck written here by hand."""
+    """Supply power of one copy at its operating point, from a deck that does not go through the templates."""
     vdd = context.corner.vdd
     lines = "\n".join(f".nodeset v(x1.{node})={value * vdd}" for node, value in nodeset.items())
     text = textwrap.dedent(f"""\

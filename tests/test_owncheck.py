@@ -115,7 +115,7 @@ def test_capacitance_judged_against_the_larger_edge():
     assert rows[0].second_ff == 2.7
 
 
-# charge over swing on a plain capacitor, by hand: 10 fF
+# charge over swing on a plain 10 fF capacitor
 
 @pytest.mark.slow
 def test_charge_measure_on_a_known_capacitor(tmp_path):

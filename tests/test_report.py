@@ -14,7 +14,7 @@ def report(items):
             "checks": {"arcs": {"status": "pass", "items": items}}}
 
 
-def test_error_by_hand_and_kind():
+def test_error_and_kind():
     errors = arc_errors(report([item("c/k/delay/D-Q/rise", 110.0, [100.0, 100.0]),
                                 item("c/k/slew/D-Q/rise/between", 95.0, [100.0])]))
     assert errors["delay on the grid"][0][1] == pytest.approx(10.0)
