@@ -1,12 +1,11 @@
 """Cell descriptions from cells.toml."""
 
 import re
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import EmberError
-from .kit import subckt_ports
+from .kit import read_toml, subckt_ports
 
 STEP = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=([01])(\*?)$")
 SUPPLIES = ("VDD", "VSS")
@@ -84,12 +83,7 @@ def parse_sequence(steps, inputs, where, measured):
 
 def load_cells(kit, path="cells.toml", names=None):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CellError(f"{path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CellError(f"{path} does not parse: {error}") from None
+    table = read_toml(path, CellError)
     cells = {}
     for name, entry in table.items():
         if names and name not in names:

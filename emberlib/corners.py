@@ -1,12 +1,11 @@
 """Operating points from corners.toml."""
 
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import EmberError
-from .kit import library_sections
+from .kit import library_sections, read_toml
 
 # SG13G2 Process Specification, section 1.2: temperature coefficients extracted for -40 C < T < 125 C
 MODEL_TEMPERATURES = (-40.0, 125.0)
@@ -43,12 +42,7 @@ class Corner:
 
 def load_corners(path="corners.toml", kit=None):
     path = Path(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise CornerError(f"{path} does not exist") from None
-    except tomllib.TOMLDecodeError as error:
-        raise CornerError(f"{path} does not parse: {error}") from None
+    table = read_toml(path, CornerError)
     corners = {}
     fields = set(Corner.__dataclass_fields__)
     for entry in table.get("corner", []):

@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -100,6 +101,17 @@ def find_kit(name=KIT):
     if missing:
         raise KitError("the kit's .spiceinit loads OSDI files that do not exist: " + ", ".join(missing))
     return kit
+
+
+def read_toml(path, error):
+    """A TOML file as a dict, or `error` naming the file when it is missing or does not parse."""
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise error(f"{path} does not exist") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path} does not parse: {problem}") from None
 
 
 def library_sections(path):

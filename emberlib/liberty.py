@@ -154,21 +154,13 @@ def cell_text(cell, tables, kit, header):
     for state in leakage:
         lines += ["    leakage_power () {", f'      when : "{state["when"]}";', f"      value : {number(state['value'])};",
                   '      related_pg_pin : "VDD";', "    }"]
-    if cell.latch:
-        latch = cell.latch
-        lines += [f"    latch ({','.join(latch['state'])}) {{", f'      data_in : "{latch["data_in"]}";',
-                  f'      enable : "{latch["enable"]}";']
-        for key in ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
-            if key in latch:
-                lines.append(f'      {key} : "{latch[key]}";')
-        lines.append("    }")
-    if cell.ff:
-        ff = cell.ff
-        lines += [f"    ff ({','.join(ff['state'])}) {{", f'      next_state : "{ff["next_state"]}";',
-                  f'      clocked_on : "{ff["clocked_on"]}";']
-        for key in ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
-            if key in ff:
-                lines.append(f'      {key} : "{ff[key]}";')
+    for kind, group, keys in (("latch", cell.latch, ("data_in", "enable")), ("ff", cell.ff, ("next_state", "clocked_on"))):
+        if not group:
+            continue
+        lines.append(f"    {kind} ({','.join(group['state'])}) {{")
+        for key in keys + ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+            if key in group:
+                lines.append(f'      {key} : "{group[key]}";')
         lines.append("    }")
     max_transition = header.attributes["default_max_transition"]
     for pin in cell.inputs:

@@ -1,6 +1,6 @@
 # Pin capacitance against a second simulation
 
-Made by `python -m emberlib check-capacitance --cell sg13g2_dlhq_1 --corner slow_1p08V_125C --corner slow_1p08V_150C --liberty build/liberty` in `make test` (CI on a clean clone, commit fa0f800). The second deck ramps the pin at the second slew index and integrates the logged source current; the bound is 3% or 0.1 fF, whichever is larger.
+Made by `python -m emberlib check-capacitance --cell sg13g2_dlhq_1 --corner slow_1p08V_125C --corner slow_1p08V_150C --liberty build/liberty` in `make test` (CI on a clean clone, commit 1050e94). The second deck ramps the pin at the second slew index and integrates the logged source current; the bound is 3% or 0.1 fF, whichever is larger.
 
 | cell | corner | pin | attribute | written (fF) | second (fF) | error (fF) | bound (fF) | result |
 |---|---|---|---|---|---|---|---|---|

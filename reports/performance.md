@@ -1,6 +1,6 @@
 # Performance
 
-Figures from `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit fa0f800, with the cache
+Figures from `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 1050e94, with the cache
 empty, unless a row says otherwise. Core-seconds are the CPU time of the ngspice runs as the runner counts it.
 
 ## Decks per table kind
@@ -10,16 +10,16 @@ fall sequence. sg13g2_dlhq_1 has two arcs with a 7 x 7 grid, so each corner take
 
 | corner | kind | decks | core-seconds |
 |---|---|---|---|
-| slow_1p08V_125C | delay (D to Q, GATE to Q) | 14 | 160.8 |
-| slow_1p08V_125C | capacitance (one per input pin) | 2 | 4.5 |
-| slow_1p08V_125C | leakage (state transient and operating points) | 2 | 3.2 |
-| slow_1p08V_150C | delay | 14 | 151.3 |
-| slow_1p08V_150C | capacitance | 2 | 3.9 |
+| slow_1p08V_125C | delay (D to Q, GATE to Q) | 14 | 160.6 |
+| slow_1p08V_125C | capacitance (one per input pin) | 2 | 3.7 |
+| slow_1p08V_125C | leakage (state transient and operating points) | 2 | 2.9 |
+| slow_1p08V_150C | delay | 14 | 163.7 |
+| slow_1p08V_150C | capacitance | 2 | 3.4 |
 | slow_1p08V_150C | leakage | 2 | 2.7 |
 
-sg13g2_dlhq_1 takes 168 core-seconds at slow_1p08V_125C and 158 at slow_1p08V_150C, within the design's 5
-core-minutes for one cell and corner. No run needed the retry with a halved step. The wall time was 92 s and 84 s
-on the two cores.
+sg13g2_dlhq_1 takes 167 core-seconds at slow_1p08V_125C and 170 at slow_1p08V_150C, within the design's 5
+core-minutes for one cell and corner. No run needed the retry with a halved step. The wall time was 92 s and 87 s
+on the two cores. The own capacitance check adds 2 decks a corner.
 
 The 1.9 ps maximum step (design review R14) sets this cost. On a two-copy D to Q trial deck, 20 ps ran in 0.28 s
 and 2 ps in 1.49 s, but 20 ps put the slew at 1 fF 22% high. The two-hour target for the full release was derived for
@@ -32,13 +32,18 @@ ngspice run (summary line `decks 18 (0 simulated, ... 18 cached)` at each corner
 
 ## CI on two cores
 
+The stage times come from the time stamps that `make test` prints.
+
 | stage | wall time |
 |---|---|
-| unit tests (137 tests, 53.7 s as pytest reports it) | about 1 min |
-| sample built afresh, both corners | 176 s |
-| signoff, of which the three planted faults | 187 s |
-| whole `.ci/run`, with the virtual environment created | 453 s |
+| virtual environment and Python packages | 16 s |
+| pending list and unit tests (143 tests, 62 s as pytest reports it) | 64 s |
+| sample built afresh, both corners | 182 s |
+| own capacitance check | 11 s |
+| Yosys mapping of the latch stage | below 1 s |
+| signoff, of which the three planted faults take 185 s | 189 s |
+| whole `.ci/run` | 461 s |
 
-The whole run took 453 s (7.6 minutes), against the design budget of 30 minutes and the specification's limit of
+The whole run took 461 s (7.7 minutes), against the design budget of 30 minutes and the specification's limit of
 60. Each fault's build remakes 9 decks (the 7 GATE to Q decks and the 2 leakage decks at slow_1p08V_150C), so the
 three faults cost about as much as the sample itself.

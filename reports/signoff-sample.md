@@ -1,6 +1,6 @@
 # Signoff of the CI sample
 
-Made by `python -m emberlib report-signoff --report build/signoff/sample/report.json` after `taskset -c 0,1 bash .ci/run` on a clean clone on commit fa0f800, from signoff's report.json.
+Made by `python -m emberlib report-signoff --report build/signoff/sample/report.json` after `taskset -c 0,1 bash .ci/run` on a clean clone on commit 1050e94, from signoff's report.json.
 
 Verdict: SIGNOFF PASS.
 
