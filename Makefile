@@ -5,7 +5,7 @@ PYTHON := $(VENV)/bin/python
 EMBERLIB := PYTHONPATH=$(CURDIR) $(PYTHON) -m emberlib
 export PDK := ihp-sg13g2
 
-SAMPLE_CELLS := sg13g2_dlhq_1
+SAMPLE_CELLS := sg13g2_dlhq_1 sg13g2_dfrbp_2
 SAMPLE_CORNERS := slow_1p08V_125C slow_1p08V_150C
 FIRST_CORNER := slow_1p08V_150C
 cells = $(foreach cell,$(1),--cell $(cell))
@@ -44,14 +44,18 @@ fault-tables:
 	$(EMBERLIB) characterise --cell sg13g2_dlhq_1 --corner slow_1p08V_150C --only leakage,GATE-Q --out build/liberty
 	$(EMBERLIB) merge --corner slow_1p08V_150C --source build/liberty --out build/lib
 
-# own accuracy check of pin capacitance on the sample just built
+# own accuracy checks of pin capacitance and constraints on the sample just built
 check: setup
 	$(EMBERLIB) check-capacitance $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) \
 	    --liberty build/liberty --report build/reports/capacitance-check.md
+	$(EMBERLIB) check-constraints $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) \
+	    --liberty build/liberty --report build/reports/constraint-check.md
 
-# Yosys maps a latch stage onto every merged sample library
+# Yosys maps a latch stage and a register with reset onto every merged sample library
 map: setup
 	$(EMBERLIB) map --design designs/latch_stage.v --top latch_stage --expect sg13g2_dlhq_1=2 \
+	    $(foreach corner,$(SAMPLE_CORNERS),--liberty build/lib/$(corner)/emberlib_$(corner).lib)
+	$(EMBERLIB) map --design designs/reset_register.v --top reset_register --expect sg13g2_dfrbp_2=2 \
 	    $(foreach corner,$(SAMPLE_CORNERS),--liberty build/lib/$(corner)/emberlib_$(corner).lib)
 
 unit: setup

@@ -1,23 +1,14 @@
 {% include "corner.sp" %}
 
-* stimulus, shared by every copy
-{% for pin, points in stimulus %}
-v{{ pin }} {{ pin }} 0 pwl({{ points }})
-{% endfor %}
-
-* a cell copy per load
-{% for load in loads %}
-{% set number = loop.index %}
-x{{ number }} {% for port in ports %}{{ port.net(number) }} {% endfor %}{{ cell }}
-cload{{ number }} {{ output }}_{{ number }} 0 {{ load }}p
-{% endfor %}
+* a copy per output edge and load, each from the DC point of its pre-edge state
+{% include "copies.sp" %}
 
 .tran {{ step }} {{ stop }} 0 {{ step }}
 .control
 set num_threads=1
 .endc
 
-* delay, slew and the output's level before and after each edge
+* outputs before the edge, then delay, slew and the settled level of each copy
 {% for line in measures %}
 {{ line }}
 {% endfor %}

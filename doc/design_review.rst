@@ -24,15 +24,19 @@ Findings on the plan
        becomes a run error. A latch closing on GATE makes no output edge, so the push-out reference is undefined.
      - Trials are judged from measures every trial produces, crossing measures that may fail are listed by the
        template, and the reference depends on the timing type.
-     - The runner side is built: a failed measure is an error unless the deck lists it in ``may_fail``
-       (``test_failed_measure_not_allowed`` and ``test_failed_measure_allowed`` in ``tests/test_runner.py``).
-       The search itself is not built: pending ``emberlib-own:search``.
+     - A trial deck lists its delay and crossing-back measures in ``may_fail`` and is judged from the level at
+       the settle time and the extreme or delay (``classify`` in ``emberlib/search.py``). Tests: a tight trial
+       that never switches is a fail (``test_tight_trial_that_never_switches_is_a_fail`` with ngspice, and
+       ``tests/test_search.py``), an unresolved trial is retried once and then fails the entry, a garbled trial
+       deck fails by name. Run: D setup and hold of sg13g2_dlhq_1 at both sample corners in ``make sample``.
    * - R2
      - high
      - Kit setup entries of sg13g2_dfrbp_2 step by 190 ps and pulse widths reach 4.1 ns, so a narrow bracket around
        the neighbour misses every second entry.
      - Start from a linear extrapolation of the two previous entries and double outward at most eight times.
-     - Not built: pending ``emberlib-own:search``.
+       See R18 for the coordinate we extrapolate in.
+     - ``test_answer_just_outside_the_first_bracket`` and ``test_beyond_eight_doublings_fails_with_both_results``
+       in ``tests/test_search.py``. Decks per entry in ``reports/performance.md``.
    * - R3
      - high
      - ngspice on this machine runs two OpenMP threads whatever OMP_NUM_THREADS says, so eight workers run sixteen
@@ -114,9 +118,16 @@ These cases were raised by reading the plan and the specification.
      - high
      - A flop hold trial that only checks that Q keeps its old level misses the harder case, where Q must switch
        while D falls just after the edge, so the written hold is too small.
-     - Hold is searched from both stored states, the switching trial within ``(1 + p)`` of its relaxed delay, and
-       the larger value is written. The rule is in ``doc/method.rst``.
-     - Not built: pending ``emberlib-own:case:flop-hold-opposite-state``.
+     - Hold is searched from both stored states, the capture trial within ``(1 + p)`` of its reference delay,
+       and the larger value is written. The review's M2 measured the case on sg13g2_dfrbp_2 at slow_1p08V_125C:
+       the quiet rule alone gave holds 58 to 175 ps more negative than the kit's. In our search at the smallest
+       slews the quiet trial passes at -158 ps while the master nodes ``net6`` and ``net4`` spend 472 ps and
+       372 ps between 30% and 70% of the supply, and the capture trial fails there.
+     - ``test_capture_fails_where_the_quiet_trial_passes_near_mid_supply``,
+       ``test_capture_trial_started_in_the_quiet_state_fails`` and
+       ``test_written_hold_against_the_capture_rule_alone`` in ``tests/test_constraint_decks.py``;
+       ``test_hold_takes_the_larger_value_in_either_order`` in ``tests/test_search.py``. Run: the hold tables of
+       sg13g2_dfrbp_2 at both sample corners, and the own check with both trials at once.
    * - R12
      - high
      - The constraint and capacitance bounds are checked on the CI sample only, so a 20 ps error in an SCE setup
@@ -162,3 +173,60 @@ Findings during the build
        voltages as ``.nodeset``.
      - ``signoff run signoff/sample.toml`` (leakage items of ``arcs``) and a second simulation with hand-picked
        nodesets in ``tests/test_leakage.py``.
+
+Findings from measurement after the first landing
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R16
+     - medium
+     - The delay depends on how long the cell held its state before the edge, because internal nodes settle over
+       tens of nanoseconds. The review (its rows M1 and C1) gave, for sg13g2_dlhq_1 at slow_1p08V_125C, D to Q
+       fall, 18.6 ps slew, 1 fF: 225.7 ps after 5.5 ns of D high (the written value), 226.9 ps after 50 ns and
+       228.2 ps from the DC point, which fits a time constant near 70 ns. Against a DC-start deck the earlier template was off by -4.43 ps (D to Q fall)
+       and +7.32 ps (GATE to Q rise, 1 ns after D rose) at slow_1p08V_m40C, and by -2.09 ps and +5.77 ps at
+       slow_1p08V_150C (``tests/test_dc_start.py`` on the template of commit 7563ece). A longer hold is no cure:
+       in the review, 50 ns still left 3.7 ps of the gap at -40 °C.
+     - Every measured edge starts from the DC operating point at its pre-edge inputs, with ``.nodeset`` values
+       from a state-setting transient. One measured edge a cell copy.
+     - ``test_delay_template_against_dc_start`` and ``test_capacitance_template_against_dc_start`` in
+       ``tests/test_dc_start.py`` at slow_1p08V_m40C and slow_1p08V_150C, within a tenth of the arc bound
+       (0.5% or 0.2 ps) and of the capacitance bound (0.3% or 0.01 fF).
+   * - R17
+     - medium
+     - A deck whose nodesets do not take (a stored state picked wrongly, or at another temperature) starts with the
+       output at the other rail, and a trial of a constraint would then turn into a different trial without any
+       error.
+     - Every deck measures each output of every copy at its first edge against the level that the cell's logic
+       model gives after the set-up, and the runner fails the run by deck name, also for a result from the cache.
+     - ``test_opposite_nodesets_fail_by_deck_name`` in ``tests/test_dc_start.py``; the start-level limits in
+       ``tests/test_logic.py``.
+   * - R18
+     - medium
+     - Extrapolating a constraint linearly in the slew from its two previous entries misses badly on the kit's
+       uneven grid (18.6 ps, 516 ps, 1.26 ns, 2.51 ns). On the first constraint tables of both sample cells at
+       slow_1p08V_125C the start was off by 94 ps (median, 173 ps worst), so nearly every entry doubled its bracket
+       and sg13g2_dfrbp_2 took 12.4 decks an entry.
+     - The first row and column extrapolate against the square root of the slew (12 ps median on the same
+       tables), and an inner entry adds the step of the row above to its left neighbour (5 ps median).
+     - ``test_one_neighbour_then_extrapolation_along_the_first_row``,
+       ``test_extrapolation_down_the_first_column_in_the_last_interval`` and
+       ``test_inner_entry_takes_the_step_of_the_row_above`` in ``tests/test_search.py``. Decks per entry in
+       ``reports/performance.md``.
+   * - R19
+     - medium
+     - Removal keeps the quiet rule, and a flop in reset cannot store the opposite state, so no capture trial
+       exists for it. At the written removal of sg13g2_dfrbp_2 (slow_1p08V_125C, smallest slews) Q stays quiet while
+       the master nodes ``net6`` and ``net4`` spend 767 ps and 680 ps between 30% and 70% of the supply and the
+       slave node ``net5`` rises to 0.48 V.
+     - None yet. The removal written is the metastability edge, as the flop's hold was before R11.
+     - Pending ``emberlib-own:case:flop-removal-mid-supply``, and the listed miss
+       ``test_removal_keeps_the_master_off_mid_supply`` in ``tests/test_constraint_decks.py``.

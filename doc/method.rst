@@ -25,18 +25,25 @@ Cells and sequences
 ``cells.toml`` describes each cell in our own words: outputs with their functions, the state group, the arcs with
 their ``timing_type`` and ``timing_sense``, the states of every input for the capacitance decks and the states for
 leakage. Input stimulus is written as a sequence of steps such as ``["GATE=1 D=0", "GATE=0", "D=1", "GATE=1*"]``.
-Every input starts low, a step changes only the inputs it names, and ``*`` marks the measured edge. The first step
-holds from time zero, so the operating point is computed in that state and a latch or flop is always written into a
-known state before anything is measured.
+Every input starts low, a step changes only the inputs it names, and ``*`` marks the measured edge. Everything
+before the measured step is the set-up, which puts the cell into a known state.
 
-For sg13g2_dlhq_1 the arcs are:
+``emberlib.logic`` steps the cell's state group (``latch`` or ``ff`` with its clear and preset) through each
+set-up, so the level of every output before the edge is known from the description alone. A set-up that leaves an
+output unknown, or an arc whose measured edge does not move its output from one rail to the other, is an error when
+``cells.toml`` is read.
 
-=============  ==============  ================  ===================================================
-arc            timing_type     timing_sense      output edge set by
-=============  ==============  ================  ===================================================
-D to Q         combinational   positive_unate    D, with GATE high (latch open)
-GATE to Q      rising_edge     non_unate         D, set while GATE is low; Q starts at the other rail
-=============  ==============  ================  ===================================================
+For sg13g2_dlhq_1 and sg13g2_dfrbp_2 the delay arcs are:
+
+==================  ==============  ================  ===================================================
+arc                 timing_type     timing_sense      output edge set by
+==================  ==============  ================  ===================================================
+D to Q              combinational   positive_unate    D, with GATE high (latch open)
+GATE to Q           rising_edge     non_unate         D, set while GATE is low; Q starts at the other rail
+CLK to Q and Q_N    rising_edge     non_unate         D, set while CLK is low; Q starts at the other rail
+RESET_B to Q        clear           positive_unate    Q falls from a stored high, in four CLK and D states
+RESET_B to Q_N      preset          negative_unate    Q_N rises from a stored low, in four CLK and D states
+==================  ==============  ================  ===================================================
 
 Decks
 -----
@@ -48,18 +55,41 @@ line, the three ``.lib`` lines, the cell netlist, ``.temp`` and the supplies. A 
 ============================  ===============================================================================
 template                      one run gives
 ============================  ===============================================================================
-``delay.sp``                  one row of every delay and slew table of an arc: a cell copy per load index, the
-                              rise sequence followed by the fall sequence
-``capacitance.sp``            rise and fall charge of one input pin, a copy per state, at the smallest slew
-``state.sp``                  every node of a copy per leakage state, after the set-up sequence
+``state.sp``                  every node of one copy at the end of a set-up sequence
+``delay.sp``                  one row of every delay and slew table of an arc: a copy per output edge and load
+``capacitance.sp``            rise and fall charge of one input pin, a copy per state and pin edge
 ``leakage.sp``                the supply current of every leakage state at its operating point
 ``charge.sp``                 the logged source current for the own capacitance check (second ramp)
 ============================  ===============================================================================
 
-Each set-up step lasts 1 ns and uses the fastest ramp of the index (31 ps). The measured step lasts its own ramp
-plus a 4.5 ns window, and the output must start within 10% of one rail and end within 10% of the other, or the
-deck fails. The delay decks of sg13g2_dlhq_1 run from 11 ns (D to Q, smallest slew) to 23 ns (GATE to Q, largest
-slew).
+State before the edge
+~~~~~~~~~~~~~~~~~~~~~
+
+Every measured edge starts from the DC operating point of the cell at its pre-edge input levels. We first run the
+set-up sequence as a short transient (``state.sp``, 1 ns a step at the fastest ramp of the index) and read every
+node of the cell at its end. The measuring deck then holds each input at its pre-edge level from time zero, gives
+those node voltages as ``.nodeset``, and ramps the measured input 0.1 ns into the transient. The nodesets only pick
+the stored state of the latch or flop. The operating point itself is solved at the pre-edge levels, so slowly
+settling nodes start where a long hold would leave them.
+
+A deck that instead holds its state for a while before the edge measures a cell that has not settled. On
+sg13g2_dlhq_1 at slow_1p08V_m40C (smallest slew and load), our earlier deck, which put the fall of D 5.5 ns after
+its rise, gave 225.0 ps for D to Q fall against 229.5 ps from the DC point, and the GATE to Q rise, 1 ns after D
+had risen, came out 7.3 ps slow (231.3 ps against 223.9 ps). These figures come from ``tests/test_dc_start.py``
+run on the earlier template, and design review R16 has them at 150 °C too. A held state converges to the DC point
+only by leakage, with a time constant near 70 ns at 125 °C (R16) and longer at -40 °C, so no affordable hold serves
+every corner.
+
+Each cell copy carries exactly one measured edge, so a rise and a fall sequence never share a copy. A delay deck
+holds a copy per output edge and load, and a capacitance deck a copy per state and pin edge (the fall is measured
+from the state with the pin already high). Outputs that are not measured carry the smallest load of the index. The
+measured edge is followed by a 4.5 ns window, and the output must end within 10% of its new rail, or the deck fails.
+The delay decks of sg13g2_dlhq_1 run from 4.7 ns (smallest slew) to 8.8 ns (largest slew).
+
+Every deck measures each output of every copy at the start of its first edge, and the runner fails the run, naming
+the deck, when an output is more than 10% of the supply away from the level the logic model gives. A nodeset that
+picks the wrong stored state therefore ends the run instead of giving a table from the other state, and a result
+read from the cache is held to the same check.
 
 Time step
 ~~~~~~~~~
@@ -93,8 +123,10 @@ Every legal side state of an arc is simulated. The plain table (no ``when``) of 
 because STA uses it for every state. Where all states agree within the arc bound (5% or 2 ps, whichever is larger)
 at every entry of the delay and slew tables, the plain table is written alone. Otherwise the per-state tables are
 written as well, each with its ``when`` and ``sdf_cond``, so that min analysis (hold) can see the fastest state.
-The Liberty comment records which state each plain table holds. Both arcs of sg13g2_dlhq_1 have one legal state
-each (the data input decides the output edge), so its files hold plain tables only.
+The Liberty comment records which state each plain table holds. The arcs of sg13g2_dlhq_1 and the clock arcs of
+sg13g2_dfrbp_2 have one legal state each (the data input decides the output edge). The reset arcs of sg13g2_dfrbp_2
+are simulated with CLK and D in each of their four levels. In the sample's files the slowest is ``!CLK&D`` and the
+states differ by more than the arc bound, so the per-state tables are written too.
 
 Pin capacitance
 ~~~~~~~~~~~~~~~
@@ -122,9 +154,10 @@ node at its end, and compute the operating point of each state with those voltag
 Mapping
 -------
 
-``make map`` has Yosys synthesise ``designs/latch_stage.v`` (two transparent latch bits) and map it with
-``dfflibmap`` onto each merged sample library. The check passes only when the design holds exactly two
-sg13g2_dlhq_1 and no generic cell is left, so a library whose latch group Yosys cannot use fails CI.
+``make map`` has Yosys synthesise two small designs and map them with ``dfflibmap`` onto each merged sample
+library: ``designs/latch_stage.v`` (two transparent latch bits) must become exactly two sg13g2_dlhq_1, and
+``designs/reset_register.v`` (two register bits with an active-low asynchronous reset) exactly two
+sg13g2_dfrbp_2, with no generic cell left. A library whose latch or flip-flop group Yosys cannot use fails CI.
 
 Runner and cache
 ----------------
@@ -153,13 +186,88 @@ MOS section swapped to ``mos_ff``  ``decks.corner_libraries``       leakage and 
 delay threshold from slew          ``measure.thresholds``           GATE to Q delay (20%/80% instead of 50%)
 =================================  ===============================  ==============================================
 
-Parts not built yet
--------------------
+Constraints
+-----------
 
-Constraints come with the constraint search. Two rules found in review are recorded here so that the search is
-built with them (design review R11 and R13). A flop hold trial is run from both stored states: the output must keep
-its level when it already holds the new data, and it must switch within ``(1 + p)`` times its relaxed-hold delay
-when it starts from the opposite state; the written hold is the larger of the two, and the dense sweep uses both
-trials. The clock gate sg13g2_lgcp_1 gets its own pass rules: for GATE disable setup and enable hold, GCLK must stay
-low with no glitch over 10% of the supply; for enable setup and disable hold, GCLK must give a full pulse whose delay
-is within ``(1 + p)`` times the reference.
+Setup, hold, recovery, removal and pulse width are found per table entry by bisection on the offset between two
+input edges. ``cells.toml`` gives, for each constraint table, the output to watch and a set-up per edge (and, for a
+flop's hold, a second set-up for the capture trial). The two edges come in the order that meets the constraint,
+and the logic model works out what the watched output must do then: keep its level (a quiet trial) or switch on
+one of the two edges (a switching trial). A description whose trial does not behave as its timing type needs is an
+error when ``cells.toml`` is read.
+
+======================  ==============================================  =============================================
+timing type             offset                                          offset at which the trial passes
+======================  ==============================================  =============================================
+setup, recovery         constrained edge before the related edge        at least the written value
+hold, removal           constrained edge after the related edge         at least the written value (may be negative)
+min_pulse_width         second edge of the pin after its first          at least the written value
+======================  ==============================================  =============================================
+
+Offsets run between the 50% crossings of the two ramps, each at the slew of its index (``index_1`` is the
+constrained pin's slew, ``index_2`` the related pin's). A pulse shorter than its ramps turns back where the two
+ramps meet, so the pin never reaches the rail. The trial deck (``constraint.sp``) holds one copy from the DC point
+of its set-up, with every output at the smallest load, and reads the watched output's level at the settle time,
+2 ns after the last ramp ends, and either its largest excursion from its rail (quiet) or its delay from the
+switching edge and any crossing back through its threshold (switching).
+
+A trial is judged from these measures alone:
+
+* the output is more than 10% of the supply from the rail it must end at: it fails when it is within 10% of the
+  other rail, and it is unresolved when it is between the rails;
+* a quiet output passes when it never moved more than 10% of the supply;
+* a switching output passes when it did not cross back and its delay is at most ``(1 + p)`` times that of its
+  reference, with the push-out fraction ``p = 0.10``.
+
+The reference of a switching trial is the same copy with every edge before the switching one long settled: its
+set-up takes those edges as steps, and the deck holds the switching edge alone. For a flop's setup that is the clock
+to output delay with the data already at its new level, for a latch's setup the data to output delay through the
+open latch, and for a pulse the delay of a long pulse. ``p`` is a property of the library, written in every Liberty
+comment, and it is never tuned to make a check pass. An unresolved trial is run again with the settle time 2 ns
+later, and a second unresolved result fails the entry with the deck named.
+
+A flop's hold is searched under two trials, and the written value is the larger. In the quiet trial the flop already
+stores the data that the clock edge captures, and Q must not move. In the capture trial it stores the opposite, so
+Q must switch to the old data within ``(1 + p)`` of its reference while the data changes after the edge. The quiet
+trial alone finds the edge of metastability. On sg13g2_dfrbp_2 at slow_1p08V_125C (smallest slews, D rising 158 ps
+before the clock edge, just above the quiet boundary) Q stays low while the master's storage nodes ``net6`` and
+``net4`` spend 472 ps and 372 ps between 30% and 70% of the supply, and from the opposite state Q does not take the
+old data at all (``tests/test_constraint_decks.py``). A latch cannot hold the opposite state before it closes,
+so a latch's hold keeps the quiet trial.
+
+The quiet trial of a flop's hold is searched in full at the first entry of each table, where the Liberty comment
+gives both values. Elsewhere it is first tried at the capture value: where it passes there, its own boundary lies
+lower and the capture value is written, and where it fails, the search goes on above it. In the sample the quiet
+boundary lay 50 ps to 346 ps below the capture one over every entry of both hold tables at both corners (a run with
+full quiet searches in this change), so the written hold is the capture value throughout.
+
+Search
+~~~~~~
+
+Every entry is a bisection on the offset. The search first checks its bracket: the relaxed end must pass and the
+tight end must fail. An end that gives the wrong verdict moves outward by the bracket's width, which then doubles,
+at most eight times in all, and the entry fails with both ends' last results in the message. The search stops at
+0.5 ps or after 16 bisection steps, and the passing end is written.
+
+The first entry of a table starts from -1 ns to 1 ns (a pulse from 1 ps to 1 ns). The rest of the first row and the
+first column start 25 ps either side of their one finished neighbour, or 10 ps either side of the linear
+extrapolation of their two previous entries. We extrapolate against the square root of the slew, because
+constraints run nearly straight along it: on the tables of the sample at slow_1p08V_125C a straight extrapolation
+in the slew missed by 94 ps (median) and in its square root by 12 ps. An inner entry starts 10 ps either side of its
+left neighbour plus the step that the row above took between the same two columns, which missed by 5 ps (median) on
+the same tables. All entries whose starts are known run together in rounds, one trial of every open entry a round.
+
+Own check
+~~~~~~~~~
+
+``make check`` repeats the search for the entry with the smallest slews and the entry with the largest in every
+constraint table of the sample. The second search starts from the written value, read back from the Liberty file,
+plus and minus 10 ps, runs every trial of the table at once (a flop's hold passes only when both its trials pass),
+and must land within 5 ps of the written value. This is an accuracy gate: a miss fails CI.
+
+Clock gate
+~~~~~~~~~~
+
+The clock gate sg13g2_lgcp_1 is not built yet. It will get its own pass rules (design review R13): for GATE
+disable setup and enable hold, GCLK must stay low with no glitch over 10% of the supply; for enable setup and
+disable hold, GCLK must give a full pulse whose delay is within ``(1 + p)`` times the reference.

@@ -9,7 +9,7 @@ from . import EmberError
 from .characterise import Context, characterise
 from .liberty import merge, write_cell_library
 from .mapping import map_design
-from .owncheck import capacitance_report, check_capacitance
+from .owncheck import capacitance_report, check_capacitance, check_constraints, constraint_report
 from .report import load_report, signoff_summary
 from .runner import RunStats
 
@@ -39,9 +39,15 @@ def summary(path, tables, stats, seconds, context):
         lines.append(f"  {kind} decks: {entry['decks']} ({entry['simulated']} simulated), "
                      f"{entry['core_seconds']:.1f} core-seconds")
     for name, arc in sorted(tables["arcs"].items()):
-        for edge in ("rise", "fall"):
+        for edge in [edge for edge in ("rise", "fall") if edge in arc["plain"]]:
             table = arc["states"][arc["plain"][edge]][f"cell_{edge}"]
             lines.append(f"  {arc['timing_type']} {name} cell_{edge}: {table[0][0]:.4g} to {table[-1][-1]:.4g} x {unit}")
+    for name, group in sorted(tables.get("constraints", {}).items()):
+        for edge, table in sorted(group["edges"].items()):
+            values = [value for row in table["values"] for value in row]
+            decks = [count for row in table["decks"] for count in row]
+            lines.append(f"  {group['timing_type']} {name} {edge}_constraint: {values[0]:.4g} to {values[-1]:.4g} x "
+                         f"{unit}, {sum(decks) / len(decks):.1f} decks an entry")
     for pin, values in sorted(tables["capacitance"].items()):
         lines.append(f"  pin {pin} capacitance {values['capacitance']:.4g} (rise {values['rise']:.4g}, "
                      f"fall {values['fall']:.4g})")
@@ -59,23 +65,33 @@ def command_merge(arguments):
         print(f"{out}: {len(paths)} cells")
 
 
-def command_check_capacitance(arguments):
+def own_check(arguments, name, check, report, bound, describe):
+    """Run an own accuracy check on every cell and corner, print and store its report, and fail on a miss."""
     rows = []
     for cell_name in arguments.cell:
         for corner_name in arguments.corner:
-            rows += check_capacitance(cell_name, corner_name, arguments.liberty, workers=arguments.workers)
-    command = "python -m emberlib check-capacitance " + " ".join(
+            rows += check(cell_name, corner_name, arguments.liberty, workers=arguments.workers)
+    command = f"python -m emberlib {name} " + " ".join(
         [f"--cell {cell}" for cell in arguments.cell] + [f"--corner {corner}" for corner in arguments.corner]
         + [f"--liberty {arguments.liberty}"])
-    text = capacitance_report(rows, command)
+    text = report(rows, command)
     print(text, end="")
     if arguments.report:
         Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
         Path(arguments.report).write_text(text)
     misses = [row for row in rows if not row.passed]
     if misses:
-        raise EmberError(f"{len(misses)} capacitance rows miss the bound of 3% or 0.1 fF: " + ", ".join(
-            f"{row.cell}/{row.corner}/{row.pin}/{row.attribute} {row.error_ff:+.4f} fF" for row in misses))
+        raise EmberError(f"{len(misses)} rows miss the bound of {bound}: " + ", ".join(describe(row) for row in misses))
+
+
+def command_check_capacitance(arguments):
+    own_check(arguments, "check-capacitance", check_capacitance, capacitance_report, "3% or 0.1 fF",
+              lambda row: f"{row.cell}/{row.corner}/{row.pin}/{row.attribute} {row.error_ff:+.4f} fF")
+
+
+def command_check_constraints(arguments):
+    own_check(arguments, "check-constraints", check_constraints, constraint_report, "5 ps",
+              lambda row: f"{row.cell}/{row.corner}/{row.table}/{row.position} {row.error_ps:+.2f} ps")
 
 
 def command_report(arguments):
@@ -126,6 +142,14 @@ def main(argv=None):
     check.add_argument("--report", help="markdown file for the result table")
     check.add_argument("--workers", type=int)
     check.set_defaults(handler=command_check_capacitance)
+
+    second = commands.add_parser("check-constraints", help="constraints against a second search")
+    second.add_argument("--cell", action="append", required=True)
+    second.add_argument("--corner", action="append", required=True)
+    second.add_argument("--liberty", default="liberty", help="folder of the per-cell Liberty files")
+    second.add_argument("--report", help="markdown file for the result table")
+    second.add_argument("--workers", type=int)
+    second.set_defaults(handler=command_check_constraints)
 
     summary_report = commands.add_parser("report-signoff", help="a short markdown summary of signoff's report.json")
     summary_report.add_argument("--report", default="build/signoff/sample/report.json")

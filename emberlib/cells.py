@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import EmberError
 from .kit import read_toml, subckt_ports
+from .logic import CellLogic, LogicError
 
 STEP = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=([01])(\*?)$")
 SUPPLIES = ("VDD", "VSS")
@@ -18,8 +19,12 @@ class CellError(EmberError):
 @dataclass
 class ArcState:
     when: str
-    rise: list
-    fall: list
+    rise: list = None
+    fall: list = None
+
+    @property
+    def edges(self):
+        return [edge for edge in ("rise", "fall") if getattr(self, edge) is not None]
 
 
 @dataclass
@@ -33,6 +38,55 @@ class Arc:
     @property
     def name(self):
         return f"{self.related}-{self.pin}"
+
+    @property
+    def edges(self):
+        return self.states[0].edges
+
+
+@dataclass
+class Constraint:
+    """A setup, hold, recovery, removal or pulse-width table group, with the set-up of each trial.
+
+    `setups` maps (edge, rule) to a set-up sequence: edge is the constrained pin's rise or fall (for a
+    pulse, the pin's first edge), rule is "switch" (the output must switch), "quiet" (the output must
+    keep its level) or "capture" (a flop hold from the opposite stored state).
+    """
+    pin: str
+    related: str
+    timing_type: str
+    output: str
+    setups: dict
+
+    @property
+    def name(self):
+        return f"{self.pin}-{self.timing_type}"
+
+    @property
+    def kind(self):
+        if self.timing_type == "min_pulse_width":
+            return "pulse"
+        return "setup" if self.timing_type.split("_")[0] in ("setup", "recovery") else "hold"
+
+    @property
+    def edges(self):
+        return [edge for edge in ("rise", "fall") if any(key[0] == edge for key in self.setups)]
+
+    def rules(self, edge):
+        return [rule for rule in ("switch", "quiet", "capture") if (edge, rule) in self.setups]
+
+    def events(self, edge):
+        """(pin, level, role) of the trial's two edges in the order that meets the constraint."""
+        level = 1 if edge == "rise" else 0
+        if self.kind == "pulse":
+            return [(self.pin, level, "constrained"), (self.pin, 1 - level, "constrained")]
+        related = (self.related, 1 if self.timing_type.endswith("_rising") else 0, "related")
+        constrained = (self.pin, level, "constrained")
+        return [constrained, related] if self.kind == "setup" else [related, constrained]
+
+
+CONSTRAINT_TYPES = {"setup_rising", "setup_falling", "hold_rising", "hold_falling", "recovery_rising",
+                    "recovery_falling", "removal_rising", "removal_falling", "min_pulse_width"}
 
 
 @dataclass
@@ -126,20 +180,30 @@ def _cell(name, entry, kit, path):
         for state in arc["states"]:
             sequences = {}
             for edge in ("rise", "fall"):
+                if edge not in state:
+                    continue
                 sequence = parse_sequence(state[edge], inputs, f"{label} {edge}", measured=True)
                 last = sequence[-1]
                 pin = next(p for p, (_, mark) in last.items() if mark)
                 if pin != arc["related"]:
                     raise CellError(f"{label} {edge}: the measured edge is on {pin}, not {arc['related']}")
                 sequences[edge] = sequence
-            states.append(ArcState(state.get("when", ""), sequences["rise"], sequences["fall"]))
+            if not sequences:
+                raise CellError(f"{label}: a side state without a rise or fall sequence")
+            states.append(ArcState(state.get("when", ""), **sequences))
         if not states:
             raise CellError(f"{label}: no side state")
+        if len({tuple(state.edges) for state in states}) > 1:
+            raise CellError(f"{label}: every side state must give the same output edges")
         whens = [state.when for state in states]
         if len(states) > 1 and (not all(whens) or len(set(whens)) != len(whens)):
             raise CellError(f"{label}: with more than one side state, each needs its own when")
         cell.arcs.append(Arc(arc["pin"], arc["related"], arc["timing_type"], arc["timing_sense"], states))
-    cell.constraints = list(entry.get("constraint", []))
+    for number, group in enumerate(entry.get("constraint", [])):
+        cell.constraints.append(_constraint(group, inputs, outputs, f"{where} constraint {number + 1}"))
+    names = [constraint.name for constraint in cell.constraints]
+    if len(set(names)) != len(names):
+        raise CellError(f"{where}: two constraint groups share a pin and timing type")
     for number, group in enumerate(entry.get("capacitance", [])):
         label = f"{where} capacitance {number + 1}"
         if group.get("pin") not in inputs:
@@ -164,7 +228,123 @@ def _cell(name, entry, kit, path):
                              "setup": parse_sequence(state["setup"], inputs, label, measured=False)})
     if not cell.leakage:
         raise CellError(f"{where}: no leakage state")
+    logic = cell_logic(cell)
+    _check_arc_edges(cell, logic)
+    for constraint in cell.constraints:
+        for edge in constraint.edges:
+            rules = constraint.rules(edge)
+            if cell.ff and constraint.timing_type.startswith("hold") and "capture" not in rules:
+                raise CellError(f"{where}: {constraint.name} {edge} needs a {edge}_capture set-up, because a "
+                                "flop's hold is the larger of its quiet and capture trials")
+            for rule in rules:
+                trial_plan(cell, logic, constraint, edge, rule)
     return cell
+
+
+SETUP_KEYS = {"rise": ("rise", "switch"), "fall": ("fall", "switch"), "rise_capture": ("rise", "capture"),
+              "fall_capture": ("fall", "capture")}
+
+
+def _constraint(group, inputs, outputs, label):
+    known = {"pin", "related", "timing_type", "output"} | set(SETUP_KEYS)
+    unknown = set(group) - known
+    if unknown:
+        raise CellError(f"{label}: unknown keys {', '.join(sorted(unknown))}")
+    for key in ("pin", "related", "timing_type", "output"):
+        if key not in group:
+            raise CellError(f"{label}: missing {key}")
+    if group["timing_type"] not in CONSTRAINT_TYPES:
+        raise CellError(f"{label}: timing_type {group['timing_type']} is not a constraint type")
+    if group["pin"] not in inputs or group["related"] not in inputs:
+        raise CellError(f"{label}: {group['related']} to {group['pin']} is not input to input")
+    if group["output"] not in outputs:
+        raise CellError(f"{label}: {group['output']} is not an output")
+    if (group["timing_type"] == "min_pulse_width") != (group["pin"] == group["related"]):
+        raise CellError(f"{label}: a pulse width relates a pin to itself, and only a pulse width does")
+    constraint = Constraint(group["pin"], group["related"], group["timing_type"], group["output"], {})
+    for key, (edge, rule) in SETUP_KEYS.items():
+        if key in group:
+            # hold and removal keep the output quiet; a capture trial is the only switching hold
+            if rule == "switch" and constraint.kind == "hold":
+                rule = "quiet"
+            constraint.setups[(edge, rule)] = parse_sequence(group[key], inputs, f"{label} {key}", measured=False)
+    if not constraint.setups:
+        raise CellError(f"{label}: no rise or fall set-up")
+    return constraint
+
+
+def trial_plan(cell, logic, constraint, edge, rule):
+    """What a trial's output must do when the constraint is met: its level before and after, and the event
+    that switches it (None for a quiet trial). The set-up and the events are checked against the logic."""
+    setup = constraint.setups[(edge, rule)]
+    where = f"{cell.name} {constraint.name} {edge} ({rule})"
+    events = constraint.events(edge)
+    before = levels_after(setup, cell.inputs)
+    for pin, level, _ in events[:1] + [event for event in events[1:] if event[0] != events[0][0]]:
+        if before[pin] == level:
+            raise CellError(f"{where}: the set-up leaves {pin} at {level}, so its edge to {level} cannot come")
+    sequence = list(setup) + [{pin: (level, False)} for pin, level, _ in events]
+    levels = [outputs_after(logic, sequence[:len(setup) + count], where)[constraint.output]
+              for count in range(len(events) + 1)]
+    changes = [number for number in range(len(events)) if levels[number + 1] != levels[number]]
+    if len(changes) > 1:
+        raise CellError(f"{where}: {constraint.output} switches more than once")
+    cause = changes[0] if changes else None
+    wanted = "quiet" if rule == "quiet" else "switch"
+    if (cause is None) != (wanted == "quiet"):
+        raise CellError(f"{where}: {constraint.output} goes from {levels[0]} to {levels[-1]}, but a {rule} "
+                        f"trial must {'keep its level' if wanted == 'quiet' else 'switch'}")
+    if rule == "capture" and events[cause][2] != "related":
+        raise CellError(f"{where}: a capture trial must switch on the related edge")
+    if rule == "capture" and not cell.ff:
+        raise CellError(f"{where}: only a flop holds the opposite state before its clock edge")
+    return levels[0], levels[-1], cause
+
+
+
+def step_text(step):
+    return " ".join(f"{pin}={level}" for pin, (level, _) in step.items())
+
+
+def sequence_text(sequence):
+    """A set-up sequence as one line, the key under which its state is simulated."""
+    return ", ".join(step_text(step) for step in sequence)
+
+
+def cell_logic(cell):
+    kind = "latch" if cell.latch else "ff"
+    try:
+        return CellLogic(cell.name, kind, cell.latch or cell.ff, cell.outputs, cell.inputs)
+    except LogicError as error:
+        raise CellError(str(error)) from None
+
+
+def outputs_after(logic, sequence, where):
+    """The level of every output once `sequence` has run, each of them known."""
+    try:
+        levels, state = logic.run(sequence)[-1]
+    except LogicError as error:
+        raise CellError(f"{where}: {error}") from None
+    outputs = logic.output_levels(levels, state)
+    unknown = [pin for pin, level in outputs.items() if level is None]
+    if unknown:
+        raise CellError(f"{where}: after {sequence_text(sequence)} the level of {', '.join(unknown)} is not "
+                        "known, so the state is not set")
+    return outputs
+
+
+def _check_arc_edges(cell, logic):
+    """Each measured edge must move its output from the other rail to the edge's own."""
+    for arc in cell.arcs:
+        for number, state in enumerate(arc.states, 1):
+            for edge in state.edges:
+                sequence = getattr(state, edge)
+                where = f"{cell.name} arc {arc.name} state {number} {edge}"
+                before = outputs_after(logic, sequence[:-1], where)[arc.pin]
+                after = outputs_after(logic, sequence, where)[arc.pin]
+                wanted = 1 if edge == "rise" else 0
+                if (before, after) != (1 - wanted, wanted):
+                    raise CellError(f"{where}: {arc.pin} goes from {before} to {after}, not a {edge}")
 
 
 def _level_after(sequence, pin):

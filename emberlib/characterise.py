@@ -7,18 +7,17 @@ from pathlib import Path
 from . import EmberError
 from . import decks as deckgen
 from . import measure
-from .cells import levels_after, load_cells
+from . import search
+from .cells import cell_logic, levels_after, load_cells, sequence_text, step_text
 from .corners import load_corners
 from .header import cell_index, matched_header
-from .kit import find_kit, internal_nodes
+from .kit import find_kit
 from .runner import Deck, RunStats, run
+from .state import (DELAY_TEMPLATE, EDGE_NS, MAX_STEP, TAIL_NS, copy_block, nodeset, output_loads, run_states,
+                    start_checks)
 
-SETTLE_NS = 1.0
 DELAY_WINDOW_NS = 4.5
 CHARGE_WINDOW_NS = 1.0
-TAIL_NS = 0.1
-MAX_STEP = "1.9p"
-DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 
 
 class CharacteriseError(EmberError):
@@ -70,9 +69,10 @@ def choose_states(states, time_unit_s):
     so min analysis sees the fastest.
     """
     plain = {}
-    for edge in ("rise", "fall"):
+    edges = [edge for edge in ("rise", "fall") if f"cell_{edge}" in states[0]]
+    for edge in edges:
         plain[edge] = slowest(states, key=lambda state: table_sum(state[f"cell_{edge}"]))
-    names = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    names = [name for edge in edges for name in (f"cell_{edge}", f"{edge}_transition")]
     per_state = len(states) > 1 and not states_agree(states, names, time_unit_s)
     return plain, per_state
 
@@ -86,6 +86,7 @@ class Context:
             raise CharacteriseError(f"corner {corner_name} is not in corners.toml")
         self.corner = corners[corner_name]
         self.cell = load_cells(self.kit, self.root / "cells.toml", [cell_name])[cell_name]
+        self.logic = cell_logic(self.cell)
         self.header = matched_header(self.kit, self.corner.header)
         self.levels = measure.thresholds(self.header)
         self.time_unit = self.header.time_unit_s
@@ -102,6 +103,21 @@ class Context:
         loads = sorted(set(loads) | set(added.get("index_2", [])))
         return template_name, slews, loads
 
+    def constraint_grid(self, constraint, edge):
+        """Template and indices of a constraint table: index_1 the constrained pin's slews, index_2 the related
+        pin's (None for a pulse width)."""
+        preferred = (f"{edge}_constraint", "fall_constraint" if edge == "rise" else "rise_constraint")
+        template_name, indices = cell_index(self.kit, self.corner.header, self.cell.name, constraint.pin,
+                                            constraint.related, constraint.timing_type, tables=preferred)
+        template = self.header.templates[template_name]
+        expected = ["constrained_pin_transition"] + (["related_pin_transition"] if constraint.kind != "pulse" else [])
+        if template.variables != expected:
+            raise CharacteriseError(f"{self.cell.name} {constraint.name}: template {template_name} has variables "
+                                    f"{template.variables}, not {expected}")
+        index_1 = indices[0] or template.indices[0]
+        index_2 = (indices[1] or template.indices[1]) if constraint.kind != "pulse" else None
+        return template_name, index_1, index_2
+
     def ramps(self, slew):
         """Full-swing ramp (ns) per direction for a Liberty slew given in library time units."""
         slew_ns = slew * self.time_unit / 1e-9
@@ -112,44 +128,71 @@ class Context:
         return self.ramps(template.indices[0][0])
 
 
-def delay_deck(context, arc, state_number, slew_number, slews, loads, step=MAX_STEP):
+def setup_events(context, setup, step, measured_ramps, at):
+    """Pre-edge levels after `setup`, and the events of the step that follows, all starting at `at` (ns).
+
+    The marked pin ramps at the measured slew and any other pin of the step at the fastest.
+    """
+    before = levels_after(setup, context.cell.inputs)
+    fast = context.fast_ramps()
+    events = []
+    for pin, (level, mark) in step.items():
+        if level == before[pin]:
+            raise CharacteriseError(f"{context.cell.name}: the step {step_text(step)} after "
+                                    f"{sequence_text(setup)} leaves {pin} at {level}")
+        events.append(deckgen.Event(pin, level, at, (measured_ramps if mark else fast)[level == 1]))
+    return before, events
+
+
+def delay_deck(context, arc, state_number, slew_number, slews, loads, states, step=MAX_STEP):
+    """One row of an arc's tables: a copy per output edge and load, each with its one measured edge."""
     cell, corner, levels = context.cell, context.corner, context.levels
-    state = arc.states[state_number]
-    points, marks, stop = deckgen.stimulus([state.rise, state.fall], cell.inputs, corner.vdd, context.fast_ramps(),
-                                           context.ramps(slews[slew_number]), SETTLE_NS, DELAY_WINDOW_NS)
+    arc_state = arc.states[state_number]
     output = arc.pin.lower()
-    lines = []
-    for edge, mark in zip(("rise", "fall"), marks):
+    copies, lines, starts, stops = [], [], [], []
+    for edge in arc.edges:
+        sequence = getattr(arc_state, edge)
+        setup = sequence[:-1]
+        _, events = setup_events(context, setup, sequence[-1], context.ramps(slews[slew_number]), EDGE_NS)
+        mark = next(event for event in events if event.pin == arc.related)
         input_edge = "rise" if mark.rising else "fall"
-        after = mark.start * 1e-9
-        for copy in range(1, len(loads) + 1):
-            node = f"{output}_{copy}"
-            tag = f"{edge[0]}{copy}"
-            lines.append(measure.delay_statement(f"d{tag}", mark.pin.lower(), node, input_edge, edge, levels,
-                                                 corner.vdd, after))
-            lines.append(measure.slew_statement(f"s{tag}", node, edge, levels, corner.vdd, after))
-            lines.append(measure.level_statement(f"a{tag}", node, after))
-            lines.append(measure.level_statement(f"b{tag}", node, (mark.end + DELAY_WINDOW_NS) * 1e-9))
+        end = mark.end + DELAY_WINDOW_NS
+        stops.append(end)
+        for load_number, load in enumerate(loads, 1):
+            number = len(copies) + 1
+            load_pf = load * context.cap_unit / 1e-12
+            copies.append(copy_block(context, number, setup, events, output_loads(context, arc.pin, load_pf),
+                                     states))
+            checks, copy_starts = start_checks(context, number, setup, EDGE_NS)
+            lines += checks
+            starts += copy_starts
+            node = f"{output}_{number}"
+            tag = f"{edge[0]}{load_number}"
+            lines.append(measure.delay_statement(f"d{tag}", f"{mark.pin.lower()}_{number}", node, input_edge, edge,
+                                                 levels, corner.vdd, EDGE_NS * 1e-9))
+            lines.append(measure.slew_statement(f"s{tag}", node, edge, levels, corner.vdd, EDGE_NS * 1e-9))
+            lines.append(measure.level_statement(f"b{tag}", node, end * 1e-9))
     title = (f"delay {cell.name} {arc.related} to {arc.pin} ({arc.timing_type}) state {state_number + 1} "
              f"slew {slews[slew_number]:g} at {corner.name}")
-    text = deckgen.render("delay.sp", corner, context.kit, title, stimulus=deckgen.sources(points),
-                          loads=[f"{load * context.cap_unit / 1e-12:.6g}" for load in loads],
-                          ports=deckgen.ports(cell), cell=cell.name, output=output, step=step,
-                          stop=f"{stop + TAIL_NS:.6g}n", measures=lines)
+    text = deckgen.render("delay.sp", corner, context.kit, title, copies=copies,
+                          ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name, step=step,
+                          stop=f"{max(stops) + TAIL_NS:.6g}n", measures=lines)
     name = f"{corner.name}/{cell.name}/delay-{arc.name}-{arc.timing_type}-state{state_number + 1}-slew{slew_number + 1}"
-    return Deck(name, text)
+    return Deck(name, text, starts=tuple(starts))
 
 
-def delay_rows(context, deck, result, loads):
+def delay_rows(context, deck, result, loads, arc):
     """One row per edge of delay and slew, in library time units, after checking the output settled."""
     rows = {}
-    for edge in ("rise", "fall"):
+    output = arc.pin
+    for edge_number, edge in enumerate(arc.edges):
         delays, slews = [], []
         for copy in range(1, len(loads) + 1):
             tag = f"{edge[0]}{copy}"
+            number = edge_number * len(loads) + copy
             try:
-                measure.check_settled(result[f"a{tag}"], result[f"b{tag}"], edge == "rise", context.corner.vdd,
-                                      f"{deck.name} {edge} at load {copy}")
+                measure.check_settled(result[f"p{number}_{output.lower()}"], result[f"b{tag}"], edge == "rise",
+                                      context.corner.vdd, f"{deck.name} {edge} at load {copy}")
             except measure.MeasureError as error:
                 raise CharacteriseError(str(error)) from None
             delays.append(result[f"d{tag}"] / context.time_unit)
@@ -159,29 +202,36 @@ def delay_rows(context, deck, result, loads):
     return rows
 
 
-def capacitance_deck(context, group, step=MAX_STEP):
+def capacitance_copies(context, group, ramps, states, vectors=False):
+    """A copy per state and pin edge: the rise from the state, the fall from the state with the pin high.
+
+    Returns the copies, the start checks and, per copy, (state number, rising, start, end) in ns.
+    """
+    copies, lines, starts, windows = [], [], [], []
+    for state_number, rising, setup in capacitance_edges(group):
+        number = len(copies) + 1
+        event = deckgen.Event(group["pin"], 1 if rising else 0, EDGE_NS, ramps[rising])
+        copies.append(copy_block(context, number, setup, [event], output_loads(context), states))
+        checks, copy_starts = start_checks(context, number, setup, EDGE_NS, vectors)
+        lines += checks
+        starts += copy_starts
+        windows.append((state_number, rising, event.start, event.end + CHARGE_WINDOW_NS))
+    return copies, lines, starts, windows
+
+
+def capacitance_deck(context, group, states, step=MAX_STEP):
     cell, corner = context.cell, context.corner
-    fast = context.fast_ramps()
-    copies, lines = [], []
-    stops = []
     pin = group["pin"]
-    for number, state in enumerate(group["states"], 1):
-        sequence = state["setup"] + [{pin: (1, True)}, {pin: (0, True)}]
-        points, marks, stop = deckgen.stimulus([sequence], cell.inputs, corner.vdd, fast, fast, SETTLE_NS,
-                                               CHARGE_WINDOW_NS)
-        stops.append(stop)
-        copies.append({"number": number, "stimulus": deckgen.sources(points)})
-        for mark in marks:
-            edge = "r" if mark.rising else "f"
-            lines.append(measure.charge_statement(f"q{edge}{number}", f"v{pin.lower()}_{number}", mark.start * 1e-9,
-                                                  (mark.end + CHARGE_WINDOW_NS) * 1e-9))
+    copies, lines, starts, windows = capacitance_copies(context, group, context.fast_ramps(), states)
+    for number, (state_number, rising, start, end) in enumerate(windows, 1):
+        edge = "r" if rising else "f"
+        lines.append(measure.charge_statement(f"q{edge}{state_number}", f"v{pin.lower()}_{number}", start * 1e-9,
+                                              end * 1e-9))
     title = f"capacitance {cell.name} pin {pin} at {corner.name}"
-    load = context.header.templates[DELAY_TEMPLATE].indices[1][0] * context.cap_unit / 1e-12
     text = deckgen.render("capacitance.sp", corner, context.kit, title, copies=copies,
-                          ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name,
-                          outputs=[name.lower() for name in cell.outputs], load=f"{load:.6g}", step=step,
-                          stop=f"{max(stops):.6g}n", measures=lines)
-    return Deck(f"{corner.name}/{cell.name}/capacitance-{pin}", text)
+                          ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name, step=step,
+                          stop=f"{max(end for *_, end in windows) + TAIL_NS:.6g}n", measures=lines)
+    return Deck(f"{corner.name}/{cell.name}/capacitance-{pin}", text, starts=tuple(starts))
 
 
 def capacitance_values(context, group, result):
@@ -203,43 +253,24 @@ def capacitance_values(context, group, result):
     return {"rise": rise, "fall": fall, "capacitance": largest([rise, fall]), "states": per_state}
 
 
-def state_deck(context, step=MAX_STEP):
-    """A transient that drives a copy per leakage state into it, and reads every node at the end."""
-    cell, corner = context.cell, context.corner
-    fast = context.fast_ramps()
-    copies, stops = [], []
-    for number, state in enumerate(cell.leakage, 1):
-        points, _, stop = deckgen.stimulus([state["setup"]], cell.inputs, corner.vdd, fast, fast, SETTLE_NS, 0.0)
-        stops.append(stop)
-        copies.append({"number": number, "stimulus": deckgen.sources(points)})
-    stop = max(stops) + SETTLE_NS
-    lines = []
-    for number in range(1, len(cell.leakage) + 1):
-        for node in state_nodes(context, number):
-            lines.append(measure.level_statement(node_measure(number, node), node, stop * 1e-9))
-    text = deckgen.render("state.sp", corner, context.kit, f"leakage states {cell.name} at {corner.name}",
-                          copies=copies, ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name, step=step,
-                          stop=f"{stop + TAIL_NS:.6g}n", measures=lines)
-    return Deck(f"{corner.name}/{cell.name}/leakage-states", text)
+def capacitance_edges(group):
+    """(state number, rising, set-up) of every pin edge: the rise from the state, the fall with the pin high."""
+    for state_number, state in enumerate(group["states"], 1):
+        yield state_number, True, state["setup"]
+        yield state_number, False, state["setup"] + [{group["pin"]: (1, False)}]
 
 
-def state_nodes(context, number):
-    outputs = [f"{pin.lower()}_{number}" for pin in context.cell.outputs]
-    return outputs + [f"x{number}.{node}" for node in internal_nodes(context.kit, context.cell.name)]
-
-
-def node_measure(number, node):
-    return f"n{number}_" + node.replace(".", "_")
+def capacitance_setups(cell):
+    return [setup for group in cell.capacitance for _, _, setup in capacitance_edges(group)]
 
 
 def leakage_deck(context, states):
-    """Operating points of every leakage state, started from the node voltages the state deck found."""
+    """Operating points of every leakage state, started from the node voltages its state deck found."""
     cell, corner = context.cell, context.corner
     copies, lines = [], []
     for number, state in enumerate(cell.leakage, 1):
         levels = levels_after(state["setup"], cell.inputs)
-        nodeset = [(node, f"{states[node_measure(number, node)]:.6g}") for node in state_nodes(context, number)]
-        copies.append({"number": number, "nodeset": nodeset,
+        copies.append({"number": number, "nodeset": nodeset(context, states[sequence_text(state["setup"])], number),
                        "inputs": [(pin.lower(), f"{level * corner.vdd:.6g}") for pin, level in levels.items()]})
         lines.append(measure.current_statement(f"i{number}", f"vdd_{number}", 1e-12))
     text = deckgen.render("leakage.sp", corner, context.kit, f"leakage {cell.name} at {corner.name}", copies=copies,
@@ -268,7 +299,8 @@ def characterise(cell_name, corner_name, only=None, workers=None, tables="build/
     context = Context(cell_name, corner_name, kit=kit, root=root)
     cell = context.cell
     path = Path(tables) / corner_name / f"{cell_name}.json"
-    known = {arc.name for arc in cell.arcs} | {"capacitance", "leakage"}
+    known = {arc.name for arc in cell.arcs} | {constraint.name for constraint in cell.constraints} | \
+        {"capacitance", "leakage"}
     if only:
         unknown = set(only) - known
         if unknown:
@@ -280,42 +312,55 @@ def characterise(cell_name, corner_name, only=None, workers=None, tables="build/
         stored = None
     wanted = set(only) if only else known
 
-    jobs = []
+    setups = []
     grids = {}
+    for arc in cell.arcs:
+        if arc.name in wanted:
+            grids[arc.name] = context.grid(arc)
+            setups += [getattr(state, edge)[:-1] for state in arc.states for edge in arc.edges]
+    if "capacitance" in wanted:
+        setups += capacitance_setups(cell)
+    if "leakage" in wanted:
+        setups += [state["setup"] for state in cell.leakage]
+    constraints = [constraint for constraint in cell.constraints if constraint.name in wanted]
+    setups += search.setups_needed(context, [trial for constraint in constraints
+                                             for trial in search.trials_of(context, constraint)])
+    stats = stats if stats is not None else RunStats()
+    states = run_states(context, setups, workers=workers, stats=stats)
+
+    jobs = []
     for arc in cell.arcs:
         if arc.name not in wanted:
             continue
-        grids[arc.name] = context.grid(arc)
         _, slews, loads = grids[arc.name]
         for state_number in range(len(arc.states)):
             for slew_number in range(len(slews)):
                 jobs.append((("arc", arc.name, state_number, slew_number),
-                             delay_deck(context, arc, state_number, slew_number, slews, loads)))
+                             delay_deck(context, arc, state_number, slew_number, slews, loads, states)))
     if "capacitance" in wanted:
         for group in cell.capacitance:
-            jobs.append((("capacitance", group["pin"]), capacitance_deck(context, group)))
+            jobs.append((("capacitance", group["pin"]), capacitance_deck(context, group, states)))
     if "leakage" in wanted:
-        jobs.append((("states",), state_deck(context)))
-
-    stats = stats if stats is not None else RunStats()
+        jobs.append((("leakage",), leakage_deck(context, states)))
     results = dict(zip((tag for tag, _ in jobs), run([deck for _, deck in jobs], workers=workers, kit=context.kit,
                                                      stats=stats)))
     decks = dict(jobs)
-    if "leakage" in wanted:
-        results[("leakage",)] = run([leakage_deck(context, results[("states",)])], workers=workers,
-                                    kit=context.kit, stats=stats)[0]
+    found = search.constraint_tables(context, constraints, states, workers=workers, stats=stats) \
+        if constraints else {}
 
-    tables = stored or {"cell": cell_name, "corner": corner_name, "arcs": {}, "capacitance": {}, "leakage": []}
+    tables = stored or {"cell": cell_name, "corner": corner_name, "arcs": {}, "constraints": {}, "capacitance": {},
+                        "leakage": []}
+    tables.setdefault("constraints", {}).update(found)
     for arc in cell.arcs:
         if arc.name not in wanted:
             continue
         template, slews, loads = grids[arc.name]
         states = []
         for state_number, state in enumerate(arc.states):
-            table = {name: [] for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+            table = {name: [] for edge in arc.edges for name in (f"cell_{edge}", f"{edge}_transition")}
             for slew_number in range(len(slews)):
                 tag = ("arc", arc.name, state_number, slew_number)
-                rows = delay_rows(context, decks[tag], results[tag], loads)
+                rows = delay_rows(context, decks[tag], results[tag], loads, arc)
                 for name, row in rows.items():
                     table[name].append(row)
             states.append({"when": state.when, **table})
@@ -343,8 +388,12 @@ def tables_digest_input(tables):
     items = []
     for name, arc in sorted(tables["arcs"].items()):
         for number, state in enumerate(arc["states"]):
-            for key in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+            for key in [name for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+                        if name in state]:
                 items.append(f"{name}/{number}/{key}:" + ",".join(f"{v:.6g}" for row in state[key] for v in row))
+    for name, group in sorted(tables.get("constraints", {}).items()):
+        for edge, table in sorted(group["edges"].items()):
+            items.append(f"{name}/{edge}:" + ",".join(f"{v:.6g}" for row in table["values"] for v in row))
     for pin, values in sorted(tables["capacitance"].items()):
         items.append(f"cap/{pin}:{values['rise']:.6g},{values['fall']:.6g}")
     for state in tables["leakage"]:

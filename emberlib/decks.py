@@ -118,6 +118,58 @@ def stimulus(sequences, inputs, vdd, fast_ramp, measured_ramp, settle, window):
     return points, marks, time
 
 
+@dataclass(frozen=True)
+class Event:
+    """One input ramp of a measuring deck: full swing from `start` (ns) over `ramp` (ns) to `level`."""
+    pin: str
+    level: int
+    start: float
+    ramp: float
+
+    @property
+    def end(self):
+        return self.start + self.ramp
+
+    @property
+    def rising(self):
+        return self.level == 1
+
+
+def event_points(levels, events, vdd):
+    """PWL points per input for a deck that starts from the DC point at `levels` (0 or 1 per pin).
+
+    Each pin holds its pre-edge level from time zero, so ngspice's operating point is the settled
+    state, and then follows its events in time order. A ramp that starts before the previous ramp of
+    its pin has ended turns back where the two meet, which makes a clipped pulse.
+    """
+    points = {pin: [(0.0, level * vdd)] for pin, level in levels.items()}
+    current = dict(levels)
+    for event in sorted(events, key=lambda event: event.start):
+        if event.pin not in points:
+            raise DeckError(f"event on {event.pin}, which is not an input")
+        if event.start <= 0:
+            raise DeckError(f"the event on {event.pin} starts at {event.start} ns, before the operating point")
+        if event.level == current[event.pin]:
+            raise DeckError(f"the event on {event.pin} leaves it at {event.level}")
+        pin_points = points[event.pin]
+        if event.start < pin_points[-1][0]:
+            pin_points[-1] = _clipped(pin_points[-2], pin_points[-1], event, vdd)
+            pin_points.append((event.end, event.level * vdd))
+        else:
+            pin_points += [(event.start, current[event.pin] * vdd), (event.end, event.level * vdd)]
+        current[event.pin] = event.level
+    return points
+
+
+def _clipped(start, end, event, vdd):
+    """Where a ramp from `start` to `end` meets the ramp of `event`, which starts from the level of `end`."""
+    (first_time, first_value), (last_time, last_value) = start, end
+    slope = (last_value - first_value) / (last_time - first_time)
+    back = (event.level * vdd - last_value) / event.ramp
+    time = (last_value - first_value + slope * first_time - back * event.start) / (slope - back)
+    return time, first_value + slope * (time - first_time)
+
+
 def pwl_text(points, scale="n"):
     return " ".join(f"{time:.6g}{scale} {value:.6g}" for time, value in points)
 

@@ -155,11 +155,11 @@ def matched_header(kit, source):
     return header
 
 
-def cell_index(kit, corner, cell, pin, related, timing_type):
-    """Index vectors of the shipped cell's delay table for one arc, values never read.
+def cell_index(kit, corner, cell, pin, related, timing_type, tables=("cell_rise", "cell_fall")):
+    """Index vectors of the shipped cell's table for one arc, values never read.
 
     Returns the template name and its indices, taken from the cell's own table where the
-    cell overrides the template.
+    cell overrides the template. `tables` names the groups to look in, in order of preference.
     """
     library = _parse(str(kit.liberty(corner)))
     group = library.get_group("cell", cell)
@@ -171,8 +171,9 @@ def cell_index(kit, corner, cell, pin, related, timing_type):
     for timing in pin_group.get_groups("timing"):
         if _plain(timing["related_pin"]) != related or _plain(timing["timing_type"] or "combinational") != timing_type:
             continue
-        for table in timing.groups:
-            if table.group_name in ("cell_rise", "cell_fall"):
+        for table in sorted(timing.groups, key=lambda group: tables.index(group.group_name)
+                            if group.group_name in tables else len(tables)):
+            if table.group_name in tables:
                 template = _plain(table.args[0])
                 indices = []
                 for number in (1, 2):

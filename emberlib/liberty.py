@@ -6,6 +6,9 @@ from pathlib import Path
 from . import EmberError
 from .header import THRESHOLDS, UNITS
 from .kit import cell_area, ngspice_version
+from .search import GLITCH, PUSH_OUT, RESOLUTION_NS
+
+RESOLUTION_PS = RESOLUTION_NS * 1e3
 
 PROCESS_SPECIFICATION = ("SG13G2 Process Specification, section 1.2 (Process Control), gives -40 C to 125 C as "
                          "the range over which the temperature coefficients of the models were extracted")
@@ -90,17 +93,31 @@ def header_text(corner, header, templates):
 
 
 def table_group(name, template, index_1, index_2, values, indent):
+    """A table group; with no index_2 the values, one per index_1 point, are written as one row."""
     pad = " " * indent
+    if index_2 is None:
+        values = [[row[0] for row in values]]
     rows = [f"{pad}    {vector(row)}" for row in values]
     return "\n".join([
         f"{pad}{name} ({template}) {{",
         f"{pad}  index_1 ({vector(index_1)});",
-        f"{pad}  index_2 ({vector(index_2)});",
+        *([f"{pad}  index_2 ({vector(index_2)});"] if index_2 is not None else []),
         f"{pad}  values ( \\",
         ", \\\n".join(rows) + " \\",
         f"{pad}  );",
         f"{pad}}}",
     ])
+
+
+def constraint_group(group):
+    lines = ["      timing () {", f'        related_pin : "{group["related"]}";',
+             f"        timing_type : {group['timing_type']};"]
+    for edge in ("rise", "fall"):
+        if edge in group["edges"]:
+            lines.append(table_group(f"{edge}_constraint", group["template"], group["index_1"], group["index_2"],
+                                     group["edges"][edge]["values"], 8))
+    lines.append("      }")
+    return lines
 
 
 def timing_groups(arc):
@@ -119,7 +136,7 @@ def timing_groups(arc):
             lines.append(f'      when : "{when}";')
             lines.append(f'      sdf_cond : "{when}";')
         lines += [f"      timing_sense : {arc['timing_sense']};", f"      timing_type : {arc['timing_type']};"]
-        for edge in ("rise", "fall"):
+        for edge in [edge for edge in ("rise", "fall") if edge in chosen and edge in arc["plain"]]:
             state = arc["states"][chosen[edge]]
             for name in names[edge]:
                 lines.append(table_group(name, arc["template"], arc["index_1"], arc["index_2"], state[name], 6))
@@ -131,7 +148,7 @@ def timing_groups(arc):
 def state_notes(tables):
     notes = []
     for name, arc in sorted(tables["arcs"].items()):
-        for edge in ("rise", "fall"):
+        for edge in [edge for edge in ("rise", "fall") if edge in arc["plain"]]:
             state = arc["states"][arc["plain"][edge]]
             count = len(arc["states"])
             taken = f"state {arc['plain'][edge] + 1} of {count}" + (f' ({state["when"]})' if state["when"] else "")
@@ -174,7 +191,11 @@ def cell_text(cell, tables, kit, header):
                   f"      capacitance : {number(values['capacitance'])};",
                   f"      rise_capacitance : {number(values['rise'])};",
                   f"      fall_capacitance : {number(values['fall'])};",
-                  f"      max_transition : {max_transition};", "    }"]
+                  f"      max_transition : {max_transition};"]
+        for _, group in sorted(tables.get("constraints", {}).items()):
+            if group["pin"] == pin:
+                lines += constraint_group(group)
+        lines.append("    }")
     for pin, function in cell.outputs.items():
         arcs = [arc for arc in tables["arcs"].values() if arc["pin"] == pin]
         lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
@@ -188,8 +209,33 @@ def cell_text(cell, tables, kit, header):
     return "\n".join(lines) + "\n"
 
 
+def constraint_notes(tables):
+    groups = tables.get("constraints", {})
+    if not groups:
+        return []
+    notes = [f"Setup, hold, recovery, removal and pulse width come from a bisection to {RESOLUTION_PS:g} ps. A "
+             f"switching trial passes when its output delay is at most {1 + PUSH_OUT:g} times that of its reference "
+             f"(push-out fraction p = {PUSH_OUT:g}), and a quiet one when its output moves at most "
+             f"{GLITCH * 100:g}% of the supply."]
+    for name, group in sorted(groups.items()):
+        for edge, table in sorted(group["edges"].items()):
+            rules = table["rules"]
+            if len(rules) < 2:
+                continue
+            entries = [(row, column) for row in range(len(table["values"])) for column in range(len(table["values"][0]))]
+            capture = sum(1 for row, column in entries if rules["capture"][row][column] >= rules["quiet"][row][column])
+            probed = sum(1 for row, column in entries if table.get("probed", [[False]])[row][column])
+            notes.append(f"{name} {edge}: the larger of the quiet and capture trials, the capture rule setting "
+                         f"{capture} of {len(entries)} entries and the quiet rule {len(entries) - capture}. The quiet "
+                         f"trial was searched in full at the first entry ({number(rules['quiet'][0][0])} against "
+                         f"{number(rules['capture'][0][0])} for the capture trial) and passed at the capture value "
+                         f"at {probed} other entries.")
+    return notes
+
+
 def write_cell_library(path, cell, corner, tables, header, kit, command):
-    templates = sorted({arc["template"] for arc in tables["arcs"].values()})
+    templates = sorted({arc["template"] for arc in tables["arcs"].values()}
+                       | {group["template"] for group in tables.get("constraints", {}).values()})
     missing = [name for name in templates if name not in header.templates]
     if missing:
         raise LibertyError(f"templates {', '.join(missing)} are not in the shipped header")
@@ -197,6 +243,10 @@ def write_cell_library(path, cell, corner, tables, header, kit, command):
     if set(tables["arcs"]) != expected:
         raise LibertyError(f"{cell.name} at {corner.name}: tables hold arcs {sorted(tables['arcs'])}, "
                            f"the description {sorted(expected)}")
+    expected = {constraint.name for constraint in cell.constraints}
+    if set(tables.get("constraints", {})) != expected:
+        raise LibertyError(f"{cell.name} at {corner.name}: tables hold constraints "
+                           f"{sorted(tables.get('constraints', {}))}, the description {sorted(expected)}")
     notes = [
         f"Generated file: written by emberlib ({command}). Do not edit; characterise again instead.",
         role_text(corner),
@@ -204,7 +254,7 @@ def write_cell_library(path, cell, corner, tables, header, kit, command):
         f"kit {kit.name}, "
         f"sections {corner.mos}, {corner.res}, {corner.cap}, plain cell netlists.",
         f"Header attributes are copied from the kit's shipped {corner.header} Liberty.",
-    ] + state_notes(tables)
+    ] + state_notes(tables) + constraint_notes(tables)
     text = comment(notes) + header_text(corner, header, templates) + cell_text(cell, tables, kit, header) + "}\n"
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

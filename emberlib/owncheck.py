@@ -1,4 +1,4 @@
-"""Own accuracy checks of what signoff compares only roughly: pin capacitance."""
+"""Own accuracy checks of what signoff compares only roughly: pin capacitance and constraints."""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -8,12 +8,16 @@ from liberty.parser import parse_liberty
 
 from . import EmberError
 from . import decks as deckgen
-from .characterise import CHARGE_WINDOW_NS, DELAY_TEMPLATE, MAX_STEP, SETTLE_NS, TAIL_NS, Context
+from .characterise import (DELAY_TEMPLATE, MAX_STEP, TAIL_NS, Context, capacitance_copies, capacitance_setups,
+                           run_states)
 from .runner import Deck, run
+from .search import Entry, build_tables, drive, setups_needed, trials_of
 
 CAPACITANCE_PERCENT = 3.0
 CAPACITANCE_FF = 0.1
 SECOND_SLEW_INDEX = 1
+CONSTRAINT_PS = 5.0
+CHECK_HALF_PS = 10.0
 
 
 class CheckError(EmberError):
@@ -41,40 +45,34 @@ def integrate(times, values, start, stop):
     return float(numpy.sum((grid[1:] - grid[:-1]) * (samples[1:] + samples[:-1]) / 2))
 
 
-def charge_deck(context, group, slew_index=SECOND_SLEW_INDEX, step=MAX_STEP):
+def charge_deck(context, group, states, slew_index=SECOND_SLEW_INDEX, step=MAX_STEP):
     """The second capacitance deck: a slower ramp, the pin's source current logged rather than measured."""
     cell, corner = context.cell, context.corner
     template = context.header.templates[DELAY_TEMPLATE]
     ramps = context.ramps(template.indices[0][slew_index])
+    copies, _, starts, windows = capacitance_copies(context, group, ramps, states, vectors=True)
     pin = group["pin"].lower()
-    copies, windows, stops = [], [], []
-    for number, state in enumerate(group["states"], 1):
-        sequence = state["setup"] + [{group["pin"]: (1, True)}, {group["pin"]: (0, True)}]
-        points, marks, stop = deckgen.stimulus([sequence], cell.inputs, corner.vdd, context.fast_ramps(), ramps,
-                                               SETTLE_NS, CHARGE_WINDOW_NS)
-        stops.append(stop)
-        copies.append({"number": number, "stimulus": deckgen.sources(points)})
-        windows.append([(mark.rising, mark.start * 1e-9, (mark.end + CHARGE_WINDOW_NS) * 1e-9) for mark in marks])
-    load = template.indices[1][0] * context.cap_unit / 1e-12
-    branches = [f"v{pin}_{number}#branch" for number in range(1, len(copies) + 1)]
+    branches = [f"v{pin}_{copy['number']}#branch" for copy in copies]
+    outputs = sorted({start.name for start in starts})
     text = deckgen.render("charge.sp", corner, context.kit, f"charge {cell.name} pin {group['pin']} at {corner.name}",
                           copies=copies, ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name,
-                          outputs=[name.lower() for name in cell.outputs], load=f"{load:.6g}", vectors=branches,
-                          step=step, stop=f"{max(stops) + TAIL_NS:.6g}n")
-    vectors = tuple(f"i(v{pin}_{number})" for number in range(1, len(copies) + 1))
-    return Deck(f"{corner.name}/{cell.name}/charge-{group['pin']}", text, vectors=vectors), windows
+                          vectors=branches + outputs, step=step,
+                          stop=f"{max(end for *_, end in windows) + TAIL_NS:.6g}n")
+    vectors = tuple(f"i(v{pin}_{copy['number']})" for copy in copies) + tuple(outputs)
+    windows = [(rising, start * 1e-9, end * 1e-9) for _, rising, start, end in windows]
+    return Deck(f"{corner.name}/{cell.name}/charge-{group['pin']}", text, vectors=vectors,
+                starts=tuple(starts)), windows
 
 
 def second_capacitance(context, group, result, windows):
     """Largest rise and fall capacitance over the states, in fF, from the logged currents."""
     vectors = result["vectors"]
     values = {True: [], False: []}
-    for number, copy_windows in enumerate(windows, 1):
+    for number, (rising, start, stop) in enumerate(windows, 1):
         current = vectors[f"i(v{group['pin'].lower()}_{number})"]
-        for rising, start, stop in copy_windows:
-            charge = integrate(vectors["time"], current, start, stop)
-            swing = context.corner.vdd if rising else -context.corner.vdd
-            values[rising].append(-charge / swing / 1e-15)
+        charge = integrate(vectors["time"], current, start, stop)
+        swing = context.corner.vdd if rising else -context.corner.vdd
+        values[rising].append(-charge / swing / 1e-15)
     return {"rise": max(values[True]), "fall": max(values[False])}
 
 
@@ -100,8 +98,7 @@ class CapacitanceRow:
         return abs(self.error_ff) <= self.bound_ff
 
 
-def written_capacitance(path, cell, unit_ff):
-    """rise_capacitance, fall_capacitance and capacitance of every input pin, in fF, from a Liberty file."""
+def read_library(path, cell):
     path = Path(path)
     if not path.exists():
         raise CheckError(f"{path} does not exist")
@@ -109,9 +106,15 @@ def written_capacitance(path, cell, unit_ff):
         library = parse_liberty(path.read_text())
     except Exception as error:
         raise CheckError(f"{path} does not parse as Liberty: {error}") from None
-    group = library.get_group("cell", cell)
-    if group is None:
-        raise CheckError(f"{path} holds no cell {cell}")
+    groups = library.get_groups("cell", cell)
+    if len(groups) != 1:
+        raise CheckError(f"{path} holds no cell {cell}" if not groups else f"{path} holds {cell} more than once")
+    return groups[0]
+
+
+def written_capacitance(path, cell, unit_ff):
+    """rise_capacitance, fall_capacitance and capacitance of every input pin, in fF, from a Liberty file."""
+    group = read_library(path, cell)
     values = {}
     for pin in group.get_groups("pin"):
         if str(pin["direction"]).strip('"') != "input":
@@ -144,7 +147,8 @@ def compare_capacitance(cell, corner, written, second):
 
 def check_capacitance(cell_name, corner_name, liberty_folder, workers=None):
     context = Context(cell_name, corner_name)
-    jobs = [charge_deck(context, group) for group in context.cell.capacitance]
+    states = run_states(context, capacitance_setups(context.cell), workers=workers)
+    jobs = [charge_deck(context, group, states) for group in context.cell.capacitance]
     results = run([deck for deck, _ in jobs], workers=workers, kit=context.kit)
     second = {}
     for group, (_, windows), result in zip(context.cell.capacitance, jobs, results):
@@ -154,15 +158,19 @@ def check_capacitance(cell_name, corner_name, liberty_folder, workers=None):
     return compare_capacitance(cell_name, corner_name, written, second)
 
 
-def worst_row(rows):
-    """The row nearest its bound, as a share of the bound; the first one wins a tie."""
+def worst(rows, share):
+    """The row whose `share` of its bound is largest; the first one wins a tie."""
     if not rows:
-        raise CheckError("no capacitance row to judge")
-    worst = rows[0]
+        raise CheckError("no row to judge")
+    found = rows[0]
     for row in rows[1:]:
-        if abs(row.error_ff) / row.bound_ff > abs(worst.error_ff) / worst.bound_ff:
-            worst = row
-    return worst
+        if share(row) > share(found):
+            found = row
+    return found
+
+
+def worst_row(rows):
+    return worst(rows, lambda row: abs(row.error_ff) / row.bound_ff)
 
 
 def capacitance_report(rows, command):
@@ -178,4 +186,118 @@ def capacitance_report(rows, command):
                      f"{'pass' if row.passed else 'MISS'} |")
     lines += ["", f"Worst: {worst.cell} {worst.corner} {worst.pin} {worst.attribute}, {worst.error_ff:+.4f} fF "
               f"against {worst.bound_ff:.4f} fF."]
+    return "\n".join(lines) + "\n"
+
+
+# constraints
+
+def written_constraint(cell_group, path, constraint, edge):
+    """The values of one constraint table as written, a row per index_1 point (one column for a pulse)."""
+    pins = cell_group.get_groups("pin", constraint.pin)
+    if len(pins) != 1:
+        raise CheckError(f"{path}: no pin {constraint.pin}")
+    pin = pins[0]
+    for timing in pin.get_groups("timing"):
+        if (str(timing["timing_type"]).strip('"'), str(timing["related_pin"]).strip('"')) != \
+                (constraint.timing_type, constraint.related):
+            continue
+        tables = timing.get_groups(f"{edge}_constraint")
+        if len(tables) != 1:
+            break
+        try:
+            values = tables[0].get_array("values").tolist()
+        except Exception as error:
+            raise CheckError(f"{path}: {constraint.name} {edge}_constraint does not read: {error}") from None
+        return [[value] for value in values[0]] if tables[0]["index_2"] is None else values
+    raise CheckError(f"{path}: no {edge}_constraint of {constraint.timing_type} from {constraint.related} "
+                     f"on pin {constraint.pin}")
+
+
+def check_positions(table):
+    """The entry with the smallest slews and the one with the largest."""
+    last = (len(table.index_1) - 1, len(table.index_2) - 1 if table.index_2 is not None else 0)
+    return [(0, 0), last]
+
+
+@dataclass
+class ConstraintRow:
+    cell: str
+    corner: str
+    table: str
+    position: tuple
+    slews: tuple
+    written_ps: float
+    second_ps: float
+    decks: int
+
+    @property
+    def error_ps(self):
+        return self.written_ps - self.second_ps
+
+    @property
+    def passed(self):
+        return abs(self.error_ps) <= CONSTRAINT_PS
+
+
+def second_search_entries(context, written):
+    """An entry per checked position of every table, under every rule of its edge at once, starting from
+    the written value plus and minus CHECK_HALF_PS. `written` maps (constraint name, edge) to values in ns."""
+    entries = []
+    for table in build_tables(context, context.cell.constraints):
+        values = written[(table.constraint.name, table.edge)]
+        for position in check_positions(table):
+            value = values[position[0]][position[1]]
+            slews = (table.index_1[position[0]], table.index_2[position[1]] if table.index_2 is not None else None)
+            half = CHECK_HALF_PS * 1e-3
+            entries.append(Entry(table, list(table.trials), position, slews, bracket=(value - half, value + half)))
+    return entries
+
+
+def check_constraints(cell_name, corner_name, liberty_folder, workers=None):
+    context = Context(cell_name, corner_name)
+    path = Path(liberty_folder) / corner_name / f"{cell_name}.lib"
+    group = read_library(path, cell_name)
+    unit_ns = context.time_unit / 1e-9
+    written = {}
+    for constraint in context.cell.constraints:
+        for edge in constraint.edges:
+            written[(constraint.name, edge)] = [[value * unit_ns for value in row]
+                                                for row in written_constraint(group, path, constraint, edge)]
+    entries = second_search_entries(context, written)
+    trials = [trial for constraint in context.cell.constraints for trial in trials_of(context, constraint)]
+    states = run_states(context, setups_needed(context, trials), workers=workers)
+    drive(context, entries, states, workers=workers)
+    failed = [entry.error for entry in entries if entry.error]
+    if failed:
+        raise CheckError(f"{cell_name} at {corner_name}: the second search could not finish:\n  " + "\n  ".join(failed))
+    rows = []
+    for entry in entries:
+        table = f"{entry.table.constraint.name} {entry.table.edge}"
+        value = written[(entry.table.constraint.name, entry.table.edge)][entry.position[0]][entry.position[1]]
+        rows.append(ConstraintRow(cell_name, corner_name, table, entry.position, entry.slews, value * 1e3,
+                                  entry.search.value * 1e3, entry.decks))
+    return rows
+
+
+def worst_constraint(rows):
+    return worst(rows, lambda row: abs(row.error_ps))
+
+
+def constraint_report(rows, command):
+    worst = worst_constraint(rows)
+    lines = ["# Constraints against a second search", "",
+             f"Made by `{command}`. For the smallest-slew and the largest-slew entry of every constraint table, a "
+             f"second search starts from the written value plus and minus {CHECK_HALF_PS:g} ps, runs every trial of "
+             f"the table at once (a flop's hold passes only when its quiet and capture trials both pass) and finds "
+             f"the boundary to 0.5 ps. The bound is {CONSTRAINT_PS:g} ps.", "",
+             "| cell | corner | table | entry | slews (ns) | written (ps) | second (ps) | error (ps) | decks | result |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        slews = ", ".join(f"{slew:g}" for slew in row.slews if slew is not None)
+        entry = ",".join(str(index + 1) for index in row.position)
+        lines.append(f"| {row.cell} | {row.corner} | {row.table} | {entry} | {slews} | {row.written_ps:.2f} | "
+                     f"{row.second_ps:.2f} | {row.error_ps:+.2f} | {row.decks} | {'pass' if row.passed else 'MISS'} |")
+    lines += ["", f"Worst: {worst.cell} {worst.corner} {worst.table} entry "
+              f"{','.join(str(index + 1) for index in worst.position)}, {worst.error_ps:+.2f} ps against "
+              f"{CONSTRAINT_PS:g} ps."]
     return "\n".join(lines) + "\n"

@@ -30,12 +30,23 @@ class RunError(EmberError):
     pass
 
 
+@dataclass(frozen=True)
+class Start:
+    """A level a deck must show at time `at` (s), before its first edge: a measure, or a logged vector."""
+    name: str
+    level: float
+    tolerance: float
+    what: str
+    at: float = None
+
+
 @dataclass
 class Deck:
     name: str
     text: str
     may_fail: tuple = ()
     vectors: tuple = ()
+    starts: tuple = ()
     measures: list = field(default_factory=list)
 
     def __post_init__(self):
@@ -50,6 +61,12 @@ class Deck:
         unknown = set(self.may_fail) - set(self.measures)
         if unknown:
             raise RunError(f"{self.name}: may_fail names measures the deck lacks ({', '.join(sorted(unknown))})")
+        names = set(self.vectors) if self.vectors else {name.lower() for name in self.measures}
+        unread = [start.name for start in self.starts if start.name.lower() not in {n.lower() for n in names}]
+        if unread:
+            raise RunError(f"{self.name}: a start level reads {', '.join(unread)}, which the deck does not give")
+        if self.vectors and any(start.at is None for start in self.starts):
+            raise RunError(f"{self.name}: a start level read from a vector needs its time")
         if not re.search(r"^\s*set\s+num_threads\s*=\s*1\s*$", self.text, re.MULTILINE):
             raise RunError(f"{self.name}: the deck does not set num_threads=1")
         if re.search(r"^\s*run\s*$", self.text, re.MULTILINE | re.IGNORECASE):
@@ -144,6 +161,44 @@ def parse_raw(path, names):
     return {name: table[name.lower()] for name in ("time",) + tuple(names)}, None
 
 
+def check_starts(deck, result):
+    """None when every output of the deck stood at its intended level before the first edge, else why not."""
+    for start in deck.starts:
+        if deck.vectors:
+            vectors = result["vectors"]
+            value = _interpolate(vectors["time"], vectors[start.name], start.at)
+        else:
+            value = result.get(start.name.lower())
+        if value is None or abs(value - start.level) > start.tolerance:
+            shown = "no level" if value is None else f"{value:.3f} V"
+            return (f"{start.what} shows {shown} before the first edge, not {start.level:.3f} V "
+                    f"(within {start.tolerance:.3f} V): the deck did not start in its intended state")
+    return None
+
+
+def start_levels(deck, output):
+    """The start measures found in a log, whatever else failed."""
+    names = {start.name.lower() for start in deck.starts}
+    levels = {}
+    for line in output.splitlines():
+        match = RESULT.match(line)
+        if match and match.group(1).lower() in names:
+            try:
+                levels[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                pass
+    return levels
+
+
+def _interpolate(times, values, at):
+    for index in range(1, len(times)):
+        if times[index] >= at:
+            left, right = times[index - 1], times[index]
+            share = 0.0 if right == left else (at - left) / (right - left)
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return None
+
+
 def single_threaded(cpu, wall):
     """A run counts as single-threaded while its CPU time stays within 1.1 times its wall time."""
     if wall <= 0:
@@ -212,10 +267,15 @@ def simulate(deck, kit, runs):
         elif not single_threaded(cpu, wall):
             error = f"CPU over wall is {cpu / wall:.3f}, above {CPU_OVER_WALL}: ngspice ran more than one thread"
         else:
-            result, error = parse_output(deck, output)
+            # the start levels are read first, because a deck in the wrong state also fails its crossings
+            error = check_starts(deck, start_levels(deck, output)) if deck.starts and not deck.vectors else None
+            result, parse_error = parse_output(deck, output)
+            error = error or parse_error
             if error is None and deck.vectors:
                 vectors, error = parse_raw(folder / "vectors.raw", deck.vectors)
                 result = {"vectors": vectors}
+            if error is None:
+                error = check_starts(deck, result)
             if error is None:
                 outcome.measures = result
                 return outcome
@@ -259,6 +319,27 @@ class RunStats:
         entry["core_seconds"] += seconds
 
 
+class Progress:
+    """Work done of total, on one updating line at a terminal, or a line every 10% into a log."""
+
+    def __init__(self, total, unit, note="", stream=None):
+        self.total, self.unit, self.note = total, unit, note
+        self.stream = stream or sys.stderr
+        self.terminal = self.stream.isatty()
+        self.shown = -1
+
+    def show(self, done, note=None):
+        note = self.note if note is None else note
+        line = f"  {self.unit}: {done} of {self.total} done" + (f", {note}" if note else "")
+        if self.terminal:
+            print("\r" + line + " ", end="\n" if done >= self.total else "", file=self.stream, flush=True)
+            return
+        step = done * 10 // max(self.total, 1)
+        if step > self.shown or done >= self.total:
+            self.shown = step
+            print(line, file=self.stream, flush=True)
+
+
 def run(decks, workers=None, cache="build/cache", runs="build/runs", kit=None, stats=None, progress=True):
     """Measures for every deck, in order; raises RunError naming each failed deck."""
     kit = kit or find_kit()
@@ -266,13 +347,18 @@ def run(decks, workers=None, cache="build/cache", runs="build/runs", kit=None, s
     keys = [cache_key(deck.text, kit, deck.may_fail, deck.vectors) for deck in decks]
     results = [_load(cache, key) for key in keys]
     to_run = [index for index, result in enumerate(results) if result is None]
+    failures = []
     for index, result in enumerate(results):
         if result is not None:
             stats.add(decks[index], 0.0, 0)
+            # a stored result was checked against the starts of its own day, which may have changed since
+            error = check_starts(decks[index], result)
+            if error:
+                failures.append(f"{decks[index].name}: {error} (result from the cache)")
     stats.decks += len(decks)
     stats.cached += len(decks) - len(to_run)
-    workers = workers or int(os.environ.get("EMBERLIB_WORKERS", 0)) or os.cpu_count()
-    failures = []
+    workers = workers or int(os.environ.get("EMBERLIB_WORKERS", 0)) or len(os.sched_getaffinity(0))
+    meter = Progress(len(decks), "decks", f"{len(decks) - len(to_run)} from the cache") if progress else None
     if to_run:
         jobs = (delayed(simulate)(decks[index], kit, runs) for index in to_run)
         pool = Parallel(n_jobs=min(workers, len(to_run)), backend="loky", return_as="generator")
@@ -286,11 +372,10 @@ def run(decks, workers=None, cache="build/cache", runs="build/runs", kit=None, s
                 stats.simulated += 1
                 _store(cache, keys[index], outcome.measures)
                 results[index] = outcome.measures
-            if progress and sys.stderr.isatty():
-                print(f"\r  decks: {done} run, {len(decks) - len(to_run)} cached, {len(to_run) - done} left ",
-                      end="", file=sys.stderr, flush=True)
-        if progress and sys.stderr.isatty():
-            print(file=sys.stderr)
+            if meter:
+                meter.show(len(decks) - len(to_run) + done)
+    elif meter:
+        meter.show(len(decks))
     if failures:
         raise RunError(f"{len(failures)} of {len(decks)} decks failed:\n  " + "\n  ".join(failures))
     return results

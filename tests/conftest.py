@@ -58,6 +58,14 @@ def with_corner(context, **changes):
     return other
 
 
+def deck_head(context, title):
+    """Title, corner sections, cell netlist, temperature and supply of a deck that a test writes itself."""
+    corner = context.corner
+    return "\n".join([f"* {title}", f".lib cornerMOSlv.lib {corner.mos}", f".lib cornerRES.lib {corner.res}",
+                      f".lib cornerCAP.lib {corner.cap}", ".include sg13g2_stdcell.spice", f".temp {corner.temp}",
+                      f"vdd vdd 0 {corner.vdd}"]) + "\n"
+
+
 def spice_deck(name, body, measures=(), may_fail=()):
     """A small deck around `body` with the control block every deck carries."""
     lines = [f"* emberlib test {name}", *body, ".control", "set num_threads=1", ".endc", *measures, ".end", ""]

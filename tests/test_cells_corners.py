@@ -60,6 +60,10 @@ def test_functions_match_shipped(kit):
     ('when = "D&GATE&Q"\nsetup = ["GATE=1 D=1"]', 'when = "D&GATE&Q"\nsetup = ["GATE=1 D=1*"]',
      "a set-up sequence has no measured edge"),
     ('footprint = "dlhq"', 'footprint = "dlhq', "does not parse"),
+    ('rise = ["GATE=1 D=0", "GATE=0", "D=1", "GATE=1*"]', 'rise = ["GATE=1 D=1", "GATE=0", "D=1", "GATE=1*"]',
+     "arc GATE-Q state 1 rise: Q goes from 1 to 1, not a rise"),
+    ('rise = ["GATE=1 D=0", "GATE=0", "D=1", "GATE=1*"]', 'rise = ["GATE=0 D=0", "D=1", "GATE=1*"]',
+     r"after GATE=0 D=0, D=1 the level of Q is not known"),
 ])
 def test_garbled_cells(kit, tmp_path, old, new, message):
     text = CELLS.read_text()

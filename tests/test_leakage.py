@@ -2,8 +2,9 @@ import textwrap
 
 import pytest
 
-from emberlib.characterise import Context, leakage_deck, leakage_values, state_deck
+from emberlib.characterise import Context, leakage_deck, leakage_values, run_states
 from emberlib.runner import Deck, run
+from conftest import deck_head
 
 CORNER = "slow_1p08V_125C"
 
@@ -12,14 +13,7 @@ def plain_operating_point(context, gate, data, nodeset, tmp_path):
     """Supply power of one copy at its operating point, from a deck that does not go through the templates."""
     vdd = context.corner.vdd
     lines = "\n".join(f".nodeset v(x1.{node})={value * vdd}" for node, value in nodeset.items())
-    text = textwrap.dedent(f"""\
-        * leakage of sg13g2_dlhq_1, a second simulation
-        .lib cornerMOSlv.lib {context.corner.mos}
-        .lib cornerRES.lib {context.corner.res}
-        .lib cornerCAP.lib {context.corner.cap}
-        .include sg13g2_stdcell.spice
-        .temp {context.corner.temp}
-        vdd vdd 0 {vdd}
+    text = deck_head(context, "leakage of sg13g2_dlhq_1, a second simulation") + textwrap.dedent(f"""\
         vd d 0 {data * vdd}
         vgate gate 0 {gate * vdd}
         x1 q d gate vdd 0 sg13g2_dlhq_1
@@ -40,8 +34,8 @@ def plain_operating_point(context, gate, data, nodeset, tmp_path):
 def written(tmp_path_factory):
     folder = tmp_path_factory.mktemp("leakage")
     context = Context("sg13g2_dlhq_1", CORNER)
-    states = run([state_deck(context)], workers=1, cache=folder / "cache", runs=folder / "runs", kit=context.kit,
-                 progress=False)[0]
+    states = run_states(context, [state["setup"] for state in context.cell.leakage], workers=2,
+                        cache=folder / "cache", runs=folder / "runs", progress=False)
     result = run([leakage_deck(context, states)], workers=1, cache=folder / "cache", runs=folder / "runs",
                  kit=context.kit, progress=False)[0]
     return context, {state["when"]: state["value"] for state in leakage_values(context, result)}

@@ -31,12 +31,45 @@ def arc(pin, related, timing_type, timing_sense, states):
             "per_state": per_state}
 
 
+CONSTRAINT_INDEX = [0.0186, 2.5074]
+
+
+def grid(base):
+    """A 2x2 constraint table whose corners all differ, in either order of its indices."""
+    return [[base + 0.011, base + 0.047], [base + 0.203, base + 0.389]]
+
+
+def constraints():
+    setup = {"values": grid(0.15), "rules": {"switch": grid(0.15)}, "decks": [[9, 8], [8, 8]]}
+    hold_rise = {"values": grid(-0.07), "rules": {"quiet": grid(-0.16), "capture": grid(-0.07)}, "decks": [[9] * 2] * 2,
+                 "probed": [[False, True], [True, True]]}
+    # the quiet trial sets one entry of the fall table
+    quiet = grid(-0.15)
+    quiet[1][1] = 0.5
+    capture = grid(-0.03)
+    values = [[max(quiet[row][column], capture[row][column]) for column in range(2)] for row in range(2)]
+    hold_fall = {"values": values, "rules": {"quiet": quiet, "capture": capture}, "decks": [[9] * 2] * 2,
+                 "probed": [[False, True], [True, False]]}
+    pulse = {"values": [[0.116], [0.689]], "rules": {"switch": [[0.116], [0.689]]}, "decks": [[14], [14]]}
+    common = {"template": "CONSTRAINT_4x4", "index_1": CONSTRAINT_INDEX, "index_2": CONSTRAINT_INDEX}
+    return {
+        "D-setup_falling": {"pin": "D", "related": "GATE", "timing_type": "setup_falling", **common,
+                            "edges": {"rise": setup, "fall": {**setup, "values": grid(0.07)}}},
+        "D-hold_falling": {"pin": "D", "related": "GATE", "timing_type": "hold_falling", **common,
+                           "edges": {"rise": hold_rise, "fall": hold_fall}},
+        "GATE-min_pulse_width": {"pin": "GATE", "related": "GATE", "timing_type": "min_pulse_width",
+                                 "template": "mpw_CONSTRAINT_4x4", "index_1": CONSTRAINT_INDEX, "index_2": None,
+                                 "edges": {"rise": pulse}},
+    }
+
+
 def tables(gate_states=None):
     leakage = [("!D&!GATE&!Q", 5257.061), ("!D&!GATE&Q", 4094.0712), ("!D&GATE&!Q", 6010.3645),
                ("D&!GATE&!Q", 6670.1234), ("D&!GATE&Q", 4501.9876), ("D&GATE&Q", 5078.8765)]
     return {
         "arcs": {"D-Q": arc("Q", "D", "combinational", "positive_unate", [state("GATE", 0.25, 0.24)]),
                  "GATE-Q": arc("Q", "GATE", "rising_edge", "non_unate", gate_states or [state()])},
+        "constraints": constraints(),
         "capacitance": {"D": {"rise": 0.002656370, "fall": 0.002657250, "capacitance": 0.002657250},
                         "GATE": {"rise": 0.003060417, "fall": 0.003061769, "capacitance": 0.003061769}},
         "leakage": [{"when": when, "value": value} for when, value in leakage],
@@ -137,6 +170,49 @@ def test_timing_arcs(written):
         check_tables(timing, expected["states"][0])
 
 
+def test_constraint_groups(written):
+    data, _, cell, _ = written
+    for name, expected in data["constraints"].items():
+        [timing] = [group for group in cell.get_group("pin", expected["pin"]).get_groups("timing")
+                    if strings(group["timing_type"]) == expected["timing_type"]]
+        assert strings(timing["related_pin"]) == expected["related"], name
+        for edge in ("rise", "fall"):
+            groups = timing.get_groups(f"{edge}_constraint")
+            if edge not in expected["edges"]:
+                assert not groups, (name, edge)
+                continue
+            [group] = groups
+            assert [strings(argument) for argument in group.args] == [expected["template"]]
+            assert group.get_array("index_1").tolist() == [CONSTRAINT_INDEX]
+            values = group.get_array("values").tolist()
+            table = expected["edges"][edge]["values"]
+            if expected["index_2"] is None:
+                assert group["index_2"] is None
+                assert len(values) == 1 and all(same(values[0][row], table[row][0]) for row in range(2)), name
+            else:
+                assert group.get_array("index_2").tolist() == [CONSTRAINT_INDEX]
+                assert all(same(values[row][column], table[row][column]) for row in range(2)
+                           for column in range(2)), (name, edge)
+
+
+def test_hold_rules_named_in_the_comment(written):
+    _, text, _, _ = written
+    comment = top_comment(text)
+    assert "push-out fraction p = 0.1" in comment
+    assert "D-hold_falling rise: the larger of the quiet and capture trials, the capture rule setting 4 of 4 " \
+           "entries and the quiet rule 0. The quiet trial was searched in full at the first entry (-0.149 against " \
+           "-0.059 for the capture trial) and passed at the capture value at 3 other entries." in comment
+    assert "D-hold_falling fall: the larger of the quiet and capture trials, the capture rule setting 3 of 4 " \
+           "entries and the quiet rule 1." in comment
+
+
+def test_missing_constraint_fails(kit, header, tmp_path):
+    data = tables()
+    del data["constraints"]["D-hold_falling"]
+    with pytest.raises(LibertyError, match=r"tables hold constraints \['D-setup_falling', 'GATE-min_pulse_width'\]"):
+        write(kit, header, tmp_path, "slow_1p08V_150C", data)
+
+
 def test_role_comment(kit, header, tmp_path):
     _, text, _ = write(kit, header, tmp_path, "slow_1p08V_150C", tables())
     comment = top_comment(text)
@@ -199,7 +275,8 @@ def test_merge(cell_file, tmp_path):
     library = parse_liberty(merged)
     assert [group.args[0] for group in library.get_groups("cell")] == [CELL, f"{CELL}_twin"]
     assert merged.count("library (") == 1
-    for name in ("time_unit", "slew_upper_threshold_pct_rise", "operating_conditions (", "lu_table_template ("):
+    for name in ("time_unit", "slew_upper_threshold_pct_rise", "operating_conditions (",
+                 "lu_table_template (TIMING_DELAY_7x7ds1)", "lu_table_template (mpw_CONSTRAINT_4x4)"):
         assert merged.count(name) == 1, name
 
 

@@ -4,8 +4,9 @@ import pytest
 
 from emberlib.kit import find_kit
 from emberlib.measure import capacitance_value, charge_statement
-from emberlib.owncheck import (CapacitanceRow, CheckError, capacitance_bound, compare_capacitance, integrate,
-                               worst_row, written_capacitance)
+from emberlib.owncheck import (CapacitanceRow, CheckError, ConstraintRow, capacitance_bound, compare_capacitance,
+                               integrate, read_library, worst_constraint, worst_row, written_capacitance,
+                               written_constraint)
 from emberlib.runner import Deck, run
 
 
@@ -135,3 +136,85 @@ def test_charge_measure_on_a_known_capacitor(tmp_path):
                  kit=find_kit(), progress=False)[0]
     assert capacitance_value(result["qr"], 1.08) == pytest.approx(10e-15, rel=1e-3)
     assert capacitance_value(result["qf"], -1.08) == pytest.approx(10e-15, rel=1e-3)
+
+
+# constraints against a second search
+
+def constraint_row(written_ps, second_ps, table="D-setup_rising rise"):
+    return ConstraintRow("sg13g2_dfrbp_2", "slow_1p08V_125C", table, (0, 0), (0.0186, 0.0186), written_ps,
+                         second_ps, 8)
+
+
+@pytest.mark.parametrize("written, passed", [(205.01, False), (204.99, True), (194.99, False), (195.01, True)])
+def test_constraint_bound_just_inside_and_just_past(written, passed):
+    assert constraint_row(written, 200.0).passed == passed
+
+
+def test_worst_constraint_in_both_orders():
+    small, large = constraint_row(201.0, 200.0, "small"), constraint_row(196.5, 200.0, "large")
+    assert worst_constraint([small, large]).table == "large"
+    assert worst_constraint([large, small]).table == "large"
+    with pytest.raises(CheckError):
+        worst_constraint([])
+
+
+CONSTRAINT_LIBERTY = textwrap.dedent("""\
+    library (sample) {
+      cell (sg13g2_dfrbp_2) {
+        pin (D) {
+          direction : input;
+          timing () {
+            related_pin : "CLK";
+            timing_type : setup_rising;
+            rise_constraint (CONSTRAINT_4x4) {
+              index_1 ("0.0186, 2.5074");
+              index_2 ("0.0186, 2.5074");
+              values ("0.2, 0.15", "0.5, 0.45");
+            }
+          }
+        }
+        pin (CLK) {
+          direction : input;
+          timing () {
+            related_pin : "CLK";
+            timing_type : min_pulse_width;
+            fall_constraint (mpw_CONSTRAINT_4x4) {
+              index_1 ("0.0186, 2.5074");
+              values ("0.22, 0.66");
+            }
+          }
+        }
+      }
+    }
+    """)
+
+
+def constraint(name):
+    from emberlib.cells import Constraint
+    pin, timing_type = name.split("-")
+    related = "CLK"
+    return Constraint(pin, related, timing_type, "Q", {})
+
+
+def test_written_constraint_rows_follow_index_1(tmp_path):
+    path = tmp_path / "cell.lib"
+    path.write_text(CONSTRAINT_LIBERTY)
+    group = read_library(path, "sg13g2_dfrbp_2")
+    assert written_constraint(group, path, constraint("D-setup_rising"), "rise") == [[0.2, 0.15], [0.5, 0.45]]
+    assert written_constraint(group, path, constraint("CLK-min_pulse_width"), "fall") == [[0.22], [0.66]]
+
+
+def test_missing_or_garbled_constraint_fails(tmp_path):
+    path = tmp_path / "cell.lib"
+    path.write_text(CONSTRAINT_LIBERTY)
+    group = read_library(path, "sg13g2_dfrbp_2")
+    with pytest.raises(CheckError, match="no fall_constraint of setup_rising from CLK on pin D"):
+        written_constraint(group, path, constraint("D-setup_rising"), "fall")
+    with pytest.raises(CheckError, match="no rise_constraint of hold_rising"):
+        written_constraint(group, path, constraint("D-hold_rising"), "rise")
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(CONSTRAINT_LIBERTY.replace('values ("0.2, 0.15", "0.5, 0.45");', 'values ("0.2, x", "0.5");'))
+    with pytest.raises(CheckError, match="does not read|does not parse"):
+        written_constraint(read_library(garbled, "sg13g2_dfrbp_2"), garbled, constraint("D-setup_rising"), "rise")
+    with pytest.raises(CheckError, match="holds no cell sg13g2_dlhq_1"):
+        read_library(path, "sg13g2_dlhq_1")

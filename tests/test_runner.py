@@ -1,5 +1,6 @@
 import os
 import re
+from collections import defaultdict
 
 import pytest
 
@@ -15,7 +16,9 @@ IMPOSSIBLE = ".meas tran never trig v(in) val=0.5 rise=1 targ v(out) val=2 rise=
 def short_gate_deck(context):
     arc = next(arc for arc in context.cell.arcs if arc.name == "GATE-Q")
     _, slews, loads = context.grid(arc)
-    return characterise.delay_deck(context, arc, 0, 0, slews[:1], [loads[0], loads[-1]])
+    # rendered, never run: every node of every state at 0 V
+    states = defaultdict(lambda: defaultdict(float))
+    return characterise.delay_deck(context, arc, 0, 0, slews[:1], [loads[0], loads[-1]], states)
 
 
 @pytest.fixture(scope="module")

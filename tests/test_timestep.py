@@ -17,11 +17,16 @@ def test_design_step_against_reference(kit, context_150, tmp_path):
     # One capacitance state per pin is kept, because the 0.1 ps decks take most of the suite's time.
     groups = [{"pin": group["pin"], "states": group["states"][:1]} for group in context.cell.capacitance]
 
+    setups = [getattr(arc.states[0], edge)[:-1] for edge in ("rise", "fall")]
+    setups += [setup for group in groups for _, _, setup in characterise.capacitance_edges(group)]
+    states = characterise.run_states(context, setups, workers=2, cache=tmp_path / "cache", runs=tmp_path / "runs",
+                                     progress=False)
+
     # reference decks first, so the longest one starts first
     decks = []
     for step in (REFERENCE_STEP, characterise.MAX_STEP):
-        decks.append(characterise.delay_deck(context, arc, 0, 0, slews[:1], loads, step=step))
-        decks += [characterise.capacitance_deck(context, group, step=step) for group in groups]
+        decks.append(characterise.delay_deck(context, arc, 0, 0, slews[:1], loads, states, step=step))
+        decks += [characterise.capacitance_deck(context, group, states, step=step) for group in groups]
     half = len(decks) // 2
     assert len({deck.text for deck in decks}) == len(decks)
     assert all(f".tran {REFERENCE_STEP} " in deck.text for deck in decks[:half])
@@ -33,8 +38,8 @@ def test_design_step_against_reference(kit, context_150, tmp_path):
 
     # delay and slew within 0.1 ps
     tolerance = 0.1e-12 / context.time_unit
-    ours = characterise.delay_rows(context, decks[half], design[0], loads)
-    fine = characterise.delay_rows(context, decks[0], reference[0], loads)
+    ours = characterise.delay_rows(context, decks[half], design[0], loads, arc)
+    fine = characterise.delay_rows(context, decks[0], reference[0], loads, arc)
     for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         for load, value, reference_value in zip(loads, ours[name], fine[name]):
             assert abs(value - reference_value) <= tolerance, f"{name} at {load}: {value} against {reference_value}"
@@ -46,3 +51,33 @@ def test_design_step_against_reference(kit, context_150, tmp_path):
         for state, values in ours["states"].items():
             for edge in ("rise", "fall"):
                 assert values[edge] == pytest.approx(fine["states"][state][edge], rel=0.005), (group["pin"], state)
+
+
+@pytest.mark.slow
+def test_constraint_verdicts_against_reference_step(kit, context_150, tmp_path):
+    # D setup of sg13g2_dlhq_1 at the smallest slews, 1 ps either side of the written value
+    from emberlib import search
+    from emberlib.runner import Deck
+    from emberlib.owncheck import read_library, written_constraint
+    from conftest import ROOT
+    context = context_150
+    constraint = next(item for item in context.cell.constraints if item.name == "D-setup_falling")
+    trial = search.trials_of(context, constraint)[0]
+    assert (trial.edge, trial.rule) == ("rise", "switch")
+    path = ROOT / "liberty" / context.corner.name / f"{context.cell.name}.lib"
+    written = written_constraint(read_library(path, context.cell.name), path, constraint, "rise")[0][0]
+    states = characterise.run_states(context, search.setups_needed(context, [trial]), workers=2,
+                                     cache=tmp_path / "cache", runs=tmp_path / "runs", progress=False)
+    slews = (0.0186, 0.0186)
+    verdicts = {}
+    for step in (REFERENCE_STEP, characterise.MAX_STEP):
+        decks = [search.trial_deck(context, trial, slews, 0.0, states, "step", reference=True)]
+        decks += [search.trial_deck(context, trial, slews, written + shift, states, "step") for shift in (0.001, -0.001)]
+        decks = [Deck(deck.name + "-" + step, deck.text.replace(f".tran {characterise.MAX_STEP} ", f".tran {step} ")
+                      .replace(f" 0 {characterise.MAX_STEP}\n", f" 0 {step}\n"), may_fail=deck.may_fail,
+                      starts=deck.starts) for deck in decks]
+        reference, late, early = run_decks(decks, kit, tmp_path)
+        verdicts[step] = [search.classify(result, trial.plan, context.corner.vdd, reference["dly"] * 1e9)[0]
+                          for result in (late, early)]
+    assert verdicts[characterise.MAX_STEP] == ["pass", "fail"]
+    assert verdicts[REFERENCE_STEP] == verdicts[characterise.MAX_STEP]

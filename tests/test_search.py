@@ -1,0 +1,332 @@
+import re
+
+import pytest
+
+from emberlib import search
+from emberlib.search import (Bisection, Plan, SearchError, classify, larger_of, placed_events, start_bracket,
+                             verdict_of)
+from conftest import ROOT
+
+PS = 1e-3
+VDD = 1.08
+
+
+def run_to_end(bisection, boundary):
+    """Feed a bisection the verdicts of a trial that passes from `boundary` (ns) on."""
+    tried = []
+    while not bisection.done:
+        offset = bisection.offset()
+        tried.append(offset)
+        bisection.record("pass" if offset >= boundary else "fail")
+    return tried
+
+
+# bisection
+
+def test_boundary_found_to_half_a_picosecond():
+    bisection = Bisection(-1.0, 1.0)
+    run_to_end(bisection, 0.1234)
+    assert bisection.phase == "done"
+    assert 0.1234 <= bisection.value <= 0.1234 + 0.5 * PS
+    assert bisection.doublings == 0
+
+
+def test_answer_just_outside_the_first_bracket():
+    # relaxed end 10 ps above the guess fails by 0.3 ps, so the bracket moves out once
+    guess = 0.2
+    bisection = Bisection(guess - 10 * PS, guess + 10 * PS)
+    tried = run_to_end(bisection, guess + 10.3 * PS)
+    assert bisection.doublings == 1
+    assert guess + 10.3 * PS <= bisection.value <= guess + 10.8 * PS
+    assert tried[:2] == pytest.approx([guess + 10 * PS, guess + 30 * PS])
+
+
+def test_answer_just_below_the_first_bracket():
+    guess = -0.1
+    bisection = Bisection(guess - 10 * PS, guess + 10 * PS)
+    run_to_end(bisection, guess - 10.2 * PS)
+    assert bisection.doublings == 1
+    assert guess - 10.2 * PS <= bisection.value <= guess - 9.7 * PS
+
+
+def test_beyond_eight_doublings_fails_with_both_results():
+    bisection = Bisection(-10 * PS, 10 * PS)
+    run_to_end(bisection, 100.0)
+    assert bisection.phase == "failed"
+    assert bisection.doublings == search.MAX_DOUBLINGS
+    assert "no bracket after 8 doublings" in bisection.error
+    assert "relaxed end" in bisection.error and "ns fail" in bisection.error
+    assert "tight end" in bisection.error
+    with pytest.raises(SearchError, match="has not finished"):
+        bisection.value
+
+
+def test_eight_doublings_are_enough_just_inside():
+    # bracket widths 20, 40, ... ps: after eight doublings the relaxed end has moved 20 * (2^8 - 1) ps
+    bisection = Bisection(-10 * PS, 10 * PS)
+    run_to_end(bisection, (10 + 20 * 255 - 1) * PS)
+    assert bisection.phase == "done" and bisection.doublings == 8
+
+
+def test_sixteen_steps_at_most():
+    bisection = Bisection(-100.0, 100.0)
+    run_to_end(bisection, 12.345)
+    assert bisection.phase == "done" and bisection.steps == search.MAX_STEPS
+    assert bisection.value - 12.345 < 200.0 / 2 ** 16
+
+
+def test_pulse_that_passes_at_the_floor_fails():
+    bisection = Bisection(0.001, 0.1, floor=search.PULSE_FLOOR_NS)
+    run_to_end(bisection, -1.0)
+    assert bisection.phase == "failed"
+    assert "smallest offset allowed" in bisection.error
+
+
+def test_wrong_verdicts_and_late_ones_fail():
+    bisection = Bisection(0.0, 1.0)
+    with pytest.raises(SearchError, match="neither pass nor fail"):
+        bisection.record("unresolved")
+    run_to_end(bisection, 0.5)
+    with pytest.raises(SearchError, match="takes no more verdicts"):
+        bisection.record("pass")
+    with pytest.raises(SearchError, match="is empty"):
+        Bisection(0.2, 0.1)
+
+
+def test_probe_that_passes_ends_the_search():
+    search_ = Bisection.probe(-0.0708, search.EXTRAPOLATED_NS)
+    tried = run_to_end(search_, -0.1592)
+    assert tried == [-0.0708] and search_.value == -0.0708 and search_.probed
+
+
+def test_probe_that_fails_searches_above_it():
+    # the quiet boundary 12.3 ps above the capture value: the probe fails and the bracket moves up
+    search_ = Bisection.probe(-0.0708, search.EXTRAPOLATED_NS)
+    run_to_end(search_, -0.0708 + 12.3 * PS)
+    assert not search_.probed and search_.phase == "done"
+    assert -0.0708 + 12.3 * PS <= search_.value <= -0.0708 + 12.8 * PS
+
+
+# start brackets
+
+INDEX = [0.0186, 0.51636, 1.263, 2.5074]
+
+
+def test_first_entry_takes_the_wide_bracket():
+    assert start_bracket("setup", (0, 0), {}, INDEX, INDEX) == search.WIDE_NS["setup"]
+    assert start_bracket("pulse", (0, 0), {}, INDEX, None) == search.WIDE_NS["pulse"]
+
+
+def test_one_neighbour_then_extrapolation_along_the_first_row():
+    low, high = start_bracket("setup", (0, 1), {(0, 0): 0.30}, INDEX, INDEX)
+    assert (low, high) == pytest.approx((0.30 - search.ONE_NEIGHBOUR_NS, 0.30 + search.ONE_NEIGHBOUR_NS))
+    # along index_2 against the square root of the slew: 0.20 + (0.20 - 0.30) * (sqrt(1.263) - sqrt(0.51636))
+    # / (sqrt(0.51636) - sqrt(0.0186))
+    guess = 0.20 - 0.10 * (1.263 ** 0.5 - 0.51636 ** 0.5) / (0.51636 ** 0.5 - 0.0186 ** 0.5)
+    low, high = start_bracket("setup", (0, 2), {(0, 0): 0.30, (0, 1): 0.20}, INDEX, INDEX)
+    assert (low + high) / 2 == pytest.approx(guess)
+    assert high - low == pytest.approx(2 * search.EXTRAPOLATED_NS)
+
+
+def test_extrapolation_down_the_first_column_in_the_last_interval():
+    done = {(0, 0): 0.2, (1, 0): 0.40, (2, 0): 0.60}
+    guess = 0.60 + 0.20 * (2.5074 ** 0.5 - 1.263 ** 0.5) / (1.263 ** 0.5 - 0.51636 ** 0.5)
+    low, high = start_bracket("hold", (3, 0), done, INDEX, INDEX)
+    assert (low + high) / 2 == pytest.approx(guess)
+    low, high = start_bracket("pulse", (3, 0), done, INDEX, None)
+    assert (low + high) / 2 == pytest.approx(guess)
+
+
+def test_inner_entry_takes_the_step_of_the_row_above():
+    # corners of the 2x2 block all differ: left 0.31, above 0.52, diagonal 0.47
+    done = {(2, 2): 0.31, (1, 3): 0.52, (1, 2): 0.47}
+    low, high = start_bracket("setup", (2, 3), done, INDEX, INDEX)
+    assert (low + high) / 2 == pytest.approx(0.31 + 0.52 - 0.47)
+    assert high - low == pytest.approx(2 * search.EXTRAPOLATED_NS)
+
+
+def test_waits_for_its_neighbours():
+    assert start_bracket("setup", (0, 2), {(0, 1): 0.1}, INDEX, INDEX) is None
+    assert start_bracket("setup", (1, 1), {(0, 1): 0.1, (1, 0): 0.2}, INDEX, INDEX) is None
+    assert start_bracket("pulse", (2, 0), {(0, 0): 0.2}, INDEX, None) is None
+
+
+# classification
+
+QUIET_LOW = Plan("Q", 0, 0)
+SWITCH_UP = Plan("Q", 0, 1, cause=1)
+
+
+@pytest.mark.parametrize("move, verdict", [(0.099, "pass"), (0.101, "fail")])
+def test_quiet_glitch_bound(move, verdict):
+    result = {"lvl": 0.0, "ext": move * VDD}
+    assert classify(result, QUIET_LOW, VDD)[0] == verdict
+
+
+def test_quiet_output_at_the_other_rail_fails_and_between_is_unresolved():
+    assert classify({"lvl": VDD, "ext": VDD}, QUIET_LOW, VDD)[0] == "fail"
+    assert classify({"lvl": 0.5 * VDD, "ext": 0.5 * VDD}, QUIET_LOW, VDD)[0] == "unresolved"
+
+
+@pytest.mark.parametrize("delay_ps, verdict", [(329.9, "pass"), (330.1, "fail")])
+def test_push_out_bound(delay_ps, verdict):
+    result = {"lvl": VDD, "dly": delay_ps * 1e-12, "bck": None}
+    assert classify(result, SWITCH_UP, VDD, reference_ns=0.300)[0] == verdict
+
+
+def test_switching_output_that_crosses_back_fails():
+    result = {"lvl": VDD, "dly": 250e-12, "bck": 1.2e-9}
+    verdict, reason = classify(result, SWITCH_UP, VDD, reference_ns=0.300)
+    assert verdict == "fail" and "crossed its threshold back" in reason
+
+
+def test_tight_trial_that_never_switches_is_a_fail():
+    # ngspice reports the delay measure as failed, which the deck allows
+    result = {"lvl": 0.0, "dly": None, "bck": None}
+    assert classify(result, SWITCH_UP, VDD, reference_ns=0.300)[0] == "fail"
+
+
+def test_garbled_result_fails():
+    with pytest.raises(SearchError, match="lacks lvl"):
+        classify({"dly": 250e-12}, SWITCH_UP, VDD, reference_ns=0.3)
+    with pytest.raises(SearchError, match="lacks ext"):
+        classify({"lvl": 0.0}, QUIET_LOW, VDD)
+
+
+def test_any_fail_fails_a_combined_trial_in_either_order():
+    assert verdict_of([("pass", "a"), ("fail", "b")])[0] == "fail"
+    assert verdict_of([("fail", "b"), ("pass", "a")])[0] == "fail"
+    assert verdict_of([("unresolved", "a"), ("pass", "b")])[0] == "unresolved"
+    assert verdict_of([("pass", "b"), ("unresolved", "a")])[0] == "unresolved"
+    assert verdict_of([("unresolved", "a"), ("fail", "b")])[0] == "fail"
+    assert verdict_of([("pass", "a"), ("pass", "b")])[0] == "pass"
+
+
+def test_hold_takes_the_larger_value_in_either_order():
+    quiet = [[-0.16, -0.02], [0.05, -0.40]]
+    capture = [[-0.07, -0.09], [0.04, -0.30]]
+    assert larger_of({"quiet": quiet, "capture": capture}) == [[-0.07, -0.02], [0.05, -0.30]]
+    assert larger_of({"capture": capture, "quiet": quiet}) == [[-0.07, -0.02], [0.05, -0.30]]
+    with pytest.raises(SearchError, match="no value"):
+        larger_of({"quiet": [[None]]})
+
+
+# placement of the two edges
+
+@pytest.fixture(scope="module")
+def dfrbp(kit):
+    from emberlib.characterise import Context
+    return Context("sg13g2_dfrbp_2", "slow_1p08V_125C", kit=kit, root=ROOT)
+
+
+def crossing(event, levels):
+    share = levels.delay_input("rise") if event.rising else 1 - levels.delay_input("fall")
+    return event.start + event.ramp * share
+
+
+def trial(context, name, edge, rule):
+    constraint = next(item for item in context.cell.constraints if item.name == name)
+    return next(item for item in search.trials_of(context, constraint) if (item.edge, item.rule) == (edge, rule))
+
+
+def test_setup_puts_the_data_before_the_clock(dfrbp):
+    # D rises with a 0.51636 ns slew, CLK with 0.0186 ns; 0.2 ns of setup between the two 50% points
+    events = placed_events(dfrbp, trial(dfrbp, "D-setup_rising", "rise", "switch"), (0.51636, 0.0186), 0.2, 0.1)
+    data, clock = events
+    assert (data.pin, data.level, clock.pin, clock.level) == ("D", 1, "CLK", 1)
+    assert data.ramp == pytest.approx(0.51636 / 0.6)
+    assert crossing(clock, dfrbp.levels) - crossing(data, dfrbp.levels) == pytest.approx(0.2)
+    assert min(data.start, clock.start) == pytest.approx(0.1)
+
+
+def test_hold_and_pulse_put_the_second_edge_after(dfrbp):
+    events = placed_events(dfrbp, trial(dfrbp, "D-hold_rising", "fall", "capture"), (0.0186, 1.263), -0.05, 0.1)
+    clock, data = events
+    assert (clock.pin, data.pin, data.level) == ("CLK", "D", 0)
+    assert crossing(data, dfrbp.levels) - crossing(clock, dfrbp.levels) == pytest.approx(-0.05)
+    events = placed_events(dfrbp, trial(dfrbp, "CLK-min_pulse_width", "fall", "switch"), (2.5074, None), 0.3, 0.1)
+    first, second = events
+    assert (first.pin, first.level, second.pin, second.level) == ("CLK", 0, "CLK", 1)
+    assert crossing(second, dfrbp.levels) - crossing(first, dfrbp.levels) == pytest.approx(0.3)
+
+
+# the driver, with a stand-in for ngspice
+
+def deck_offset(deck):
+    return float(re.search(r"([+-]\d+\.\d+)ps(-late[\d.]+)?$", deck.name).group(1)) / 1e3
+
+
+def fake_results(trial_result, reference_level=VDD):
+    decks = []
+
+    def run_unique(batch, **options):
+        decks.extend(batch)
+        return [{"lvl": reference_level, "dly": 300e-12, "bck": None} if deck.name.endswith("reference")
+                else trial_result(deck) for deck in batch]
+    return run_unique, decks
+
+
+def one_entry(context, name="D-setup_rising"):
+    from collections import defaultdict
+    table = next(item for item in search.build_tables(context, context.cell.constraints)
+                 if item.constraint.name == name and item.edge == "rise")
+    entry = next(item for item in table.entries if item.position == (0, 0))
+    entry.bracket = (0.1, 0.3)
+    return entry, defaultdict(lambda: defaultdict(float))
+
+
+def test_unresolved_trial_is_retried_once_then_fails_the_entry(dfrbp, monkeypatch):
+    run_unique, decks = fake_results(lambda deck: {"lvl": 0.5 * VDD, "dly": 280e-12, "bck": None})
+    monkeypatch.setattr(search, "run_unique", run_unique)
+    entry, states = one_entry(dfrbp)
+    search.drive(dfrbp, [entry], states, progress=False)
+    names = [deck.name for deck in decks]
+    assert len(names) == 3 and names[0].endswith("reference")
+    assert names[1].endswith("+300.0000ps") and names[2].endswith("+300.0000ps-late2")
+    assert "unresolved also with the settle time 2 ns later" in entry.error
+    assert names[2] in entry.error
+
+
+def test_unresolved_then_resolved_goes_on(dfrbp, monkeypatch):
+    seen = []
+
+    def verdict(deck):
+        seen.append(deck.name)
+        if len(seen) == 1:
+            return {"lvl": 0.5 * VDD, "dly": 280e-12, "bck": None}
+        offset = deck_offset(deck)
+        return {"lvl": VDD, "dly": 280e-12, "bck": None} if offset >= 0.2 else {"lvl": 0.0, "dly": None, "bck": None}
+
+    run_unique, _ = fake_results(verdict)
+    monkeypatch.setattr(search, "run_unique", run_unique)
+    entry, states = one_entry(dfrbp)
+    search.drive(dfrbp, [entry], states, progress=False)
+    assert entry.error is None
+    assert 0.2 <= entry.search.value <= 0.2 + 0.5 * PS
+    assert "late2" in seen[1] and "late" not in seen[2]
+
+
+def test_quiet_hold_waits_for_the_capture_value_and_probes_it(dfrbp, monkeypatch):
+    from collections import defaultdict
+
+    def verdict(deck):
+        offset = deck_offset(deck)
+        boundary = -0.15 if "-quiet-" in deck.name else -0.07
+        passed = offset >= boundary
+        if "-quiet-" in deck.name:
+            return {"lvl": 0.0, "ext": 0.01 if passed else VDD}
+        return {"lvl": 0.0, "dly": 300e-12, "bck": None} if passed else {"lvl": VDD, "dly": None, "bck": None}
+
+    # the capture trial of a rising D hold takes Q low
+    run_unique, decks = fake_results(verdict, reference_level=0.0)
+    monkeypatch.setattr(search, "run_unique", run_unique)
+    table = next(item for item in search.build_tables(dfrbp, dfrbp.cell.constraints)
+                 if item.constraint.name == "D-hold_rising" and item.edge == "rise")
+    capture, quiet = (next(item for item in table.entries if item.position == (1, 1) and item.rule == rule)
+                      for rule in ("capture", "quiet"))
+    assert quiet.ceiling is capture
+    capture.bracket = (-0.09, -0.06)
+    search.drive(dfrbp, [capture, quiet], defaultdict(lambda: defaultdict(float)), progress=False)
+    assert capture.error is None and quiet.error is None
+    assert -0.07 <= capture.search.value <= -0.07 + 0.5 * PS
+    assert quiet.search.probed and quiet.search.value == capture.search.value and quiet.decks == 1

@@ -1,0 +1,157 @@
+import textwrap
+
+import pytest
+
+from emberlib.characterise import Context
+from emberlib.owncheck import read_library, written_capacitance, written_constraint
+from emberlib.runner import Deck
+from conftest import ROOT, deck_head, run_decks
+
+CORNER = "slow_1p08V_125C"
+STEP = "0.5p"
+CLOCK_AT_NS = 1.0
+WINDOW_NS = 2.0
+PUSH_OUT = 1.10
+BOUND_NS = 0.005
+
+
+def header_numbers(context, slew):
+    """Full-swing ramp (ns) of a Liberty slew, and the input and output threshold voltages, from the header."""
+    header, vdd = context.header, context.corner.vdd
+    lower = header.threshold("slew_lower_threshold_pct_rise") / 100
+    upper = header.threshold("slew_upper_threshold_pct_rise") / 100
+    ramp = slew * header.time_unit_s / 1e-9 * header.derate / (upper - lower)
+    return ramp, header.threshold("input_threshold_pct_rise") / 100 * vdd, \
+        header.threshold("output_threshold_pct_rise") / 100 * vdd
+
+
+def flop_deck(context, name, data, storage, q_edge, slew=0.0186):
+    """sg13g2_dfrbp_2 with RESET_B high: D from `data` = (before, after, crossing in ns or None), the clock
+    rising with its 50% point at CLOCK_AT_NS, and the slave and master nodes set by `storage` (fractions)."""
+    vdd = context.corner.vdd
+    ramp, trigger, target = header_numbers(context, slew)
+    before, after, crossing = data
+    if crossing is None:
+        source = f"vd d 0 {before * vdd}"
+    else:
+        start = crossing - ramp / 2
+        source = f"vd d 0 pwl(0 {before * vdd} {start:.6g}n {before * vdd} {start + ramp:.6g}n {after * vdd})"
+    clock_start = CLOCK_AT_NS - ramp / 2
+    stop = CLOCK_AT_NS + ramp / 2 + WINDOW_NS
+    nodesets = "\n".join(f".nodeset v(x1.{node})={value * vdd}" for node, value in storage.items())
+    text = deck_head(context, f"sg13g2_dfrbp_2 {name}, a second simulation") + textwrap.dedent(f"""\
+        vreset reset_b 0 {vdd}
+        {source}
+        vclk clk 0 pwl(0 0 {clock_start:.6g}n 0 {clock_start + ramp:.6g}n {vdd})
+        x1 q qn clk d reset_b vdd 0 sg13g2_dfrbp_2
+        cq q 0 0.001p
+        cqn qn 0 0.001p
+        """) + nodesets + textwrap.dedent(f"""
+        .tran {STEP} {stop:.6g}n 0 {STEP}
+        .control
+        set num_threads=1
+        .endc
+        .meas tran delay trig v(clk) val={trigger} rise=1 targ v(q) val={target} {q_edge}=1
+        .meas tran level find v(q) at={stop - 0.01:.6g}n
+        .end
+        """)
+    return Deck(f"second-{name}", text, may_fail=("delay",))
+
+
+def captures(context, results, reference, q_high_after):
+    """The flop took its data: Q at the new rail, no later than 1.1 times the reference delay."""
+    vdd = context.corner.vdd
+    level_ok = abs(results["level"] - (vdd if q_high_after else 0.0)) < 0.1 * vdd
+    return level_ok and results["delay"] is not None and results["delay"] <= PUSH_OUT * reference
+
+
+def written(context, name, edge, position):
+    path = ROOT / "liberty" / context.corner.name / f"{context.cell.name}.lib"
+    constraint = next(item for item in context.cell.constraints if item.name == name)
+    value = written_constraint(read_library(path, context.cell.name), path, constraint, edge)[position[0]][position[1]]
+    return value * context.time_unit / 1e-9
+
+
+@pytest.fixture(scope="module")
+def dfrbp(kit):
+    return Context("sg13g2_dfrbp_2", CORNER, kit=kit, root=ROOT)
+
+
+# storage nodes: master net6 and net4, slave net5 and net2 (Q follows net5)
+def stored(q, d):
+    return {"net6": 1 - d, "net4": d, "net5": q, "net2": 1 - q}
+
+
+def setup_agrees(context, value, folder):
+    """D rises `value` ns before the clock from a stored low Q: the flop captures at value + 5 ps and does not
+    at value - 5 ps."""
+    decks = [flop_deck(context, "setup-reference", (1, 1, None), stored(0, 1), "rise")]
+    for offset in (value + BOUND_NS, value - BOUND_NS):
+        decks.append(flop_deck(context, f"setup-{offset * 1e3:.2f}ps", (0, 1, CLOCK_AT_NS - offset), stored(0, 0),
+                               "rise"))
+    reference, late, early = run_decks(decks, context.kit, folder)
+    return captures(context, late, reference["delay"], True) and not captures(context, early, reference["delay"], True)
+
+
+def hold_agrees(context, value, folder):
+    """From a stored high Q with D low, D rises `value` ns after the clock: Q still takes the old low level in
+    time at value + 5 ps and does not at value - 5 ps."""
+    decks = [flop_deck(context, "hold-reference", (0, 0, None), stored(1, 0), "fall")]
+    for offset in (value + BOUND_NS, value - BOUND_NS):
+        decks.append(flop_deck(context, f"hold-{offset * 1e3:.2f}ps", (0, 1, CLOCK_AT_NS + offset), stored(1, 0),
+                               "fall"))
+    reference, late, early = run_decks(decks, context.kit, folder)
+    return captures(context, late, reference["delay"], False) and not captures(context, early, reference["delay"], False)
+
+
+@pytest.mark.slow
+def test_written_setup_against_a_second_simulation(dfrbp, tmp_path):
+    rise, fall = (written(dfrbp, "D-setup_rising", edge, (0, 0)) for edge in ("rise", "fall"))
+    assert abs(rise - fall) > 2 * BOUND_NS, "the entry must tell the two edges apart"
+    assert setup_agrees(dfrbp, rise, tmp_path / "rise")
+    # the fall table's value in the rise trial, and half the written value, must both be caught
+    assert not setup_agrees(dfrbp, fall, tmp_path / "swapped")
+    assert not setup_agrees(dfrbp, rise / 2, tmp_path / "half")
+
+
+@pytest.mark.slow
+def test_written_hold_against_a_second_simulation(dfrbp, tmp_path):
+    rise, fall = (written(dfrbp, "D-hold_rising", edge, (0, 0)) for edge in ("rise", "fall"))
+    assert abs(rise - fall) > 2 * BOUND_NS, "the entry must tell the two edges apart"
+    assert hold_agrees(dfrbp, rise, tmp_path / "rise")
+    assert not hold_agrees(dfrbp, fall, tmp_path / "swapped")
+    assert not hold_agrees(dfrbp, rise * 2, tmp_path / "double")
+
+
+@pytest.mark.slow
+def test_written_capacitance_against_a_second_simulation(kit, tmp_path):
+    # D of sg13g2_dlhq_1 rising in each of its three states, the largest charge over swing
+    context = Context("sg13g2_dlhq_1", "slow_1p08V_150C", kit=kit, root=ROOT)
+    corner, vdd = context.corner, context.corner.vdd
+    ramp, _, _ = header_numbers(context, 0.0186)
+    states = {"closed, Q low": (0, {"qint": 0, "qint_b": 1}), "closed, Q high": (0, {"qint": 1, "qint_b": 0}),
+              "open": (1, {})}
+    decks = []
+    for name, (gate, storage) in states.items():
+        nodesets = "\n".join(f".nodeset v(x1.{node})={value * vdd}" for node, value in storage.items())
+        head = deck_head(context, f"sg13g2_dlhq_1 D rise {name}, a second simulation")
+        text = head + textwrap.dedent(f"""\
+            vgate gate 0 {gate * vdd}
+            vd d 0 pwl(0 0 0.2n 0 {0.2 + ramp:.6g}n {vdd})
+            x1 q d gate vdd 0 sg13g2_dlhq_1
+            cq q 0 0.001p
+            """) + nodesets + textwrap.dedent(f"""
+            .tran {STEP} {1.2 + ramp:.6g}n 0 {STEP}
+            .control
+            set num_threads=1
+            .endc
+            .meas tran charge integ i(vd) from=0.2n to={1.2 + ramp:.6g}n
+            .end
+            """)
+        decks.append(Deck(f"second-charge-{name.replace(' ', '-').replace(',', '')}", text))
+    second_ff = max(-result["charge"] / vdd / 1e-15 for result in run_decks(decks, kit, tmp_path))
+    path = ROOT / "liberty" / corner.name / "sg13g2_dlhq_1.lib"
+    written_ff = written_capacitance(path, "sg13g2_dlhq_1", context.cap_unit / 1e-15)["D"]["rise_capacitance"]
+    bound = max(0.03 * second_ff, 0.1)
+    assert abs(written_ff - second_ff) <= bound, (written_ff, second_ff)
+    assert abs(written_ff / 2 - second_ff) > bound and abs(written_ff * 2 - second_ff) > bound

@@ -2,7 +2,7 @@
 
 emberlib characterises IHP SG13G2 sequential cells with ngspice at operating points the kit's Liberty does not ship (150 °C over the shipped supplies, and the low-supply edge at -40 °C), and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs of the kit's transistor netlists. The shipped Liberty is read only for its header, its index vectors and, in reports, for comparison.
 
-The first cell is sg13g2_dlhq_1, characterised at slow_1p08V_125C (a shipped corner, so the kit comparison applies) and slow_1p08V_150C (extrapolated beyond the models). The design is in `doc/method.rst`, and `doc/design_review.rst` keeps the review of it.
+Two cells are built so far, the latch sg13g2_dlhq_1 and the flip-flop with reset sg13g2_dfrbp_2, each at slow_1p08V_125C (a shipped corner, so the kit comparison applies) and slow_1p08V_150C (extrapolated beyond the models). Their files hold delay and slew tables, setup, hold, recovery, removal and pulse width found by bisection, pin capacitance and leakage per state. The design is in `doc/method.rst`, and `doc/design_review.rst` keeps the review of it.
 
 ## Setting up and running
 
@@ -13,7 +13,7 @@ On a fresh machine, two commands do everything:
 
 `make` creates a virtual environment under `build/venv` and installs the Python packages listed in `pyproject.toml` into it. CI calls `.ci/run`, which installs the Debian packages first and then runs `make test`.
 
-Other targets are `make liberty` (the committed per-cell files at both sample corners), `make sample` (the same under `build/`, merged into `build/lib/<corner>/emberlib_<corner>.lib`), `make check` (the own capacitance check), `make map` (Yosys maps `designs/latch_stage.v` onto each merged library), `make signoff` and `make report` (a summary of the last signoff run into `reports/signoff-sample.md`).
+Other targets are `make liberty` (the committed per-cell files at both sample corners), `make sample` (the same under `build/`, merged into `build/lib/<corner>/emberlib_<corner>.lib`), `make check` (the own checks of pin capacitance and of constraints against a second search), `make map` (Yosys maps `designs/latch_stage.v` onto each merged library), `make signoff` and `make report` (a summary of the last signoff run into `reports/signoff-sample.md`). Long runs print how many decks or constraint entries are done of the total as they go.
 
 ## What the project needs
 
