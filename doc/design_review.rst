@@ -230,3 +230,36 @@ Findings from measurement after the first landing
      - None yet. The removal written is the metastability edge, as the flop's hold was before R11.
      - Pending ``emberlib-own:case:flop-removal-mid-supply``, and the listed miss
        ``test_removal_keeps_the_master_off_mid_supply`` in ``tests/test_constraint_decks.py``.
+   * - R20
+     - high
+     - With the capture rule, signoff's probe 30% short of a flop's written hold might find the flop still storing
+       the right data, only late, and tuning ``p`` to pass it would walk the hold back to the metastable edge (the
+       review's C2).
+     - ``p`` is 0.10 by definition. A hold is declared in ``[models] differs`` only where a signoff run shows
+       that failure, with its figures.
+     - ``signoff run signoff/sample.toml`` on the sample: every hold item of sg13g2_dfrbp_2 finds the flop working
+       at the written value and disturbed 30% short (at slow_1p08V_150C, D rising, the table gives -141.2 ps, the
+       cell works at -127.4 ps and is disturbed at -246.4 ps), so nothing is declared.
+   * - R21
+     - high
+     - The plain table of an arc held the one state with the largest sum over the grid, but the slowest state of
+       RESET_B to Q of sg13g2_dfrbp_2 changes across the grid (CLK low at small slews, CLK high at large ones).
+       At slow_1p08V_125C, 2.51 ns slew and 46.8 fF, the plain table gave 1069 ps where the state with CLK high
+       takes 1207 ps, 11% optimistic for max analysis. Signoff's arcs check re-simulated a point between the grid
+       at 1.885 ns and saw 915.9 to 1031 ps against the 933.9 ps of that table, and still passed it.
+     - The plain table takes the slowest state entry by entry, and each transition entry from the same state.
+     - ``test_slowest_state_taken_entry_by_entry_in_both_orders`` in ``tests/test_characterise.py`` and
+       ``test_plain_table_mixes_states_where_they_cross`` in ``tests/test_liberty.py``. Signoff's item at that
+       point now reads 1031 ps against ngspice's 915.9 to 1031 ps.
+   * - R22
+     - medium
+     - The load on the output that a deck does not measure moves the delay of the other: RESET_B to Q of
+       sg13g2_dfrbp_2 at slow_1p08V_125C (``!CLK&D``, 640.8 ps, 129.6 fF) takes 931.5 ps with Q_N at 1 fF,
+       933.5 ps with Q_N open and 896.5 ps with Q_N at 129.6 fF. Signoff's re-simulation, whose load on Q_N we
+       have not read, gives 892.7 ps there, and its Q items of sg13g2_dfrbp_2 run 1.2% to 4.4% below our tables
+       while the Q_N items agree within 1%.
+     - None. The unmeasured output keeps the smallest load, the slower condition for max analysis. The price is
+       margin against signoff's 5% bound, and hold analysis of a path through Q with a heavily loaded Q_N sees Q
+       up to 4% faster than the table.
+     - ``test_unmeasured_output_at_the_smallest_load_is_the_slower_condition`` in
+       ``tests/test_second_simulation.py`` (931.5 ps against 896.5 ps), and the CI signoff run of commit 6789885.

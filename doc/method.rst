@@ -119,14 +119,23 @@ accessor, so a slip in one of them shows as a disagreement with signoff's re-sim
 Side states
 ~~~~~~~~~~~
 
-Every legal side state of an arc is simulated. The plain table (no ``when``) of each edge holds the slowest state,
-because STA uses it for every state. Where all states agree within the arc bound (5% or 2 ps, whichever is larger)
-at every entry of the delay and slew tables, the plain table is written alone. Otherwise the per-state tables are
-written as well, each with its ``when`` and ``sdf_cond``, so that min analysis (hold) can see the fastest state.
-The Liberty comment records which state each plain table holds. The arcs of sg13g2_dlhq_1 and the clock arcs of
-sg13g2_dfrbp_2 have one legal state each (the data input decides the output edge). The reset arcs of sg13g2_dfrbp_2
-are simulated with CLK and D in each of their four levels. In the sample's files the slowest is ``!CLK&D`` and the
-states differ by more than the arc bound, so the per-state tables are written too.
+Every legal side state of an arc is simulated. The plain table (no ``when``) of each edge holds, entry by entry,
+the slowest state, because STA uses it for every state, and each transition entry comes from the same state as its
+delay. Where all states agree within the arc bound (5% or 2 ps, whichever is larger) at every entry of the delay
+and slew tables, the plain table is written alone. Otherwise the per-state tables are written as well, each with
+its ``when`` and ``sdf_cond``, so that min analysis (hold) can see the fastest state. The Liberty comment records
+which state each plain table holds, and at how many entries.
+
+The arcs of sg13g2_dlhq_1 and the clock arcs of sg13g2_dfrbp_2 have one legal state each (the data input decides
+the output edge). The reset arcs of sg13g2_dfrbp_2 are simulated with CLK and D in each of their four levels, and
+the slowest state changes across the grid: with CLK low at small slews (RESET_B to Q at slow_1p08V_125C, 18.6 ps,
+46.8 fF: 562 ps against 506 ps) and with CLK high at large ones (2.51 ns, 46.8 fF: 1207 ps against 1069 ps). A plain
+table taken whole from one state was 11% fast there (design review R21).
+
+Outputs that a deck does not measure carry the smallest load of the index. On sg13g2_dfrbp_2 this is the slower
+condition for Q, because Q_N hangs directly on the slave node and a lightly loaded Q_N kicks that node back as it
+switches. RESET_B to Q at slow_1p08V_125C (state ``!CLK&D``, 640.8 ps slew, 129.6 fF on Q) takes 931.5 ps with Q_N
+at 1 fF and 896.5 ps with Q_N at 129.6 fF (design review R22).
 
 Pin capacitance
 ~~~~~~~~~~~~~~~

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from . import EmberError
-from .characterise import Context, characterise
+from .characterise import Context, characterise, plain_table
 from .liberty import merge, write_cell_library
 from .mapping import map_design
 from .owncheck import capacitance_report, check_capacitance, check_constraints, constraint_report
@@ -40,7 +40,7 @@ def summary(path, tables, stats, seconds, context):
                      f"{entry['core_seconds']:.1f} core-seconds")
     for name, arc in sorted(tables["arcs"].items()):
         for edge in [edge for edge in ("rise", "fall") if edge in arc["plain"]]:
-            table = arc["states"][arc["plain"][edge]][f"cell_{edge}"]
+            table = plain_table(arc, edge, f"cell_{edge}")
             lines.append(f"  {arc['timing_type']} {name} cell_{edge}: {table[0][0]:.4g} to {table[-1][-1]:.4g} x {unit}")
     for name, group in sorted(tables.get("constraints", {}).items()):
         for edge, table in sorted(group["edges"].items()):
@@ -123,7 +123,8 @@ def main(argv=None):
     run = commands.add_parser("characterise", help="simulate and write Liberty for cells and corners")
     run.add_argument("--cell", action="append", required=True)
     run.add_argument("--corner", action="append", required=True)
-    run.add_argument("--only", help="comma-separated groups to remake: arc names (GATE-Q), capacitance, leakage")
+    run.add_argument("--only", help="comma-separated groups to remake: arc names (GATE-Q), constraint names "
+                     "(D-setup_falling), capacitance, leakage")
     run.add_argument("--out", default="liberty", help="folder of the per-cell Liberty files")
     run.add_argument("--tables", default="build/tables")
     run.add_argument("--workers", type=int)
@@ -135,21 +136,16 @@ def main(argv=None):
     join.add_argument("--out", default="build/lib")
     join.set_defaults(handler=command_merge)
 
-    check = commands.add_parser("check-capacitance", help="pin capacitance against a second simulation")
-    check.add_argument("--cell", action="append", required=True)
-    check.add_argument("--corner", action="append", required=True)
-    check.add_argument("--liberty", default="liberty", help="folder of the per-cell Liberty files")
-    check.add_argument("--report", help="markdown file for the result table")
-    check.add_argument("--workers", type=int)
-    check.set_defaults(handler=command_check_capacitance)
-
-    second = commands.add_parser("check-constraints", help="constraints against a second search")
-    second.add_argument("--cell", action="append", required=True)
-    second.add_argument("--corner", action="append", required=True)
-    second.add_argument("--liberty", default="liberty", help="folder of the per-cell Liberty files")
-    second.add_argument("--report", help="markdown file for the result table")
-    second.add_argument("--workers", type=int)
-    second.set_defaults(handler=command_check_constraints)
+    for name, text, handler in (("check-capacitance", "pin capacitance against a second simulation",
+                                 command_check_capacitance),
+                                ("check-constraints", "constraints against a second search", command_check_constraints)):
+        check = commands.add_parser(name, help=text)
+        check.add_argument("--cell", action="append", required=True)
+        check.add_argument("--corner", action="append", required=True)
+        check.add_argument("--liberty", default="liberty", help="folder of the per-cell Liberty files")
+        check.add_argument("--report", help="markdown file for the result table")
+        check.add_argument("--workers", type=int)
+        check.set_defaults(handler=handler)
 
     summary_report = commands.add_parser("report-signoff", help="a short markdown summary of signoff's report.json")
     summary_report.add_argument("--report", default="build/signoff/sample/report.json")

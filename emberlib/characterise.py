@@ -46,10 +46,6 @@ def largest(values):
     return max(values)
 
 
-def table_sum(table):
-    return sum(sum(row) for row in table)
-
-
 def states_agree(tables, names, time_unit_s):
     """True when every entry of every named table lies within the arc bound across the states."""
     for name in names:
@@ -61,20 +57,32 @@ def states_agree(tables, names, time_unit_s):
     return True
 
 
-def choose_states(states, time_unit_s):
-    """Which state each plain table holds, and whether per-state tables with `when` are written.
+def slowest_per_entry(states, edge):
+    """Per table entry, the index of the state with the largest delay of `edge`; the first wins a tie."""
+    name = f"cell_{edge}"
+    return [[slowest(states, key=lambda state: state[name][row][column]) for column in range(len(states[0][name][row]))]
+            for row in range(len(states[0][name]))]
 
-    The plain table of an edge holds the slowest state, because STA takes it for every state.
-    Where the states differ by more than the arc bound, the per-state tables are written too,
-    so min analysis sees the fastest.
+
+def choose_states(states, time_unit_s):
+    """Which state each entry of the plain tables holds, and whether per-state tables with `when` are written.
+
+    The plain table of an edge holds, entry by entry, the slowest state, because STA takes it for every
+    state, and which state is slowest can change across the grid. Where the states differ by more than
+    the arc bound, the per-state tables are written too, so min analysis sees the fastest.
     """
-    plain = {}
     edges = [edge for edge in ("rise", "fall") if f"cell_{edge}" in states[0]]
-    for edge in edges:
-        plain[edge] = slowest(states, key=lambda state: table_sum(state[f"cell_{edge}"]))
+    plain = {edge: slowest_per_entry(states, edge) for edge in edges}
     names = [name for edge in edges for name in (f"cell_{edge}", f"{edge}_transition")]
     per_state = len(states) > 1 and not states_agree(states, names, time_unit_s)
     return plain, per_state
+
+
+def plain_table(arc, edge, name):
+    """A plain table (delay or transition of `edge`), each entry from the state slowest there."""
+    chosen = arc["plain"][edge]
+    return [[arc["states"][index][name][row][column] for column, index in enumerate(indices)]
+            for row, indices in enumerate(chosen)]
 
 
 class Context:

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import EmberError
 from .header import THRESHOLDS, UNITS
+from .characterise import plain_table
 from .kit import cell_area, ngspice_version
 from .search import GLITCH, PUSH_OUT, RESOLUTION_NS
 
@@ -121,25 +122,24 @@ def constraint_group(group):
 
 
 def timing_groups(arc):
-    """The plain timing group, holding the slowest state per edge, and per-state groups where written."""
+    """The plain timing group, each entry from the slowest state, and per-state groups where written."""
     groups = []
     names = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
-    variants = [(None, arc["plain"])]
+    edges = [edge for edge in ("rise", "fall") if edge in arc["plain"]]
     if arc["per_state"] and not all(state["when"] for state in arc["states"]):
         raise LibertyError(f"{arc['related']} to {arc['pin']}: a per-state table needs a when in every state")
+    variants = [(None, {name: plain_table(arc, edge, name) for edge in edges for name in names[edge]})]
     if arc["per_state"]:
-        variants += [(state["when"], {"rise": index, "fall": index})
-                     for index, state in enumerate(arc["states"])]
-    for when, chosen in variants:
+        variants += [(state["when"], state) for state in arc["states"]]
+    for when, tables in variants:
         lines = ["    timing () {", f'      related_pin : "{arc["related"]}";']
         if when:
             lines.append(f'      when : "{when}";')
             lines.append(f'      sdf_cond : "{when}";')
         lines += [f"      timing_sense : {arc['timing_sense']};", f"      timing_type : {arc['timing_type']};"]
-        for edge in [edge for edge in ("rise", "fall") if edge in chosen and edge in arc["plain"]]:
-            state = arc["states"][chosen[edge]]
+        for edge in edges:
             for name in names[edge]:
-                lines.append(table_group(name, arc["template"], arc["index_1"], arc["index_2"], state[name], 6))
+                lines.append(table_group(name, arc["template"], arc["index_1"], arc["index_2"], tables[name], 6))
         lines.append("    }")
         groups.append("\n".join(lines))
     return groups
@@ -148,11 +148,18 @@ def timing_groups(arc):
 def state_notes(tables):
     notes = []
     for name, arc in sorted(tables["arcs"].items()):
+        count = len(arc["states"])
         for edge in [edge for edge in ("rise", "fall") if edge in arc["plain"]]:
-            state = arc["states"][arc["plain"][edge]]
-            count = len(arc["states"])
-            taken = f"state {arc['plain'][edge] + 1} of {count}" + (f' ({state["when"]})' if state["when"] else "")
-            notes.append(f"{name} {edge}: the plain table holds {taken}"
+            chosen = [index for row in arc["plain"][edge] for index in row]
+            taken = sorted(set(chosen), key=chosen.index)
+            label = lambda index: f"state {index + 1} of {count}" + (f" ({arc['states'][index]['when']})"
+                                                                      if arc["states"][index]["when"] else "")
+            if len(taken) == 1:
+                held = f"the plain table holds {label(taken[0])}"
+            else:
+                held = "the plain table holds the slowest state entry by entry: " + ", ".join(
+                    f"{label(index)} at {chosen.count(index)} of {len(chosen)} entries" for index in taken)
+            notes.append(f"{name} {edge}: {held}"
                          + ("; per-state tables with when are written too." if arc["per_state"]
                             else ", the slowest; all legal states agree within the arc bound." if count > 1
                             else ", the only legal state."))

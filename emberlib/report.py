@@ -25,7 +25,11 @@ def load_report(path):
 
 
 def arc_errors(report):
-    """Relative error of every delay and slew item of signoff's arcs check, in percent, by kind."""
+    """Relative error of every delay and slew item of signoff's arcs check, in percent, by kind.
+
+    Where signoff gives a range (the side states that a table without `when` covers), a delay is held
+    to the slowest of them, because that is the state the table must hold, and a slew to the nearest.
+    """
     errors = {}
     for item in report["checks"].get("arcs", {}).get("items", []):
         if "table_ps" not in item:
@@ -33,7 +37,10 @@ def arc_errors(report):
         parts = item["name"].split("/")
         kind = parts[2] + (" between points" if parts[-1] == "between" else " on the grid")
         simulated = item["ngspice_ps"]
-        reference = max(simulated, key=lambda value: abs(value - item["table_ps"]))
+        if parts[2] == "delay":
+            reference = max(simulated)
+        else:
+            reference = min(simulated, key=lambda value: abs(value - item["table_ps"]))
         if reference == 0:
             raise ReportError(f"{item['name']}: ngspice gives 0 ps")
         error = (item["table_ps"] - reference) / reference * 100

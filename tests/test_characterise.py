@@ -1,7 +1,7 @@
 import pytest
 
 from emberlib.characterise import (CharacteriseError, arc_bound, capacitance_values, choose_states, largest,
-                                   leakage_values, slowest)
+                                   leakage_values, plain_table, slowest)
 from emberlib.decks import DeckError, Edge, stimulus
 
 NS = 1e-9
@@ -74,24 +74,41 @@ def state(rise, fall=0.5, when=""):
             "cell_fall": table(fall), "fall_transition": table(0.1)}
 
 
+def everywhere(index):
+    return [[index, index], [index, index]]
+
+
 def test_states_apart_write_per_state():
     fast, slow = state(1.0, fall=0.6), state(1.06, fall=0.5)
     plain, per_state = choose_states([fast, slow], NS)
     assert per_state is True
-    assert plain == {"rise": 1, "fall": 0}
+    assert plain == {"rise": everywhere(1), "fall": everywhere(0)}
     plain, per_state = choose_states([slow, fast], NS)
     assert per_state is True
-    assert plain == {"rise": 0, "fall": 1}
+    assert plain == {"rise": everywhere(0), "fall": everywhere(1)}
+
+
+def test_slowest_state_taken_entry_by_entry_in_both_orders():
+    # the first state is slower at small slews, the second at large ones, as the reset arcs of sg13g2_dfrbp_2 are
+    low_clock = {"when": "!CLK", "cell_fall": [[0.56, 0.62], [0.97, 1.07]], "fall_transition": [[0.13, 0.2], [0.3, 0.4]]}
+    high_clock = {"when": "CLK", "cell_fall": [[0.51, 0.56], [1.11, 1.21]], "fall_transition": [[0.14, 0.21], [0.31, 0.41]]}
+    for states, first in (([low_clock, high_clock], 0), ([high_clock, low_clock], 1)):
+        plain, per_state = choose_states(states, NS)
+        assert per_state is True
+        assert plain == {"fall": [[first, first], [1 - first, 1 - first]]}
+        arc = {"states": states, "plain": plain}
+        assert plain_table(arc, "fall", "cell_fall") == [[0.56, 0.62], [1.11, 1.21]]
+        assert plain_table(arc, "fall", "fall_transition") == [[0.13, 0.2], [0.31, 0.41]]
 
 
 def test_states_within_bound():
     plain, per_state = choose_states([state(1.0), state(1.04)], NS)
     assert per_state is False
-    assert plain["rise"] == 1
+    assert plain["rise"] == everywhere(1)
 
 
 def test_one_state():
-    assert choose_states([state(1.0)], NS) == ({"rise": 0, "fall": 0}, False)
+    assert choose_states([state(1.0)], NS) == ({"rise": everywhere(0), "fall": everywhere(0)}, False)
 
 
 @pytest.mark.parametrize("low, high, agree", [

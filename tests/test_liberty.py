@@ -235,7 +235,7 @@ def test_per_state_arc(kit, header, tmp_path):
     states = [state("D", rise=0.40, fall=0.30), state("!D", rise=0.30, fall=0.40)]
     data = tables(gate_states=states)
     assert data["arcs"]["GATE-Q"]["per_state"] is True
-    assert data["arcs"]["GATE-Q"]["plain"] == {"rise": 0, "fall": 1}
+    assert data["arcs"]["GATE-Q"]["plain"] == {"rise": [[0, 0], [0, 0]], "fall": [[1, 1], [1, 1]]}
     _, _, library = write(kit, header, tmp_path, "slow_1p08V_150C", data)
 
     timings = [group for group in library.get_group("cell", CELL).get_group("pin", "Q").get_groups("timing")
@@ -248,6 +248,22 @@ def test_per_state_arc(kit, header, tmp_path):
     check_tables(by_when["D"], states[0])
     check_tables(by_when["!D"], states[1])
     assert strings(by_when["!D"]["sdf_cond"]) == "!D"
+
+
+def test_plain_table_mixes_states_where_they_cross(kit, header, tmp_path):
+    # the first state is slower in rise at the small slew, the second at the large one
+    first, second = state("D", rise=0.40, fall=0.30), state("!D", rise=0.30, fall=0.20)
+    second["cell_rise"] = [[0.35, 0.40], [1.30, 1.70]]
+    data = tables(gate_states=[first, second])
+    assert data["arcs"]["GATE-Q"]["plain"]["rise"] == [[0, 0], [1, 1]]
+    _, text, library = write(kit, header, tmp_path, "slow_1p08V_150C", data)
+    timings = [group for group in library.get_group("cell", CELL).get_group("pin", "Q").get_groups("timing")
+               if strings(group["related_pin"]) == "GATE" and group["when"] is None]
+    values = timings[0].get_group("cell_rise").get_array("values").tolist()
+    expected = [first["cell_rise"][0], second["cell_rise"][1]]
+    assert all(same(values[row][column], expected[row][column]) for row in range(2) for column in range(2))
+    assert "GATE-Q rise: the plain table holds the slowest state entry by entry: state 1 of 2 (D) at 2 of 4 " \
+           "entries, state 2 of 2 (!D) at 2 of 4 entries" in top_comment(text)
 
 
 def test_per_state_arc_needs_when(kit, header, tmp_path):

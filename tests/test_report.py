@@ -21,10 +21,11 @@ def test_error_and_kind():
     assert errors["slew between points"][0][1] == pytest.approx(-5.0)
 
 
-def test_worst_of_two_ngspice_values_in_both_orders():
+def test_delay_against_the_slowest_and_slew_against_the_nearest_in_both_orders():
     for values in ([100.0, 90.0], [90.0, 100.0]):
-        errors = arc_errors(report([item("c/k/delay/D-Q/rise", 100.0, values)]))
-        assert errors["delay on the grid"][0][1] == pytest.approx(100 / 9 * 1.0)
+        errors = arc_errors(report([item("c/k/delay/D-Q/rise", 95.0, values), item("c/k/slew/D-Q/rise", 97.0, values)]))
+        assert errors["delay on the grid"][0][1] == pytest.approx(-5.0)
+        assert errors["slew on the grid"][0][1] == pytest.approx(-3.0)
 
 
 def test_worst_item_in_both_orders():

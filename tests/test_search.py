@@ -318,7 +318,7 @@ def test_quiet_hold_waits_for_the_capture_value_and_probes_it(dfrbp, monkeypatch
         return {"lvl": 0.0, "dly": 300e-12, "bck": None} if passed else {"lvl": VDD, "dly": None, "bck": None}
 
     # the capture trial of a rising D hold takes Q low
-    run_unique, decks = fake_results(verdict, reference_level=0.0)
+    run_unique, _ = fake_results(verdict, reference_level=0.0)
     monkeypatch.setattr(search, "run_unique", run_unique)
     table = next(item for item in search.build_tables(dfrbp, dfrbp.cell.constraints)
                  if item.constraint.name == "D-hold_rising" and item.edge == "rise")

@@ -155,3 +155,32 @@ def test_written_capacitance_against_a_second_simulation(kit, tmp_path):
     bound = max(0.03 * second_ff, 0.1)
     assert abs(written_ff - second_ff) <= bound, (written_ff, second_ff)
     assert abs(written_ff / 2 - second_ff) > bound and abs(written_ff * 2 - second_ff) > bound
+
+
+@pytest.mark.slow
+def test_unmeasured_output_at_the_smallest_load_is_the_slower_condition(dfrbp, tmp_path):
+    # RESET_B to Q with D high and CLK low (640.8 ps slew, 129.6 fF on Q), Q_N at 1 fF against 129.6 fF
+    vdd = dfrbp.corner.vdd
+    ramp, trigger, target = header_numbers(dfrbp, 0.6408)
+    decks = []
+    for load in ("0.001", "0.1296"):
+        nodesets = "\n".join(f".nodeset v(x1.{node})={value * vdd}" for node, value in stored(1, 1).items())
+        text = deck_head(dfrbp, f"sg13g2_dfrbp_2 reset with Q_N at {load} pF, a second simulation") + textwrap.dedent(f"""\
+            vreset reset_b 0 pwl(0 {vdd} 0.1n {vdd} {0.1 + ramp:.6g}n 0)
+            vd d 0 {vdd}
+            vclk clk 0 0
+            x1 q qn clk d reset_b vdd 0 sg13g2_dfrbp_2
+            cq q 0 0.1296p
+            cqn qn 0 {load}p
+            """) + nodesets + textwrap.dedent(f"""
+            .tran {STEP} {0.1 + ramp + 4:.6g}n 0 {STEP}
+            .control
+            set num_threads=1
+            .endc
+            .meas tran delay trig v(reset_b) val={trigger} fall=1 targ v(q) val={target} fall=1
+            .end
+            """)
+        decks.append(Deck(f"second-reset-qn-{load}", text))
+    light, heavy = (result["delay"] for result in run_decks(decks, dfrbp.kit, tmp_path))
+    print(f"RESET_B to Q: {light * 1e12:.1f} ps with Q_N at 1 fF, {heavy * 1e12:.1f} ps at 129.6 fF")
+    assert light > heavy * 1.02

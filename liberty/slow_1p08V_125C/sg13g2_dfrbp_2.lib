@@ -10,10 +10,12 @@
  * CLK-Q fall: the plain table holds state 1 of 1, the only legal state.
  * CLK-Q_N rise: the plain table holds state 1 of 1, the only legal state.
  * CLK-Q_N fall: the plain table holds state 1 of 1, the only legal state.
- * RESET_B-Q fall: the plain table holds state 2 of 4 (!CLK&D); per-state tables with when are
+ * RESET_B-Q fall: the plain table holds the slowest state entry by entry: state 2 of 4 (!CLK&D) at
+ * 35 of 49 entries, state 4 of 4 (CLK&D) at 14 of 49 entries; per-state tables with when are
  * written too.
- * RESET_B-Q_N rise: the plain table holds state 2 of 4 (!CLK&D); per-state tables with when are
- * written too.
+ * RESET_B-Q_N rise: the plain table holds the slowest state entry by entry: state 2 of 4 (!CLK&D)
+ * at 34 of 49 entries, state 3 of 4 (CLK&!D) at 1 of 49 entries, state 4 of 4 (CLK&D) at 14 of 49
+ * entries; per-state tables with when are written too.
  * Setup, hold, recovery, removal and pulse width come from a bisection to 0.5 ps. A switching trial
  * passes when its output delay is at most 1.1 times that of its reference (push-out fraction p =
  * 0.1), and a quiet one when its output moves at most 10% of the supply.
@@ -352,8 +354,8 @@ library (emberlib_slow_1p08V_125C) {
             "0.528801, 0.63133, 0.689328, 0.784293, 0.942787, 1.20672, 1.64651", \
             "0.588403, 0.690931, 0.74893, 0.843895, 1.00239, 1.26632, 1.70611", \
             "0.676019, 0.77855, 0.836548, 0.931513, 1.09001, 1.35394, 1.79373", \
-            "0.798699, 0.901238, 0.959237, 1.0542, 1.2127, 1.47663, 1.91642", \
-            "0.966624, 1.06918, 1.12718, 1.22215, 1.38064, 1.64458, 2.08437" \
+            "0.855798, 0.955165, 1.01305, 1.108, 1.26655, 1.53053, 1.97035", \
+            "1.10751, 1.20692, 1.26482, 1.35977, 1.51832, 1.78231, 2.22213" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
@@ -365,8 +367,8 @@ library (emberlib_slow_1p08V_125C) {
             "0.0319419, 0.133153, 0.207975, 0.333865, 0.545991, 0.900219, 1.49091", \
             "0.0319409, 0.133151, 0.207974, 0.333865, 0.545992, 0.90022, 1.49091", \
             "0.0319367, 0.133155, 0.207977, 0.333866, 0.545992, 0.90022, 1.49091", \
-            "0.0319696, 0.133154, 0.207979, 0.333866, 0.545991, 0.900218, 1.49091", \
-            "0.0320159, 0.133171, 0.207988, 0.333871, 0.545994, 0.900219, 1.49091" \
+            "0.0262274, 0.131312, 0.206899, 0.333325, 0.545784, 0.900173, 1.49091", \
+            "0.026381, 0.13135, 0.206915, 0.33333, 0.545785, 0.900172, 1.49091" \
           );
         }
       }
@@ -578,9 +580,9 @@ library (emberlib_slow_1p08V_125C) {
             "0.363216, 0.533541, 0.609536, 0.724817, 0.912683, 1.22398, 1.74203", \
             "0.398039, 0.568361, 0.644358, 0.759641, 0.947509, 1.25881, 1.77686", \
             "0.457641, 0.627953, 0.70395, 0.819238, 1.00711, 1.31842, 1.83647", \
-            "0.545196, 0.715542, 0.791536, 0.90683, 1.09472, 1.40603, 1.92408", \
-            "0.667733, 0.838182, 0.914153, 1.0294, 1.21727, 1.5286, 2.04666", \
-            "0.835318, 1.00605, 1.08204, 1.19732, 1.38519, 1.69647, 2.21445" \
+            "0.575631, 0.715542, 0.791536, 0.90683, 1.09472, 1.40603, 1.92408", \
+            "0.758629, 0.894838, 0.965344, 1.0778, 1.2647, 1.5756, 2.09337", \
+            "1.00886, 1.14631, 1.21683, 1.32928, 1.51617, 1.82706, 2.34481" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
@@ -591,9 +593,9 @@ library (emberlib_slow_1p08V_125C) {
             "0.0577901, 0.198451, 0.28502, 0.434266, 0.693933, 1.13601, 1.87667", \
             "0.0577858, 0.198451, 0.28502, 0.434266, 0.693934, 1.13601, 1.87667", \
             "0.057788, 0.198458, 0.285025, 0.434268, 0.693934, 1.13601, 1.87667", \
-            "0.0578742, 0.198495, 0.285046, 0.434278, 0.693937, 1.13601, 1.87667", \
-            "0.0581285, 0.198574, 0.285032, 0.434209, 0.693866, 1.13598, 1.87667", \
-            "0.0588094, 0.198847, 0.285228, 0.434297, 0.69382, 1.1358, 1.87649" \
+            "0.0373374, 0.198495, 0.285046, 0.434278, 0.693937, 1.13601, 1.87667", \
+            "0.0384687, 0.172803, 0.263932, 0.419143, 0.683643, 1.12794, 1.86907", \
+            "0.0408092, 0.173418, 0.264241, 0.419226, 0.683577, 1.12779, 1.86895" \
           );
         }
       }

@@ -12,10 +12,12 @@
  * CLK-Q fall: the plain table holds state 1 of 1, the only legal state.
  * CLK-Q_N rise: the plain table holds state 1 of 1, the only legal state.
  * CLK-Q_N fall: the plain table holds state 1 of 1, the only legal state.
- * RESET_B-Q fall: the plain table holds state 2 of 4 (!CLK&D); per-state tables with when are
+ * RESET_B-Q fall: the plain table holds the slowest state entry by entry: state 2 of 4 (!CLK&D) at
+ * 35 of 49 entries, state 4 of 4 (CLK&D) at 14 of 49 entries; per-state tables with when are
  * written too.
- * RESET_B-Q_N rise: the plain table holds state 2 of 4 (!CLK&D); per-state tables with when are
- * written too.
+ * RESET_B-Q_N rise: the plain table holds the slowest state entry by entry: state 2 of 4 (!CLK&D)
+ * at 34 of 49 entries, state 3 of 4 (CLK&!D) at 1 of 49 entries, state 4 of 4 (CLK&D) at 14 of 49
+ * entries; per-state tables with when are written too.
  * Setup, hold, recovery, removal and pulse width come from a bisection to 0.5 ps. A switching trial
  * passes when its output delay is at most 1.1 times that of its reference (push-out fraction p =
  * 0.1), and a quiet one when its output moves at most 10% of the supply.
@@ -354,8 +356,8 @@ library (emberlib_slow_1p08V_150C) {
             "0.52593, 0.63021, 0.689166, 0.785708, 0.946834, 1.21515, 1.66225", \
             "0.582192, 0.686477, 0.745433, 0.841975, 1.0031, 1.27142, 1.71852", \
             "0.663495, 0.767782, 0.826738, 0.92328, 1.08441, 1.35272, 1.79982", \
-            "0.77601, 0.880305, 0.939262, 1.0358, 1.19693, 1.46525, 1.91234", \
-            "0.929349, 1.03367, 1.09262, 1.18917, 1.35029, 1.61861, 2.06571" \
+            "0.830065, 0.931028, 0.989873, 1.0864, 1.24758, 1.51595, 1.96309", \
+            "1.06074, 1.16175, 1.2206, 1.31713, 1.47831, 1.7467, 2.19383" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
@@ -367,8 +369,8 @@ library (emberlib_slow_1p08V_150C) {
             "0.0328494, 0.135758, 0.212075, 0.340559, 0.557095, 0.918713, 1.52175", \
             "0.032859, 0.135758, 0.212077, 0.340559, 0.557095, 0.918713, 1.52175", \
             "0.0328706, 0.13576, 0.212078, 0.34056, 0.557095, 0.918713, 1.52175", \
-            "0.0328914, 0.135764, 0.212079, 0.340559, 0.557094, 0.918712, 1.52175", \
-            "0.0329445, 0.135779, 0.21209, 0.340564, 0.557096, 0.918712, 1.52175" \
+            "0.0268014, 0.133789, 0.210919, 0.339969, 0.556861, 0.918658, 1.52175", \
+            "0.0269996, 0.133827, 0.210936, 0.339975, 0.556863, 0.918656, 1.52175" \
           );
         }
       }
@@ -580,9 +582,9 @@ library (emberlib_slow_1p08V_150C) {
             "0.36194, 0.533214, 0.609326, 0.724179, 0.910747, 1.21963, 1.73358", \
             "0.395593, 0.566863, 0.642977, 0.757832, 0.944403, 1.25329, 1.76723", \
             "0.45186, 0.62312, 0.699233, 0.814094, 1.00067, 1.30956, 1.82351", \
-            "0.533105, 0.704394, 0.780505, 0.895372, 1.08196, 1.39085, 1.90481", \
-            "0.645492, 0.816873, 0.892962, 1.00779, 1.19434, 1.50325, 2.01721", \
-            "0.798566, 0.970165, 1.04627, 1.16112, 1.34768, 1.65654, 2.17041" \
+            "0.56249, 0.704394, 0.780505, 0.895372, 1.08196, 1.39085, 1.90481", \
+            "0.732739, 0.869688, 0.939905, 1.05157, 1.23701, 1.54544, 2.05908", \
+            "0.961931, 1.10012, 1.17034, 1.28201, 1.46743, 1.77584, 2.28945" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
@@ -593,9 +595,9 @@ library (emberlib_slow_1p08V_150C) {
             "0.0587477, 0.19995, 0.285854, 0.43385, 0.69176, 1.13153, 1.8689", \
             "0.0587396, 0.19995, 0.285855, 0.433849, 0.69176, 1.13153, 1.8689", \
             "0.0587532, 0.199956, 0.285859, 0.433852, 0.69176, 1.13153, 1.8689", \
-            "0.0588287, 0.199998, 0.285886, 0.433865, 0.691764, 1.13153, 1.8689", \
-            "0.059081, 0.200082, 0.285877, 0.43379, 0.691684, 1.13149, 1.8689", \
-            "0.0596944, 0.200345, 0.286064, 0.433882, 0.691644, 1.13131, 1.86871" \
+            "0.0382072, 0.199998, 0.285886, 0.433865, 0.691764, 1.13153, 1.8689", \
+            "0.0394257, 0.173216, 0.263632, 0.417823, 0.680944, 1.12326, 1.86124", \
+            "0.0418204, 0.17389, 0.26398, 0.417928, 0.680889, 1.12311, 1.86111" \
           );
         }
       }

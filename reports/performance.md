@@ -1,49 +1,57 @@
 # Performance
 
-Figures from `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 1050e94, with the cache
-empty, unless a row says otherwise. Core-seconds are the CPU time of the ngspice runs as the runner counts it.
+Core-seconds are the CPU time of the ngspice runs as the runner counts it. Each table names the run that made it and
+the load beside it.
 
-## Decks per table kind
+## Decks from the DC point
 
-One delay deck gives one row of every table of an arc: a cell copy per load index, the rise sequence and then the
-fall sequence. sg13g2_dlhq_1 has two arcs with a 7 x 7 grid, so each corner takes 14 delay decks.
+Every measured edge now starts from the DC operating point of its set-up, with one edge a cell copy (design review
+R16). The decks got shorter, because the set-up steps before the edge are no longer simulated in every deck. Both
+runs characterised sg13g2_dlhq_1 at both sample corners from an empty cache, one after the other on cores 0 and 1
+(`taskset -c 0,1 python -m emberlib characterise ... --workers 2`) while the rest of the machine was idle
+(load 1.1 to 1.7 from these runs), once on commit 7563ece and once on the new decks.
 
-| corner | kind | decks | core-seconds |
+| corner | kind | decks before | core-seconds before | decks after | core-seconds after |
+|---|---|---|---|---|---|
+| slow_1p08V_125C | delay | 14 | 95.3 | 14 | 77.0 |
+| slow_1p08V_125C | capacitance | 2 | 2.4 | 2 | 1.5 |
+| slow_1p08V_125C | leakage and states | 2 | 1.8 | 13 | 3.6 |
+| slow_1p08V_125C | whole cell | 18 | 99 | 29 | 82 |
+| slow_1p08V_150C | delay | 14 | 94.1 | 14 | 75.9 |
+| slow_1p08V_150C | whole cell | 18 | 98 | 29 | 81 |
+
+The delay decks take 0.81 times the core-seconds of the old ones in the same run. The state decks (one short
+transient per distinct set-up sequence) add 3.4 core-seconds a corner.
+
+## Decks per constraint entry
+
+Each constraint entry is a bisection to 0.5 ps with one trial deck a step, plus a reference deck shared by every
+entry with the same slews. The counts come from `make liberty` on this change (both cells at both corners, 6
+workers on cores 2 to 7, the other two cores busy with a second characterisation).
+
+| cell | table | entries | decks an entry |
 |---|---|---|---|
-| slow_1p08V_125C | delay (D to Q, GATE to Q) | 14 | 160.6 |
-| slow_1p08V_125C | capacitance (one per input pin) | 2 | 3.7 |
-| slow_1p08V_125C | leakage (state transient and operating points) | 2 | 2.9 |
-| slow_1p08V_150C | delay | 14 | 163.7 |
-| slow_1p08V_150C | capacitance | 2 | 3.4 |
-| slow_1p08V_150C | leakage | 2 | 2.7 |
+| sg13g2_dlhq_1 | D setup_falling rise and fall | 32 | 10.8 and 9.9 |
+| sg13g2_dlhq_1 | D hold_falling rise and fall | 32 | 8.7 and 8.9 |
+| sg13g2_dlhq_1 | GATE min_pulse_width rise | 4 | 12.2 |
+| sg13g2_dfrbp_2 | D setup_rising rise and fall | 32 | 10.4 and 10.2 |
+| sg13g2_dfrbp_2 | D hold_rising rise and fall (quiet and capture trials) | 32 | 12.0 and 12.3 |
+| sg13g2_dfrbp_2 | RESET_B recovery_rising and removal_rising | 32 | 10.4 and 9.2 |
+| sg13g2_dfrbp_2 | CLK min_pulse_width rise and fall | 8 | 12.8 and 11.8 |
+| sg13g2_dfrbp_2 | RESET_B min_pulse_width fall | 4 | 12.2 |
 
-sg13g2_dlhq_1 takes 167 core-seconds at slow_1p08V_125C and 170 at slow_1p08V_150C, within the design's 5
-core-minutes for one cell and corner. No run needed the retry with a halved step. The wall time was 92 s and 87 s
-on the two cores. The own capacitance check adds 2 decks a corner.
+sg13g2_dlhq_1 takes 9.7 decks an entry and sg13g2_dfrbp_2 10.9 at both corners. The first entry of a table takes 14
+or 15 decks from its wide bracket. Before the starts of design review R18, a straight extrapolation in the slew gave
+11.9 decks an entry on sg13g2_dlhq_1 and 12.4 a trial on sg13g2_dfrbp_2 at slow_1p08V_125C. Searching the quiet hold
+trial in full everywhere took 19.5 decks a hold entry, and trying it first at the capture value takes 12.1.
 
-The 1.9 ps maximum step (design review R14) sets this cost. On a two-copy D to Q trial deck, 20 ps ran in 0.28 s
-and 2 ps in 1.49 s, but 20 ps put the slew at 1 fF 22% high. The two-hour target for the full release was derived for
-the coarser step and has not been measured; it will be once more cells and corners exist.
+A trial deck of sg13g2_dfrbp_2 takes 0.3 to 0.8 core-seconds, from the smallest to the largest slews. One corner of
+sg13g2_dfrbp_2 from an empty cache took 1282 core-seconds (837 for 1413 constraint decks with full quiet searches,
+425 for 70 delay decks) in the same `make liberty` run.
 
 ## Unchanged rebuild
 
-A second `make sample` with the cache in place served all 36 decks of the sample from the cache and started no
-ngspice run (summary line `decks 18 (0 simulated, ... 18 cached)` at each corner, in the working tree).
+A second `make liberty` with the cache in place served all 3937 decks of the four cell files from the cache and
+started no ngspice run (in the working tree, after the run above); the files came out unchanged.
 
 ## CI on two cores
-
-The stage times come from the time stamps that `make test` prints.
-
-| stage | wall time |
-|---|---|
-| virtual environment and Python packages | 16 s |
-| pending list and unit tests (143 tests, 62 s as pytest reports it) | 64 s |
-| sample built afresh, both corners | 182 s |
-| own capacitance check | 11 s |
-| Yosys mapping of the latch stage | below 1 s |
-| signoff, of which the three planted faults take 185 s | 189 s |
-| whole `.ci/run` | 461 s |
-
-The whole run took 461 s (7.7 minutes), against the design budget of 30 minutes and the specification's limit of
-60. Each fault's build remakes 9 decks (the 7 GATE to Q decks and the 2 leakage decks at slow_1p08V_150C), so the
-three faults cost about as much as the sample itself.
