@@ -49,8 +49,9 @@ Decks
 -----
 
 Decks are rendered from the Jinja2 templates in ``decks/``. Every template starts with ``corner.sp``: the title
-line, the three ``.lib`` lines, the cell netlist, ``.temp`` and the supplies. A ``.control`` block sets
-``num_threads=1`` and holds no ``run``, because the machine's ngspice starts two OpenMP threads otherwise.
+line, the three ``.lib`` lines, the cell netlist, ``.temp`` and the supplies. The cell copies, each with its own
+sources, loads and nodesets, come from ``copies.sp``. A ``.control`` block sets ``num_threads=1`` and holds no
+``run``, because the machine's ngspice starts two OpenMP threads otherwise.
 
 ============================  ===============================================================================
 template                      one run gives
@@ -59,6 +60,7 @@ template                      one run gives
 ``delay.sp``                  one row of every delay and slew table of an arc: a copy per output edge and load
 ``capacitance.sp``            rise and fall charge of one input pin, a copy per state and pin edge
 ``leakage.sp``                the supply current of every leakage state at its operating point
+``constraint.sp``             one trial of a constraint search: the watched output's level, extreme or delay
 ``charge.sp``                 the logged source current for the own capacitance check (second ramp)
 ============================  ===============================================================================
 

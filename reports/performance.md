@@ -55,3 +55,22 @@ A second `make liberty` with the cache in place served all 3937 decks of the fou
 started no ngspice run (in the working tree, after the run above); the files came out unchanged.
 
 ## CI on two cores
+
+Figures from `HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of commit 2cb6b88, with the cache empty,
+while the machine's other cores were idle (load average 2.0 during the run). The stage times come from the time
+stamps that `make test` prints. The same run on commit 6789885 took 31 m 19 s as well.
+
+| stage | wall time |
+|---|---|
+| virtual environment and Python packages | 9 s |
+| pending list and unit tests (240 tests, 67 s as pytest reports it) | 69 s |
+| sample built afresh, both cells at both corners | 25 m 04 s |
+| own checks of capacitance and constraints (most trial decks from the sample's cache) | 2 m 26 s |
+| Yosys mapping of the latch stage and the register | 1 s |
+| signoff, of which the three planted faults take 132 s | 2 m 30 s |
+| whole `.ci/run` | 31 m 19 s |
+
+The whole run is past the design budget of 30 minutes and well inside the specification's 60. The sample was not
+made smaller. The sample build took 2817 core-seconds: sg13g2_dlhq_1 292 and 291 at the two corners (166 s and 162 s
+wall), sg13g2_dfrbp_2 1121 and 1113 (588 s and 586 s). Of these, the constraint search took 1779 core-seconds
+(3675 trial decks) and the delay decks 990 (168 decks).
