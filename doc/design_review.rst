@@ -191,15 +191,17 @@ Findings from measurement after the first landing
      - The delay depends on how long the cell held its state before the edge, because internal nodes settle over
        tens of nanoseconds. The review (its rows M1 and C1) gave, for sg13g2_dlhq_1 at slow_1p08V_125C, D to Q
        fall, 18.6 ps slew, 1 fF: 225.7 ps after 5.5 ns of D high (the written value), 226.9 ps after 50 ns and
-       228.2 ps from the DC point, which fits a time constant near 70 ns. Against a DC-start deck the earlier template was off by -4.43 ps (D to Q fall)
-       and +7.32 ps (GATE to Q rise, 1 ns after D rose) at slow_1p08V_m40C, and by -2.09 ps and +5.77 ps at
-       slow_1p08V_150C (``tests/test_dc_start.py`` on the template of commit 7563ece). A longer hold is no cure:
-       in the review, 50 ns still left 3.7 ps of the gap at -40 °C.
+       228.2 ps from the DC point, which fits a time constant near 70 ns. Against a DC-start deck the earlier
+       template was off by -4.43 ps (D to Q fall) and +7.32 ps (GATE to Q rise, 1 ns after D rose) at
+       slow_1p08V_m40C, and by -2.09 ps and +5.77 ps at slow_1p08V_150C (``tests/test_dc_start.py`` on the
+       template of commit 7563ece). A longer hold is no cure: in the review, 50 ns still left 3.7 ps of the gap
+       at -40 °C.
      - Every measured edge starts from the DC operating point at its pre-edge inputs, with ``.nodeset`` values
        from a state-setting transient. One measured edge a cell copy.
-     - ``test_delay_template_against_dc_start`` and ``test_capacitance_template_against_dc_start`` in
-       ``tests/test_dc_start.py`` at slow_1p08V_m40C and slow_1p08V_150C, within a tenth of the arc bound
-       (0.5% or 0.2 ps) and of the capacitance bound (0.3% or 0.01 fF).
+     - ``test_delay_template_against_dc_start``, ``test_capacitance_template_against_dc_start`` and
+       ``test_constraint_template_against_dc_start`` in ``tests/test_dc_start.py`` at slow_1p08V_m40C and
+       slow_1p08V_150C, within a tenth of the arc bound (0.5% or 0.2 ps) and of the capacitance bound (0.3% or
+       0.01 fF). Decks and core-seconds before and after in ``reports/performance.md``.
    * - R17
      - medium
      - A deck whose nodesets do not take (a stored state picked wrongly, or at another temperature) starts with the

@@ -215,7 +215,7 @@ hold, removal           constrained edge after the related edge         at least
 min_pulse_width         second edge of the pin after its first          at least the written value
 ======================  ==============================================  =============================================
 
-Offsets run between the 50% crossings of the two ramps, each at the slew of its index (``index_1`` is the
+Offsets run between the input-threshold crossings (50%) of the two ramps, each at the slew of its index (``index_1`` is the
 constrained pin's slew, ``index_2`` the related pin's). A pulse shorter than its ramps turns back where the two
 ramps meet, so the pin never reaches the rail. The trial deck (``constraint.sp``) holds one copy from the DC point
 of its set-up, with every output at the smallest load, and reads the watched output's level at the settle time,
@@ -263,10 +263,10 @@ at most eight times in all, and the entry fails with both ends' last results in 
 The first entry of a table starts from -1 ns to 1 ns (a pulse from 1 ps to 1 ns). The rest of the first row and the
 first column start 25 ps either side of their one finished neighbour, or 10 ps either side of the linear
 extrapolation of their two previous entries. We extrapolate against the square root of the slew, because
-constraints run nearly straight along it: on the tables of the sample at slow_1p08V_125C a straight extrapolation
-in the slew missed by 94 ps (median) and in its square root by 12 ps. An inner entry starts 10 ps either side of its
-left neighbour plus the step that the row above took between the same two columns, which missed by 5 ps (median) on
-the same tables. All entries whose starts are known run together in rounds, one trial of every open entry a round.
+constraints run nearly straight along it: on the first tables of the sample at slow_1p08V_125C a straight
+extrapolation in the slew missed by 94 ps (median) and in its square root by 12 ps (design review R18). An inner
+entry starts 10 ps either side of its left neighbour plus the step that the row above took between the same two
+columns, which missed by 5 ps (median) on the same tables. All entries whose starts are known run together in rounds, one trial of every open entry a round.
 
 Own check
 ~~~~~~~~~
