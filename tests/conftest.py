@@ -58,6 +58,15 @@ def with_corner(context, **changes):
     return other
 
 
+def committed_constraint_ns(context, name, edge, position):
+    """One entry of a constraint table as committed under liberty/, in ns."""
+    from emberlib.owncheck import read_library, written_constraint
+    path = ROOT / "liberty" / context.corner.name / f"{context.cell.name}.lib"
+    constraint = next(item for item in context.cell.constraints if item.name == name)
+    value = written_constraint(read_library(path, context.cell.name), path, constraint, edge)[position[0]][position[1]]
+    return value * context.time_unit / 1e-9
+
+
 def deck_head(context, title):
     """Title, corner sections, cell netlist, temperature and supply of a deck that a test writes itself."""
     corner = context.corner

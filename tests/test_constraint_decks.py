@@ -8,7 +8,7 @@ from emberlib.cells import sequence_text
 from emberlib.characterise import Context
 from emberlib.runner import Deck, RunError
 from emberlib.state import run_states
-from conftest import ROOT, run_decks
+from conftest import ROOT, committed_constraint_ns, run_decks
 
 CORNER = "slow_1p08V_125C"
 SMALLEST = (0.0186, 0.0186)
@@ -118,16 +118,9 @@ def test_capture_trial_started_in_the_quiet_state_fails(dfrbp, tmp_path):
         run_decks([deck], dfrbp.kit, tmp_path)
 
 
-def written_value(context, name, edge, position):
-    from emberlib.owncheck import read_library, written_constraint
-    path = ROOT / "liberty" / context.corner.name / f"{context.cell.name}.lib"
-    constraint = next(item for item in context.cell.constraints if item.name == name)
-    return written_constraint(read_library(path, context.cell.name), path, constraint, edge)[position[0]][position[1]]
-
-
 @pytest.mark.slow
 def test_written_hold_against_the_capture_rule_alone(dfrbp, tmp_path):
-    written = written_value(dfrbp, "D-hold_rising", "rise", (0, 0)) * dfrbp.time_unit / 1e-9
+    written = committed_constraint_ns(dfrbp, "D-hold_rising", "rise", (0, 0))
     capture = trial(dfrbp, "D-hold_rising", "rise", "capture")
     table = next(item for item in search.build_tables(dfrbp, dfrbp.cell.constraints)
                  if item.constraint.name == "D-hold_rising" and item.edge == "rise")
@@ -142,7 +135,7 @@ def test_written_hold_against_the_capture_rule_alone(dfrbp, tmp_path):
 @pytest.mark.xfail(strict=True, reason="listed miss: pending emberlib-own:case:flop-removal-mid-supply (design "
                    "review R19); removal keeps the quiet rule, which passes with the master near mid-supply")
 def test_removal_keeps_the_master_off_mid_supply(dfrbp, tmp_path):
-    written = written_value(dfrbp, "RESET_B-removal_rising", "rise", (0, 0)) * dfrbp.time_unit / 1e-9
+    written = committed_constraint_ns(dfrbp, "RESET_B-removal_rising", "rise", (0, 0))
     removal = trial(dfrbp, "RESET_B-removal_rising", "rise", "quiet")
     spent = master_mid_supply(dfrbp, removal, written, tmp_path)
     assert max(spent.values()) < 100e-12, spent

@@ -3,9 +3,9 @@ import textwrap
 import pytest
 
 from emberlib.characterise import Context
-from emberlib.owncheck import read_library, written_capacitance, written_constraint
+from emberlib.owncheck import written_capacitance
 from emberlib.runner import Deck
-from conftest import ROOT, deck_head, run_decks
+from conftest import ROOT, committed_constraint_ns, deck_head, run_decks
 
 CORNER = "slow_1p08V_125C"
 STEP = "0.5p"
@@ -65,13 +65,6 @@ def captures(context, results, reference, q_high_after):
     return level_ok and results["delay"] is not None and results["delay"] <= PUSH_OUT * reference
 
 
-def written(context, name, edge, position):
-    path = ROOT / "liberty" / context.corner.name / f"{context.cell.name}.lib"
-    constraint = next(item for item in context.cell.constraints if item.name == name)
-    value = written_constraint(read_library(path, context.cell.name), path, constraint, edge)[position[0]][position[1]]
-    return value * context.time_unit / 1e-9
-
-
 @pytest.fixture(scope="module")
 def dfrbp(kit):
     return Context("sg13g2_dfrbp_2", CORNER, kit=kit, root=ROOT)
@@ -106,7 +99,7 @@ def hold_agrees(context, value, folder):
 
 @pytest.mark.slow
 def test_written_setup_against_a_second_simulation(dfrbp, tmp_path):
-    rise, fall = (written(dfrbp, "D-setup_rising", edge, (0, 0)) for edge in ("rise", "fall"))
+    rise, fall = (committed_constraint_ns(dfrbp, "D-setup_rising", edge, (0, 0)) for edge in ("rise", "fall"))
     assert abs(rise - fall) > 2 * BOUND_NS, "the entry must tell the two edges apart"
     assert setup_agrees(dfrbp, rise, tmp_path / "rise")
     # the fall table's value in the rise trial, and half the written value, must both be caught
@@ -116,7 +109,7 @@ def test_written_setup_against_a_second_simulation(dfrbp, tmp_path):
 
 @pytest.mark.slow
 def test_written_hold_against_a_second_simulation(dfrbp, tmp_path):
-    rise, fall = (written(dfrbp, "D-hold_rising", edge, (0, 0)) for edge in ("rise", "fall"))
+    rise, fall = (committed_constraint_ns(dfrbp, "D-hold_rising", edge, (0, 0)) for edge in ("rise", "fall"))
     assert abs(rise - fall) > 2 * BOUND_NS, "the entry must tell the two edges apart"
     assert hold_agrees(dfrbp, rise, tmp_path / "rise")
     assert not hold_agrees(dfrbp, fall, tmp_path / "swapped")

@@ -2,7 +2,7 @@ import pytest
 
 from emberlib import characterise
 from emberlib.runner import RunStats
-from conftest import run_decks
+from conftest import committed_constraint_ns, run_decks
 
 REFERENCE_STEP = "0.1p"
 
@@ -58,14 +58,11 @@ def test_constraint_verdicts_against_reference_step(kit, context_150, tmp_path):
     # D setup of sg13g2_dlhq_1 at the smallest slews, 1 ps either side of the written value
     from emberlib import search
     from emberlib.runner import Deck
-    from emberlib.owncheck import read_library, written_constraint
-    from conftest import ROOT
     context = context_150
     constraint = next(item for item in context.cell.constraints if item.name == "D-setup_falling")
     trial = search.trials_of(context, constraint)[0]
     assert (trial.edge, trial.rule) == ("rise", "switch")
-    path = ROOT / "liberty" / context.corner.name / f"{context.cell.name}.lib"
-    written = written_constraint(read_library(path, context.cell.name), path, constraint, "rise")[0][0]
+    written = committed_constraint_ns(context, "D-setup_falling", "rise", (0, 0))
     states = characterise.run_states(context, search.setups_needed(context, [trial]), workers=2,
                                      cache=tmp_path / "cache", runs=tmp_path / "runs", progress=False)
     slews = (0.0186, 0.0186)
