@@ -7,11 +7,14 @@ export PDK := ihp-sg13g2
 
 SAMPLE_CELLS := sg13g2_dlhq_1 sg13g2_dfrbp_2
 SAMPLE_CORNERS := slow_1p08V_125C slow_1p08V_150C
+# the cells built so far, all at the two sample corners; the CI sample is the first two
+RELEASE_CELLS := $(SAMPLE_CELLS) sg13g2_dllrq_1 sg13g2_lgcp_1
 FIRST_CORNER := slow_1p08V_150C
 cells = $(foreach cell,$(1),--cell $(cell))
 corners = $(foreach corner,$(1),--corner $(corner))
 
-.PHONY: all setup liberty sample merge check map test unit signoff report pending fault-tables clean
+.PHONY: all setup liberty sample merge check map test unit signoff report pending fault-tables clean \
+	release-check release-signoff
 
 all: setup
 	$(EMBERLIB) characterise $(call cells,sg13g2_dlhq_1) --corner $(FIRST_CORNER) --out liberty
@@ -26,9 +29,9 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -r build/requirements.txt
 	touch $@
 
-# committed per-cell files, characterised at both sample corners
+# committed per-cell files of every cell built so far, characterised at both sample corners
 liberty: setup
-	$(EMBERLIB) characterise $(call cells,$(SAMPLE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --out liberty
+	$(EMBERLIB) characterise $(call cells,$(RELEASE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --out liberty
 
 # the CI sample, built afresh under build/
 sample: setup
@@ -57,6 +60,19 @@ map: setup
 	    $(foreach corner,$(SAMPLE_CORNERS),--liberty build/lib/$(corner)/emberlib_$(corner).lib)
 	$(EMBERLIB) map --design designs/reset_register.v --top reset_register --expect sg13g2_dfrbp_2=2 \
 	    $(foreach corner,$(SAMPLE_CORNERS),--liberty build/lib/$(corner)/emberlib_$(corner).lib)
+
+# own accuracy checks on the committed files of every cell built so far; not part of CI
+release-check: setup
+	$(EMBERLIB) check-capacitance $(call cells,$(RELEASE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) \
+	    --liberty liberty --report reports/release-capacitance-check.md
+	$(EMBERLIB) check-constraints $(call cells,$(RELEASE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) \
+	    --liberty liberty --report reports/release-constraint-check.md
+
+# signoff of the release configuration on the committed files, and its summary; not part of CI
+release-signoff: setup
+	signoff run signoff/emberlib.toml
+	$(EMBERLIB) report-signoff --report build/signoff/emberlib/report.json --commit $$(git rev-parse --short HEAD) \
+	    --title "Signoff of the release configuration" --out reports/signoff-emberlib.md
 
 unit: setup
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q

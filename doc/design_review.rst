@@ -134,7 +134,9 @@ These cases were raised by reading the plan and the specification.
        of sg13g2_sdfbbp_1 at fast_1p65V_150C passes signoff's 30% test unseen.
      - ``make release-check`` runs the own checks on every released cell and corner, records the results and fails
        on a miss or a missing result.
-     - Not built: pending ``emberlib-own:release-check``.
+     - Built for the capacitance and constraint checks on the four cells and two corners built so far
+       (``reports/release-capacitance-check.md``, ``reports/release-constraint-check.md``). The verifier part
+       is not built: pending ``emberlib-own:release-check``.
    * - R13
      - high
      - The generic pass rules are wrong for the clock gate: a runt GCLK pulse passes a disable setup trial, and
@@ -142,7 +144,10 @@ These cases were raised by reading the plan and the specification.
      - The clock gate gets its own rows: disable setup and enable hold must keep GCLK low with no glitch over 10%,
        enable setup and disable hold must give a full pulse within ``(1 + p)`` of the reference. The rule is in
        ``doc/method.rst``.
-     - Not built: pending ``emberlib-own:case:clock-gate-pass-rules``.
+     - Built with sg13g2_lgcp_1 (``fall_quiet`` and ``fall_capture`` set-ups in ``cells.toml``, checked against
+       the logic model). ``test_clock_gate_trial_plans`` and ``test_disable_setup_as_a_switching_trial_fails`` in
+       ``tests/test_negative_latch_clock_gate.py``; signoff's ``arcs`` check on ``signoff/emberlib.toml``
+       re-simulates the four GATE tables at both sample corners and passes them.
 
 Findings during the build
 -------------------------
@@ -265,3 +270,35 @@ Findings from measurement after the first landing
        up to 4% faster than the table.
      - ``test_unmeasured_output_at_the_smallest_load_is_the_slower_condition`` in
        ``tests/test_second_simulation.py`` (931.5 ps against 896.5 ps), and the CI signoff run of commit 6789885.
+   * - R23
+     - medium
+     - A CLK high pulse of the clock gate fits no pulse rule: GCLK rises on the first edge and falls on the second,
+       so a trial that must switch once rejects every width, and one that ignores the fall passes a runt pulse. At
+       slow_1p08V_125C and the smallest slew, a 100.4 ps pulse leaves GCLK at 0.850 V, 21% of the supply short of
+       its rail, while its rise still crosses 50% in 111.1 ps, inside ``(1 + p)`` of the 112.8 ps reference.
+     - A ``follow`` rule: GCLK must come within 10% of the far rail, be back at its first rail at the settle time,
+       and rise within ``(1 + p)`` of its reference (a long pulse). signoff's ``arcs`` check finds no input
+       sequence for this table and does not simulate it, so our checks carry it (pending
+       ``emberlib-own:signoff-gap:lgcp-clock-high-pulse``).
+     - ``test_follow_rule`` (both sides of the swing and delay bounds) in
+       ``tests/test_negative_latch_clock_gate.py``, the own constraint check, and
+       ``test_clock_gate_high_pulse_against_a_second_simulation`` in ``tests/test_second_simulation.py`` (a
+       hand-written deck at the written width plus and minus 5 ps; the fall table's value and half the written
+       value are both caught).
+   * - R24
+     - medium
+     - Every side state of an arc had to give both output edges, but GCLK of sg13g2_lgcp_1 rises only with GATE
+       latched high while it falls with GATE high or already low. With the rise state alone, the fall table would
+       leave out the state with GATE low, which is the slower one at 41 of its 49 entries at slow_1p08V_125C.
+     - A side state may give one edge. Each edge's plain table holds, entry by entry, the slowest of the states that
+       give it, and the Liberty comment says so.
+     - ``test_rising_only_and_falling_only_states_in_both_orders`` in ``tests/test_negative_latch_clock_gate.py``.
+   * - R25
+     - low
+     - sg13g2_dllrq_1 has an arc the architecture's table leaves out: with the latch open on D high, Q rises when
+       RESET_B lets go. Without it STA has no arc from RESET_B rising to Q.
+     - The arc is written, rise only, typed ``preset`` with ``positive_unate`` as the kit's Liberty types it.
+       OpenSTA reads it, like ``clear``, as a set/clear arc, which it leaves out of timing unless
+       ``sta::set_preset_clr_arcs_enabled 1`` is set.
+     - signoff's ``arcs`` check re-simulates it at both sample corners (``reports/signoff-emberlib.md``).
+

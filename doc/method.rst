@@ -31,9 +31,16 @@ before the measured step is the set-up, which puts the cell into a known state.
 ``emberlib.logic`` steps the cell's state group (``latch`` or ``ff`` with its clear and preset) through each
 set-up, so the level of every output before the edge is known from the description alone. A set-up that leaves an
 output unknown, or an arc whose measured edge does not move its output from one rail to the other, is an error when
-``cells.toml`` is read.
+``cells.toml`` is read. So are a ``rising_edge`` or ``falling_edge`` arc measured on the other edge of its
+related pin, a latch's setup or hold against an edge that does not close the latch (for the negative enable of
+sg13g2_dllrq_1 that is GATE_N rising), and a ``when`` of an arc or leakage state that does not hold after its
+set-up.
 
-For sg13g2_dlhq_1 and sg13g2_dfrbp_2 the delay arcs are:
+The clock gate sg13g2_lgcp_1 has no latch group in Liberty: it is written as a ``statetable``. ``cells.toml``
+gives its ``clock_gate`` group (type ``latch_posedge``, clock CLK, enable GATE, internal node IQ), and the logic
+model is the latch that this statetable describes: open while CLK is low, taking GATE, with GCLK = CLK & IQ.
+
+The delay arcs are:
 
 ==================  ==============  ================  ===================================================
 arc                 timing_type     timing_sense      output edge set by
@@ -43,7 +50,15 @@ GATE to Q           rising_edge     non_unate         D, set while GATE is low; 
 CLK to Q and Q_N    rising_edge     non_unate         D, set while CLK is low; Q starts at the other rail
 RESET_B to Q        clear           positive_unate    Q falls from a stored high, in four CLK and D states
 RESET_B to Q_N      preset          negative_unate    Q_N rises from a stored low, in four CLK and D states
+D to Q (dllrq_1)    combinational   positive_unate    D, with GATE_N low and RESET_B high
+GATE_N to Q         falling_edge    non_unate         D, set while GATE_N is high; Q starts at the other rail
+RESET_B to Q        clear           positive_unate    Q falls from a stored high: latch closed on D low or
+                                                      high, or open on D high
+RESET_B to Q rise   preset          positive_unate    Q rises as the reset lets go of a latch open on D high
+CLK to GCLK         combinational   positive_unate    rise with GATE latched high; fall with GATE high or low
 ==================  ==============  ================  ===================================================
+
+The release arc of sg13g2_dllrq_1 is typed ``preset`` because the kit's Liberty types it so (design review R25).
 
 Decks
 -----
@@ -129,7 +144,9 @@ its ``when`` and ``sdf_cond``, so that min analysis (hold) can see the fastest s
 which state each plain table holds, and at how many entries.
 
 The arcs of sg13g2_dlhq_1 and the clock arcs of sg13g2_dfrbp_2 have one legal state each (the data input decides
-the output edge). The reset arcs of sg13g2_dfrbp_2 are simulated with CLK and D in each of their four levels, and
+the output edge). A side state may give only one of the two output edges: GCLK of sg13g2_lgcp_1 rises only with
+GATE latched high, but it falls with GATE high or already low, so its fall table holds the slower of two states
+and its rise table the one state that gives a rise (design review R24). The reset arcs of sg13g2_dfrbp_2 are simulated with CLK and D in each of their four levels, and
 the slowest state changes across the grid: with CLK low at small slews (RESET_B to Q at slow_1p08V_125C, 18.6 ps,
 46.8 fF: 562 ps against 506 ps) and with CLK high at large ones (2.51 ns, 46.8 fF: 1207 ps against 1069 ps). A plain
 table taken whole from one state was 11% fast there (design review R21).
@@ -169,6 +186,17 @@ Mapping
 library: ``designs/latch_stage.v`` (two transparent latch bits) must become exactly two sg13g2_dlhq_1, and
 ``designs/reset_register.v`` (two register bits with an active-low asynchronous reset) exactly two
 sg13g2_dfrbp_2, with no generic cell left. A library whose latch or flip-flop group Yosys cannot use fails CI.
+
+The cells outside the sample are mapped in the unit tests (``tests/test_read_back.py``) from their committed files:
+``designs/reset_latch.v`` (two latch bits, open while ``enable_n`` is low, cleared while ``reset_n`` is low) must
+become exactly two sg13g2_dllrq_1, and ``designs/clock_gate_bank.v`` (four register bits loaded while ``load`` is
+high) must become one sg13g2_lgcp_1, which Yosys's ``clockgate -liberty`` finds by its
+``clock_gating_integrated_cell`` and ``clock_gate_*_pin`` attributes, and four sg13g2_dfrbp_2. The same tests read
+the clock gate back in OpenSTA: the library loads with no warning (OpenSTA checks the statetable's inputs and
+values as it reads), lists the internal node IQ, and with GATE tied low holds GCLK at 0, which it does only for a
+cell whose pins carry the clock-gate attributes. For sg13g2_dllrq_1 OpenSTA reads GATE_N to Q as a latch enable arc
+on the falling edge, and warns when the edge is swapped, because the enable then opens on the edge its setup
+names.
 
 Runner and cache
 ----------------
@@ -228,7 +256,16 @@ A trial is judged from these measures alone:
   other rail, and it is unresolved when it is between the rails;
 * a quiet output passes when it never moved more than 10% of the supply;
 * a switching output passes when it did not cross back and its delay is at most ``(1 + p)`` times that of its
-  reference, with the push-out fraction ``p = 0.10``.
+  reference, with the push-out fraction ``p = 0.10``;
+* an output that follows a pulse (the ``follow`` rule, for a pulse that the output must repeat) passes when it
+  came within 10% of the far rail, is back at its first rail at the settle time, and its first edge is at most
+  ``(1 + p)`` times that of its reference, a long pulse.
+
+``cells.toml`` names the rule of each set-up by its key: ``rise`` and ``fall`` switch for setup, recovery and
+pulse width and keep the output quiet for hold and removal, ``rise_capture`` and ``fall_capture`` switch on the
+related edge, ``rise_quiet`` and ``fall_quiet`` keep the output quiet in a setup, and ``rise_follow`` and
+``fall_follow`` follow a pulse. The logic model checks each against what the output does, and a rule that differs
+from its timing type's usual one is named in the Liberty comment.
 
 The reference of a switching trial is the same copy with every edge before the switching one long settled: its
 set-up takes those edges as steps, and the deck holds the switching edge alone. For a flop's setup that is the clock
@@ -276,9 +313,32 @@ constraint table of the sample. The second search starts from the written value,
 plus and minus 10 ps, runs every trial of the table at once (a flop's hold passes only when both its trials pass),
 and must land within 5 ps of the written value. This is an accuracy gate: a miss fails CI.
 
+``make release-check`` runs both own checks on the same entries of the committed files of every cell built so far
+at both sample corners, and writes ``reports/release-capacitance-check.md`` and
+``reports/release-constraint-check.md``. It is not part of CI, which keeps the sample.
+
 Clock gate
 ~~~~~~~~~~
 
-The clock gate sg13g2_lgcp_1 is not built yet. It will get its own pass rules (design review R13): for GATE
-disable setup and enable hold, GCLK must stay low with no glitch over 10% of the supply; for enable setup and
-disable hold, GCLK must give a full pulse whose delay is within ``(1 + p)`` times the reference.
+The generic rules do not fit every edge of the clock gate sg13g2_lgcp_1 (design review R13), so its GATE tables
+each take the rule that the gate's function demands:
+
+=======================  ===========  ==========================================================================
+table                    rule         GCLK must
+=======================  ===========  ==========================================================================
+setup_rising, rise       switch       rise on CLK within ``(1 + p)`` of CLK to GCLK with GATE long high (enable)
+setup_rising, fall       quiet        keep low while CLK rises, no glitch over 10% of the supply (disable)
+hold_rising, rise        quiet        keep low while CLK is high after GATE rises late (enable)
+hold_rising, fall        capture      rise on CLK within ``(1 + p)`` of its reference and stay high while GATE
+                                      falls after CLK (disable)
+min_pulse_width, rise    follow       follow a CLK high pulse within 10% of the supply, its rise within
+                                      ``(1 + p)`` of that under a long pulse
+min_pulse_width, fall    switch       rise on CLK after a low pulse in which the latch took a new high GATE
+=======================  ===========  ==========================================================================
+
+In the trials CLK stays high until the settle time, so "stays high while CLK is high" is read at the settle
+time. signoff's ``arcs`` check re-simulates the enable and disable rows, and for the CLK high pulse it finds no
+input sequence (GCLK follows the pulse rather than switching once), so that table is judged by our own checks
+alone: the own constraint check, and a hand-written deck in ``tests/test_second_simulation.py`` that pulses CLK at
+the written width of the smallest-slew entry plus and minus 5 ps (at slow_1p08V_125C, 105.4 ps: GCLK peaks at
+1.069 V at +5 ps and at 0.850 V at -5 ps, against a 0.972 V bound).

@@ -97,7 +97,7 @@ def command_check_constraints(arguments):
 def command_report(arguments):
     report = load_report(arguments.report)
     command = f"python -m emberlib report-signoff --report {arguments.report}"
-    text = signoff_summary(report, command, arguments.commit)
+    text = signoff_summary(report, command, arguments.commit, arguments.title)
     if arguments.out:
         Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
         Path(arguments.out).write_text(text)
@@ -112,7 +112,7 @@ def command_map(arguments):
             raise EmberError(f"--expect {item!r} is not CELL=COUNT")
         expected[name] = int(count)
     for liberty in arguments.liberty:
-        counts = map_design(arguments.design, arguments.top, liberty, expected)
+        counts = map_design(arguments.design, arguments.top, liberty, expected, clock_gate=arguments.clock_gate)
         print(f"{arguments.design} mapped with {liberty}: " + ", ".join(f"{name} x{count}" for name, count in counts.items()))
 
 
@@ -150,6 +150,7 @@ def main(argv=None):
     summary_report = commands.add_parser("report-signoff", help="a short markdown summary of signoff's report.json")
     summary_report.add_argument("--report", default="build/signoff/sample/report.json")
     summary_report.add_argument("--commit", required=True, help="the commit signoff ran on")
+    summary_report.add_argument("--title", default="Signoff of the CI sample")
     summary_report.add_argument("--out")
     summary_report.set_defaults(handler=command_report)
 
@@ -158,6 +159,8 @@ def main(argv=None):
     mapping.add_argument("--top", required=True)
     mapping.add_argument("--liberty", action="append", required=True)
     mapping.add_argument("--expect", action="append", required=True, help="CELL=COUNT, every cell the map must give")
+    mapping.add_argument("--clock-gate", action="store_true",
+                         help="gate the clock of enabled flops with the library's integrated clock gate")
     mapping.set_defaults(handler=command_map)
 
     arguments = parser.parse_args(argv)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from . import EmberError
 from .kit import read_toml, subckt_ports
-from .logic import CellLogic, LogicError
+from .logic import CellLogic, Expression, LogicError
 
 STEP = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=([01])(\*?)$")
 SUPPLIES = ("VDD", "VSS")
@@ -29,19 +29,26 @@ class ArcState:
 
 @dataclass
 class Arc:
+    """A delay arc. Its side states may differ in the output edges they give (a clock gate's output rises only
+    with the enable latched high, but falls with the enable at either level); each edge needs one state."""
     pin: str
     related: str
     timing_type: str
     timing_sense: str
     states: list
+    label: str = None
 
     @property
     def name(self):
-        return f"{self.related}-{self.pin}"
+        return self.label or f"{self.related}-{self.pin}"
 
     @property
     def edges(self):
-        return self.states[0].edges
+        return [edge for edge in ("rise", "fall") if any(edge in state.edges for state in self.states)]
+
+    def states_with(self, edge):
+        """Indices of the side states that give `edge`."""
+        return [number for number, state in enumerate(self.states) if edge in state.edges]
 
 
 @dataclass
@@ -50,7 +57,9 @@ class Constraint:
 
     `setups` maps (edge, rule) to a set-up sequence: edge is the constrained pin's rise or fall (for a
     pulse, the pin's first edge), rule is "switch" (the output must switch), "quiet" (the output must
-    keep its level) or "capture" (a flop hold from the opposite stored state).
+    keep its level), "capture" (a hold whose output takes the old data on the related edge: a flop from
+    the opposite stored state, or a clock gate's disable) or "follow" (a pulse that the output follows,
+    switching on its first edge and back on its second, with a full swing between).
     """
     pin: str
     related: str
@@ -73,7 +82,7 @@ class Constraint:
         return [edge for edge in ("rise", "fall") if any(key[0] == edge for key in self.setups)]
 
     def rules(self, edge):
-        return [rule for rule in ("switch", "quiet", "capture") if (edge, rule) in self.setups]
+        return [rule for rule in RULES if (edge, rule) in self.setups]
 
     def events(self, edge):
         """(pin, level, role) of the trial's two edges in the order that meets the constraint."""
@@ -100,6 +109,7 @@ class Cell:
     clocks: list
     latch: dict = None
     ff: dict = None
+    clock_gate: dict = None
     arcs: list = field(default_factory=list)
     constraints: list = field(default_factory=list)
     capacitance: list = field(default_factory=list)
@@ -151,7 +161,7 @@ def load_cells(kit, path="cells.toml", names=None):
 
 def _cell(name, entry, kit, path):
     where = f"{path}: {name}"
-    known = {"footprint", "description", "clocks", "outputs", "latch", "ff", "arc", "constraint",
+    known = {"footprint", "description", "clocks", "outputs", "latch", "ff", "clock_gate", "arc", "constraint",
              "capacitance", "leakage", "added_indices"}
     unknown = set(entry) - known
     if unknown:
@@ -166,9 +176,12 @@ def _cell(name, entry, kit, path):
     inputs = [pin for pin in ports if pin not in outputs and pin not in SUPPLIES]
     cell = Cell(name=name, footprint=entry.get("footprint", ""), description=entry.get("description", ""),
                 ports=ports, inputs=inputs, outputs=dict(outputs), clocks=list(entry.get("clocks", [])),
-                latch=entry.get("latch"), ff=entry.get("ff"), added_indices=entry.get("added_indices", {}))
-    if (cell.latch is None) == (cell.ff is None):
-        raise CellError(f"{where}: give exactly one of latch and ff")
+                latch=entry.get("latch"), ff=entry.get("ff"), clock_gate=entry.get("clock_gate"),
+                added_indices=entry.get("added_indices", {}))
+    if [cell.latch, cell.ff, cell.clock_gate].count(None) != 2:
+        raise CellError(f"{where}: give exactly one of latch, ff and clock_gate")
+    if cell.clock_gate is not None:
+        _check_clock_gate(cell, where)
     for number, arc in enumerate(entry.get("arc", [])):
         label = f"{where} arc {number + 1}"
         for key in ("pin", "related", "timing_type", "timing_sense", "states"):
@@ -193,12 +206,15 @@ def _cell(name, entry, kit, path):
             states.append(ArcState(state.get("when", ""), **sequences))
         if not states:
             raise CellError(f"{label}: no side state")
-        if len({tuple(state.edges) for state in states}) > 1:
-            raise CellError(f"{label}: every side state must give the same output edges")
         whens = [state.when for state in states]
         if len(states) > 1 and (not all(whens) or len(set(whens)) != len(whens)):
             raise CellError(f"{label}: with more than one side state, each needs its own when")
-        cell.arcs.append(Arc(arc["pin"], arc["related"], arc["timing_type"], arc["timing_sense"], states))
+        cell.arcs.append(Arc(arc["pin"], arc["related"], arc["timing_type"], arc["timing_sense"], states,
+                             arc.get("name")))
+    names = [arc.name for arc in cell.arcs]
+    if len(set(names)) != len(names):
+        raise CellError(f"{where}: two arcs share the name {sorted(n for n in names if names.count(n) > 1)[0]}; "
+                        "give one of them its own name")
     for number, group in enumerate(entry.get("constraint", [])):
         cell.constraints.append(_constraint(group, inputs, outputs, f"{where} constraint {number + 1}"))
     names = [constraint.name for constraint in cell.constraints]
@@ -230,9 +246,12 @@ def _cell(name, entry, kit, path):
         raise CellError(f"{where}: no leakage state")
     logic = cell_logic(cell)
     _check_arc_edges(cell, logic)
+    _check_edge_types(cell)
+    _check_whens(cell, logic)
     for constraint in cell.constraints:
         for edge in constraint.edges:
             rules = constraint.rules(edge)
+            _check_closing_edge(cell, logic, constraint, f"{where} {constraint.name}")
             if cell.ff and constraint.timing_type.startswith("hold") and "capture" not in rules:
                 raise CellError(f"{where}: {constraint.name} {edge} needs a {edge}_capture set-up, because a "
                                 "flop's hold is the larger of its quiet and capture trials")
@@ -242,7 +261,9 @@ def _cell(name, entry, kit, path):
 
 
 SETUP_KEYS = {"rise": ("rise", "switch"), "fall": ("fall", "switch"), "rise_capture": ("rise", "capture"),
-              "fall_capture": ("fall", "capture")}
+              "fall_capture": ("fall", "capture"), "rise_quiet": ("rise", "quiet"), "fall_quiet": ("fall", "quiet"),
+              "rise_follow": ("rise", "follow"), "fall_follow": ("fall", "follow")}
+RULES = ("switch", "quiet", "capture", "follow")
 
 
 def _constraint(group, inputs, outputs, label):
@@ -267,6 +288,10 @@ def _constraint(group, inputs, outputs, label):
             # hold and removal keep the output quiet; a capture trial is the only switching hold
             if rule == "switch" and constraint.kind == "hold":
                 rule = "quiet"
+            if rule == "follow" and constraint.kind != "pulse":
+                raise CellError(f"{label}: {key} is a pulse rule, and {group['timing_type']} is no pulse width")
+            if (edge, rule) in constraint.setups:
+                raise CellError(f"{label}: {key} repeats the {edge} {rule} trial")
             constraint.setups[(edge, rule)] = parse_sequence(group[key], inputs, f"{label} {key}", measured=False)
     if not constraint.setups:
         raise CellError(f"{label}: no rise or fall set-up")
@@ -287,6 +312,11 @@ def trial_plan(cell, logic, constraint, edge, rule):
     levels = [outputs_after(logic, sequence[:len(setup) + count], where)[constraint.output]
               for count in range(len(events) + 1)]
     changes = [number for number in range(len(events)) if levels[number + 1] != levels[number]]
+    if rule == "follow":
+        if changes != [0, 1]:
+            raise CellError(f"{where}: {constraint.output} goes {' to '.join(map(str, levels))}, but a follow trial "
+                            "must switch on the pulse's first edge and back on its second")
+        return levels[0], levels[1], 0
     if len(changes) > 1:
         raise CellError(f"{where}: {constraint.output} switches more than once")
     cause = changes[0] if changes else None
@@ -296,8 +326,8 @@ def trial_plan(cell, logic, constraint, edge, rule):
                         f"trial must {'keep its level' if wanted == 'quiet' else 'switch'}")
     if rule == "capture" and events[cause][2] != "related":
         raise CellError(f"{where}: a capture trial must switch on the related edge")
-    if rule == "capture" and not cell.ff:
-        raise CellError(f"{where}: only a flop holds the opposite state before its clock edge")
+    if rule == "capture" and not (cell.ff or cell.clock_gate):
+        raise CellError(f"{where}: only a flop or a clock gate shows the old data on its clock edge")
     return levels[0], levels[-1], cause
 
 
@@ -311,10 +341,43 @@ def sequence_text(sequence):
     return ", ".join(step_text(step) for step in sequence)
 
 
+CLOCK_GATE_TYPES = {"latch_posedge": "!{clock}"}
+
+
+def _check_clock_gate(cell, where):
+    group = cell.clock_gate
+    missing = [key for key in ("type", "clock", "enable", "state") if key not in group]
+    if missing:
+        raise CellError(f"{where}: the clock_gate group lacks {', '.join(missing)}")
+    unknown = set(group) - {"type", "clock", "enable", "state"}
+    if unknown:
+        raise CellError(f"{where}: the clock_gate group has unknown keys {', '.join(sorted(unknown))}")
+    if group["type"] not in CLOCK_GATE_TYPES:
+        raise CellError(f"{where}: clock_gate type {group['type']!r} is not built (only "
+                        f"{', '.join(sorted(CLOCK_GATE_TYPES))})")
+    for key in ("clock", "enable"):
+        if group[key] not in cell.inputs:
+            raise CellError(f"{where}: the clock gate's {key} {group[key]} is not an input")
+    if len(cell.outputs) != 1:
+        raise CellError(f"{where}: a clock gate has one output, not {', '.join(cell.outputs)}")
+    if group["state"] in cell.ports:
+        raise CellError(f"{where}: the clock gate's state {group['state']} is also a port")
+
+
+def clock_gate_model(cell):
+    """The latch group that the clock gate's statetable describes: open while the clock is low (latch_posedge)."""
+    group = cell.clock_gate
+    return {"state": [group["state"], group["state"] + "N"], "data_in": group["enable"],
+            "enable": CLOCK_GATE_TYPES[group["type"]].format(clock=group["clock"])}
+
+
 def cell_logic(cell):
-    kind = "latch" if cell.latch else "ff"
+    if cell.clock_gate:
+        kind, group = "latch", clock_gate_model(cell)
+    else:
+        kind, group = ("latch", cell.latch) if cell.latch else ("ff", cell.ff)
     try:
-        return CellLogic(cell.name, kind, cell.latch or cell.ff, cell.outputs, cell.inputs)
+        return CellLogic(cell.name, kind, group, cell.outputs, cell.inputs)
     except LogicError as error:
         raise CellError(str(error)) from None
 
@@ -345,6 +408,68 @@ def _check_arc_edges(cell, logic):
                 wanted = 1 if edge == "rise" else 0
                 if (before, after) != (1 - wanted, wanted):
                     raise CellError(f"{where}: {arc.pin} goes from {before} to {after}, not a {edge}")
+
+
+def _when_holds(logic, when, sequence, where):
+    """The value of a when string over the inputs and outputs after `sequence`."""
+    try:
+        expression = Expression(when)
+    except LogicError as error:
+        raise CellError(f"{where}: {error}") from None
+    levels = {**logic.run(sequence)[-1][0], **outputs_after(logic, sequence, where)}
+    unknown = expression.names() - set(levels)
+    if unknown:
+        raise CellError(f"{where}: when {when!r} names {', '.join(sorted(unknown))}, neither an input nor an output")
+    return expression.value(levels)
+
+
+def _check_whens(cell, logic):
+    """Each leakage state's when holds after its set-up, and each arc state's when before its measured edge."""
+    for state in cell.leakage:
+        where = f"{cell.name} leakage {state['when']}"
+        if _when_holds(logic, state["when"], state["setup"], where) != 1:
+            raise CellError(f"{where}: the when does not hold after {sequence_text(state['setup'])}")
+    for arc in cell.arcs:
+        for number, state in enumerate(arc.states, 1):
+            for edge in state.edges if state.when else []:
+                sequence = getattr(state, edge)[:-1]
+                where = f"{cell.name} arc {arc.name} state {number} {edge}"
+                if _when_holds(logic, state.when, sequence, where) != 1:
+                    raise CellError(f"{where}: when {state.when!r} does not hold after {sequence_text(sequence)}")
+
+
+EDGE_TYPES = {"rising_edge": 1, "falling_edge": 0}
+
+
+def _check_edge_types(cell):
+    """A rising_edge or falling_edge arc is measured on that edge of its related pin in every side state."""
+    for arc in cell.arcs:
+        if arc.timing_type not in EDGE_TYPES:
+            continue
+        for number, state in enumerate(arc.states, 1):
+            for edge in state.edges:
+                level = getattr(state, edge)[-1][arc.related][0]
+                if level != EDGE_TYPES[arc.timing_type]:
+                    raise CellError(f"{cell.name} arc {arc.name} state {number} {edge}: timing_type "
+                                    f"{arc.timing_type}, but the measured edge takes {arc.related} to {level}")
+
+
+def _check_closing_edge(cell, logic, constraint, where):
+    """A latch's (or clock gate's) setup and hold refer to the edge of the related pin that closes it."""
+    if not (cell.latch or cell.clock_gate) or constraint.kind == "pulse":
+        return
+    if constraint.related not in logic.control.names():
+        return
+    level = 1 if constraint.timing_type.endswith("_rising") else 0
+    for (edge, rule), setup in constraint.setups.items():
+        before = levels_after(setup, cell.inputs)
+        after = dict(before, **{constraint.related: level})
+        state = {name: None for name in logic.state_names}
+        opened = logic.control.value({**before, **state}), logic.control.value({**after, **state})
+        if opened != (1, 0):
+            raise CellError(f"{where} {edge} ({rule}): {constraint.timing_type} takes {constraint.related} to "
+                            f"{level}, which does not close the latch (enable {logic.control.text!r} goes "
+                            f"{opened[0]} to {opened[1]})")
 
 
 def _level_after(sequence, pin):

@@ -47,21 +47,29 @@ def largest(values):
 
 
 def states_agree(tables, names, time_unit_s):
-    """True when every entry of every named table lies within the arc bound across the states."""
+    """True when every entry of every named table lies within the arc bound across the states that have it."""
     for name in names:
-        for row in range(len(tables[0][name])):
-            for column in range(len(tables[0][name][row])):
-                values = [table[name][row][column] for table in tables]
+        having = [table for table in tables if name in table]
+        for row in range(len(having[0][name])):
+            for column in range(len(having[0][name][row])):
+                values = [table[name][row][column] for table in having]
                 if max(values) - min(values) > arc_bound(max(values), min(values), time_unit_s=time_unit_s):
                     return False
     return True
 
 
 def slowest_per_entry(states, edge):
-    """Per table entry, the index of the state with the largest delay of `edge`; the first wins a tie."""
+    """Per table entry, the index of the state with the largest delay of `edge`; the first wins a tie.
+
+    Only the states that give `edge` take part; the index is that of the state in `states`.
+    """
     name = f"cell_{edge}"
-    return [[slowest(states, key=lambda state: state[name][row][column]) for column in range(len(states[0][name][row]))]
-            for row in range(len(states[0][name]))]
+    having = [number for number, state in enumerate(states) if name in state]
+    if not having:
+        raise CharacteriseError(f"no state gives a {edge} delay")
+    first = states[having[0]][name]
+    return [[having[slowest([states[number] for number in having], key=lambda state: state[name][row][column])]
+             for column in range(len(first[row]))] for row in range(len(first))]
 
 
 def choose_states(states, time_unit_s):
@@ -71,7 +79,7 @@ def choose_states(states, time_unit_s):
     state, and which state is slowest can change across the grid. Where the states differ by more than
     the arc bound, the per-state tables are written too, so min analysis sees the fastest.
     """
-    edges = [edge for edge in ("rise", "fall") if f"cell_{edge}" in states[0]]
+    edges = [edge for edge in ("rise", "fall") if any(f"cell_{edge}" in state for state in states)]
     plain = {edge: slowest_per_entry(states, edge) for edge in edges}
     names = [name for edge in edges for name in (f"cell_{edge}", f"{edge}_transition")]
     per_state = len(states) > 1 and not states_agree(states, names, time_unit_s)
@@ -158,7 +166,7 @@ def delay_deck(context, arc, state_number, slew_number, slews, loads, states, st
     arc_state = arc.states[state_number]
     output = arc.pin.lower()
     copies, lines, starts, stops = [], [], [], []
-    for edge in arc.edges:
+    for edge in arc_state.edges:
         sequence = getattr(arc_state, edge)
         setup = sequence[:-1]
         _, events = setup_events(context, setup, sequence[-1], context.ramps(slews[slew_number]), EDGE_NS)
@@ -189,11 +197,11 @@ def delay_deck(context, arc, state_number, slew_number, slews, loads, states, st
     return Deck(name, text, starts=tuple(starts))
 
 
-def delay_rows(context, deck, result, loads, arc):
+def delay_rows(context, deck, result, loads, arc, state_number=0):
     """One row per edge of delay and slew, in library time units, after checking the output settled."""
     rows = {}
     output = arc.pin
-    for edge_number, edge in enumerate(arc.edges):
+    for edge_number, edge in enumerate(arc.states[state_number].edges):
         delays, slews = [], []
         for copy in range(1, len(loads) + 1):
             tag = f"{edge[0]}{copy}"
@@ -325,7 +333,7 @@ def characterise(cell_name, corner_name, only=None, workers=None, tables="build/
     for arc in cell.arcs:
         if arc.name in wanted:
             grids[arc.name] = context.grid(arc)
-            setups += [getattr(state, edge)[:-1] for state in arc.states for edge in arc.edges]
+            setups += [getattr(state, edge)[:-1] for state in arc.states for edge in state.edges]
     if "capacitance" in wanted:
         setups += capacitance_setups(cell)
     if "leakage" in wanted:
@@ -365,10 +373,10 @@ def characterise(cell_name, corner_name, only=None, workers=None, tables="build/
         template, slews, loads = grids[arc.name]
         states = []
         for state_number, state in enumerate(arc.states):
-            table = {name: [] for edge in arc.edges for name in (f"cell_{edge}", f"{edge}_transition")}
+            table = {name: [] for edge in state.edges for name in (f"cell_{edge}", f"{edge}_transition")}
             for slew_number in range(len(slews)):
                 tag = ("arc", arc.name, state_number, slew_number)
-                rows = delay_rows(context, decks[tag], results[tag], loads, arc)
+                rows = delay_rows(context, decks[tag], results[tag], loads, arc, state_number)
                 for name, row in rows.items():
                     table[name].append(row)
             states.append({"when": state.when, **table})

@@ -137,7 +137,7 @@ def timing_groups(arc):
             lines.append(f'      when : "{when}";')
             lines.append(f'      sdf_cond : "{when}";')
         lines += [f"      timing_sense : {arc['timing_sense']};", f"      timing_type : {arc['timing_type']};"]
-        for edge in edges:
+        for edge in [edge for edge in edges if f"cell_{edge}" in tables]:
             for name in names[edge]:
                 lines.append(table_group(name, arc["template"], arc["index_1"], arc["index_2"], tables[name], 6))
         lines.append("    }")
@@ -159,19 +159,42 @@ def state_notes(tables):
             else:
                 held = "the plain table holds the slowest state entry by entry: " + ", ".join(
                     f"{label(index)} at {chosen.count(index)} of {len(chosen)} entries" for index in taken)
+            having = sum(1 for state in arc["states"] if f"cell_{edge}" in state)
             notes.append(f"{name} {edge}: {held}"
-                         + ("; per-state tables with when are written too." if arc["per_state"]
-                            else ", the slowest; all legal states agree within the arc bound." if count > 1
-                            else ", the only legal state."))
+                         + (", the only legal state that gives this edge." if having == 1 and count > 1
+                            else ", the only legal state." if having == 1
+                            else "; per-state tables with when are written too." if arc["per_state"]
+                            else ", the slowest; all legal states agree within the arc bound."))
     return notes
+
+
+STATETABLES = {
+    # latch_posedge: the latch is open while the clock is low and holds (N) while it is high
+    "latch_posedge": ["L L : - : L", "L H : - : H", "H - : - : N"],
+}
+
+
+def statetable_lines(group):
+    """The statetable of a clock gate, its inputs ordered clock then enable, and the internal pin it drives."""
+    rows = STATETABLES[group["type"]]
+    table = ", \\\n".join(f"{' ' * 15 if number else ''}{row}" for number, row in enumerate(rows))
+    return [f'    statetable ("{group["clock"]} {group["enable"]}", "{group["state"]}") {{',
+            f'      table : "{table}";',
+            "    }",
+            f"    pin ({group['state']}) {{",
+            "      direction : internal;",
+            f'      internal_node : "{group["state"]}";',
+            "    }"]
 
 
 def cell_text(cell, tables, kit, header):
     leakage = tables["leakage"]
     average = sum(state["value"] for state in leakage) / len(leakage)
+    gate = cell.clock_gate
     lines = [f"  cell ({cell.name}) {{",
              f"    area : {number(cell_area(kit, cell.name))};",
              f'    cell_footprint : "{cell.footprint}";',
+             *([f'    clock_gating_integrated_cell : "{gate["type"]}";'] if gate else []),
              f"    cell_leakage_power : {number(average)};",
              "    pg_pin (VDD) {", "      pg_type : primary_power;", '      voltage_name : "VDD";', "    }",
              "    pg_pin (VSS) {", "      pg_type : primary_ground;", '      voltage_name : "VSS";', "    }"]
@@ -186,6 +209,8 @@ def cell_text(cell, tables, kit, header):
             if key in group:
                 lines.append(f'      {key} : "{group[key]}";')
         lines.append("    }")
+    if gate:
+        lines += statetable_lines(gate)
     max_transition = header.attributes["default_max_transition"]
     for pin in cell.inputs:
         values = tables["capacitance"].get(pin)
@@ -194,6 +219,8 @@ def cell_text(cell, tables, kit, header):
         lines.append(f"    pin ({pin}) {{")
         if pin in cell.clocks:
             lines.append("      clock : true;")
+        if gate and pin in (gate["clock"], gate["enable"]):
+            lines.append(f"      clock_gate_{'clock' if pin == gate['clock'] else 'enable'}_pin : true;")
         lines += ["      direction : input;", '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
                   f"      capacitance : {number(values['capacitance'])};",
                   f"      rise_capacitance : {number(values['rise'])};",
@@ -205,7 +232,10 @@ def cell_text(cell, tables, kit, header):
         lines.append("    }")
     for pin, function in cell.outputs.items():
         arcs = [arc for arc in tables["arcs"].values() if arc["pin"] == pin]
-        lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{function}";',
+        # a clock gate's output is a function of its internal state, written as its state_function
+        lines += [f"    pin ({pin}) {{", *(["      clock_gate_out_pin : true;"] if gate else []),
+                  "      direction : output;",
+                  f'      {"state_function" if gate else "function"} : "{function}";',
                   '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";']
         if arcs:
             lines.append(f"      max_capacitance : {number(max(arcs[0]['index_2']))};")
@@ -216,7 +246,17 @@ def cell_text(cell, tables, kit, header):
     return "\n".join(lines) + "\n"
 
 
-def constraint_notes(tables):
+DEFAULT_RULES = {"setup": "switch", "hold": "quiet", "pulse": "switch"}
+RULE_TEXT = {
+    "switch": "{output} switches within 1 + p times its reference delay",
+    "quiet": "{output} keeps its level, moving at most the glitch bound",
+    "capture": "{output} takes the old data on the related edge within 1 + p times its reference delay and keeps it",
+    "follow": "{output} follows the pulse, reaching within the glitch bound of the far rail, its first edge "
+              "within 1 + p times its reference delay",
+}
+
+
+def constraint_notes(tables, cell):
     groups = tables.get("constraints", {})
     if not groups:
         return []
@@ -227,6 +267,12 @@ def constraint_notes(tables):
     for name, group in sorted(groups.items()):
         for edge, table in sorted(group["edges"].items()):
             rules = table["rules"]
+            kind = "pulse" if group["timing_type"] == "min_pulse_width" else \
+                "setup" if group["timing_type"].split("_")[0] in ("setup", "recovery") else "hold"
+            if len(rules) == 1 and next(iter(rules)) != DEFAULT_RULES[kind]:
+                rule = next(iter(rules))
+                output = next(constraint.output for constraint in cell.constraints if constraint.name == name)
+                notes.append(f"{name} {edge}: the {rule} rule, {RULE_TEXT[rule].format(output=output)}.")
             if len(rules) < 2:
                 continue
             entries = [(row, column) for row in range(len(table["values"])) for column in range(len(table["values"][0]))]
@@ -261,7 +307,7 @@ def write_cell_library(path, cell, corner, tables, header, kit, command):
         f"kit {kit.name}, "
         f"sections {corner.mos}, {corner.res}, {corner.cap}, plain cell netlists.",
         f"Header attributes are copied from the kit's shipped {corner.header} Liberty.",
-    ] + state_notes(tables) + constraint_notes(tables)
+    ] + state_notes(tables) + constraint_notes(tables, cell)
     text = comment(notes) + header_text(corner, header, templates) + cell_text(cell, tables, kit, header) + "}\n"
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

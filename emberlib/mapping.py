@@ -11,8 +11,11 @@ class MappingError(EmberError):
     pass
 
 
-def yosys_script(design, top, liberty, stat):
-    return (f"read_verilog {design}; synth -top {top}; dfflibmap -liberty {liberty}; opt_clean; "
+def yosys_script(design, top, liberty, stat, clock_gate=False):
+    """Synthesis, then (with `clock_gate`) one integrated clock gate per group of enabled flops, taken from
+    the library by its clock_gating_integrated_cell and clock_gate pin attributes, then the flops."""
+    gating = f"clockgate -liberty {liberty}; " if clock_gate else ""
+    return (f"read_verilog {design}; synth -top {top}; {gating}dfflibmap -liberty {liberty}; opt_clean; "
             f"tee -q -o {stat} stat -json")
 
 
@@ -37,13 +40,13 @@ def judge(counts, expected):
         raise MappingError(f"mapped cells {counts} differ from the expected {expected}")
 
 
-def map_design(design, top, liberty, expected, work="build/mapping"):
+def map_design(design, top, liberty, expected, work="build/mapping", clock_gate=False):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     stat = work / f"{top}.stat.json"
     stat.unlink(missing_ok=True)
     result = subprocess.run(["yosys", "-q", "-l", str(work / f"{top}.yosys.log"), "-p",
-                             yosys_script(design, top, liberty, stat)], capture_output=True, text=True)
+                             yosys_script(design, top, liberty, stat, clock_gate)], capture_output=True, text=True)
     if result.returncode != 0:
         raise MappingError(f"yosys exited with {result.returncode} on {design} with {liberty}: "
                            + (result.stderr or result.stdout).strip()[-400:])

@@ -48,8 +48,8 @@ def arc_errors(report):
     return errors
 
 
-def signoff_summary(report, command, commit):
-    lines = ["# Signoff of the CI sample", "",
+def signoff_summary(report, command, commit, title="Signoff of the CI sample"):
+    lines = [f"# {title}", "",
              f"Made by `{command}` on commit {commit}, from signoff's report.json.", "",
              f"Verdict: SIGNOFF {report['verdict']}.", "",
              "| check | status | items |", "|---|---|---|"]

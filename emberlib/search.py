@@ -135,11 +135,25 @@ class Bisection:
 
 @dataclass(frozen=True)
 class Plan:
-    """The watched output's level before and after a met trial, and the event that switches it (None: quiet)."""
+    """The watched output's level before and after a met trial, and the event that switches it (None: quiet).
+
+    A plan that `returns` (a followed pulse) switches to `after` on its first edge and back to `before` on
+    its second.
+    """
     output: str
     before: int
     after: int
     cause: int = None
+    returns: bool = False
+
+    @property
+    def reference(self):
+        """The plan of the reference, where only the switching edge comes."""
+        return Plan(self.output, self.before, self.after, self.cause)
+
+    @property
+    def final(self):
+        return self.before if self.returns else self.after
 
 
 @dataclass
@@ -162,7 +176,7 @@ def trials_of(context, constraint):
         for rule in constraint.rules(edge):
             before, after, cause = trial_plan(context.cell, context.logic, constraint, edge, rule)
             trials.append(Trial(constraint, edge, rule, constraint.setups[(edge, rule)],
-                                Plan(constraint.output, before, after, cause)))
+                                Plan(constraint.output, before, after, cause, returns=rule == "follow")))
     return trials
 
 
@@ -209,10 +223,10 @@ def trial_deck(context, trial, slews, offset, states, label, extra_ns=0.0, refer
     lines, starts = start_checks(context, 1, setup, first)
     lines.append(measure.level_statement("lvl", node, settle * 1e-9))
     may_fail = ()
-    if cause is None:
+    if cause is None or (trial.plan.returns and not reference):
         kind = "max" if trial.plan.before == 0 else "min"
         lines.append(f".meas tran ext {kind} v({node}) from={first * 1e-9:.6g} to={settle * 1e-9:.6g}")
-    else:
+    if cause is not None:
         event = events[cause]
         output_edge = "rise" if trial.plan.after == 1 else "fall"
         back = "fall" if output_edge == "rise" else "rise"
@@ -239,13 +253,14 @@ def classify(result, plan, vdd, reference_ns=None):
     move more than GLITCH of the supply, and a switching one must not cross back and must be at most
     (1 + PUSH_OUT) times the reference delay.
     """
-    needed = ["lvl"] + (["ext"] if plan.cause is None else ["dly", "bck"])
+    needed = ["lvl"] + (["ext"] if plan.cause is None or plan.returns else []) + \
+        (["dly", "bck"] if plan.cause is not None else [])
     missing = [name for name in needed if name not in result]
     if missing:
         raise SearchError(f"a trial's result lacks {', '.join(missing)}")
     level = result["lvl"]
-    if abs(level - plan.after * vdd) > GLITCH * vdd:
-        if abs(level - (1 - plan.after) * vdd) <= GLITCH * vdd:
+    if abs(level - plan.final * vdd) > GLITCH * vdd:
+        if abs(level - (1 - plan.final) * vdd) <= GLITCH * vdd:
             return "fail", f"{plan.output} at {level:.3f} V, the other rail, at the settle time"
         return "unresolved", f"{plan.output} at {level:.3f} V, between the rails, at the settle time"
     if plan.cause is None:
@@ -256,7 +271,11 @@ def classify(result, plan, vdd, reference_ns=None):
     delay = result["dly"]
     if delay is None:
         return "fail", f"{plan.output} did not cross its threshold after the edge"
-    if result["bck"] is not None:
+    if plan.returns:
+        short = abs(result["ext"] - plan.after * vdd)
+        if short > GLITCH * vdd:
+            return "fail", f"{plan.output} came {short:.3f} V short of its rail before returning"
+    elif result["bck"] is not None:
         return "fail", f"{plan.output} crossed its threshold back at {result['bck'] * 1e9:.4f} ns"
     delay_ns = delay * 1e9
     if reference_ns is not None and delay_ns > (1 + PUSH_OUT) * reference_ns:
@@ -391,7 +410,7 @@ def drive(context, entries, states, progress=True, **options):
     decks = [trial_deck(context, trial, entry.slews, 0.0, states, entry.label, reference=True)
              for entry, _, trial in switching]
     for (entry, number, trial), deck, result in zip(switching, decks, run_unique(decks, **options)):
-        verdict, reason = classify(result, trial.plan, vdd)
+        verdict, reason = classify(result, trial.plan.reference, vdd)
         if verdict != "pass":
             entry.error = f"{deck.name}: the reference trial does not switch as the logic says ({reason})"
         else:

@@ -6,6 +6,7 @@ import pytest
 from emberlib.cells import CellError, load_cells
 from emberlib.corners import CornerError, load_corners
 from emberlib.kit import KitError, find_kit
+from emberlib.liberty import STATETABLES
 from conftest import CELL, HEADER_SOURCE, ROOT, shipped_library
 
 CELLS = ROOT / "cells.toml"
@@ -46,6 +47,24 @@ def test_functions_match_shipped(kit):
     assert [str(name) for name in latch.args] == cell.latch["state"]
     for key in ("data_in", "enable"):
         assert shipped_string(latch[key]) == cell.latch[key], key
+
+
+def test_new_cells_match_shipped_logic(kit):
+    cells = load_cells(kit, CELLS, ["sg13g2_dllrq_1", "sg13g2_lgcp_1"])
+    shipped = shipped_library(kit, HEADER_SOURCE)
+    latch = shipped.get_group("cell", "sg13g2_dllrq_1").get_group("latch")
+    for key in ("data_in", "enable", "clear"):
+        assert shipped_string(latch[key]) == cells["sg13g2_dllrq_1"].latch[key], key
+    gate = cells["sg13g2_lgcp_1"]
+    group = shipped.get_group("cell", "sg13g2_lgcp_1")
+    assert shipped_string(group["clock_gating_integrated_cell"]) == gate.clock_gate["type"]
+    table = group.get_group("statetable")
+    inputs, node = (shipped_string(argument) for argument in table.args)
+    assert inputs.split() == [gate.clock_gate["clock"], gate.clock_gate["enable"]]
+    rows = [" ".join(row.split()) for row in shipped_string(table["table"]).replace("\\", "").split(",")]
+    assert rows == STATETABLES[gate.clock_gate["type"]]
+    function = shipped_string(group.get_group("pin", "GCLK")["state_function"])
+    assert function.replace(" * ", "&").replace(node, gate.clock_gate["state"]) == gate.outputs["GCLK"]
 
 
 # garbled cells.toml

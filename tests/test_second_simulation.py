@@ -177,3 +177,66 @@ def test_unmeasured_output_at_the_smallest_load_is_the_slower_condition(dfrbp, t
     light, heavy = (result["delay"] for result in run_decks(decks, dfrbp.kit, tmp_path))
     print(f"RESET_B to Q: {light * 1e12:.1f} ps with Q_N at 1 fF, {heavy * 1e12:.1f} ps at 129.6 fF")
     assert light > heavy * 1.02
+
+
+def clock_gate_pulse_deck(context, name, width, slew=0.0186):
+    """sg13g2_lgcp_1 with GATE high, latched while CLK is low from the DC point: CLK rises with its 50% point
+    at CLOCK_AT_NS and, for a `width` in ns, falls that long after, clipped where the two ramps meet."""
+    vdd = context.corner.vdd
+    ramp, trigger, target = header_numbers(context, slew)
+    rise_start = CLOCK_AT_NS - ramp / 2
+    if width is None:
+        clock = f"pwl(0 0 {rise_start:.6g}n 0 {rise_start + ramp:.6g}n {vdd})"
+    else:
+        fall_start = CLOCK_AT_NS + width - ramp / 2
+        # the two ramps meet halfway between the end of the rise and the start of the fall when they overlap
+        peak = min(rise_start + ramp, (rise_start + ramp + fall_start) / 2)
+        top = vdd * (peak - rise_start) / ramp
+        points = [(0, 0), (rise_start, 0), (peak, top)] + ([(fall_start, top)] if fall_start > peak else []) + \
+            [(max(peak, fall_start) + top / vdd * ramp, 0)]
+        clock = "pwl(" + " ".join(f"{time:.6g}n {level:.6g}" for time, level in points) + ")"
+    stop = CLOCK_AT_NS + (width or 0) + ramp + WINDOW_NS
+    text = deck_head(context, f"sg13g2_lgcp_1 {name}, a second simulation") + textwrap.dedent(f"""\
+        vgate gate 0 {vdd}
+        vclk clk 0 {clock}
+        x1 gclk clk gate vdd 0 sg13g2_lgcp_1
+        cg gclk 0 0.001p
+        .tran {STEP} {stop:.6g}n 0 {STEP}
+        .control
+        set num_threads=1
+        .endc
+        .meas tran delay trig v(clk) val={trigger} rise=1 targ v(gclk) val={target} rise=1
+        .meas tran peak max v(gclk)
+        .meas tran level find v(gclk) at={stop - 0.01:.6g}n
+        .end
+        """)
+    return Deck(f"second-{name}", text, may_fail=("delay",))
+
+
+def pulse_agrees(context, value, folder):
+    """GCLK follows a CLK high pulse of value + 5 ps (within 10% of the supply, back low at the end, its rise
+    no later than 1.1 times that under a long pulse) and does not follow one of value - 5 ps."""
+    decks = [clock_gate_pulse_deck(context, "pulse-reference", None)]
+    for width in (value + BOUND_NS, value - BOUND_NS):
+        decks.append(clock_gate_pulse_deck(context, f"pulse-{width * 1e3:.2f}ps", width))
+    reference, wide, narrow = run_decks(decks, context.kit, folder)
+    vdd = context.corner.vdd
+    print(f"CLK high pulse {value * 1e3:.1f} ps: reference {reference['delay'] * 1e12:.1f} ps; "
+          + "; ".join(f"{name} delay {result['delay'] * 1e12 if result['delay'] else float('nan'):.1f} ps, "
+                      f"peak {result['peak']:.3f} V" for name, result in (("+5 ps", wide), ("-5 ps", narrow))))
+
+    def follows(result):
+        return (result["delay"] is not None and result["delay"] <= PUSH_OUT * reference["delay"]
+                and result["peak"] >= 0.9 * vdd and result["level"] <= 0.1 * vdd)
+    return follows(wide) and not follows(narrow)
+
+
+@pytest.mark.slow
+def test_clock_gate_high_pulse_against_a_second_simulation(kit, tmp_path):
+    # signoff finds no input sequence for this table (GCLK follows the pulse), so only our decks judge it
+    context = Context("sg13g2_lgcp_1", CORNER, kit=kit, root=ROOT)
+    rise, fall = (committed_constraint_ns(context, "CLK-min_pulse_width", edge, (0, 0)) for edge in ("rise", "fall"))
+    assert abs(rise - fall) > 2 * BOUND_NS, "the entry must tell the two edges apart"
+    assert pulse_agrees(context, rise, tmp_path / "rise")
+    assert not pulse_agrees(context, fall, tmp_path / "swapped")
+    assert not pulse_agrees(context, rise / 2, tmp_path / "half")

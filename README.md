@@ -2,7 +2,7 @@
 
 emberlib characterises IHP SG13G2 sequential cells with ngspice at operating points the kit's Liberty does not ship (150 °C over the shipped supplies, and the low-supply edge at -40 °C), and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs of the kit's transistor netlists. The shipped Liberty is read only for its header, its index vectors and, in reports, for comparison.
 
-Two cells are built so far, the latch sg13g2_dlhq_1 and the flip-flop with reset sg13g2_dfrbp_2, each at slow_1p08V_125C (a shipped corner, so the kit comparison applies) and slow_1p08V_150C (extrapolated beyond the models). Their files hold delay and slew tables, setup, hold, recovery, removal and pulse width found by bisection, pin capacitance and leakage per state. The design is in `doc/method.rst`, and `doc/design_review.rst` keeps the review of it.
+Four cells are built so far, each at slow_1p08V_125C (a shipped corner, so the kit comparison applies) and slow_1p08V_150C (extrapolated beyond the models): the latch sg13g2_dlhq_1 and the flip-flop with reset sg13g2_dfrbp_2 (the CI sample), the latch with a negative enable and reset sg13g2_dllrq_1, and the integrated clock gate sg13g2_lgcp_1 (a `statetable` with the `clock_gate` pin attributes). Their files hold delay and slew tables, setup, hold, recovery, removal and pulse width found by bisection, pin capacitance and leakage per state. The design is in `doc/method.rst`, and `doc/design_review.rst` keeps the review of it.
 
 ## Setting up and running
 
@@ -13,7 +13,7 @@ On a fresh machine, two commands do everything:
 
 `make` creates a virtual environment under `build/venv` and installs the Python packages listed in `pyproject.toml` into it. CI calls `.ci/run`, which installs the Debian packages first and then runs `make test`.
 
-Other targets are `make liberty` (the committed per-cell files at both sample corners), `make sample` (the same under `build/`, merged into `build/lib/<corner>/emberlib_<corner>.lib`), `make check` (the own checks of pin capacitance and of constraints against a second search), `make map` (Yosys maps `designs/latch_stage.v` onto each merged library), `make signoff` and `make report` (a summary of the last signoff run into `reports/signoff-sample.md`). Long runs print how many decks or constraint entries are done of the total as they go.
+Other targets are `make liberty` (the committed per-cell files at both sample corners), `make sample` (the same under `build/`, merged into `build/lib/<corner>/emberlib_<corner>.lib`), `make check` (the own checks of pin capacitance and of constraints against a second search), `make map` (Yosys maps `designs/latch_stage.v` onto each merged library), `make signoff` and `make report` (a summary of the last signoff run into `reports/signoff-sample.md`). Two targets work on the committed files of every cell built so far and are not part of CI: `make release-check` (both own checks, into `reports/release-*-check.md`) and `make release-signoff` (`signoff run signoff/emberlib.toml` and its summary in `reports/signoff-emberlib.md`). Long runs print how many decks or constraint entries are done of the total as they go.
 
 ## What the project needs
 
@@ -31,7 +31,7 @@ Every package the specification names is served by PyPI, so no substitute is use
 
 `signoff run signoff/sample.toml` is the project's sign-off on the CI sample, and `make test` runs it whole, with the three planted faults, after building the sample afresh. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, and anything else is a failure.
 
-`signoff/pending` is the one list of what is not built or not met yet, and `make test` prints it. The release configuration, `signoff/emberlib.toml`, covers all five cells at all thirteen corners and is not run in CI.
+`signoff/pending` is the one list of what is not built or not met yet, and `make test` prints it. The release configuration, `signoff/emberlib.toml`, covers all five cells at all thirteen corners and is not run in CI; its last run is summarised in `reports/signoff-emberlib.md`, where `SIGNOFF OPEN` is the expected verdict while cells and corners stand in `signoff/pending`.
 
 ## Layout
 

@@ -49,6 +49,24 @@ A trial deck of sg13g2_dfrbp_2 takes 0.3 to 0.8 core-seconds, from the smallest 
 sg13g2_dfrbp_2 from an empty cache took 1282 core-seconds (837 for 1413 constraint decks with full quiet searches,
 425 for 70 delay decks) in the same `make liberty` run.
 
+## sg13g2_dllrq_1 and sg13g2_lgcp_1
+
+Each cell and corner characterised from an empty cache in the working tree of the commit that adds them, with
+`EMBERLIB_WORKERS=4 python -m emberlib characterise --cell CELL --corner CORNER --out liberty`. Two such runs shared
+the machine's eight cores at a time (load average 3 to 6), so these core-seconds run high against the idle
+two-core figures above.
+
+| cell | corner | decks | core-seconds | wall | constraint decks (core-seconds) | delay decks (core-seconds) | decks an entry |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dllrq_1 | slow_1p08V_125C | 1073 | 2198 | 693 s | 1008 (1419) | 42 (749) | 9.7 |
+| sg13g2_dllrq_1 | slow_1p08V_150C | 1074 | 2087 | 639 s | 1009 (1423) | 42 (638) | 9.7 |
+| sg13g2_lgcp_1 | slow_1p08V_125C | 729 | 1291 | 438 s | 703 (986) | 14 (288) | 9.8 |
+| sg13g2_lgcp_1 | slow_1p08V_150C | 727 | 1116 | 369 s | 701 (895) | 14 (208) | 9.7 |
+
+sg13g2_dllrq_1 has 104 constraint entries a corner (D setup and hold, RESET_B recovery and removal, 16 each per
+edge, and two pulse widths of 4) and sg13g2_lgcp_1 72. The per-table counts lie between 8.8 (the quiet holds and
+removal) and 12.2 (the pulse widths) decks an entry.
+
 ## Unchanged rebuild
 
 A second `make liberty` with the cache in place served all 3937 decks of the four cell files from the cache and
