@@ -50,7 +50,8 @@ def arc_errors(report):
 
 def signoff_summary(report, command, commit, title="Signoff of the CI sample"):
     lines = [f"# {title}", "",
-             f"Made by `{command}` on commit {commit}, from signoff's report.json.", "",
+             f"Made by `{command}` on commit {commit}, from signoff's report.json"
+             + (f" of `signoff run signoff/{report['name']}.toml`." if report.get("name") else "."), "",
              f"Verdict: SIGNOFF {report['verdict']}.", "",
              "| check | status | items |", "|---|---|---|"]
     for name, check in report["checks"].items():
@@ -67,6 +68,18 @@ def signoff_summary(report, command, commit, title="Signoff of the CI sample"):
         for kind, values in sorted(errors.items()):
             worst = max(values)
             lines.append(f"| {kind} | {len(values)} | {worst[1]:+.2f}% | `{worst[2]}` |")
+    failed = [(name, item) for name, check in report["checks"].items() for item in check.get("items", [])
+              if item.get("status") not in ("pass", "n/a")]
+    if failed:
+        lines += ["", "## Items not passed", "", "| check | item | status | signoff's text | pending reason |",
+                  "|---|---|---|---|---|"]
+        for name, item in failed:
+            reason = item.get("pending") or "not on the pending list"
+            lines.append(f"| {name} | `{item['name']}` | {item['status']} | {item.get('text', '')} | {reason} |")
+    notes = [(name, note) for name, check in report["checks"].items() for note in check.get("notes", [])]
+    if notes:
+        lines += ["", "## Notes of the checks", ""]
+        lines += [f"- {name}: {note}" for name, note in notes]
     faults = report["checks"].get("faults", {}).get("items", [])
     if faults:
         lines += ["", "## Planted faults", "", "| fault | status | catch |", "|---|---|---|"]

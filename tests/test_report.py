@@ -51,3 +51,16 @@ def test_missing_or_garbled_report_fails(tmp_path):
 def test_zero_ngspice_delay_fails():
     with pytest.raises(ReportError):
         arc_errors(report([item("c/k/delay/D-Q/rise", 1.0, [0.0])]))
+
+
+def test_items_not_passed_and_notes_are_listed():
+    data = report([item("c/k/delay/D-Q/rise", 101.0, [100.0])])
+    data["checks"]["liberty"] = {"status": "open", "notes": ["corners with no lib: x"], "items": [
+        {"name": "cell/corner/present", "status": "fail", "text": "cell is not in the lib", "pending": "not yet"},
+        {"name": "other/present", "status": "fail", "text": "other is not in the lib"},
+        {"name": "fine", "status": "pass", "text": "0 pins disagree"}]}
+    text = signoff_summary(data, "cmd", "abc")
+    assert "| liberty | `cell/corner/present` | fail | cell is not in the lib | not yet |" in text
+    assert "| liberty | `other/present` | fail | other is not in the lib | not on the pending list |" in text
+    assert "`fine`" not in text
+    assert "- liberty: corners with no lib: x" in text
