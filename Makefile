@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 SAMPLE_CELLS := sg13g2_dlhq_1 sg13g2_dfrbp_2
 SAMPLE_CORNERS := slow_1p08V_125C slow_1p08V_150C
 # the cells built so far, all at the two sample corners; the CI sample is the first two
-RELEASE_CELLS := $(SAMPLE_CELLS) sg13g2_dllrq_1 sg13g2_lgcp_1
+RELEASE_CELLS := $(SAMPLE_CELLS) sg13g2_dllrq_1 sg13g2_lgcp_1 sg13g2_sdfbbp_1
 FIRST_CORNER := slow_1p08V_150C
 cells = $(foreach cell,$(1),--cell $(cell))
 corners = $(foreach corner,$(1),--corner $(corner))

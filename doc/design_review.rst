@@ -134,7 +134,7 @@ These cases were raised by reading the plan and the specification.
        of sg13g2_sdfbbp_1 at fast_1p65V_150C passes signoff's 30% test unseen.
      - ``make release-check`` runs the own checks on every released cell and corner, records the results and fails
        on a miss or a missing result.
-     - Built for the capacitance and constraint checks on the four cells and two corners built so far
+     - Built for the capacitance and constraint checks on the five cells and two corners built so far
        (``reports/release-capacitance-check.md``, ``reports/release-constraint-check.md``). The verifier part
        is not built: pending ``emberlib-own:release-check``.
    * - R13
@@ -283,7 +283,7 @@ Findings from measurement after the first landing
      - ``test_follow_rule`` (both sides of the swing and delay bounds) in
        ``tests/test_negative_latch_clock_gate.py``, the own constraint check, and
        ``test_clock_gate_high_pulse_against_a_second_simulation`` in ``tests/test_second_simulation.py`` (a
-       hand-written deck at the written width plus and minus 5 ps; the fall table's value and half the written
+       deck the test writes itself, at the written width plus and minus 5 ps; the fall table's value and half the written
        value are both caught).
    * - R24
      - medium
@@ -301,4 +301,32 @@ Findings from measurement after the first landing
        OpenSTA reads it, like ``clear``, as a set/clear arc, which it leaves out of timing unless
        ``sta::set_preset_clr_arcs_enabled 1`` is set.
      - signoff's ``arcs`` check re-simulates it at both sample corners (``reports/signoff-emberlib.md``).
+   * - R26
+     - medium
+     - A flop with clear and preset needs ``clear_preset_var1`` and ``clear_preset_var2``, and a value taken from
+       another library or from the usual "clear wins" reading would be written without a run behind it. STA
+       reads Q from these when both are low, so a wrong value is a wrong level, not a wrong delay.
+     - ``cells.toml`` gives two set-ups that assert RESET_B and SET_B together, one from a cleared and one from a
+       preset flop, and the characteriser writes each variable from the state decks: H or L where both end at
+       that rail, N where each keeps its state, and a failed run otherwise. sg13g2_sdfbbp_1 ends with Q at
+       1.080 V and Q_N at 0.000 V from both states at slow_1p08V_125C and slow_1p08V_150C, so the set wins:
+       ``clear_preset_var1 : "H"``, ``clear_preset_var2 : "L"``.
+     - ``test_clear_preset_vars`` and ``test_clear_preset_vars_that_cannot_be_written_fail`` (just inside and just
+       past 10% of the supply, a level between the rails, a history the values cannot describe) in
+       ``tests/test_scan_flop.py``; signoff's ``logic`` check drives the cell through its input vectors against
+       the written Liberty at both sample corners.
+   * - R27
+     - high
+     - A constraint table took one side state, but SCE of sg13g2_sdfbbp_1 switches between two data paths, and
+       with D and SCD at opposite levels Q rises in one way and falls in the other. At slow_1p08V_125C the SCE
+       setup_rising rise table with SCD high (Q rises) and with D high (Q falls) differ by up to 343 ps, and
+       which one is larger changes across the grid (at the smallest slews 235.4 ps against 340.3 ps). Either one
+       alone would be up to 343 ps optimistic somewhere.
+     - A set-up key with a suffix (``rise_2``, ``fall_capture_2``) adds a side state, and the table holds the
+       largest value over all its trials at each entry; each quiet hold trial is probed at the capture value of
+       its own side state. SCE has two side states an edge. For D and SCD the other data input stays low: with it
+       high, both D setup tables came out the same at every entry (``reports/performance.md``).
+     - ``test_side_state_keys``, ``test_second_side_state_without_a_first_fails``,
+       ``test_quiet_side_state_waits_for_its_own_capture_value`` and ``test_trials_note_counts_each_trial`` in
+       ``tests/test_scan_flop.py``; the Liberty comment counts the entries each trial set.
 

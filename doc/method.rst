@@ -58,6 +58,20 @@ RESET_B to Q rise   preset          positive_unate    Q rises as the reset lets 
 CLK to GCLK         combinational   positive_unate    rise with GATE latched high; fall with GATE high or low
 ==================  ==============  ================  ===================================================
 
+For sg13g2_sdfbbp_1 they are:
+
+==================  ==============  ================  ===================================================
+arc                 timing_type     timing_sense      output edge set by
+==================  ==============  ================  ===================================================
+CLK to Q and Q_N    rising_edge     non_unate         the data input SCE selects, set while CLK is low,
+                                                      with the other data input at each level
+RESET_B to Q        clear           positive_unate    Q falls from a stored high, in eight CLK, SCE and
+                                                      data states
+RESET_B to Q_N      preset          negative_unate    Q_N rises, in the same eight states
+SET_B to Q          preset          negative_unate    Q rises from a stored low, in eight states
+SET_B to Q_N        clear           positive_unate    Q_N falls, in the same eight states
+==================  ==============  ================  ===================================================
+
 The release arc of sg13g2_dllrq_1 is typed ``preset`` because the kit's Liberty types it so (design review R25).
 
 Decks
@@ -317,6 +331,36 @@ and must land within 5 ps of the written value. This is an accuracy gate: a miss
 at both sample corners, and writes ``reports/release-capacitance-check.md`` and
 ``reports/release-constraint-check.md``. It is not part of CI, which keeps the sample.
 
+Scan flop
+~~~~~~~~~
+
+sg13g2_sdfbbp_1 captures D while SCE is low and SCD while it is high, with an active-low reset and set. A constraint
+table may need more than one side state, because one state can be optimistic: a set-up key with a suffix
+(``rise_2``, ``fall_capture_2``) adds a trial under another side state, and the table holds the largest value over
+all its trials at each entry, as a flop's hold does over its quiet and capture trials. Each quiet hold trial is
+first tried at the value of the capture trial of the same side state.
+
+SCE has two side states an edge, with D and SCD at opposite levels in both ways, so that Q rises in one and falls
+in the other. For D and SCD the input that is not selected stays low. We measured that choice first on one table:
+D setup_rising at slow_1p08V_125C with SCD low and with SCD high came out the same at all 16 entries of both edges
+(the bisections ended on the same offsets; one run of 658 decks, ``reports/performance.md``), so the second side
+state was dropped for D and SCD.
+
+The delay arcs from CLK take the other data input at each level (four states an arc), and the arcs from RESET_B
+and SET_B take CLK, SCE and the data, D and SCD together, at each level (eight states an arc). The data that the
+mux does not select is thus always at the level of the selected one in the asynchronous arcs; signoff's ``arcs``
+check simulates its own side states at its grid points and compares them with the plain table.
+
+With RESET_B and SET_B low together the Liberty needs ``clear_preset_var1`` and ``clear_preset_var2``. We take
+them from simulation: ``cells.toml`` gives two set-ups that assert both, one from a cleared and one from a preset
+flop (``both_asserted``), the state decks of both are run with the rest, and each of IQ and IQN (read at Q and Q_N)
+is written ``H`` or ``L`` where both set-ups leave that level, ``N`` where each keeps its state, and the run fails
+where an output sits between the rails or changes with its history in any other way.
+
+The ``test_cell`` group that scan insertion reads holds the flop with ``next_state`` D, SCD as ``test_scan_in``,
+SCE as ``test_scan_enable``, Q as ``test_scan_out`` and Q_N as ``test_scan_out_inverted``. OpenSTA reads these
+back in ``tests/test_read_back.py``.
+
 Clock gate
 ~~~~~~~~~~
 
@@ -339,6 +383,6 @@ min_pulse_width, fall    switch       rise on CLK after a low pulse in which the
 In the trials CLK stays high until the settle time, so "stays high while CLK is high" is read at the settle
 time. signoff's ``arcs`` check re-simulates the enable and disable rows, and for the CLK high pulse it finds no
 input sequence (GCLK follows the pulse rather than switching once), so that table is judged by our own checks
-alone: the own constraint check, and a hand-written deck in ``tests/test_second_simulation.py`` that pulses CLK at
+alone: the own constraint check, and a deck that ``tests/test_second_simulation.py`` writes itself, pulsing CLK at
 the written width of the smallest-slew entry plus and minus 5 ps (at slow_1p08V_125C, 105.4 ps: GCLK peaks at
 1.069 V at +5 ps and at 0.850 V at -5 ps, against a 0.972 V bound).

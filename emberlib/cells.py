@@ -82,7 +82,8 @@ class Constraint:
         return [edge for edge in ("rise", "fall") if any(key[0] == edge for key in self.setups)]
 
     def rules(self, edge):
-        return [rule for rule in RULES if (edge, rule) in self.setups]
+        names = [rule for key, rule in self.setups if key == edge]
+        return sorted(names, key=lambda rule: (RULES.index(base_rule(rule)), rule))
 
     def events(self, edge):
         """(pin, level, role) of the trial's two edges in the order that meets the constraint."""
@@ -110,6 +111,8 @@ class Cell:
     latch: dict = None
     ff: dict = None
     clock_gate: dict = None
+    test_cell: dict = None
+    both_asserted: list = field(default_factory=list)
     arcs: list = field(default_factory=list)
     constraints: list = field(default_factory=list)
     capacitance: list = field(default_factory=list)
@@ -162,7 +165,7 @@ def load_cells(kit, path="cells.toml", names=None):
 def _cell(name, entry, kit, path):
     where = f"{path}: {name}"
     known = {"footprint", "description", "clocks", "outputs", "latch", "ff", "clock_gate", "arc", "constraint",
-             "capacitance", "leakage", "added_indices"}
+             "capacitance", "leakage", "added_indices", "test_cell", "both_asserted"}
     unknown = set(entry) - known
     if unknown:
         raise CellError(f"{where}: unknown keys {', '.join(sorted(unknown))}")
@@ -182,6 +185,12 @@ def _cell(name, entry, kit, path):
         raise CellError(f"{where}: give exactly one of latch, ff and clock_gate")
     if cell.clock_gate is not None:
         _check_clock_gate(cell, where)
+    if "test_cell" in entry:
+        cell.test_cell = _test_cell(entry["test_cell"], cell, where)
+    if cell.ff and "clear" in cell.ff and "preset" in cell.ff:
+        _check_both_asserted(entry, cell, inputs, where)
+    elif "both_asserted" in entry:
+        raise CellError(f"{where}: both_asserted needs an ff group with clear and preset")
     for number, arc in enumerate(entry.get("arc", [])):
         label = f"{where} arc {number + 1}"
         for key in ("pin", "related", "timing_type", "timing_sense", "states"):
@@ -252,23 +261,29 @@ def _cell(name, entry, kit, path):
         for edge in constraint.edges:
             rules = constraint.rules(edge)
             _check_closing_edge(cell, logic, constraint, f"{where} {constraint.name}")
-            if cell.ff and constraint.timing_type.startswith("hold") and "capture" not in rules:
-                raise CellError(f"{where}: {constraint.name} {edge} needs a {edge}_capture set-up, because a "
-                                "flop's hold is the larger of its quiet and capture trials")
+            if cell.ff and constraint.timing_type.startswith("hold") and \
+                    sorted(rule.replace("quiet", "capture") for rule in rules if base_rule(rule) == "quiet") != \
+                    sorted(rule for rule in rules if base_rule(rule) == "capture"):
+                raise CellError(f"{where}: {constraint.name} {edge} needs a {edge}_capture set-up for each quiet "
+                                "one, because a flop's hold is the larger of its quiet and capture trials")
             for rule in rules:
                 trial_plan(cell, logic, constraint, edge, rule)
     return cell
 
 
-SETUP_KEYS = {"rise": ("rise", "switch"), "fall": ("fall", "switch"), "rise_capture": ("rise", "capture"),
-              "fall_capture": ("fall", "capture"), "rise_quiet": ("rise", "quiet"), "fall_quiet": ("fall", "quiet"),
-              "rise_follow": ("rise", "follow"), "fall_follow": ("fall", "follow")}
+# rise, fall, rise_capture, fall_quiet, rise_follow ..., and with a side state of their own rise_2, fall_capture_2 ...
+SETUP_KEY = re.compile(r"^(rise|fall)(?:_(capture|quiet|follow))?(?:_([2-9]))?$")
 RULES = ("switch", "quiet", "capture", "follow")
 
 
+def base_rule(rule):
+    """The pass rule of a trial name: "capture_2" (the capture trial of a second side state) is "capture"."""
+    return rule.split("_")[0]
+
+
 def _constraint(group, inputs, outputs, label):
-    known = {"pin", "related", "timing_type", "output"} | set(SETUP_KEYS)
-    unknown = set(group) - known
+    known = {"pin", "related", "timing_type", "output"}
+    unknown = {key for key in set(group) - known if not SETUP_KEY.match(key)}
     if unknown:
         raise CellError(f"{label}: unknown keys {', '.join(sorted(unknown))}")
     for key in ("pin", "related", "timing_type", "output"):
@@ -283,16 +298,25 @@ def _constraint(group, inputs, outputs, label):
     if (group["timing_type"] == "min_pulse_width") != (group["pin"] == group["related"]):
         raise CellError(f"{label}: a pulse width relates a pin to itself, and only a pulse width does")
     constraint = Constraint(group["pin"], group["related"], group["timing_type"], group["output"], {})
-    for key, (edge, rule) in SETUP_KEYS.items():
-        if key in group:
-            # hold and removal keep the output quiet; a capture trial is the only switching hold
-            if rule == "switch" and constraint.kind == "hold":
-                rule = "quiet"
-            if rule == "follow" and constraint.kind != "pulse":
-                raise CellError(f"{label}: {key} is a pulse rule, and {group['timing_type']} is no pulse width")
-            if (edge, rule) in constraint.setups:
-                raise CellError(f"{label}: {key} repeats the {edge} {rule} trial")
-            constraint.setups[(edge, rule)] = parse_sequence(group[key], inputs, f"{label} {key}", measured=False)
+    for key in sorted(key for key in group if SETUP_KEY.match(key)):
+        edge, rule, variant = SETUP_KEY.match(key).groups()
+        rule = rule or "switch"
+        # hold and removal keep the output quiet; a capture trial is the only switching hold
+        if rule == "switch" and constraint.kind == "hold":
+            rule = "quiet"
+        if rule == "follow" and constraint.kind != "pulse":
+            raise CellError(f"{label}: {key} is a pulse rule, and {group['timing_type']} is no pulse width")
+        name = f"{rule}_{variant}" if variant else rule
+        if (edge, name) in constraint.setups:
+            raise CellError(f"{label}: {key} repeats the {edge} {name} trial")
+        constraint.setups[(edge, name)] = parse_sequence(group[key], inputs, f"{label} {key}", measured=False)
+    for edge, name in list(constraint.setups):
+        variant = name.partition("_")[2]
+        if not variant:
+            continue
+        before = base_rule(name) if variant == "2" else f"{base_rule(name)}_{int(variant) - 1}"
+        if (edge, before) not in constraint.setups:
+            raise CellError(f"{label}: {edge} {name} has no {before} trial before it")
     if not constraint.setups:
         raise CellError(f"{label}: no rise or fall set-up")
     return constraint
@@ -311,6 +335,7 @@ def trial_plan(cell, logic, constraint, edge, rule):
     sequence = list(setup) + [{pin: (level, False)} for pin, level, _ in events]
     levels = [outputs_after(logic, sequence[:len(setup) + count], where)[constraint.output]
               for count in range(len(events) + 1)]
+    rule = base_rule(rule)
     changes = [number for number in range(len(events)) if levels[number + 1] != levels[number]]
     if rule == "follow":
         if changes != [0, 1]:
@@ -339,6 +364,58 @@ def step_text(step):
 def sequence_text(sequence):
     """A set-up sequence as one line, the key under which its state is simulated."""
     return ", ".join(step_text(step) for step in sequence)
+
+
+def _test_cell(group, cell, where):
+    """The test_cell group of a scan flop: the non-scan next_state and the scan-in and scan-enable pins."""
+    missing = [key for key in ("next_state", "scan_in", "scan_enable") if key not in group]
+    if missing:
+        raise CellError(f"{where}: the test_cell group lacks {', '.join(missing)}")
+    unknown = set(group) - {"next_state", "scan_in", "scan_enable"}
+    if unknown:
+        raise CellError(f"{where}: the test_cell group has unknown keys {', '.join(sorted(unknown))}")
+    if not cell.ff:
+        raise CellError(f"{where}: a test_cell needs the ff group of a scan flop")
+    for key in ("scan_in", "scan_enable"):
+        if group[key] not in cell.inputs:
+            raise CellError(f"{where}: the test_cell's {key} {group[key]} is not an input")
+    try:
+        names = Expression(group["next_state"]).names()
+    except LogicError as error:
+        raise CellError(f"{where}: test_cell next_state: {error}") from None
+    if not names <= set(cell.inputs) or names & {group["scan_in"], group["scan_enable"]}:
+        raise CellError(f"{where}: the test_cell's next_state {group['next_state']!r} must name inputs other than "
+                        "the scan pins")
+    return dict(group)
+
+
+def _check_both_asserted(entry, cell, inputs, where):
+    """Two set-ups that end with clear and preset both asserted, one from a cleared and one from a preset flop."""
+    sequences = entry.get("both_asserted")
+    if not sequences or len(sequences) != 2:
+        raise CellError(f"{where}: a flop with clear and preset needs both_asserted, two set-ups that assert both "
+                        "(one from a cleared, one from a preset state), so that clear_preset_var1 and 2 come from "
+                        "simulation")
+    if any(key in cell.ff for key in ("clear_preset_var1", "clear_preset_var2")):
+        raise CellError(f"{where}: clear_preset_var1 and 2 come from simulation, not from cells.toml")
+    model = cell_logic(cell)
+    befores = []
+    for number, steps in enumerate(sequences, 1):
+        sequence = parse_sequence(steps, inputs, f"{where} both_asserted {number}", measured=False)
+        if len(sequence) < 2:
+            raise CellError(f"{where} both_asserted {number}: set the state first, then assert both")
+        try:
+            trace = model.run(sequence)
+        except LogicError as error:
+            raise CellError(f"{where} both_asserted {number}: {error}") from None
+        levels = {**trace[-1][0], **dict(zip(model.state_names, (None, None)))}
+        if model.asserted(levels) != (1, 1):
+            raise CellError(f"{where} both_asserted {number}: the last step does not assert clear and preset")
+        befores.append(trace[-2][1])
+    if set(befores) != {(0, 1), (1, 0)}:
+        raise CellError(f"{where}: the two both_asserted set-ups must start from a cleared and a preset flop, "
+                        f"not from {befores}")
+    cell.both_asserted = [parse_sequence(steps, inputs, where, measured=False) for steps in sequences]
 
 
 CLOCK_GATE_TYPES = {"latch_posedge": "!{clock}"}

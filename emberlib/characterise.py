@@ -305,6 +305,47 @@ def leakage_values(context, result):
     return values
 
 
+def clear_preset_vars(context, states):
+    """clear_preset_var1 and 2 from the state decks that assert clear and preset together, one from a cleared
+    and one from a preset flop: H or L where both give that level, N where each keeps its state."""
+    cell, vdd = context.cell, context.corner.vdd
+    names = context.logic.state_names
+    outputs = {function: pin for pin, function in cell.outputs.items()}
+    missing = [name for name in names if name not in outputs]
+    if missing:
+        raise CharacteriseError(f"{cell.name}: no output shows {', '.join(missing)} alone, so the state with clear "
+                                "and preset asserted cannot be read")
+    results = []
+    for setup in cell.both_asserted:
+        state = states[sequence_text(setup)]
+        levels = []
+        for name in names:
+            node = f"n_{outputs[name].lower()}_1"
+            value = state[node]
+            if abs(value) <= 0.1 * vdd:
+                levels.append(0)
+            elif abs(value - vdd) <= 0.1 * vdd:
+                levels.append(1)
+            else:
+                raise CharacteriseError(f"{cell.name} at {context.corner.name}: with clear and preset asserted "
+                                        f"after {sequence_text(setup[:-1])}, {outputs[name]} sits at {value:.3f} V")
+        before = context.logic.run(setup[:-1])[-1][1]
+        results.append((tuple(before), tuple(levels)))
+    values = {}
+    for position, name in enumerate(("clear_preset_var1", "clear_preset_var2")):
+        after = [levels[position] for _, levels in results]
+        kept = all(levels[position] == before[position] for before, levels in results)
+        if after[0] == after[1]:
+            values[name] = "LH"[after[0]]
+        elif kept:
+            values[name] = "N"
+        else:
+            raise CharacteriseError(f"{cell.name} at {context.corner.name}: with clear and preset asserted, "
+                                    f"{names[position]} goes to {after} from the states {[b for b, _ in results]}, "
+                                    "which no clear_preset_var value describes")
+    return values
+
+
 def characterise(cell_name, corner_name, only=None, workers=None, tables="build/tables", root=".", kit=None,
                  stats=None):
     """Simulate and assemble the tables of one cell and corner, and store them as JSON.
@@ -338,6 +379,7 @@ def characterise(cell_name, corner_name, only=None, workers=None, tables="build/
         setups += capacitance_setups(cell)
     if "leakage" in wanted:
         setups += [state["setup"] for state in cell.leakage]
+    setups += cell.both_asserted
     constraints = [constraint for constraint in cell.constraints if constraint.name in wanted]
     setups += search.setups_needed(context, [trial for constraint in constraints
                                              for trial in search.trials_of(context, constraint)])
@@ -367,6 +409,8 @@ def characterise(cell_name, corner_name, only=None, workers=None, tables="build/
     tables = stored or {"cell": cell_name, "corner": corner_name, "arcs": {}, "constraints": {}, "capacitance": {},
                         "leakage": []}
     tables.setdefault("constraints", {}).update(found)
+    if cell.both_asserted:
+        tables["clear_preset"] = clear_preset_vars(context, states)
     for arc in cell.arcs:
         if arc.name not in wanted:
             continue

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from . import EmberError
 from .header import THRESHOLDS, UNITS
+from .cells import base_rule
 from .characterise import plain_table
 from .kit import cell_area, ngspice_version
 from .search import GLITCH, PUSH_OUT, RESOLUTION_NS
@@ -168,6 +169,47 @@ def state_notes(tables):
     return notes
 
 
+def state_group(kind, group, keys, tables, pad):
+    """A latch or ff group; clear_preset_var1 and 2 come from the simulation with both asserted."""
+    if cell_needs_both(group) and "clear_preset" not in tables:
+        raise LibertyError("the tables lack clear_preset_var1 and 2, which the simulation with clear and preset "
+                           "both asserted gives")
+    values = {**group, **tables.get("clear_preset", {})}
+    lines = [f"{pad}{kind} ({','.join(group['state'])}) {{"]
+    for key in keys + ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
+        if key in values:
+            lines.append(f'{pad}  {key} : "{values[key]}";')
+    return lines + [f"{pad}}}"]
+
+
+def cell_needs_both(group):
+    return "clear" in group and "preset" in group
+
+
+SCAN_OUTPUTS = ("test_scan_out", "test_scan_out_inverted")
+
+
+def scan_test_cell(cell, tables):
+    """The test_cell group that scan insertion reads: the flop without its scan mux, and the scan pins."""
+    scan = cell.test_cell
+    lines = ["    test_cell () {"]
+    for pin in cell.inputs:
+        lines += [f"      pin ({pin}) {{", "        direction : input;"]
+        if pin == scan["scan_in"]:
+            lines.append("        signal_type : test_scan_in;")
+        if pin == scan["scan_enable"]:
+            lines.append("        signal_type : test_scan_enable;")
+        lines.append("      }")
+    lines += state_group("ff", {**cell.ff, "next_state": scan["next_state"]}, ("next_state", "clocked_on"), tables,
+                         "      ")
+    for pin, function in cell.outputs.items():
+        if function not in cell.ff["state"]:
+            raise LibertyError(f"{cell.name}: output {pin} ({function}) shows neither state variable of the test cell")
+        lines += [f"      pin ({pin}) {{", "        direction : output;", f'        function : "{function}";',
+                  f"        signal_type : {SCAN_OUTPUTS[cell.ff['state'].index(function)]};", "      }"]
+    return lines + ["    }"]
+
+
 STATETABLES = {
     # latch_posedge: the latch is open while the clock is low and holds (N) while it is high
     "latch_posedge": ["L L : - : L", "L H : - : H", "H - : - : N"],
@@ -202,13 +244,10 @@ def cell_text(cell, tables, kit, header):
         lines += ["    leakage_power () {", f'      when : "{state["when"]}";', f"      value : {number(state['value'])};",
                   '      related_pg_pin : "VDD";', "    }"]
     for kind, group, keys in (("latch", cell.latch, ("data_in", "enable")), ("ff", cell.ff, ("next_state", "clocked_on"))):
-        if not group:
-            continue
-        lines.append(f"    {kind} ({','.join(group['state'])}) {{")
-        for key in keys + ("clear", "preset", "clear_preset_var1", "clear_preset_var2"):
-            if key in group:
-                lines.append(f'      {key} : "{group[key]}";')
-        lines.append("    }")
+        if group:
+            lines += state_group(kind, group, keys, tables, "    ")
+    if cell.test_cell:
+        lines += scan_test_cell(cell, tables)
     if gate:
         lines += statetable_lines(gate)
     max_transition = header.attributes["default_max_transition"]
@@ -256,6 +295,18 @@ RULE_TEXT = {
 }
 
 
+def trials_note(name, edge, table):
+    """Which trial set how many entries of a table written as the largest over several trials."""
+    rules = table["rules"]
+    values = table["values"]
+    entries = [(row, column) for row in range(len(values)) for column in range(len(values[0]))]
+    setting = {rule: sum(1 for row, column in entries if rules[rule][row][column] >= values[row][column])
+               for rule in rules}
+    return (f"{name} {edge}: the largest of {len(rules)} trials, one a side state and rule, at each entry: "
+            + ", ".join(f"{rule} setting {count} of {len(entries)}" for rule, count in setting.items())
+            + " (a tie counts for each).")
+
+
 def constraint_notes(tables, cell):
     groups = tables.get("constraints", {})
     if not groups:
@@ -269,11 +320,14 @@ def constraint_notes(tables, cell):
             rules = table["rules"]
             kind = "pulse" if group["timing_type"] == "min_pulse_width" else \
                 "setup" if group["timing_type"].split("_")[0] in ("setup", "recovery") else "hold"
-            if len(rules) == 1 and next(iter(rules)) != DEFAULT_RULES[kind]:
-                rule = next(iter(rules))
+            if len(rules) == 1 and base_rule(next(iter(rules))) != DEFAULT_RULES[kind]:
+                rule = base_rule(next(iter(rules)))
                 output = next(constraint.output for constraint in cell.constraints if constraint.name == name)
                 notes.append(f"{name} {edge}: the {rule} rule, {RULE_TEXT[rule].format(output=output)}.")
             if len(rules) < 2:
+                continue
+            if set(rules) != {"quiet", "capture"}:
+                notes.append(trials_note(name, edge, table))
                 continue
             entries = [(row, column) for row in range(len(table["values"])) for column in range(len(table["values"][0]))]
             capture = sum(1 for row, column in entries if rules["capture"][row][column] >= rules["quiet"][row][column])

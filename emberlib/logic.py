@@ -163,13 +163,13 @@ class CellLogic:
                 raise LogicError(f"{name}: function {expression.text!r} names {', '.join(sorted(unknown))}, "
                                  f"neither an input nor a state variable")
 
-    def _asserted(self, levels):
+    def asserted(self, levels):
         clear = self.clear.value(levels) if self.clear else 0
         preset = self.preset.value(levels) if self.preset else 0
         return clear, preset
 
     def _forced(self, levels, state):
-        clear, preset = self._asserted(levels)
+        clear, preset = self.asserted(levels)
         if clear == 1 and preset == 1:
             # N, T and X (or a missing variable) leave the state unknown
             return tuple(LEVEL.get(value) for value in self.both)

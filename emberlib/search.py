@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from . import EmberError
 from . import decks as deckgen
 from . import measure
-from .cells import trial_plan
+from .cells import base_rule, trial_plan
 from .runner import Deck, Progress, run
 from .state import EDGE_NS, MAX_STEP, TAIL_NS, copy_block, output_loads, start_checks
 
@@ -176,7 +176,7 @@ def trials_of(context, constraint):
         for rule in constraint.rules(edge):
             before, after, cause = trial_plan(context.cell, context.logic, constraint, edge, rule)
             trials.append(Trial(constraint, edge, rule, constraint.setups[(edge, rule)],
-                                Plan(constraint.output, before, after, cause, returns=rule == "follow")))
+                                Plan(constraint.output, before, after, cause, returns=base_rule(rule) == "follow")))
     return trials
 
 
@@ -491,8 +491,10 @@ def build_tables(context, constraints):
                 slews = (index_1[position[0]], index_2[position[1]] if index_2 is not None else None)
                 added = {trial.rule: Entry(table, [trial], position, slews) for trial in table.trials}
                 # the quiet hold is searched in full at the first entry only, for the record
-                if "capture" in added and "quiet" in added and position != (0, 0):
-                    added["quiet"].ceiling = added["capture"]
+                for rule in added:
+                    capture = rule.replace("quiet", "capture")
+                    if base_rule(rule) == "quiet" and capture in added and position != (0, 0):
+                        added[rule].ceiling = added[capture]
                 table.entries += list(added.values())
             tables.append(table)
     return tables

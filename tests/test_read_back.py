@@ -207,3 +207,33 @@ def test_yosys_rejects_the_latch_with_its_enable_sense_swapped(tmp_path):
     path = edited(tmp_path, committed(CORNERS[0], LATCH), 'enable : "!GATE_N";', 'enable : "GATE_N";')
     with pytest.raises(MappingError, match="unmapped"):
         map_design(ROOT / "designs/reset_latch.v", "reset_latch", path, {LATCH: 2}, work=tmp_path)
+
+
+# the scan flop's test_cell in OpenSTA
+
+SCAN = "sg13g2_sdfbbp_1"
+
+
+def scan_read_back(liberty):
+    """The scan signal type OpenSTA reads for each pin of the test_cell."""
+    text = opensta(CASES / "scan_query.tcl", {"EMBERLIB_LIBERTY": str(liberty)})
+    if "no test_cell" in text:
+        raise ReadBackError("OpenSTA finds no test_cell")
+    return dict(re.findall(r"^test (\S+) (\S+)$", text, re.MULTILINE))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_scan_pins_read_back_in_opensta(corner):
+    assert scan_read_back(committed(corner, SCAN)) == {
+        "CLK": "none", "D": "none", "RESET_B": "none", "SET_B": "none",
+        "SCD": "input", "SCE": "enable", "Q": "output", "Q_N": "output_inverted"}
+
+
+def test_scan_flop_without_its_test_cell_fails(tmp_path):
+    text = committed(CORNERS[0], SCAN).read_text()
+    start = text.index("    test_cell () {")
+    end = text.index("\n    }\n", text.index("      pin (Q_N) {", start)) + len("\n    }\n")
+    path = tmp_path / f"{SCAN}.lib"
+    path.write_text(text[:start] + text[end:])
+    with pytest.raises(ReadBackError, match="no test_cell"):
+        scan_read_back(path)

@@ -2,7 +2,7 @@
 
 emberlib characterises IHP SG13G2 sequential cells with ngspice at operating points the kit's Liberty does not ship (150 °C over the shipped supplies, and the low-supply edge at -40 °C), and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs of the kit's transistor netlists. The shipped Liberty is read only for its header, its index vectors and, in reports, for comparison.
 
-Four cells are built so far, each at slow_1p08V_125C (a shipped corner, so the kit comparison applies) and slow_1p08V_150C (extrapolated beyond the models): the latch sg13g2_dlhq_1 and the flip-flop with reset sg13g2_dfrbp_2 (the CI sample), the latch with a negative enable and reset sg13g2_dllrq_1, and the integrated clock gate sg13g2_lgcp_1 (a `statetable` with the `clock_gate` pin attributes). Their files hold delay and slew tables, setup, hold, recovery, removal and pulse width found by bisection, pin capacitance and leakage per state. The design is in `doc/method.rst`, and `doc/design_review.rst` keeps the review of it.
+All five cells of the first release are built, each at slow_1p08V_125C (a shipped corner, so the kit comparison applies) and slow_1p08V_150C (extrapolated beyond the models): the latch sg13g2_dlhq_1 and the flip-flop with reset sg13g2_dfrbp_2 (the CI sample), the latch with a negative enable and reset sg13g2_dllrq_1, the integrated clock gate sg13g2_lgcp_1 (a `statetable` with the `clock_gate` pin attributes), and the scan flip-flop with reset and set sg13g2_sdfbbp_1 (with its `test_cell` group). The other eleven corners are not built yet. Their files hold delay and slew tables, setup, hold, recovery, removal and pulse width found by bisection, pin capacitance and leakage per state. The design is in `doc/method.rst`, and `doc/design_review.rst` keeps the review of it.
 
 ## Setting up and running
 

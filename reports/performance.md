@@ -67,6 +67,55 @@ sg13g2_dllrq_1 has 104 constraint entries a corner (D setup and hold, RESET_B re
 edge, and two pulse widths of 4) and sg13g2_lgcp_1 72. The per-table counts lie between 8.8 (the quiet holds and
 removal) and 12.2 (the pulse widths) decks an entry.
 
+## sg13g2_sdfbbp_1, one table first
+
+Before the rest of the scan flop, its D setup_rising tables at slow_1p08V_125C were searched alone from an empty
+cache, with SCD low and with SCD high as two side states of every entry (`python` calling
+`emberlib.search.constraint_tables` for that one constraint, 6 workers on cores 2 to 7, while CI ran on cores 0
+and 1: load average 5.8 to 8).
+
+| figure | value |
+|---|---|
+| decks | 658: 650 constraint decks (trials and their references) and 8 state decks |
+| core-seconds | 1805 (1778 in constraint decks, 2.7 a deck) |
+| wall time | 436 s |
+| decks an entry | 20.1 (rise) and 20.5 (fall) for the two side states together, 10.2 a side state |
+
+The two side states gave the same value at all 16 entries of both tables (their bisections ended on the same
+offsets), so D and SCD keep one side state (the other data input low) and SCE keeps two (design review R27). A
+trial deck of this cell took 2.7 core-seconds here, against 0.3 to 0.8 for sg13g2_dfrbp_2 in the idle run above,
+part of it from the larger cell and part from the load; these two figures come from different loads and are not
+a measured ratio.
+
+## sg13g2_sdfbbp_1, the whole cell
+
+Both sample corners from the cache of the one-table run above, in the working tree of the commit that adds the
+cell. Each corner ran as `python -m emberlib characterise --cell sg13g2_sdfbbp_1 --corner CORNER --out liberty`,
+first with 3 workers on cores 2 to 4 and 5 to 7 while CI ran on cores 0 and 1 (load 6 to 8), and, after 64 minutes,
+restarted with 4 workers each on all eight cores (load about 8); the restart took every finished deck from the
+cache. The first part logged only its progress, so its core-seconds are estimated from its wall time.
+
+| figure | slow_1p08V_125C | slow_1p08V_150C |
+|---|---|---|
+| decks | 4023 | 4003 |
+| state, delay, capacitance and leakage decks | 94, 280, 6, 1 | 94, 280, 6, 1 |
+| constraint decks | 3642 | 3622 |
+| constraint decks an entry (272 table entries) | 13.4 | 13.3 |
+| second part: constraint decks run, core-seconds | 2120, 6774 | 2401, 7587 |
+| first part: wall time on 3 workers | 64 min | 64 min |
+
+The 280 delay decks of a corner (40 side states at 7 slews, each deck a copy per load) took about 48 minutes of
+the first part on 3 workers, some 30 core-seconds a deck under that load. Per table, D, SCD, recovery, removal and
+pulse widths took 8.9 to 13.2 decks an entry, and SCE, with two side states an entry, 19.9 to 23.5.
+
+A first figure for the full release, from these runs and the ones above, each under its own load: one corner of
+all five cells is about 7800 decks (sg13g2_dlhq_1 and sg13g2_dfrbp_2 about 1970, sg13g2_dllrq_1 1074,
+sg13g2_lgcp_1 728, sg13g2_sdfbbp_1 about 4010), of which the scan flop is half the decks and, at 2.7 to 3.2
+core-seconds a constraint deck and about 30 a delay deck, most of the core-seconds: the sum is 20,000 to 25,000
+core-seconds a corner under these loads (about 19,000 of them the scan flop), so the thirteen corners need 70 to 90
+core-hours, 9 to 11 hours of an eight-core machine. This is an estimate for planning, with the loads named above; no corner beyond the two sample
+ones was run.
+
 ## Unchanged rebuild
 
 A second `make liberty` with the cache in place served all 3937 decks of the four cell files from the cache and
