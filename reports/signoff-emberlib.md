@@ -1,6 +1,6 @@
 # Signoff of the release configuration
 
-Made by `python -m emberlib report-signoff --report build/signoff/emberlib/report.json` on commit 22f5280, from signoff's report.json of `signoff run signoff/emberlib.toml`.
+Made by `python -m emberlib report-signoff --report build/signoff/emberlib/report.json` on commit 8d4a10f, from signoff's report.json of `signoff run signoff/emberlib.toml`.
 
 Verdict: SIGNOFF OPEN.
 
