@@ -13,12 +13,14 @@ FRESH_CELL := sg13g2_dlhq_1
 FRESH_CORNER := slow_1p08V_150C
 # the cells built so far, all at the two sample corners; the CI sample is the first two
 RELEASE_CELLS := $(SAMPLE_CELLS) sg13g2_dllrq_1 sg13g2_lgcp_1 sg13g2_sdfbbp_1
+# the cells in the written library today (sg13g2_sdfbbp_1 waits for its build on refined indices)
+LIBRARY_CELLS := $(SAMPLE_CELLS) sg13g2_dllrq_1 sg13g2_lgcp_1
 FIRST_CORNER := slow_1p08V_150C
 cells = $(foreach cell,$(1),--cell $(cell))
 corners = $(foreach corner,$(1),--corner $(corner))
 
 .PHONY: all setup liberty sample merge check map test unit signoff report pending fault-tables clean \
-	release-check release-signoff refinement-study refinement-report held-out
+	release-check release-signoff refinement-study refinement-report held-out history-study
 
 all: setup
 	$(EMBERLIB) characterise $(call cells,sg13g2_dlhq_1) --corner $(FIRST_CORNER) --out liberty
@@ -33,11 +35,18 @@ $(VENV)/.installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet -r build/requirements.txt
 	touch $@
 
-# the release build: every cell built so far at both sample corners, each table's index refined from the kit's,
-# and the Liberty and refined index files written under liberty/
+# the release build: every cell built so far at both sample corners, each table's committed index checked once more
+# (from the kit's where none is committed), and the Liberty and refined index files written under liberty/; point
+# EMBERLIB_CACHE outside the work tree so that a build stopped midway resumes in another one
 liberty: setup
 	$(EMBERLIB) characterise $(call cells,$(RELEASE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) --refine production \
-	    --out liberty
+	    --from-index --out liberty
+
+# both histories at the grid corners and centre of every table at the shipped sample corner; not part of CI
+history-study: setup
+	$(EMBERLIB) history-study $(call cells,$(LIBRARY_CELLS)) --corner slow_1p08V_125C
+	$(EMBERLIB) report-history $(foreach cell,$(LIBRARY_CELLS),--study build/study/history-$(cell)-slow_1p08V_125C.json) \
+	    --commit $$(git rev-parse --short HEAD) --out reports/history-study.md
 
 # every interval midpoint and cell centre of one flop and one latch, recorded for the replay of the check sets
 refinement-study: setup
@@ -46,7 +55,7 @@ refinement-study: setup
 
 # points added and misses left, from the committed index files; not part of CI
 refinement-report: setup
-	$(EMBERLIB) report-refinement $(call cells,$(RELEASE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) \
+	$(EMBERLIB) report-refinement $(call cells,$(LIBRARY_CELLS)) $(call corners,$(SAMPLE_CORNERS)) \
 	    --commit $$(git rev-parse --short HEAD) --out reports/index-refinement.md
 
 # delay and slew at the points between grid points where the kit's index missed; not part of CI
@@ -93,11 +102,11 @@ map: setup
 	$(EMBERLIB) map --design designs/reset_register.v --top reset_register --expect sg13g2_dfrbp_2=2 \
 	    $(foreach corner,$(SAMPLE_CORNERS),--liberty build/lib/$(corner)/emberlib_$(corner).lib)
 
-# own accuracy checks on the committed files of every cell built so far; not part of CI
+# own accuracy checks on the committed files of every cell in the library; not part of CI
 release-check: setup
-	$(EMBERLIB) check-capacitance $(call cells,$(RELEASE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) \
+	$(EMBERLIB) check-capacitance $(call cells,$(LIBRARY_CELLS)) $(call corners,$(SAMPLE_CORNERS)) \
 	    --liberty liberty --report reports/release-capacitance-check.md
-	$(EMBERLIB) check-constraints $(call cells,$(RELEASE_CELLS)) $(call corners,$(SAMPLE_CORNERS)) \
+	$(EMBERLIB) check-constraints $(call cells,$(LIBRARY_CELLS)) $(call corners,$(SAMPLE_CORNERS)) \
 	    --liberty liberty --index liberty --points tests/cases/between-points.toml \
 	    --report reports/release-constraint-check.md
 

@@ -540,3 +540,90 @@ model of the committed tables and ran no simulation.
        ``emberlib-own:ci-rebuild``): a change that alters the results of sg13g2_dfrbp_2, or of sg13g2_dlhq_1 at
        slow_1p08V_125C, without changing its own checks' or signoff's verdicts is not caught by CI's
        ``[[rebuilt]]``.
+
+Two histories
+-------------
+
+These rows come from the held-out probes run at review on main 4799d96 (its rows H1 and H2) and from the review of
+the two-history change by one reviewer (its rows N1 to N5), and R55 from our own history study.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R48
+     - high
+     - The capture-rule hold of sg13g2_dfrbp_2 depends on the charge of the floating master node ``net9``, which
+       the DC start throws away. At slow_1p08V_125C, D slew 0.4219 ns and CLK slew 0.0669 ns, the table gave
+       -170.3 ps and a bisection whose state was set by a transient gave -156.0 ps; at 1.3731 and 0.9991 ns,
+       -310.4 ps against -300.3 ps. The latch sg13g2_dlhq_1 held 2.9 to 7.0 ps later than its table with D
+       stepped 2 ns before the trial (the review's H1).
+     - Every delay, slew and constraint entry is taken over two histories, settled (the DC point) and recent
+       (every node of the copy as ``.ic`` from the set-up transient, 2 ns after its last edge, without ``uic``).
+       Delay and slew write the larger, a constraint the smallest lattice point at which both pass.
+     - The two points as cases of the own constraint check in ``tests/cases/between-points.toml``; our own
+       trial deck reproduces the review's figures, -171.5 ps settled and -156.0 ps recent at the first point
+       (``doc/method.rst``, "Two histories"); the floating-node deck test in ``tests/test_dc_start.py``.
+   * - R49
+     - high
+     - The reference delay has a history too. The enable setup of sg13g2_lgcp_1 at slow_1p08V_125C came out
+       150.9 ps in a second bisection whose reference had GATE rising 3.5 ns before CLK, against 148.0 ps in the
+       table, because ``net5`` in the GCLK stack creeps toward its DC value over microseconds after GATE rises
+       (the review's H2).
+     - A trial and its reference share a history: the recent reference starts 2 ns after the last set-up edge
+       before its measured edge.
+     - The history study: 148.0 ps settled and 154.0 ps recent at the smallest slews; the table is searched in the
+       recent history there.
+   * - R50
+     - high
+     - A set-up of one step has no edge, so its recent read equals the DC point and the study would find 0.0 ps,
+       while the latch's keeper nodes float with GATE high (the review's N1).
+     - Every set-up of a delay arc or a constraint trial ends with an edge of a data input (D, SCD, or GATE of the
+       clock gate) to its pre-edge level, for example ``GATE=1 D=1`` then ``D=0`` for the latch's D hold rise.
+       Reading ``cells.toml`` fails by name on a set-up whose last step changes no input or only a non-data input.
+     - The garbled-description cases in ``tests/test_cells_corners.py``.
+   * - R51
+     - medium
+     - A recent start of ``leakage.sp`` reads stack nodes still charging, the doubled figure of R15 (the review's
+       N2).
+     - Leakage and pin capacitance keep the settled history alone; the delay, constraint and state templates
+       carry both.
+     - ``tests/test_leakage.py`` and the capacitance check, unchanged.
+   * - R52
+     - medium
+     - Running the own check's second search in both histories would double its trials and take CI to about 61
+       minutes on two cores (the review's N3).
+     - The second search runs the table's searched history, and the other history gets one trial at the lattice
+       point it ends on; where that fails, the search goes on upward with both. The build works the same way.
+     - The own constraint check in ``make check``; the CI time on two cores in ``reports/performance.md``.
+   * - R53
+     - medium
+     - A table holds the slower history, so the fastest temperature of the verdict (the hold side) could flip
+       between histories: D to Q fall of sg13g2_dlhq_1 is 225.0 ps at -40 °C and 225.7 ps at 125 °C after 5.5 ns
+       of D high, but 229.5 and 228.2 ps from the DC point (the review's N4).
+     - The study gives the history difference per table (``reports/history-study.md``), and the verdict is to
+       give no fastest temperature where temperatures lie closer than it.
+     - Not built: the verdict stands in ``signoff/pending`` (``emberlib-own:verdict``).
+   * - R54
+     - low
+     - 2 ns after the last edge is not the shortest real history; a D edge one setup time before CLK leaves
+       ``net9`` 20 mV lower (the review's N5).
+     - The study adds a read 0.2 ns after the set-up's last edge for flop holds.
+     - The study's third column (``reports/history-study.md``).
+   * - R55
+     - high
+     - The plan lets a rule whose 0.2 ns read is worse by more than 0.5 ps read its recent state there. On the hold
+       of sg13g2_dfrbp_2 at slow_1p08V_125C the 0.2 ns read is 19.0 ps worse than the 2 ns one at the smallest
+       slews (rise) but 16.0 ps better at the largest D slew with the smallest CLK slew (-364.0 ps against
+       -348.0 ps), so a table read at 0.2 ns alone would be optimistic there by 16 ps against a history as real
+       as the other.
+     - A table whose 0.2 ns read is worse anywhere keeps both recent reads as histories of their own
+       (``recent_reads_ns = [2.0, 0.2]`` in ``cells.toml``), and every entry passes in all three. Both hold
+       tables of sg13g2_dfrbp_2 take it.
+     - The history study (``reports/history-study.md``); the Liberty comment of each such table names its
+       histories.

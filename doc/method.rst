@@ -96,20 +96,150 @@ template                      one run gives
 State before the edge
 ~~~~~~~~~~~~~~~~~~~~~
 
-Every measured edge starts from the DC operating point of the cell at its pre-edge input levels. We first run the
-set-up sequence as a short transient (``state.sp``, 1 ns a step at the fastest ramp of the index) and read every
-node of the cell at its end. The measuring deck then holds each input at its pre-edge level from time zero, gives
-those node voltages as ``.nodeset``, and ramps the measured input 0.1 ns into the transient. The nodesets only pick
-the stored state of the latch or flop. The operating point itself is solved at the pre-edge levels, so slowly
-settling nodes start where a long hold would leave them.
+A measured edge starts from a state that a set-up sequence has put the cell in, in one of two histories. We first
+run the set-up sequence as a short transient (``state.sp``, 1 ns a step at the fastest ramp of the index) and read
+every node of the cell 2 ns after the set-up's last step began (and 0.2 ns after it, for the short read below).
+The measuring deck holds each input at its pre-edge level from time zero and ramps the measured input 0.1 ns into
+the transient. Each copy then starts in one of these:
 
-A deck that instead holds its state for a while before the edge measures a cell that has not settled. On
-sg13g2_dlhq_1 at slow_1p08V_m40C (smallest slew and load), our earlier deck, which put the fall of D 5.5 ns after
-its rise, gave 225.0 ps for D to Q fall against 229.5 ps from the DC point, and the GATE to Q rise, 1 ns after D
-had risen, came out 7.3 ps slow (231.3 ps against 223.9 ps). These figures come from ``tests/test_dc_start.py``
-run on the earlier template, and design review R16 has them at 150 °C too. A held state converges to the DC point
-only by leakage, with a time constant near 70 ns at 125 °C (R16) and longer at -40 °C, so no affordable hold serves
-every corner.
+=========  ==========================================================================  ==========================
+history    start of the copy                                                           stands for
+=========  ==========================================================================  ==========================
+settled    DC operating point at the pre-edge levels, the state deck's node voltages   inputs held for ever
+           as ``.nodeset``, which only pick the stored state
+recent     every node of the copy (internal ones too) as ``.ic`` with the state        inputs that changed just
+           deck's voltages, without ``uic``                                            before the measured edge
+=========  ==========================================================================  ==========================
+
+Without ``uic``, ngspice holds each ``.ic`` node during the operating point and releases it at time zero, so a
+floating node keeps the charge that the set-up's last edge coupled onto it. With ``uic`` the supplies and inputs
+would start at 0 V, so it is never used.
+
+Neither history is the slow end everywhere. A held state converges to the DC point by leakage, with a time constant
+near 70 ns at 125 °C (design review R16) and longer at -40 °C, and on sg13g2_dlhq_1 at slow_1p08V_m40C the earlier
+deck that put the fall of D 5.5 ns after its rise gave 225.0 ps for D to Q fall against 229.5 ps from the DC point.
+There the settled history is the slower one. Floating nodes work the other way for constraints. In sg13g2_dfrbp_2
+the master node ``net9`` between the transistors gated by ``clkpos`` and ``net4`` floats while CLK and ``net4`` are
+low. When D falls, ``net4`` couples it down to -0.170 V, and leakage brings it back over hundreds of nanoseconds,
+while the DC solve puts it at +0.049 V, the limit of a D held for ever. At the clock edge ``net9`` joins ``net6``,
+which a late D is already pulling down, so the capture of the old data is slower after a recent D edge. Our own
+capture trial at slow_1p08V_125C (D slew 0.4219 ns, CLK slew 0.0669 ns, 1 fF on Q and Q_N) holds at -171.5 ps
+settled and -156.0 ps recent, the figures of the review's second bisection (design review R48).
+
+So every delay, slew and constraint entry is taken in both histories. A delay or slew entry writes the larger of
+the two. A constraint entry writes the smallest lattice point at which both pass. A trial and its reference share
+a history, and the recent reference starts 2 ns after the last set-up edge before its measured edge, which for a
+flop's setup is the constrained edge. Leakage and pin capacitance are steady figures and keep the settled history
+alone (design review R51).
+
+The recent history only differs from the settled one when the set-up ends with an edge. Every set-up of a delay
+arc or a constraint trial therefore ends with an edge of a data input (D, SCD, or GATE of the clock gate) to its
+pre-edge level, for example ``GATE=1 D=1`` then ``D=0`` for the latch's D hold rise, and ``cells.toml`` is rejected
+by name where the last step changes no input or only another one (design review R50).
+
+History study
+~~~~~~~~~~~~~
+
+Which history is the slower one, and by how much, we measured on every table of the four cells in the library at
+slow_1p08V_125C, at the four grid corners of its refined index and its centre entry (a pulse width at both ends and
+its centre), each constraint searched in each history alone (``make history-study``, run on 2026-12-21 on eight
+workers, load 5 to 7, 1920 decks and 3588 core-seconds in all; ``reports/history-study.md`` has every entry). The
+table gives the range of recent minus settled over the studied entries and the history that is larger over them.
+A flop's hold is also read 0.2 ns after the set-up's last edge (the last column, against the 2 ns read).
+
+=======  =======================  ===============  =====================  ================  ==================  ==============
+cell     group                    table            recent - settled (ps)  (%)               0.2 ns - 2 ns (ps)  worse
+=======  =======================  ===============  =====================  ================  ==================  ==============
+dlhq_1   D-Q                      cell_rise        -6.53 to -2.83         -1.09% to -0.19%                      settled
+dlhq_1   D-Q                      rise_transition  -0.18 to +0.00         -0.71% to +0.00%                      settled
+dlhq_1   D-Q                      cell_fall        -7.39 to -3.08         -1.35% to -0.24%                      settled
+dlhq_1   D-Q                      fall_transition  -0.24 to +0.00         -1.05% to +0.00%                      settled
+dlhq_1   GATE-Q                   cell_rise        +5.78 to +7.83         +0.38% to +2.67%                      recent
+dlhq_1   GATE-Q                   rise_transition  -0.36 to +0.00         -1.33% to +0.00%                      settled
+dlhq_1   GATE-Q                   cell_fall        -1.85 to +3.23         -0.28% to +1.39%                      recent
+dlhq_1   GATE-Q                   fall_transition  -0.22 to +0.00         -0.92% to +0.00%                      settled
+dlhq_1   D-setup_falling          rise             -14.50 to -3.00                                              settled
+dlhq_1   D-setup_falling          fall             -10.50 to -5.50                                              settled
+dlhq_1   D-hold_falling           rise             +3.00 to +12.50                                              recent
+dlhq_1   D-hold_falling           fall             +4.50 to +10.50                                              recent
+dlhq_1   GATE-min_pulse_width     rise             +3.00 to +8.00                                               recent
+dfrbp_2  CLK-Q                    cell_rise        -0.61 to +1.62         -0.08% to +0.47%                      recent
+dfrbp_2  CLK-Q                    rise_transition  -0.01 to +0.02         -0.03% to +0.08%                      recent
+dfrbp_2  CLK-Q                    cell_fall        +0.95 to +1.89         +0.05% to +0.63%                      recent
+dfrbp_2  CLK-Q                    fall_transition  +0.00 to +0.08         +0.00% to +0.30%                      recent
+dfrbp_2  CLK-Q_N                  cell_rise        +0.50 to +1.87         +0.05% to +0.63%                      recent
+dfrbp_2  CLK-Q_N                  rise_transition  +0.00 to +0.51         +0.00% to +1.39%                      recent
+dfrbp_2  CLK-Q_N                  cell_fall        -0.63 to +1.64         -0.09% to +0.63%                      recent
+dfrbp_2  CLK-Q_N                  fall_transition  -0.01 to +0.28         -0.02% to +0.57%                      recent
+dfrbp_2  RESET_B-Q                cell_fall        -6.54 to -2.03         -0.64% to -0.13%                      settled
+dfrbp_2  RESET_B-Q                fall_transition  -0.01 to +0.02         -0.04% to +0.05%                      recent
+dfrbp_2  RESET_B-Q_N              cell_rise        -6.55 to -2.02         -0.87% to -0.12%                      settled
+dfrbp_2  RESET_B-Q_N              rise_transition  -0.02 to +0.03         -0.05% to +0.05%                      recent/settled
+dfrbp_2  D-setup_rising           rise             -5.00 to +0.00                                               settled
+dfrbp_2  D-setup_rising           fall             -8.00 to -3.00                                               settled
+dfrbp_2  D-hold_rising            rise             +7.00 to +24.00                          -16.0 to +19.0      recent
+dfrbp_2  D-hold_rising            fall             +2.00 to +18.00                          -18.5 to +8.5       recent
+dfrbp_2  RESET_B-recovery_rising  rise             -5.00 to -0.50                                               settled
+dfrbp_2  RESET_B-removal_rising   rise             +1.00 to +3.00                                               recent
+dfrbp_2  CLK-min_pulse_width      rise             -2.00 to +1.50                                               settled
+dfrbp_2  CLK-min_pulse_width      fall             -2.00 to +0.50                                               settled
+dfrbp_2  RESET_B-min_pulse_width  fall             -8.50 to -2.50                                               settled
+dllrq_1  D-Q                      cell_rise        -6.88 to -2.89         -1.03% to -0.19%                      settled
+dllrq_1  D-Q                      rise_transition  -0.23 to +0.00         -0.71% to +0.00%                      settled
+dllrq_1  D-Q                      cell_fall        -6.86 to -3.09         -1.24% to -0.24%                      settled
+dllrq_1  D-Q                      fall_transition  -0.27 to +0.00         -1.07% to +0.00%                      settled
+dllrq_1  GATE_N-Q                 cell_rise        -3.69 to +2.53         -0.49% to +0.82%                      settled
+dllrq_1  GATE_N-Q                 rise_transition  -0.12 to +0.00         -0.37% to +0.00%                      settled
+dllrq_1  GATE_N-Q                 cell_fall        +4.64 to +6.81         +0.35% to +2.09%                      recent
+dllrq_1  GATE_N-Q                 fall_transition  -0.42 to +0.00         -1.52% to +0.00%                      settled
+dllrq_1  RESET_B-Q                cell_fall        -2.70 to -0.11         -0.53% to -0.03%                      settled
+dllrq_1  RESET_B-Q                fall_transition  -0.88 to +0.02         -1.01% to +0.00%                      settled
+dllrq_1  RESET_B-Q-release        cell_rise        -2.79 to -0.22         -1.84% to -0.01%                      settled
+dllrq_1  RESET_B-Q-release        rise_transition  +0.00 to +0.35         +0.00% to +0.41%                      recent
+dllrq_1  D-setup_rising           rise             -10.00 to -4.00                                              settled
+dllrq_1  D-setup_rising           fall             -15.50 to -3.00                                              settled
+dllrq_1  D-hold_rising            rise             +4.00 to +10.00                                              recent
+dllrq_1  D-hold_rising            fall             +4.00 to +12.50                                              recent
+dllrq_1  RESET_B-recovery_rising  rise             -4.50 to +1.00                                               settled
+dllrq_1  RESET_B-removal_rising   rise             -0.50 to +5.50                                               recent
+dllrq_1  GATE_N-min_pulse_width   fall             -8.00 to -0.50                                               settled
+dllrq_1  RESET_B-min_pulse_width  fall             -5.50 to -2.00                                               settled
+lgcp_1   CLK-GCLK                 cell_rise        -2.91 to -0.59         -1.56% to -0.03%                      settled
+lgcp_1   CLK-GCLK                 rise_transition  +0.00 to +0.13         +0.00% to +0.15%                      recent
+lgcp_1   CLK-GCLK                 cell_fall        -0.16 to +0.01         -0.04% to +0.00%                      settled
+lgcp_1   CLK-GCLK                 fall_transition  -0.05 to +0.02         -0.08% to +0.01%                      settled
+lgcp_1   GATE-setup_rising        rise             -6.50 to +9.50                                               recent
+lgcp_1   GATE-setup_rising        fall             -6.50 to -0.50                                               settled
+lgcp_1   GATE-hold_rising         rise             +2.00 to +10.00                                              recent
+lgcp_1   GATE-hold_rising         fall             +2.00 to +8.50                                               recent
+lgcp_1   CLK-min_pulse_width      rise             -5.50 to -1.00                                               settled
+lgcp_1   CLK-min_pulse_width      fall             +3.50 to +8.00                                               recent
+=======  =======================  ===============  =====================  ================  ==================  ==============
+
+Delay and slew differ by 2.7% at most, and the settled history is the slower one on the data-to-output and reset
+arcs, as design review R16 found. The clock arcs of the flop and the latch's opening edge are slower in the recent
+history. Constraints move by up to 24 ps. Setup, recovery and most pulse widths are larger in the settled history,
+and every hold and removal is larger in the recent one, which is what the floating nodes predict. The enable setup of
+the clock gate is mixed: the recent history is 6.0 ps larger at the smallest slews (148.0 ps settled, 154.0 ps
+recent), because its reference CLK to GCLK delay is 1.7 ps shorter there (design review R49), and 6.5 ps smaller at
+the largest CLK slew.
+
+Each constraint table is searched in the history that the study found larger for it, which ``cells.toml`` records
+as ``searched``, and is confirmed in the other history at the lattice point it ends on (below). The choice only
+changes the number of decks, never the value. Delay and slew tables run both histories everywhere, so ``cells.toml``
+records no table that runs one history alone.
+
+The 0.2 ns read of the flop's hold is up to 19.0 ps later than the 2 ns read at the smallest slews and up to 18.5 ps
+earlier at the largest D slew with the smallest CLK slew. A table read at 0.2 ns alone would be optimistic there
+against a history just as real, so both hold tables of sg13g2_dfrbp_2 keep both recent reads as histories of their
+own (``recent_reads_ns = [2.0, 0.2]``) and every entry passes in all three (design review R55).
+
+Floating nodes, whose voltage 2 ns after the set-up's last edge and at the settled DC point differ by more than 10%
+of the supply, were found in every cell: ``net4``, ``net7``, ``net8`` and ``net9`` of sg13g2_dlhq_1, ``net3``,
+``net7``, ``net9``, ``net10`` and ``net12`` of sg13g2_dfrbp_2, ``net59``, ``net61``, ``net89``, ``net92`` and
+``net116`` of sg13g2_dllrq_1, and ``net2`` and ``net4`` to ``net7`` of sg13g2_lgcp_1. The largest moves are
+those of the master nodes after a data edge, -0.170 V against +0.049 V for ``net9`` of sg13g2_dfrbp_2 and
+sg13g2_dlhq_1.
 
 Each cell copy carries exactly one measured edge, so a rise and a fall sequence never share a copy. A delay deck
 holds one point of an arc's tables (one side state, input slew and load) with a copy per output edge, and a
@@ -412,14 +542,22 @@ columns, which missed by 5 ps (median) on the same tables. A point that index re
 10 ps either side of the table's interpolation there. All entries whose starts are known run together in rounds,
 one trial of every open entry a round.
 
+Every table runs its search in one history, the one the history study found larger for it (``searched`` in
+``cells.toml``), and ends on the smallest lattice point ``L`` at which that history passes. One trial of every other
+history of the table then runs at ``L``. Where all pass, ``L`` is written. Where one fails, the entry searches on
+upward from ``L`` with all its histories together, so the written value is the smallest lattice point at which every
+history passes, at about one deck more an entry where the searched history was the larger one. The Liberty comment
+counts, for each table, the entries that each history set.
+
 Committed start
 ~~~~~~~~~~~~~~~
 
 A build of a cell whose Liberty is committed (the CI sample, and every later release build) starts each entry at
 its committed value ``L`` where the committed file holds that index point and ``L`` lies on the lattice. Every
-trial of the table then runs at once, and two offsets prove the value: at ``L`` every trial must pass, and at
-``L - 0.5 ps`` at least one must fail. Below ``L`` the trials run one at a time, switching rules first, until one
-fails, because one failure decides it. A rule that fails there sets the value, and the Liberty comment counts these. A rule that did not set the value is not searched on its own, because its own boundary may
+trial of the table then runs at once, and two offsets prove the value: at ``L`` every trial of every history must
+pass, and at ``L - 0.5 ps`` at least one must fail. Below ``L`` the trials run one at a time, the searched history's
+switching rules first, then its quiet ones, then the other histories, until one fails, because one failure decides
+it. A rule that fails there sets the value, and the Liberty comment counts these. A rule that did not set the value is not searched on its own, because its own boundary may
 lie far below (a flop's quiet hold lies 50 ps to 350 ps below its capture value). When either verdict differs from
 the committed file, the entry is searched again from the start it would have had without one, keeping the two
 verdicts in its history, so a change that moves a boundary by hundreds of picoseconds is found in full and lands
@@ -505,10 +643,12 @@ points. The widest cell is the one with the largest product of its widths in the
 (the first of equal ones, by index_1 and then index_2), and its centre is the midpoint of both intervals in the
 square root, the kind of point that refinement checks. There the written value is the table's bilinear
 interpolation, as OpenSTA reads it. A case file (``tests/cases/between-points.toml``) adds the points between grid
-points where the review found the tables on the kit's index off by 8.5 to 12.0 ps. The second search starts from
-the written value plus and minus 10 ps, runs every trial of the table at once (a flop's hold passes only when both
-its trials pass, on both outputs) and ends on the smallest passing lattice point. Each must land within 5 ps of the
-written value. This is an accuracy gate: a miss fails CI.
+points where the review found the tables on the kit's index off by 8.5 to 12.0 ps, and the two points of the flop's
+capture hold where the DC start was 14.3 ps and 10.1 ps optimistic (design review R48). The second search starts
+from the written value plus and minus 10 ps, runs every trial of the table at once in its searched history (a
+flop's hold passes only when both its trials pass, on both outputs) and ends on the smallest passing lattice point.
+One trial of each other history then runs there, and where one fails the search goes on upward with all of them,
+as the build does. Each must land within 5 ps of the written value. This is an accuracy gate: a miss fails CI.
 
 ``make release-check`` runs both own checks on the same points of the committed files of every cell built so far
 at both sample corners, and writes ``reports/release-capacitance-check.md`` and

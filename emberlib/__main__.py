@@ -16,6 +16,7 @@ from .owncheck import (capacitance_report, check_capacitance, check_constraints,
 from .probe import load_points as load_probe_points, probe, probe_report
 from .report import load_report, refinement_report, signoff_summary
 from .runner import RunStats
+from .study import history_report, history_study, load_study
 
 
 def command_characterise(arguments):
@@ -27,10 +28,11 @@ def command_characterise(arguments):
             start = time.monotonic()
             tables = characterise(cell_name, corner_name, only=only or None, workers=arguments.workers,
                                   tables=arguments.tables, stats=stats, checks=arguments.refine,
-                                  index=arguments.index, starts=starts)
+                                  index=arguments.index, starts=starts, from_index=arguments.from_index)
             context = Context(cell_name, corner_name)
             command = f"python -m emberlib characterise --cell {cell_name} --corner {corner_name}" + \
-                (f" --refine {arguments.refine}" if arguments.refine else "")
+                (f" --refine {arguments.refine}" if arguments.refine else "") + \
+                (" --from-index" if arguments.from_index else "")
             path = write_cell_library(Path(arguments.out) / corner_name / f"{cell_name}.lib", context.cell,
                                       context.corner, tables, context.header, context.kit, command)
             if arguments.refine:
@@ -95,8 +97,10 @@ def summary(path, tables, stats, seconds, context):
         for edge, table in sorted(group["edges"].items()):
             values = [value for row in table["values"] for value in row]
             decks = [count for row in table["decks"] for count in row]
+            others = sum(count for row in table.get("other_decks", []) for count in row)
             lines.append(f"  {group['timing_type']} {name} {edge}_constraint: {values[0]:.4g} to {values[-1]:.4g} x "
-                         f"{unit}, {sum(decks) / len(decks):.1f} decks an entry")
+                         f"{unit}, {sum(decks) / len(decks):.1f} decks an entry ({others} decks in the histories "
+                         "it was not searched in)")
     for kind, groups in sorted(tables.get("index", {}).items()):
         for name, group in sorted(groups.items()):
             added = len(group.get("added_1") or []) + len(group.get("added_2") or [])
@@ -206,6 +210,28 @@ def command_report_refinement(arguments):
     publish(text, arguments.out)
 
 
+def command_history_study(arguments):
+    for cell_name in arguments.cell:
+        for corner_name in arguments.corner:
+            start = time.monotonic()
+            stats = RunStats()
+            result = history_study(cell_name, corner_name, index=arguments.index, starts=arguments.starts,
+                                   workers=arguments.workers, stats=stats)
+            result["wall_seconds"] = round(time.monotonic() - start)
+            path = Path(arguments.out.format(cell=cell_name, corner=corner_name))
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text(json.dumps(result, indent=1) + "\n")
+            print(f"{path}: {len(result['tables'])} tables, {len(result['floating'])} floating nodes, "
+                  f"{stats.decks} decks ({stats.simulated} simulated), {stats.core_seconds:.0f} core-seconds, "
+                  f"{result['wall_seconds']} s wall")
+
+
+def command_report_history(arguments):
+    command = "python -m emberlib report-history " + " ".join(f"--study {path}" for path in arguments.study)
+    text = history_report([load_study(path) for path in arguments.study], command, arguments.commit)
+    publish(text, arguments.out)
+
+
 def command_map(arguments):
     expected = {}
     for item in arguments.expect:
@@ -234,6 +260,9 @@ def main(argv=None):
                      help="refine every table's index from the kit's with this check set, and write the index file "
                      "beside the Liberty (the release build); without it the committed index is simulated")
     run.add_argument("--index", default="liberty", help="folder of the committed refined index files")
+    run.add_argument("--from-index", action="store_true",
+                     help="with --refine: start from the committed refined index and check each of its intervals "
+                     "once more, adding points where a check point misses")
     run.add_argument("--starts", default="liberty",
                      help="folder of committed Liberty whose constraint values start the searches, or none")
     run.add_argument("--record", help="file for every value each refinement simulated ({cell} and {corner} are "
@@ -302,6 +331,22 @@ def main(argv=None):
     refined.add_argument("--commit", required=True, help="the commit whose files are read")
     refined.add_argument("--out")
     refined.set_defaults(handler=command_report_refinement)
+
+    study = commands.add_parser("history-study", help="every table at its grid corners and centre in the settled and "
+                                "the recent history, and the floating nodes of the set-ups")
+    study.add_argument("--cell", action="append", required=True)
+    study.add_argument("--corner", action="append", required=True)
+    study.add_argument("--index", default="liberty", help="folder of the committed refined index files")
+    study.add_argument("--starts", default="liberty", help="folder of the committed Liberty that starts the searches")
+    study.add_argument("--out", default="build/study/history-{cell}-{corner}.json")
+    study.add_argument("--workers", type=int)
+    study.set_defaults(handler=command_history_study)
+
+    study_report = commands.add_parser("report-history", help="the history study's differences per table")
+    study_report.add_argument("--study", action="append", required=True, help="a JSON file of history-study")
+    study_report.add_argument("--commit", required=True, help="the commit the study ran on")
+    study_report.add_argument("--out")
+    study_report.set_defaults(handler=command_report_history)
 
     mapping = commands.add_parser("map", help="map a small design with Yosys onto written libraries")
     mapping.add_argument("--design", required=True)

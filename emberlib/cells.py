@@ -67,6 +67,8 @@ class Constraint:
     output: str
     setups: dict
     watched: list = None
+    searched: dict = field(default_factory=dict)
+    reads: dict = field(default_factory=dict)
 
     @property
     def name(self):
@@ -86,6 +88,16 @@ class Constraint:
     @property
     def edges(self):
         return [edge for edge in ("rise", "fall") if any(key[0] == edge for key in self.setups)]
+
+    def searched_history(self, edge):
+        """The history a search of this table runs with (the worse one in the history study); the other history
+        gets one confirming trial at the boundary."""
+        return self.searched.get(edge, "settled")
+
+    def recent_reads(self, edge):
+        """When after the set-up's last edge the recent trials of this table read their state (ns), the searched one
+        first."""
+        return self.reads.get(edge, [2.0])
 
     def rules(self, edge):
         names = [rule for key, rule in self.setups if key == edge]
@@ -261,6 +273,7 @@ def _cell(name, entry, kit, path):
     if not cell.leakage:
         raise CellError(f"{where}: no leakage state")
     logic = cell_logic(cell)
+    _check_last_edges(cell)
     _check_arc_edges(cell, logic)
     _check_edge_types(cell)
     _check_whens(cell, logic)
@@ -289,8 +302,11 @@ def base_rule(rule):
     return rule.split("_")[0]
 
 
+HISTORY_NAMES = ("settled", "recent")
+
+
 def _constraint(group, inputs, outputs, label):
-    known = {"pin", "related", "timing_type", "output"}
+    known = {"pin", "related", "timing_type", "output", "searched", "recent_reads_ns"}
     unknown = {key for key in set(group) - known if not SETUP_KEY.match(key)}
     if unknown:
         raise CellError(f"{label}: unknown keys {', '.join(sorted(unknown))}")
@@ -327,6 +343,24 @@ def _constraint(group, inputs, outputs, label):
             raise CellError(f"{label}: {edge} {name} has no {before} trial before it")
     if not constraint.setups:
         raise CellError(f"{label}: no rise or fall set-up")
+    searched = group.get("searched", {})
+    if not isinstance(searched, dict):
+        raise CellError(f"{label}: searched must map an edge to settled or recent")
+    for edge, name in searched.items():
+        if edge not in constraint.edges or name not in HISTORY_NAMES:
+            raise CellError(f"{label}: searched {edge} = {name!r} is not an edge of the group with settled or recent")
+        constraint.searched[edge] = name
+    reads = group.get("recent_reads_ns", {})
+    if not isinstance(reads, dict):
+        raise CellError(f"{label}: recent_reads_ns must map an edge to a list of read times")
+    for edge, values in reads.items():
+        if edge not in constraint.edges:
+            raise CellError(f"{label}: recent_reads_ns names {edge}, which is not an edge of the group")
+        if not isinstance(values, list) or not values or values[0] != 2.0 or \
+                any(value not in (2.0, 0.2) for value in values) or len(set(values)) != len(values):
+            raise CellError(f"{label}: recent_reads_ns {edge} = {values!r} must start with 2.0 and may add 0.2, the "
+                            "state deck's reads")
+        constraint.reads[edge] = [float(value) for value in values]
     return constraint
 
 
@@ -569,3 +603,46 @@ def _level_after(sequence, pin):
 
 def levels_after(sequence, inputs):
     return {pin: _level_after(sequence, pin) for pin in inputs}
+
+
+def last_edge_pins(sequence):
+    """The inputs whose level the last step of a sequence changes; none for a sequence of one step, whose levels
+    hold from time zero."""
+    if len(sequence) < 2:
+        return []
+    before = {pin: _level_after(sequence[:-1], pin) for pin in sequence[-1]}
+    return [pin for pin, (level, _) in sequence[-1].items() if level != before[pin]]
+
+
+def data_inputs(cell):
+    """The inputs whose value the state takes: a flop's next_state, a latch's data_in, a clock gate's enable."""
+    if cell.clock_gate:
+        return {cell.clock_gate["enable"]}
+    group = cell.ff or cell.latch
+    text = group["next_state"] if cell.ff else group["data_in"]
+    try:
+        return Expression(text).names() & set(cell.inputs)
+    except LogicError as error:
+        raise CellError(f"{cell.name}: {error}") from None
+
+
+def _check_last_edges(cell):
+    """Every set-up of a delay arc or a constraint trial ends with an edge of a data input, so that the state deck's
+    recent read differs from the settled DC point (floating nodes keep the charge of that edge)."""
+    data = data_inputs(cell)
+    found = []
+    for arc in cell.arcs:
+        for number, state in enumerate(arc.states, 1):
+            for edge in state.edges:
+                found.append((f"arc {arc.name} state {number} {edge}", getattr(state, edge)[:-1]))
+    for constraint in cell.constraints:
+        for (edge, rule), setup in constraint.setups.items():
+            found.append((f"{constraint.name} {edge} ({rule})", setup))
+    for where, setup in found:
+        changed = last_edge_pins(setup)
+        if not changed:
+            raise CellError(f"{cell.name} {where}: the set-up {sequence_text(setup)} ends with a step that changes no "
+                            "input, so its recent history would equal the settled one")
+        if not set(changed) & data:
+            raise CellError(f"{cell.name} {where}: the set-up {sequence_text(setup)} ends with an edge of "
+                            f"{', '.join(changed)}, not of a data input ({', '.join(sorted(data))})")

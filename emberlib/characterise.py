@@ -19,12 +19,12 @@ from .header import cell_index, matched_header
 from .index import check_method, group_index, index_path, read_index
 from .kit import find_kit
 from .runner import Deck, RunStats, run
-from .state import (DELAY_TEMPLATE, EDGE_NS, MAX_STEP, TAIL_NS, copy_block, nodeset, output_loads, run_states,
-                    start_checks)
+from .state import (BOTH, DELAY_TEMPLATE, EDGE_NS, MAX_STEP, TAIL_NS, copy_block, nodeset, output_loads,
+                    run_states, start_checks)
 
 DELAY_WINDOW_NS = 4.5
 SHORT_WINDOW_NS = 1.5
-MEASURE_NAMES = re.compile(r"^\.meas tran ([ds][rf]\d+) ", re.MULTILINE)
+MEASURE_NAMES = re.compile(r"^\.meas tran ([ds][rf]\d+[srt]) ", re.MULTILINE)
 CHARGE_WINDOW_NS = 1.0
 
 
@@ -177,15 +177,27 @@ class Unsettled(CharacteriseError):
     pass
 
 
-def delay_deck(context, arc, state_number, slew, loads, states, step=MAX_STEP, window=DELAY_WINDOW_NS):
-    """An arc's delay and slew at one input slew: a copy per output edge and load, each with its one measured
-    edge, followed by `window` (ns). The characteriser gives one load a deck, so every table point is a deck of
-    its own. In a deck shorter than the full window the delay and slew may not come, which asks for the full one."""
+def delay_copies(arc_state, loads, histories):
+    """(copy number, edge, history, load number) of every copy of a delay deck, in deck order."""
+    number = 0
+    for edge in arc_state.edges:
+        for history in histories:
+            for load_number in range(1, len(loads) + 1):
+                number += 1
+                yield number, edge, history, load_number
+
+
+def delay_deck(context, arc, state_number, slew, loads, states, step=MAX_STEP, window=DELAY_WINDOW_NS,
+               histories=BOTH):
+    """An arc's delay and slew at one input slew: a copy per output edge, history and load, each with its one
+    measured edge, followed by `window` (ns). The characteriser gives one load a deck, so every table point is a
+    deck of its own. In a deck shorter than the full window the delay and slew may not come, which asks for the full
+    one."""
     cell, corner, levels = context.cell, context.corner, context.levels
     arc_state = arc.states[state_number]
     output = arc.pin.lower()
     copies, lines, starts, stops = [], [], [], []
-    for edge in arc_state.edges:
+    for number, edge, history, load_number in delay_copies(arc_state, loads, histories):
         sequence = getattr(arc_state, edge)
         setup = sequence[:-1]
         _, events = setup_events(context, setup, sequence[-1], context.ramps(slew), EDGE_NS)
@@ -193,53 +205,65 @@ def delay_deck(context, arc, state_number, slew, loads, states, step=MAX_STEP, w
         input_edge = "rise" if mark.rising else "fall"
         end = mark.end + window
         stops.append(end)
-        for load_number, load in enumerate(loads, 1):
-            number = len(copies) + 1
-            load_pf = load * context.cap_unit / 1e-12
-            copies.append(copy_block(context, number, setup, events, output_loads(context, arc.pin, load_pf),
-                                     states))
-            checks, copy_starts = start_checks(context, number, setup, EDGE_NS)
-            lines += checks
-            starts += copy_starts
-            node = f"{output}_{number}"
-            tag = f"{edge[0]}{load_number}"
-            lines.append(measure.delay_statement(f"d{tag}", f"{mark.pin.lower()}_{number}", node, input_edge, edge,
-                                                 levels, corner.vdd, EDGE_NS * 1e-9))
-            lines.append(measure.slew_statement(f"s{tag}", node, edge, levels, corner.vdd, EDGE_NS * 1e-9))
-            lines.append(measure.level_statement(f"b{tag}", node, end * 1e-9))
+        load_pf = loads[load_number - 1] * context.cap_unit / 1e-12
+        copies.append(copy_block(context, number, setup, events, output_loads(context, arc.pin, load_pf), states,
+                                 history))
+        checks, copy_starts = start_checks(context, number, setup, EDGE_NS)
+        lines += checks
+        starts += copy_starts
+        node = f"{output}_{number}"
+        tag = f"{edge[0]}{load_number}{history.tag}"
+        lines.append(measure.delay_statement(f"d{tag}", f"{mark.pin.lower()}_{number}", node, input_edge, edge,
+                                             levels, corner.vdd, EDGE_NS * 1e-9))
+        lines.append(measure.slew_statement(f"s{tag}", node, edge, levels, corner.vdd, EDGE_NS * 1e-9))
+        lines.append(measure.level_statement(f"b{tag}", node, end * 1e-9))
     title = (f"delay {cell.name} {arc.related} to {arc.pin} ({arc.timing_type}) state {state_number + 1} "
-             f"slew {slew:g} load {' '.join(f'{load:g}' for load in loads)} at {corner.name}")
+             f"slew {slew:g} load {' '.join(f'{load:g}' for load in loads)} "
+             f"{' and '.join(history.label for history in histories)} at {corner.name}")
     text = deckgen.render("delay.sp", corner, context.kit, title, copies=copies,
                           ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name, step=step,
                           stop=f"{max(stops) + TAIL_NS:.6g}n", measures=lines)
     name = (f"{corner.name}/{cell.name}/delay-{arc.name}-{arc.timing_type}-state{state_number + 1}-slew{slew:g}-"
-            f"load{'-'.join(f'{load:g}' for load in loads)}" + ("" if window >= DELAY_WINDOW_NS else f"-window{window:g}"))
+            f"load{'-'.join(f'{load:g}' for load in loads)}-{'-'.join(history.label for history in histories)}"
+            + ("" if window >= DELAY_WINDOW_NS else f"-window{window:g}"))
     may_fail = () if window >= DELAY_WINDOW_NS else tuple(name for name in MEASURE_NAMES.findall(text))
     return Deck(name, text, starts=tuple(starts), may_fail=may_fail)
 
 
-def delay_rows(context, deck, result, loads, arc, state_number=0):
-    """One row per edge of delay and slew, in library time units, after checking the output settled."""
+def delay_rows(context, deck, result, loads, arc, state_number=0, histories=BOTH):
+    """One row per edge of delay and slew, in library time units, after checking the output settled: each entry the
+    larger over the histories, and each history's own row under "<history>:<table>"."""
     rows = {}
     output = arc.pin
-    for edge_number, edge in enumerate(arc.states[state_number].edges):
-        delays, slews = [], []
-        for copy in range(1, len(loads) + 1):
-            tag = f"{edge[0]}{copy}"
-            number = edge_number * len(loads) + copy
-            if result[f"d{tag}"] is None or result[f"s{tag}"] is None:
-                raise Unsettled(f"{deck.name} {edge} at load {copy}: the output did not cross its thresholds "
-                                "before the deck ended")
-            try:
-                measure.check_settled(result[f"p{number}_{output.lower()}"], result[f"b{tag}"], edge == "rise",
-                                      context.corner.vdd, f"{deck.name} {edge} at load {copy}")
-            except measure.MeasureError as error:
-                raise Unsettled(str(error)) from None
-            delays.append(result[f"d{tag}"] / context.time_unit)
-            slews.append(measure.slew_value(result[f"s{tag}"], context.levels) / context.time_unit)
-        rows[f"cell_{edge}"] = delays
-        rows[f"{edge}_transition"] = slews
+    for number, edge, history, load_number in delay_copies(arc.states[state_number], loads, histories):
+        tag = f"{edge[0]}{load_number}{history.tag}"
+        where = f"{deck.name} {edge} {history.label} at load {load_number}"
+        if f"d{tag}" not in result or f"s{tag}" not in result:
+            raise CharacteriseError(f"{where}: the result lacks d{tag} or s{tag}")
+        if result[f"d{tag}"] is None or result[f"s{tag}"] is None:
+            raise Unsettled(f"{where}: the output did not cross its thresholds before the deck ended")
+        try:
+            measure.check_settled(result[f"p{number}_{output.lower()}"], result[f"b{tag}"], edge == "rise",
+                                  context.corner.vdd, where)
+        except measure.MeasureError as error:
+            raise Unsettled(str(error)) from None
+        delay = result[f"d{tag}"] / context.time_unit
+        slew = measure.slew_value(result[f"s{tag}"], context.levels) / context.time_unit
+        rows.setdefault(f"{history.label}:cell_{edge}", []).append(delay)
+        rows.setdefault(f"{history.label}:{edge}_transition", []).append(slew)
+    for edge in arc.states[state_number].edges:
+        for name in (f"cell_{edge}", f"{edge}_transition"):
+            rows[name] = larger_rows([rows[f"{history.label}:{name}"] for history in histories], name)
     return rows
+
+
+def larger_rows(rows, name):
+    """Entry by entry, the larger of the histories' rows of one table."""
+    if not rows or any(row is None for row in rows):
+        raise CharacteriseError(f"{name}: a history's row is missing")
+    if len({len(row) for row in rows}) != 1:
+        raise CharacteriseError(f"{name}: the histories' rows differ in length")
+    return [max(values) for values in zip(*rows)]
 
 
 def capacitance_copies(context, group, ramps, states, vectors=False):
@@ -511,26 +535,31 @@ def placed_bracket(bound):
     return bound.low - lattice, bound.high
 
 
-def refine_cell(context, arcs, constraints, states, checks, committed, workers=None, stats=None):
-    """Refine the index of every timing group of a cell together, a pass at a time.
+def refine_cell(context, arcs, constraints, states, checks, committed, workers=None, stats=None, start=None):
+    """Refine the index of every timing group of a cell together, a pass at a time, from the kit's index or, with
+    `start` ({group name: (index_1, index_2)}), from a committed refined index, every interval of which is checked
+    once more.
 
     Returns the refinements by group name and the simulated results: delay values by (arc, point) and constraint
     results by (constraint, edge, point), and the decks each group spent off the kit's grid.
     """
     delay_checks, constraint_checks = CHECK_SETS[checks]
     refinements, arcs_by, constraints_by, kit_points = {}, {}, {}, {}
+    start = start or {}
     for arc in arcs:
         _, slews, loads = context.grid(arc)
         name = f"arc {arc.name}"
-        refinements[name] = refine.Refinement(name, slews, loads, delay_checks, refine.delay_limit)
+        refinements[name] = refine.Refinement(name, slews, loads, delay_checks, refine.delay_limit,
+                                              start=start.get(arc.name))
         arcs_by[name] = arc
     for constraint in constraints:
         _, index_1, index_2 = constraint_index(context, constraint)
         name = f"constraint {constraint.name}"
-        refinements[name] = refine.Refinement(name, index_1, index_2, constraint_checks, refine.constraint_limit)
+        refinements[name] = refine.Refinement(name, index_1, index_2, constraint_checks, refine.constraint_limit,
+                                              start=start.get(constraint.name))
         constraints_by[name] = constraint
     for name, item in refinements.items():
-        kit_points[name] = set(item.grid_points())
+        kit_points[name] = set(item.kit_points())
     delay_found, constraint_found, spent = {}, {}, {name: 0 for name in refinements}
     passes = [0]
 
@@ -609,6 +638,7 @@ def index_record(item, spent):
     left = item.largest_left()
     record = {"status": "refined" if item.status == "done" else "left out",
               "index_1": item.index[0], "index_2": item.index[1], "added_1": item.added(0), "added_2": item.added(1),
+              "start": "committed" if item.start else "kit",
               "rounds": item.rounds, "check_points": len(set(item.values) - set(item.grid_points())),
               "placed": item.placed(), "decks": spent, "largest_left": None}
     if left is not None:
@@ -632,11 +662,12 @@ def study_record(refinements):
 
 
 def characterise(cell_name, corner_name, only=None, workers=None, tables="build/tables", root=".", kit=None,
-                 stats=None, checks=None, index="liberty", starts="liberty"):
+                 stats=None, checks=None, index="liberty", starts="liberty", from_index=False):
     """Simulate and assemble the tables of one cell and corner, and store them as JSON.
 
-    With `checks` ("production" or "dense") every timing group's index is refined from the kit's; without, the
-    refined index committed under `index` is simulated exactly. Constraint searches start from the values
+    With `checks` ("production" or "dense") every timing group's index is refined, from the kit's or, with
+    `from_index`, from the one committed under `index`, each of whose intervals is checked once more; without
+    `checks`, the refined index committed under `index` is simulated exactly. Constraint searches start from the values
     committed under `starts` where the file holds them. `only` names groups to remake (arc names such as
     "GATE-Q", "capacitance", "leakage"); the rest is taken from the stored tables, which must exist.
     """
@@ -660,8 +691,14 @@ def characterise(cell_name, corner_name, only=None, workers=None, tables="build/
 
     # the committed index, or the kit's to refine from
     grids, records = {}, {"arc": {}, "constraint": {}}
-    if not checks:
-        location = index_path(index, corner_name, cell_name)
+    if from_index and not checks:
+        raise CharacteriseError("--from-index starts a refinement, so it needs --refine")
+    location = index_path(index, corner_name, cell_name)
+    if from_index and not location.exists():
+        print(f"{location} does not exist, so {cell_name} at {corner_name} is refined from the kit's index",
+              file=sys.stderr, flush=True)
+        from_index = False
+    if not checks or from_index:
         found = read_index(location, cell_name, corner_name)
         if found["checks"] not in CHECK_SETS:
             raise CharacteriseError(f"refined index {location} names check set {found['checks']!r}, not one of "
@@ -693,11 +730,13 @@ def characterise(cell_name, corner_name, only=None, workers=None, tables="build/
                                              for trial in search.trials_of(context, constraint)])
     stats = stats if stats is not None else RunStats()
     states = run_states(context, setups, workers=workers, stats=stats)
-    committed = committed_starts(context, starts, None if checks else grids)
+    committed = committed_starts(context, starts, None if checks and not from_index else grids)
 
     if checks:
+        begin = {name: grid[1:] for name, grid in grids.items()} if from_index else None
         refinements, delay_found, constraint_found, spent = refine_cell(context, arcs, constraints, states, checks,
-                                                                        committed, workers=workers, stats=stats)
+                                                                        committed, workers=workers, stats=stats,
+                                                                        start=begin)
         for name, item in refinements.items():
             kind, _, group_name = name.partition(" ")
             records[kind][group_name] = index_record(item, spent[name])

@@ -50,6 +50,8 @@ def write_index(path, cell, corner, checks, groups, command, method=None):
             lines.append(f"added_1 = {_vector(group['added_1'])}")
             if group.get("index_2") is not None:
                 lines.append(f"added_2 = {_vector(group['added_2'])}")
+            if group.get("start"):
+                lines.append(f"start = {_text(group['start'])}")
             lines.append(f"rounds = {int(group['rounds'])}")
             lines.append(f"check_points = {int(group['check_points'])}")
             lines.append(f"placed = {int(group.get('placed', 0))}")

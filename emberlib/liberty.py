@@ -343,9 +343,11 @@ def index_notes(tables):
             added = [f"index_{axis} adds {', '.join(number(value) for value in group[f'added_{axis}'])}"
                      for axis in (1, 2) if group.get(f"added_{axis}")]
             rounds = group["rounds"]
+            start = "from the index committed before, checked once more" if group.get("start") == "committed" \
+                else "from the kit's index"
             text = (f"{name} {label} index: " + ("; ".join(added) if added else "the kit's points alone")
-                    + f" ({rounds} round{'' if rounds == 1 else 's'} of refinement, {group['check_points']} check "
-                    "points")
+                    + f" ({rounds} round{'' if rounds == 1 else 's'} of refinement {start}, {group['check_points']} "
+                    "check points")
             left = group.get("largest_left")
             if left:
                 at = ", ".join(number(value) for value in left["at"] if value is not None)
@@ -355,6 +357,35 @@ def index_notes(tables):
                 text += (f"; {group['placed']} of them placed by two trials within half the bound, without their "
                          "value")
             notes.append(text + ").")
+    return notes
+
+
+def history_notes(tables):
+    """How the two histories enter the tables: delay and slew take the larger, a constraint the smallest lattice
+    point at which both pass, and which history set how many entries of each constraint table."""
+    notes = []
+    if tables.get("arcs"):
+        notes.append("Each delay and slew entry is the larger of two histories: settled (the DC point at the "
+                     "pre-edge inputs) and recent (every node as the set-up transient left it 2 ns after its last "
+                     "edge, given as .ic).")
+    for name, group in sorted(tables.get("constraints", {}).items()):
+        for edge, table in sorted(group["edges"].items()):
+            if "histories" not in table:
+                continue
+            marks = [histories for row in table["histories"] for histories in row]
+            counts = {label: sum(1 for labels in marks if label in labels)
+                      for label in sorted({label for labels in marks for label in labels})}
+            reads = table.get("reads", [2.0])
+            recent = "the recent" if len(reads) == 1 else \
+                "two recent ones (read " + " and ".join(f"{read:g} ns" for read in reads) + " after the last edge)"
+            others = "the other" if len(reads) == 1 else "the others"
+            notes.append(f"{name} {edge}: the settled history and {recent}, searched in the {table['searched']} "
+                         f"history and confirmed in {others} at each entry, the smallest lattice point at which all "
+                         "pass. One lattice step below, "
+                         + (", ".join(f"the {label} history failed at {count}" for label, count in counts.items())
+                            or "no history was seen to fail")
+                         + f" of {len(marks)} entries (where one history failed there, the ones not yet tried were "
+                         "not run).")
     return notes
 
 
@@ -384,7 +415,8 @@ def write_cell_library(path, cell, corner, tables, header, kit, command):
         f"kit {kit.name}, "
         f"sections {corner.mos}, {corner.res}, {corner.cap}, plain cell netlists.",
         f"Header attributes are copied from the kit's shipped {corner.header} Liberty.",
-    ] + left_out_notes(tables) + index_notes(tables) + state_notes(tables) + constraint_notes(tables, cell)
+    ] + left_out_notes(tables) + index_notes(tables) + history_notes(tables) + state_notes(tables) + \
+        constraint_notes(tables, cell)
     text = comment(notes) + header_text(corner, header, templates) + cell_text(cell, tables, kit, header) + "}\n"
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)

@@ -244,6 +244,8 @@ class ConstraintRow:
     second_ps: float
     decks: int
     kind: str = "grid"
+    searched: str = "settled"
+    other: str = "pass"
 
     @property
     def error_ps(self):
@@ -294,6 +296,7 @@ def second_search_entries(context, written, extra=()):
     tables = {}
     for constraint in context.cell.constraints:
         trials = trials_of(context, constraint)
+        others = trials_of(context, constraint, "other")
         for edge in constraint.edges:
             if (constraint.name, edge) not in written:
                 continue
@@ -301,7 +304,8 @@ def second_search_entries(context, written, extra=()):
             template, *_ = context.constraint_grid(constraint, edge)
             tables[(constraint.name, edge)] = Table(constraint, edge, template, list(index_1),
                                                     None if index_2 is None else list(index_2),
-                                                    [trial for trial in trials if trial.edge == edge])
+                                                    [trial for trial in trials if trial.edge == edge],
+                                                    confirm=[trial for trial in others if trial.edge == edge])
     wanted = []
     for key, table in tables.items():
         wanted += [(key, table.point_at(position), "grid") for position in check_positions(table)]
@@ -357,8 +361,14 @@ def check_constraints(cell_name, corner_name, liberty_folder, workers=None, poin
     for entry, kind, value in entries:
         table = f"{entry.table.constraint.name} {entry.table.edge}"
         rows.append(ConstraintRow(cell_name, corner_name, table, entry.position, entry.slews, value * 1e3,
-                                  entry.search.value * 1e3, entry.decks, kind))
+                                  entry.search.value * 1e3, entry.decks, kind, searched=searched_label(entry),
+                                  other="fail, searched on with both" if entry.escalated else "pass"))
     return rows
+
+
+def searched_label(entry):
+    constraint = entry.table.constraint
+    return constraint.searched_history(entry.table.edge)
 
 
 def worst_constraint(rows):
@@ -374,13 +384,17 @@ def constraint_report(rows, command):
              "bilinear interpolation as OpenSTA reads it; a case file may add points. The second search starts from the "
              f"written value plus and minus {CHECK_HALF_PS:g} ps, runs every trial of the table at once (a flop's "
              "hold passes only when its quiet and capture trials both pass) and ends on the smallest passing "
-             f"lattice point, {RESOLUTION_NS * 1e3:g} ps apart. The bound is {CONSTRAINT_PS:g} ps.", "",
-             "| cell | corner | table | entry | slews (ns) | written (ps) | second (ps) | error (ps) | decks | result |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             f"lattice point, {RESOLUTION_NS * 1e3:g} ps apart, in the table's searched history. One trial of the "
+             "other history then runs at that point, and where it fails the search goes on upward with both "
+             f"histories. The bound is {CONSTRAINT_PS:g} ps.", "",
+             "| cell | corner | table | entry | slews (ns) | searched history | other history there | written (ps) | "
+             "second (ps) | error (ps) | decks | result |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         slews = ", ".join(f"{slew:g}" for slew in row.slews if slew is not None)
-        lines.append(f"| {row.cell} | {row.corner} | {row.table} | {row.where} | {slews} | {row.written_ps:.2f} | "
-                     f"{row.second_ps:.2f} | {row.error_ps:+.2f} | {row.decks} | {'pass' if row.passed else 'MISS'} |")
+        lines.append(f"| {row.cell} | {row.corner} | {row.table} | {row.where} | {slews} | {row.searched} | "
+                     f"{row.other} | {row.written_ps:.2f} | {row.second_ps:.2f} | {row.error_ps:+.2f} | {row.decks} | "
+                     f"{'pass' if row.passed else 'MISS'} |")
     lines += ["", f"Worst: {worst.cell} {worst.corner} {worst.table} at {worst.where}, {worst.error_ps:+.2f} ps "
               f"against {CONSTRAINT_PS:g} ps."]
     return "\n".join(lines) + "\n"

@@ -130,6 +130,7 @@ class Refinement:
     kit_2: list
     checks: CheckSet
     limit: object
+    start: tuple = None
     index: list = None
     open: list = None
     values: dict = field(default_factory=dict)
@@ -143,8 +144,13 @@ class Refinement:
     def __post_init__(self):
         self.kit_1 = list(self.kit_1)
         self.kit_2 = None if self.kit_2 is None else list(self.kit_2)
-        self.index = [list(self.kit_1), None if self.kit_2 is None else list(self.kit_2)]
-        self.open = [intervals(self.kit_1), intervals(self.kit_2)]
+        first, second = self.start or (self.kit_1, self.kit_2)
+        if (second is None) != (self.kit_2 is None) or not set(self.kit_1) <= set(first) or \
+                (second is not None and not set(self.kit_2) <= set(second)):
+            raise RefineError(f"{self.name}: the index to start from does not hold the kit's points")
+        # a refinement from a committed index checks every interval of it once more
+        self.index = [sorted(first), None if second is None else sorted(second)]
+        self.open = [intervals(self.index[0]), intervals(self.index[1])]
 
     @property
     def done(self):
@@ -153,6 +159,9 @@ class Refinement:
     def grid_points(self):
         first, second = self.index
         return [(x, y) for x in first for y in (second if second is not None else [None])]
+
+    def kit_points(self):
+        return [(x, y) for x in self.kit_1 for y in (self.kit_2 if self.kit_2 is not None else [None])]
 
     def check_points(self):
         first, second = self.index

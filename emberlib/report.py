@@ -119,7 +119,10 @@ def refinement_report(cells, corners, folder, commit, command):
     summary, gained = refinement_rows(cells, corners, folder)
     lines = ["# Index refinement", "",
              f"Made by `{command}` from the refined index files under `{folder}/` at commit {commit}. Each file names "
-             "the `python -m emberlib characterise --refine` run that wrote it. A check point misses when it lies "
+             "the `python -m emberlib characterise --refine` run that wrote it. A run with `--from-index` started from "
+             "the index committed before it and checked each of its intervals once more, so its rounds, check points "
+             "and decks are those of that run, while the points added are counted from the kit's index. A check "
+             "point misses when it lies "
              "further from the table's bilinear interpolation than half the specification's bound (2.5% or 1 ps "
              "for delay and slew, 2.5 ps for constraints); the largest miss left is taken over every check point "
              "simulated off the final grid, as a share of that half bound. Decks count the simulations of check "

@@ -362,9 +362,12 @@ class Progress:
             print(line, file=self.stream, flush=True)
 
 
-def run(decks, workers=None, cache="build/cache", runs="build/runs", kit=None, stats=None, progress=True):
-    """Measures for every deck, in order; raises RunError naming each failed deck."""
+def run(decks, workers=None, cache=None, runs="build/runs", kit=None, stats=None, progress=True):
+    """Measures for every deck, in order; raises RunError naming each failed deck. The cache is build/cache unless
+    EMBERLIB_CACHE names another folder (one outside the work tree outlives it; the content-hash key keeps a shared
+    cache safe)."""
     kit = kit or find_kit()
+    cache = cache or os.environ.get("EMBERLIB_CACHE") or "build/cache"
     stats = stats if stats is not None else RunStats()
     keys = [cache_key(deck.text, kit, deck.may_fail, deck.vectors) for deck in decks]
     results = [_load(cache, key) for key in keys]

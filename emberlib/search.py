@@ -8,7 +8,7 @@ from . import decks as deckgen
 from . import measure
 from .cells import base_rule, trial_plan
 from .runner import Deck, Progress, run
-from .state import EDGE_NS, MAX_STEP, TAIL_NS, copy_block, output_loads, start_checks
+from .state import EDGE_NS, MAX_STEP, SETTLED, TAIL_NS, History, copy_block, output_loads, start_checks
 
 PUSH_OUT = 0.10
 GLITCH = 0.10
@@ -20,6 +20,8 @@ WINDOW_NS = 2.0
 WIDE_NS = {"setup": (-1.0, 1.0), "hold": (-1.0, 1.0), "pulse": (0.001, 1.0)}
 ONE_NEIGHBOUR_NS = 0.025
 EXTRAPOLATED_NS = 0.010
+# the first bracket above a boundary that the other history failed at
+CONFIRM_NS = 0.004
 PULSE_FLOOR_NS = 0.0005
 
 
@@ -44,6 +46,10 @@ class Walk:
     def offset(self):
         point = self.point()
         return None if point is None else point * LATTICE_NS
+
+    def point_value(self):
+        """The lattice point of the value a finished walk found."""
+        return lattice_point(self.value)
 
 
 class Bisection(Walk):
@@ -84,6 +90,17 @@ class Bisection(Walk):
         search = cls(value, value + 2 * half, history=history)
         search.low = point
         search.phase = "probe"
+        return search
+
+    @classmethod
+    def above(cls, value, history=None):
+        """A search upward from the lattice point `value`, at which the entry is known to fail."""
+        point = lattice_point(value)
+        if point is None:
+            raise SearchError(f"{value:.6g} ns is not a lattice point")
+        search = cls(value, value + CONFIRM_NS, history=list(history or []) + [(point, "fail")])
+        search.tight_known = True
+        search.last["tight"] = (value, "fail")
         return search
 
     @property
@@ -315,19 +332,39 @@ class Trial:
     setup: list
     plan: Plan
     others: tuple = ()
+    history: History = SETTLED
 
     @property
     def name(self):
-        return f"{self.constraint.name}-{self.edge}-{self.rule}"
+        return f"{self.constraint.name}-{self.edge}-{self.rule}" + \
+            ("" if self.history == SETTLED else f"-{self.history.label}")
 
     @property
     def plans(self):
         return (self.plan,) + tuple(self.others)
 
 
-def trials_of(context, constraint):
+def table_histories(constraint, edge):
+    """The histories a table's trials run in, the searched one first: settled and one recent history per read time
+    of the table."""
+    histories = [SETTLED] + [History("recent", read) for read in constraint.recent_reads(edge)]
+    searched = SETTLED if constraint.searched_history(edge) == "settled" else histories[1]
+    return [searched] + [history for history in histories if history != searched]
+
+
+def trials_of(context, constraint, which="searched"):
+    """Every trial of a constraint group, a rule of an edge each, in the history `which`: "searched", "other" (a
+    trial per rule for each history but the searched one) or a History."""
     trials = []
     for edge in constraint.edges:
+        if isinstance(which, History):
+            histories = [which]
+        elif which == "searched":
+            histories = table_histories(constraint, edge)[:1]
+        elif which == "other":
+            histories = table_histories(constraint, edge)[1:]
+        else:
+            raise SearchError(f"history {which!r} is neither searched, other nor a History")
         for rule in constraint.rules(edge):
             plans = []
             for output in constraint.outputs:
@@ -337,7 +374,9 @@ def trials_of(context, constraint):
             if len(causes) != 1:
                 raise SearchError(f"{context.cell.name} {constraint.name} {edge} ({rule}): the watched outputs "
                                   "switch on different edges")
-            trials.append(Trial(constraint, edge, rule, constraint.setups[(edge, rule)], plans[0], tuple(plans[1:])))
+            for history in histories:
+                trials.append(Trial(constraint, edge, rule, constraint.setups[(edge, rule)], plans[0],
+                                    tuple(plans[1:]), history))
     return trials
 
 
@@ -384,7 +423,7 @@ def trial_deck(context, trial, slews, offset, states, label, extra_ns=0.0, refer
         cause = 0
     first = min(event.start for event in events)
     settle = max(event.end for event in events) + WINDOW_NS + extra_ns
-    copies = [copy_block(context, 1, setup, events, output_loads(context), states)]
+    copies = [copy_block(context, 1, setup, events, output_loads(context), states, trial.history)]
     lines, starts = start_checks(context, 1, setup, first)
     may_fail = ()
     for number, plan in enumerate(trial.plans):
@@ -407,7 +446,7 @@ def trial_deck(context, trial, slews, offset, states, label, extra_ns=0.0, refer
     if reference:
         # the reference holds the switching edge alone, so entries with the same slew of that edge share one deck
         label = f"{events[0].pin} ramp {events[0].ramp:.6g} ns"
-    what = "reference" if reference else f"offset {offset * 1e3:.4f} ps"
+    what = ("reference" if reference else f"offset {offset * 1e3:.4f} ps") + f", {trial.history.label}"
     title = f"constraint {cell.name} {trial.name} {label} {what} at {corner.name}"
     text = deckgen.render("constraint.sp", corner, context.kit, title, copies=copies,
                           ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name, step=MAX_STEP,
@@ -494,6 +533,11 @@ def start_bracket(kind, position, done, index_1, index_2):
 class Entry:
     """One point of one table, searched under one or more trials, all of which must pass.
 
+    The trials run in the table's searched history. The `confirm` trials are the same rules in the other history:
+    once the search ends on a lattice point `L`, they run once there, and where one fails the entry searches on
+    upward from `L` with both histories together. A committed value and a band to decide against take the confirm
+    trials along at every point, so that their verdicts are those of both histories at once.
+
     An entry with a `ceiling` waits for that entry and first tries its value: a flop's quiet hold only needs
     searching where its trial fails at the capture value, because the larger of the two is written. An entry with a
     `committed` lattice value first tries to prove it (Proof) and falls back to its ordinary start. `position` is
@@ -507,7 +551,8 @@ class Entry:
     ceiling: object = None
     committed: float = None
     band: tuple = None
-    references: list = None
+    confirm: list = field(default_factory=list)
+    references: dict = None
     search: object = None
     extra: float = 0.0
     decks: int = 0
@@ -515,6 +560,9 @@ class Entry:
     history: list = field(default_factory=list)
     prior: list = None
     staged: dict = field(default_factory=dict)
+    known: dict = field(default_factory=dict)
+    escalated: bool = False
+    other_decks: int = 0
     by_slews: bool = False
 
     @property
@@ -525,11 +573,26 @@ class Entry:
 
     @property
     def rule(self):
-        return "+".join(trial.rule for trial in self.trials)
+        return "+".join(dict.fromkeys(trial.rule for trial in self.trials))
 
     @property
     def kind(self):
         return self.trials[0].constraint.kind
+
+    @property
+    def every_trial(self):
+        return list(self.trials) + list(self.confirm)
+
+    @property
+    def finished(self):
+        """The search has failed, or it has ended and the other history passes at its value."""
+        if self.error is not None:
+            return True
+        if self.search is None or not self.search.done:
+            return False
+        if self.search.phase == "failed" or isinstance(self.search, Decision) or not self.confirm:
+            return True
+        return self.known.get(self.search.point_value(), {}).get("other") == "pass"
 
 
 @dataclass
@@ -541,6 +604,7 @@ class Table:
     index_2: list
     trials: list
     entries: list = field(default_factory=list)
+    confirm: list = field(default_factory=list)
 
     @property
     def name(self):
@@ -563,8 +627,7 @@ class Table:
 
     def values(self, rule):
         return {entry.position: entry.search.value for entry in self.entries
-                if entry.rule == rule and entry.position is not None and entry.search is not None
-                and entry.search.phase == "done"}
+                if entry.rule == rule and entry.position is not None and entry.finished and entry.error is None}
 
 
 def setups_needed(context, trials):
@@ -602,75 +665,55 @@ def verdict_of(verdicts):
 
 
 def drive(context, entries, states, progress=True, **options):
-    """Run every entry's search to its end in rounds, one trial of each active entry a round.
+    """Run every entry's search to its end in rounds, one check of each open entry a round.
 
-    Entries that have a `bracket` start from it; the others start from their neighbours as these finish.
-    Returns the entries; those that could not finish carry their error.
+    A check runs some trials at one lattice point: every trial at once, or one at a time until one fails (one lattice
+    step below a committed value or a band, where one failure decides). Entries that have a `bracket` start from it;
+    the others start from their neighbours as these finish. Returns the entries; those that could not finish carry
+    their error.
     """
     vdd = context.corner.vdd
-    jobs = [(entry, number, trial) for entry in entries for number, trial in enumerate(entry.trials)]
     for entry in entries:
-        entry.references = [None] * len(entry.trials)
-    switching = [(entry, number, trial) for entry, number, trial in jobs if trial.plan.cause is not None]
+        entry.references = {}
+    switching = [(entry, trial) for entry in entries for trial in entry.every_trial if trial.plan.cause is not None]
     decks = [trial_deck(context, trial, entry.slews, 0.0, states, entry.label, reference=True)
-             for entry, _, trial in switching]
+             for entry, trial in switching]
     meter = Progress(len(entries), "constraint entries") if progress else None
     if meter:
         meter.show(0, f"{len(entries)} entries to search")
-    for (entry, number, trial), deck, result in zip(switching, decks,
-                                                    run_unique(decks, progress=progress, **options)):
+    for (entry, trial), deck, result in zip(switching, decks, run_unique(decks, progress=progress, **options)):
         verdicts = [classify(result, plan.reference, vdd, tag=suffix(output)) for output, plan in enumerate(trial.plans)]
         verdict, reason = verdict_of(verdicts)
         if verdict != "pass":
             entry.error = f"{deck.name}: the reference trial does not switch as the logic says ({reason})"
         else:
-            entry.references[number] = [result["dly" + suffix(output)] * 1e9 for output in range(len(trial.plans))]
+            entry.references[trial.name] = [result["dly" + suffix(output)] * 1e9 for output in range(len(trial.plans))]
         entry.decks += 1
     while True:
         for entry in entries:
             start_entry(entry)
-        active = [entry for entry in entries if entry.search and not entry.search.done and entry.error is None]
+        active = [entry for entry in entries if entry.search is not None and not entry.finished]
         if not active:
             break
-        running = {id(entry): trials_to_run(entry) for entry in active}
-        decks = [trial_deck(context, entry.trials[number], entry.slews, entry.search.offset(), states, entry.label,
-                            extra_ns=entry.extra) for entry in active for number in running[id(entry)]]
+        running = {id(entry): check_of(entry) for entry in active}
+        decks = [trial_deck(context, trial, entry.slews, point * LATTICE_NS, states, entry.label, extra_ns=entry.extra)
+                 for entry in active for point, trials in [running[id(entry)]] for trial in trials]
         results = iter(zip(decks, run_unique(decks, progress=progress, **options)))
         for entry in active:
-            verdicts, names = [], []
-            for number in running[id(entry)]:
-                trial = entry.trials[number]
+            point, trials = running[id(entry)]
+            verdicts, names = {}, []
+            for trial in trials:
                 deck, result = next(results)
                 names.append(deck.name)
-                references = entry.references[number] or [None] * len(trial.plans)
-                verdicts.append(verdict_of([classify(result, plan, vdd, references[output], suffix(output))
-                                            for output, plan in enumerate(trial.plans)]))
+                references = entry.references.get(trial.name) or [None] * len(trial.plans)
+                verdicts[trial.name] = verdict_of([classify(result, plan, vdd, references[output], suffix(output))
+                                                   for output, plan in enumerate(trial.plans)])
             entry.decks += len(verdicts)
-            verdict, reason = verdict_of(verdicts)
-            if len(verdicts) < len(entry.trials) and verdict != "unresolved":
-                entry.staged.update(zip(running[id(entry)], (item for item, _ in verdicts)))
-                if verdict == "pass" and len(entry.staged) < len(entry.trials):
-                    continue
-                verdict = "fail" if "fail" in entry.staged.values() else "pass"
-            known = {**dict(zip(running[id(entry)], (item for item, _ in verdicts))), **entry.staged}
-            entry.staged = {}
-            entry.history.append((entry.search.offset(), verdict, reason,
-                                  tuple(known.get(number) for number in range(len(entry.trials)))))
-            if verdict == "unresolved":
-                if entry.extra:
-                    entry.error = (f"{', '.join(names)}: unresolved also with the settle time {WINDOW_NS:g} ns "
-                                   f"later ({reason})")
-                entry.extra = WINDOW_NS
-                continue
-            entry.extra = 0.0
-            entry.search.record(verdict)
-            if entry.search.phase == "disagree":
-                # the committed value no longer holds: search again from the ordinary start
-                entry.prior, entry.search, entry.committed = entry.search.history, None, None
-            elif entry.search.phase == "failed":
-                entry.error = f"{', '.join(names)}: {entry.search.error}"
+            searched = entry.trials[0].history
+            entry.other_decks += sum(1 for trial in trials if trial.history != searched)
+            take_check(entry, point, verdicts, names)
         if meter:
-            finished = sum(1 for entry in entries if entry.error or (entry.search and entry.search.done))
+            finished = sum(1 for entry in entries if entry.finished)
             meter.show(finished, f"{sum(entry.decks for entry in entries)} decks")
     for entry in entries:
         if entry.search is None and entry.error is None:
@@ -678,13 +721,82 @@ def drive(context, entries, states, progress=True, **options):
     return entries
 
 
-def trials_to_run(entry):
-    """The trials an entry runs this round: every one, except one lattice step below a committed value, where they
-    run one at a time, switching rules first, until one fails, because one failure decides the proof."""
-    if not (isinstance(entry.search, Proof) and entry.search.phase == "below") or len(entry.trials) == 1:
-        return list(range(len(entry.trials)))
-    order = sorted(range(len(entry.trials)), key=lambda number: base_rule(entry.trials[number].rule) == "quiet")
-    return [next(number for number in order if number not in entry.staged)]
+def staged_order(entry):
+    """Trials one step below a committed value or a band, in the order they run until one fails: the searched
+    history's switching rules, its quiet ones, then the other history's."""
+    searched = sorted(entry.trials, key=lambda trial: base_rule(trial.rule) == "quiet")
+    return searched + list(entry.confirm)
+
+
+def check_of(entry):
+    """The lattice point and the trials an entry runs this round."""
+    search = entry.search
+    if search.done:
+        return search.point_value(), list(entry.confirm)
+    point = search.point()
+    if isinstance(search, Proof) and search.phase == "at" or isinstance(search, Decision) and search.phase == "top":
+        return point, entry.every_trial
+    if isinstance(search, (Proof, Decision)):
+        waiting = [trial for trial in staged_order(entry) if trial.name not in entry.staged]
+        return point, waiting[:1]
+    return point, list(entry.trials)
+
+
+def take_check(entry, point, verdicts, names):
+    """Judge a round's verdicts {trial name: (verdict, reason)} of an entry at a lattice point."""
+    if any(verdict == "unresolved" for verdict, _ in verdicts.values()):
+        reason = "; ".join(reason for verdict, reason in verdicts.values() if verdict == "unresolved")
+        if entry.extra:
+            entry.error = (f"{', '.join(names)}: unresolved also with the settle time {WINDOW_NS:g} ns later "
+                           f"({reason})")
+        entry.extra = WINDOW_NS
+        return
+    entry.extra = 0.0
+    search = entry.search
+    staged = isinstance(search, (Proof, Decision)) and search.phase in ("below", "under") and not search.done
+    if staged:
+        entry.staged.update(verdicts)
+        if all(verdict == "pass" for verdict, _ in verdicts.values()) and len(entry.staged) < len(entry.every_trial):
+            return
+        verdicts, entry.staged = dict(entry.staged), {}
+    searched = {trial.name for trial in entry.trials}
+    known = entry.known.setdefault(point, {})
+    for part, names_of in (("searched", searched), ("other", {trial.name for trial in entry.confirm})):
+        found = [verdict for name, (verdict, _) in verdicts.items() if name in names_of]
+        if "fail" in found:
+            known[part] = "fail"
+        elif found and len(found) == len(names_of):
+            known[part] = "pass"
+    verdict = "fail" if any(verdict == "fail" for verdict, _ in verdicts.values()) else "pass"
+    reason = "; ".join(reason for _, reason in verdicts.values())
+    entry.history.append((point * LATTICE_NS, verdict, reason, {name: item for name, (item, _) in verdicts.items()}))
+
+    if search.done:
+        # the other history's one trial at the boundary
+        if known.get("other") == "fail":
+            escalate(entry)
+        return
+    search.record(verdict)
+    if search.phase == "disagree":
+        # the committed value no longer holds: search again from the ordinary start, with what is known of the
+        # searched history alone
+        entry.prior = [(at, parts["searched"]) for at, parts in entry.known.items() if parts.get("searched")]
+        entry.search, entry.committed = None, None
+    elif search.phase == "failed":
+        entry.error = f"{', '.join(names)}: {search.error}"
+    elif search.done and not isinstance(search, Decision) and entry.confirm:
+        if entry.known.get(search.point_value(), {}).get("other") == "fail":
+            escalate(entry)
+
+
+def escalate(entry):
+    """The other history fails at the searched boundary: search on upward with both histories together."""
+    value = entry.search.value
+    fails = [(point, verdict) for point, verdict in entry.search.history if verdict == "fail"]
+    entry.trials = entry.every_trial
+    entry.confirm = []
+    entry.escalated = True
+    entry.search = Bisection.above(value, history=fails)
 
 
 def start_entry(entry):
@@ -700,7 +812,7 @@ def start_entry(entry):
     if entry.ceiling is not None:
         if entry.ceiling.error:
             entry.error = f"{entry.rule} {entry.label}: the {entry.ceiling.rule} entry it waits for failed"
-        elif entry.ceiling.search and entry.ceiling.search.phase == "done":
+        elif entry.ceiling.finished:
             entry.search = Bisection.probe(entry.ceiling.search.value, EXTRAPOLATED_NS, history=entry.prior)
         return
     bracket = entry.bracket
@@ -726,8 +838,11 @@ def point_entries(table, point, bracket=None, committed=None, combined=False, ba
     if committed is not None and lattice_point(committed) is None:
         committed = None
     if committed is not None or band is not None or combined:
-        return [Entry(table, list(table.trials), position, point, bracket=bracket, committed=committed, band=band)]
-    added = {trial.rule: Entry(table, [trial], position, point, bracket=bracket) for trial in table.trials}
+        return [Entry(table, list(table.trials), position, point, bracket=bracket, committed=committed, band=band,
+                      confirm=list(table.confirm))]
+    added = {trial.rule: Entry(table, [trial], position, point, bracket=bracket,
+                               confirm=[other for other in table.confirm if other.rule == trial.rule])
+             for trial in table.trials}
     for rule in added:
         capture = rule.replace("quiet", "capture")
         if base_rule(rule) == "quiet" and capture in added and position != (0, 0):
@@ -736,23 +851,27 @@ def point_entries(table, point, bracket=None, committed=None, combined=False, ba
 
 
 def build_tables(context, constraints, grids=None, points=None, brackets=None, committed=None, combined=False,
-                 bands=None):
+                 bands=None, history=None):
     """A Table per constraint and edge, with the entries of every point asked for.
 
     `grids` maps a constraint name to its (index_1, index_2), the kit's grid by default; `points` maps it to the
     points to search, every grid point by default. `brackets`, `committed` and `bands` map (name, edge, point) to a
     start bracket (ns), a committed value (ns) or a band (ns) to decide the value against. A table with any
-    committed value takes every rule at once at every point, so that its entries start from each other.
+    committed value takes every rule at once at every point, so that its entries start from each other. The trials
+    run in each table's searched history and are confirmed in the other; a `history` (a History) runs them in that
+    one alone, as the history study does.
     """
     tables = []
     for constraint in constraints:
-        trials = trials_of(context, constraint)
+        trials = trials_of(context, constraint, history or "searched")
+        others = [] if history is not None else trials_of(context, constraint, "other")
         for edge in constraint.edges:
             template, index_1, index_2 = context.constraint_grid(constraint, edge)
             if grids and constraint.name in grids:
                 index_1, index_2 = grids[constraint.name]
             table = Table(constraint, edge, template, list(index_1), None if index_2 is None else list(index_2),
-                          [trial for trial in trials if trial.edge == edge])
+                          [trial for trial in trials if trial.edge == edge],
+                          confirm=[trial for trial in others if trial.edge == edge])
             wanted = points[constraint.name] if points is not None else [table.point_at(position)
                                                                           for position in table.positions]
             held = {point: (committed or {}).get((constraint.name, edge, point)) for point in wanted}
@@ -772,11 +891,12 @@ def build_tables(context, constraints, grids=None, points=None, brackets=None, c
 
 
 def entry_setters(entry, value):
-    """The rules of an entry whose trials failed one lattice step below `value`."""
+    """The trials of an entry that failed one lattice step below `value`."""
     below = lattice_point(value) - 1
+    trials = {trial.name: trial for trial in entry.every_trial}
     for offset, verdict, _, verdicts in reversed(entry.history):
-        if verdict != "unresolved" and lattice_point(offset) == below:
-            return [trial.rule for trial, result in zip(entry.trials, verdicts) if result == "fail"]
+        if lattice_point(offset) == below:
+            return [trials[name] for name, result in verdicts.items() if result == "fail"]
     return []
 
 
@@ -794,16 +914,20 @@ def point_results(table):
                               "rules": {trial.rule: None for trial in entry.trials}}
             continue
         value = max(entry.search.value for entry in entries)
-        setters, rules = set(), {}
+        setters, histories, rules = set(), set(), {}
         for entry in entries:
             if entry.search.value == value and not entry.search.probed:
-                setters.update(entry_setters(entry, value))
+                found = entry_setters(entry, value)
+                setters.update(trial.rule for trial in found)
+                histories.update(trial.history.label for trial in found)
+            alone = len({trial.rule for trial in entry.trials}) == 1 and not entry.search.probed
             for trial in entry.trials:
-                alone = len(entry.trials) == 1 and not entry.search.probed
                 rules[trial.rule] = entry.search.value if alone else None
         order = [trial.rule for trial in table.trials]
         results[point] = {"value": value, "setters": sorted(setters, key=order.index),
-                          "decks": sum(entry.decks for entry in entries), "rules": rules}
+                          "histories": sorted(histories), "escalated": any(entry.escalated for entry in entries),
+                          "decks": sum(entry.decks for entry in entries),
+                          "other_decks": sum(entry.other_decks for entry in entries), "rules": rules}
     return results
 
 
@@ -835,7 +959,11 @@ def grid_group(context, constraint, index_1, index_2, found):
         group["edges"][edge] = {
             "values": [[result["value"] * unit for result in row] for row in grid],
             "setters": [[result["setters"] for result in row] for row in grid],
+            "histories": [[result.get("histories", []) for result in row] for row in grid],
+            "searched": constraint.searched_history(edge),
+            "reads": constraint.recent_reads(edge),
             "decks": [[result["decks"] for result in row] for row in grid],
+            "other_decks": [[result.get("other_decks", 0) for result in row] for row in grid],
             "rules": {rule: [[None if result["rules"].get(rule) is None else result["rules"][rule] * unit
                               for result in row] for row in grid] for rule in rules},
         }

@@ -1,8 +1,11 @@
-"""The state before the edge: set-up transients, nodesets, cell copies and the start check."""
+"""The state before the edge: set-up transients, the two histories, cell copies and the start check."""
 
+from dataclasses import dataclass
+
+from . import EmberError
 from . import decks as deckgen
 from . import measure
-from .cells import levels_after, outputs_after, sequence_text
+from .cells import last_edge_pins, levels_after, outputs_after, sequence_text
 from .kit import internal_nodes
 from .runner import Deck, Start, run
 
@@ -12,6 +15,55 @@ START_MARGIN = 0.1
 TAIL_NS = 0.1
 MAX_STEP = "1.9p"
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
+# times after the set-up's last edge at which the state deck reads every node
+RECENT_NS = 2.0
+SHORT_NS = 0.2
+READS_NS = (RECENT_NS, SHORT_NS)
+
+
+class StateError(EmberError):
+    pass
+
+
+@dataclass(frozen=True)
+class History:
+    """How a measuring copy starts. Settled: the DC point at the pre-edge inputs, the stored state picked by
+    nodesets. Recent: every node as the set-up transient left it `read_ns` after its last edge, given as .ic, so
+    that a floating node keeps the charge the last edge coupled onto it."""
+    name: str
+    read_ns: float = None
+
+    def __post_init__(self):
+        if self.name not in ("settled", "recent"):
+            raise StateError(f"history {self.name!r} is neither settled nor recent")
+        if (self.name == "recent") != (self.read_ns is not None):
+            raise StateError(f"a recent history needs its read time, and only a recent one has one ({self})")
+        if self.read_ns is not None and self.read_ns not in READS_NS:
+            raise StateError(f"the state decks read at {', '.join(f'{read:g}' for read in READS_NS)} ns after "
+                             f"the last edge, not at {self.read_ns:g} ns")
+
+    @property
+    def label(self):
+        if self.name == "settled":
+            return "settled"
+        return "recent" if self.read_ns == RECENT_NS else f"recent{self.read_ns:g}ns"
+
+    @property
+    def tag(self):
+        """One letter for measure names: s, r, or t for the short recent read."""
+        if self.name == "settled":
+            return "s"
+        return "r" if self.read_ns == RECENT_NS else "t"
+
+
+SETTLED = History("settled")
+RECENT = History("recent", RECENT_NS)
+SHORT = History("recent", SHORT_NS)
+BOTH = (SETTLED, RECENT)
+
+
+def history_named(name, read_ns=RECENT_NS):
+    return SETTLED if name == "settled" else History("recent", read_ns)
 
 
 def output_loads(context, measured=None, load=None):
@@ -40,21 +92,36 @@ def start_checks(context, number, setup, at_ns, vectors=False):
     return lines, starts
 
 
-def copy_block(context, number, setup, events, loads, states):
+def copy_block(context, number, setup, events, loads, states, history=SETTLED):
+    """One cell copy of a measuring deck: its sources from the pre-edge levels of `setup`, its loads, and its start
+    in `history`."""
     before = levels_after(setup, context.cell.inputs)
     points = deckgen.event_points(before, events, context.corner.vdd)
-    return {"number": number, "stimulus": deckgen.sources(points), "loads": loads,
-            "nodeset": nodeset(context, states[sequence_text(setup)], number)}
+    key = sequence_text(setup)
+    if key not in states:
+        raise StateError(f"{context.cell.name}: no state deck result for the set-up {key}")
+    block = {"number": number, "stimulus": deckgen.sources(points), "loads": loads, "nodeset": [], "ic": []}
+    if history.name == "settled":
+        block["nodeset"] = nodeset(context, states[key], number)
+    else:
+        if not last_edge_pins(setup):
+            raise StateError(f"{context.cell.name}: the set-up {key} ends with no edge, so its recent history is "
+                             "the settled one")
+        block["ic"] = nodeset(context, states[key], number, history.read_ns)
+    return block
 
 
 def state_deck(context, setup, step=MAX_STEP):
-    """A transient that drives one copy through a set-up sequence, and reads every node at the end."""
+    """A transient that drives one copy through a set-up sequence, and reads every node 2 ns and 0.2 ns after the
+    set-up's last step began (the end of the deck is the later read)."""
     cell, corner = context.cell, context.corner
     fast = context.fast_ramps()
     points, _, stop = deckgen.stimulus([setup], cell.inputs, corner.vdd, fast, fast, SETTLE_NS, 0.0)
-    stop += SETTLE_NS
-    lines = [measure.level_statement(node_measure(node), node, stop * 1e-9) for node in state_nodes(context)]
-    copies = [{"number": 1, "stimulus": deckgen.sources(points), "loads": [], "nodeset": []}]
+    last = stop - SETTLE_NS
+    stop = last + RECENT_NS
+    lines = [measure.level_statement(node_measure(node, read), node, (last + read) * 1e-9)
+             for read in READS_NS for node in state_nodes(context)]
+    copies = [{"number": 1, "stimulus": deckgen.sources(points), "loads": [], "nodeset": [], "ic": []}]
     text = deckgen.render("state.sp", corner, context.kit, f"state {cell.name} after {sequence_text(setup)} "
                           f"at {corner.name}", copies=copies, ports=deckgen.ports(cell, shared_inputs=False),
                           cell=cell.name, step=step, stop=f"{stop + TAIL_NS:.6g}n", measures=lines)
@@ -66,14 +133,21 @@ def state_nodes(context, number=1):
     return outputs + [f"x{number}.{node}" for node in internal_nodes(context.kit, context.cell.name)]
 
 
-def node_measure(node):
-    return "n_" + node.replace(".", "_")
+def node_measure(node, read_ns=RECENT_NS):
+    """The measure of a node's voltage in a state deck: n_ at the end, 2 ns after the last edge, and n02_ at 0.2 ns."""
+    prefix = "n_" if read_ns == RECENT_NS else f"n{read_ns:g}".replace(".", "") + "_"
+    return prefix + node.replace(".", "_")
 
 
-def nodeset(context, state, number):
-    """Node voltages of a state deck's copy, renamed for copy `number` of another deck."""
-    return [(target, f"{state[node_measure(source)]:.6g}")
-            for source, target in zip(state_nodes(context), state_nodes(context, number))]
+def nodeset(context, state, number, read_ns=RECENT_NS):
+    """Node voltages of a state deck's copy at one of its reads, renamed for copy `number` of another deck."""
+    values = []
+    for source, target in zip(state_nodes(context), state_nodes(context, number)):
+        name = node_measure(source, read_ns)
+        if name not in state:
+            raise StateError(f"{context.cell.name}: the state deck result has no {name}")
+        values.append((target, f"{state[name]:.6g}"))
+    return values
 
 
 def run_states(context, setups, **options):

@@ -81,6 +81,26 @@ def spice_deck(name, body, measures=(), may_fail=()):
     return runner.Deck(name, "\n".join(lines), may_fail=tuple(may_fail))
 
 
+class AnyState(dict):
+    """A state deck result that holds every node measure asked for, at 0 V unless set."""
+
+    def __contains__(self, name):
+        return True
+
+    def __missing__(self, name):
+        return 0.0
+
+
+class AnyStates(dict):
+    """State deck results of every set-up, for decks that are rendered but never run."""
+
+    def __contains__(self, key):
+        return True
+
+    def __missing__(self, key):
+        return AnyState()
+
+
 def run_decks(decks, kit, folder, stats=None, runs="runs"):
     folder = Path(folder)
     return runner.run(decks, workers=WORKERS, cache=folder / "cache", runs=folder / runs, kit=kit, stats=stats,

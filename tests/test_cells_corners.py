@@ -3,7 +3,7 @@ import tomllib
 
 import pytest
 
-from emberlib.cells import CellError, load_cells
+from emberlib.cells import CellError, last_edge_pins, load_cells
 from emberlib.corners import CornerError, load_corners
 from emberlib.kit import KitError, find_kit
 from emberlib.liberty import STATETABLES
@@ -72,14 +72,17 @@ def test_new_cells_match_shipped_logic(kit):
 @pytest.mark.parametrize("old, new, message", [
     ('"D=1*"', '"D=2*"', r"step word 'D=2\*' is not PIN=0 or PIN=1"),
     ('"D=1*"', '"E=1*"', "E is not an input"),
-    ('rise = ["GATE=1 D=0", "D=1*"]', 'rise = ["GATE=1* D=0", "D=1*"]', "exactly one edge, in the last step"),
-    ('rise = ["GATE=1 D=0", "D=1*"]', 'rise = ["GATE=1 D=0", "GATE=0*"]', "the measured edge is on GATE, not D"),
+    ('rise = ["GATE=1 D=1", "D=0", "D=1*"]', 'rise = ["GATE=1* D=1", "D=0", "D=1*"]',
+     "exactly one edge, in the last step"),
+    ('rise = ["GATE=1 D=1", "D=0", "D=1*"]', 'rise = ["GATE=1 D=1", "D=0", "GATE=0*"]',
+     "the measured edge is on GATE, not D"),
     ('{ name = "GATE high", setup = ["GATE=1 D=0"] }', '{ name = "GATE high", setup = ["GATE=1 D=1"] }',
      "the set-up must leave D low"),
     ('when = "D&GATE&Q"\nsetup = ["GATE=1 D=1"]', 'when = "D&GATE&Q"\nsetup = ["GATE=1 D=1*"]',
      "a set-up sequence has no measured edge"),
     ('footprint = "dlhq"', 'footprint = "dlhq', "does not parse"),
-    ('rise = ["GATE=1 D=0", "GATE=0", "D=1", "GATE=1*"]', 'rise = ["GATE=1 D=1", "GATE=0", "D=1", "GATE=1*"]',
+    ('rise = ["GATE=1 D=0", "GATE=0", "D=1", "GATE=1*"]',
+     'rise = ["GATE=1 D=1", "GATE=0", "D=0", "D=1", "GATE=1*"]',
      "arc GATE-Q state 1 rise: Q goes from 1 to 1, not a rise"),
     ('rise = ["GATE=1 D=0", "GATE=0", "D=1", "GATE=1*"]', 'rise = ["GATE=0 D=0", "D=1", "GATE=1*"]',
      r"after GATE=0 D=0, D=1 the level of Q is not known"),
@@ -91,6 +94,46 @@ def test_garbled_cells(kit, tmp_path, old, new, message):
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(CellError, match=message):
         load_cells(kit, path, [CELL])
+
+
+# the last step of a set-up must move a data input, or the recent start is the settled one
+
+@pytest.mark.parametrize("name, old, new, message", [
+    (CELL, 'rise = ["GATE=1 D=0", "GATE=0", "D=1", "GATE=1*"]', 'rise = ["GATE=1 D=1", "GATE=0", "D=1", "GATE=1*"]',
+     r"arc GATE-Q state 1 rise: the set-up GATE=1 D=1, GATE=0, D=1 ends with a step that changes no input"),
+    (CELL, 'rise = ["GATE=1 D=1", "D=0"]', 'rise = ["GATE=1 D=0"]',
+     r"D-setup_falling rise \(switch\): the set-up GATE=1 D=0 ends with a step that changes no input"),
+    (CELL, 'rise = ["GATE=1 D=1", "D=0"]', 'rise = ["GATE=1 D=1", "D=0", "D=0"]',
+     r"D-setup_falling rise \(switch\): the set-up GATE=1 D=1, D=0, D=0 ends with a step that changes no input"),
+    (CELL, 'rise = ["GATE=1 D=1", "D=0", "D=1*"]', 'rise = ["GATE=0 D=0", "GATE=1", "D=1*"]',
+     r"arc D-Q state 1 rise: the set-up GATE=0 D=0, GATE=1 ends with an edge of GATE, not of a data input \(D\)"),
+    # D named in the last step but left where it was
+    (CELL, 'rise = ["GATE=1 D=1", "D=0", "D=1*"]', 'rise = ["GATE=0 D=0", "GATE=1 D=0", "D=1*"]',
+     r"the set-up GATE=0 D=0, GATE=1 D=0 ends with an edge of GATE, not of a data input \(D\)"),
+    ("sg13g2_dfrbp_2", 'rise = ["RESET_B=1 D=0", "CLK=1", "CLK=0", "D=1", "D=0"]',
+     'rise = ["RESET_B=1 D=0", "CLK=1", "CLK=0"]',
+     r"D-setup_rising rise \(switch\): the set-up RESET_B=1 D=0, CLK=1, CLK=0 ends with an edge of CLK, not of a "
+     r"data input \(D\)"),
+    ("sg13g2_lgcp_1", 'rise = ["CLK=0 GATE=1", "GATE=0"]', 'rise = ["CLK=0 GATE=0", "CLK=1", "CLK=0"]',
+     r"GATE-setup_rising rise \(switch\): the set-up CLK=0 GATE=0, CLK=1, CLK=0 ends with an edge of CLK, not of a "
+     r"data input \(GATE\)"),
+])
+def test_setup_that_does_not_end_on_a_data_edge_fails(kit, tmp_path, name, old, new, message):
+    text = CELLS.read_text()
+    assert old in text, old
+    path = tmp_path / "cells.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(CellError, match=message):
+        load_cells(kit, path, [name])
+
+
+def test_last_step_that_moves_the_data_with_the_gate_passes(kit, tmp_path):
+    old = 'rise = ["GATE=1 D=1", "D=0", "D=1*"]'
+    path = tmp_path / "cells.toml"
+    path.write_text(CELLS.read_text().replace(old, 'rise = ["GATE=0 D=1", "GATE=1 D=0", "D=1*"]', 1))
+    cell = load_cells(kit, path, [CELL])[CELL]
+    arc = next(arc for arc in cell.arcs if arc.name == "D-Q")
+    assert last_edge_pins(arc.states[0].rise[:-1]) == ["GATE", "D"]
 
 
 def test_missing_cells_file(kit, tmp_path):

@@ -180,10 +180,9 @@ def test_setup_ramp_must_fit_the_step():
 
 
 def test_unsettled_short_deck_is_run_again_with_the_full_window(monkeypatch):
-    from collections import defaultdict
     from emberlib import characterise
     from emberlib.kit import find_kit
-    from conftest import ROOT
+    from conftest import ROOT, AnyStates
     context = characterise.Context("sg13g2_dlhq_1", "slow_1p08V_150C", kit=find_kit(), root=ROOT)
     arc = next(arc for arc in context.cell.arcs if arc.name == "GATE-Q")
     windows = []
@@ -194,16 +193,17 @@ def test_unsettled_short_deck_is_run_again_with_the_full_window(monkeypatch):
         for deck in decks:
             late = "load0.3" in deck.name and deck.name.endswith("window1.5")
             result = {name.lower(): 0.0 for name in deck.measures}
-            for edge, number in (("r", 1), ("f", 2)):
-                result[f"p{number}_q"] = 0.0 if edge == "r" else 1.08
-                result[f"b{edge}1"] = 1.08 if edge == "r" else 0.0
-                result[f"d{edge}1"] = None if late else 0.3e-9
-                result[f"s{edge}1"] = None if late else 0.05e-9
+            for number, edge, history, load in characterise.delay_copies(arc.states[0], [None], characterise.BOTH):
+                tag = f"{edge[0]}{load}{history.tag}"
+                result[f"p{number}_q"] = 0.0 if edge == "rise" else 1.08
+                result[f"b{tag}"] = 1.08 if edge == "rise" else 0.0
+                result[f"d{tag}"] = None if late else 0.3e-9
+                result[f"s{tag}"] = None if late else 0.05e-9
             results.append(result)
         return results
 
     monkeypatch.setattr(characterise, "run", fake_run)
-    states = defaultdict(lambda: defaultdict(float))
+    states = AnyStates()
     found = characterise.delay_points(context, [(arc, (0.0186, 0.001)), (arc, (0.0186, 0.3))], states)
     assert windows == [[True, True], [False]]
     assert found[("GATE-Q", (0.0186, 0.3))][0]["cell_rise"] == pytest.approx(0.3)
@@ -225,3 +225,83 @@ def test_plain_point_takes_the_slowest_delay_and_the_largest_transition_in_both_
     for states in ([slow, fast], [fast, slow]):
         values = point_tables(states)
         assert values["plain/cell_rise"] == 0.48 and values["plain/rise_transition"] == 0.058
+
+
+# the larger of the two histories
+
+def test_larger_rows_in_both_orders():
+    from emberlib.characterise import larger_rows
+    settled, recent = [0.31, 0.20, 0.45], [0.30, 0.22, 0.45]
+    assert larger_rows([settled, recent], "cell_rise") == [0.31, 0.22, 0.45]
+    assert larger_rows([recent, settled], "cell_rise") == [0.31, 0.22, 0.45]
+
+
+def test_larger_rows_of_a_missing_or_short_history_fail():
+    from emberlib.characterise import larger_rows
+    with pytest.raises(CharacteriseError, match="cell_fall: a history's row is missing"):
+        larger_rows([[0.3], None], "cell_fall")
+    with pytest.raises(CharacteriseError, match="cell_fall: a history's row is missing"):
+        larger_rows([], "cell_fall")
+    with pytest.raises(CharacteriseError, match="fall_transition: the histories' rows differ in length"):
+        larger_rows([[0.3, 0.4], [0.3]], "fall_transition")
+
+
+@pytest.fixture(scope="module")
+def dlhq():
+    from emberlib.characterise import Context
+    from emberlib.kit import find_kit
+    from conftest import ROOT
+    return Context("sg13g2_dlhq_1", "slow_1p08V_125C", kit=find_kit(), root=ROOT)
+
+
+def gate_deck(context):
+    """The GATE to Q arc and its delay deck at one point, rendered and never run."""
+    from emberlib.characterise import delay_deck
+    from conftest import AnyStates
+    arc = next(arc for arc in context.cell.arcs if arc.name == "GATE-Q")
+    _, slews, loads = context.grid(arc)
+    return arc, delay_deck(context, arc, 0, slews[0], loads[:1], AnyStates())
+
+
+def delay_result(context, arc, values):
+    """A delay deck's result for one load, from {(edge, history label): (delay s, measured slew s)}."""
+    from emberlib.characterise import BOTH, delay_copies
+    vdd = context.corner.vdd
+    result = {}
+    for number, edge, history, load in delay_copies(arc.states[0], [None], BOTH):
+        tag = f"{edge[0]}{load}{history.tag}"
+        result[f"p{number}_q"] = 0.0 if edge == "rise" else vdd
+        result[f"b{tag}"] = vdd if edge == "rise" else 0.0
+        result[f"d{tag}"], result[f"s{tag}"] = values[(edge, history.label)]
+    return result
+
+
+# delay and slew each larger in one history, then the other way round
+@pytest.mark.parametrize("slower, wider", [("settled", "recent"), ("recent", "settled")])
+def test_delay_rows_take_the_larger_history_for_delay_and_slew(dlhq, slower, wider):
+    from emberlib.characterise import delay_rows
+    arc, deck = gate_deck(dlhq)
+    values = {}
+    for edge in ("rise", "fall"):
+        for history in ("settled", "recent"):
+            delay = 0.310e-9 if history == slower else 0.290e-9
+            slew = 0.060e-9 if history == wider else 0.050e-9
+            values[(edge, history)] = (delay, slew)
+    rows = delay_rows(dlhq, deck, delay_result(dlhq, arc, values), [None], arc)
+    unit = dlhq.time_unit
+    for edge in ("rise", "fall"):
+        assert rows[f"cell_{edge}"] == pytest.approx([0.310e-9 / unit])
+        assert rows[f"{slower}:cell_{edge}"] == pytest.approx([0.310e-9 / unit])
+        assert rows[f"{wider}:cell_{edge}"] == pytest.approx([0.290e-9 / unit])
+        assert rows[f"{edge}_transition"] == pytest.approx([0.060e-9 / dlhq.levels.derate / unit])
+        assert rows[f"{slower}:{edge}_transition"] == pytest.approx([0.050e-9 / dlhq.levels.derate / unit])
+
+
+def test_delay_result_without_a_history_fails(dlhq):
+    from emberlib.characterise import delay_rows
+    arc, deck = gate_deck(dlhq)
+    values = {(edge, history): (0.3e-9, 0.05e-9) for edge in ("rise", "fall") for history in ("settled", "recent")}
+    result = delay_result(dlhq, arc, values)
+    del result["dr1r"]
+    with pytest.raises(CharacteriseError, match="settled-recent rise recent at load 1: the result lacks dr1r or sr1r"):
+        delay_rows(dlhq, deck, result, [None], arc)

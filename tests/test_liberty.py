@@ -328,11 +328,20 @@ def test_index_notes_list_the_added_points(kit, header, tmp_path):
                                                         "rounds": 0, "check_points": 24, "placed": 24}}}
     _, text, _ = write(kit, header, tmp_path, "slow_1p08V_125C", data)
     comment = top_comment(text)
-    assert "GATE-Q delay index: index_1 adds 0.0966; index_2 adds 0.0085187 (1 round of refinement, 26 check " \
-           "points; largest miss left -0.79 ps, 0.77 of half the bound, in 1/rise_transition at 2.5074, 0.003839)." \
-           in comment
-    assert "D-setup_falling constraint index: the kit's points alone (0 rounds of refinement, 24 check points; 24 " \
-           "of them placed by two trials within half the bound, without their value)." in comment
+    assert "GATE-Q delay index: index_1 adds 0.0966; index_2 adds 0.0085187 (1 round of refinement from the kit's " \
+           "index, 26 check points; largest miss left -0.79 ps, 0.77 of half the bound, in 1/rise_transition at " \
+           "2.5074, 0.003839)." in comment
+    assert "D-setup_falling constraint index: the kit's points alone (0 rounds of refinement from the kit's index, " \
+           "24 check points; 24 of them placed by two trials within half the bound, without their value)." in comment
+
+
+def test_index_note_of_a_run_from_the_committed_index(kit, header, tmp_path):
+    data = tables()
+    data["index"] = {"arc": {"GATE-Q": {"status": "refined", "added_1": [], "added_2": [0.0085187], "rounds": 0,
+                                        "start": "committed", "check_points": 26}}, "constraint": {}}
+    _, text, _ = write(kit, header, tmp_path, "slow_1p08V_125C", data)
+    assert "GATE-Q delay index: index_2 adds 0.0085187 (0 rounds of refinement from the index committed before, " \
+           "checked once more, 26 check points)." in top_comment(text)
 
 
 def test_left_out_group_is_named_and_not_written(kit, header, tmp_path):

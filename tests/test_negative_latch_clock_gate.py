@@ -109,21 +109,23 @@ def test_clock_gate_trial_plans(cells):
 
 def test_disable_setup_as_a_switching_trial_fails(kit, tmp_path):
     with pytest.raises(CellError, match="GCLK goes from 0 to 0, but a switch trial must switch"):
-        garbled(kit, tmp_path, GATE, 'fall_quiet = ["CLK=0 GATE=1"]', 'fall = ["CLK=0 GATE=1"]')
+        garbled(kit, tmp_path, GATE, 'fall_quiet = ["CLK=0 GATE=0", "GATE=1"]', 'fall = ["CLK=0 GATE=0", "GATE=1"]')
 
 
 def test_follow_rule_needs_a_pulse_the_output_follows(kit, tmp_path):
     with pytest.raises(CellError, match="a follow trial must switch on the pulse's first edge and back"):
-        garbled(kit, tmp_path, GATE, 'rise_follow = ["CLK=0 GATE=1"]', 'rise_follow = ["CLK=0 GATE=0"]')
+        garbled(kit, tmp_path, GATE, 'rise_follow = ["CLK=0 GATE=0", "GATE=1"]',
+                'rise_follow = ["CLK=0 GATE=1", "GATE=0"]')
     with pytest.raises(CellError, match="rise_follow is a pulse rule"):
-        garbled(kit, tmp_path, GATE, 'rise = ["CLK=0 GATE=0"]\nfall_quiet', 'rise_follow = ["CLK=0 GATE=0"]\nfall_quiet')
+        garbled(kit, tmp_path, GATE, 'rise = ["CLK=0 GATE=1", "GATE=0"]\nfall_quiet',
+                'rise_follow = ["CLK=0 GATE=1", "GATE=0"]\nfall_quiet')
 
 
 def test_capture_on_a_plain_latch_fails(kit, tmp_path):
     # a latch shows its data before it closes, so its output cannot switch on the closing edge
-    old = 'timing_type = "hold_rising"\noutput = "Q"\nrise = ["RESET_B=1 GATE_N=0 D=0"]'
+    old = 'related = "GATE_N"\ntiming_type = "hold_rising"\noutput = "Q"\n'
     with pytest.raises(CellError, match=r"D-hold_rising rise \(capture\): Q goes from 0 to 0, but a capture trial"):
-        garbled(kit, tmp_path, LATCH, old, old + '\nrise_capture = ["RESET_B=1 GATE_N=0 D=0"]')
+        garbled(kit, tmp_path, LATCH, old, old + 'rise_capture = ["RESET_B=1 GATE_N=0 D=1", "D=0"]\n')
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -186,16 +188,15 @@ def test_follow_reference_is_a_plain_switch():
     assert FOLLOW.final == 0 and FOLLOW.reference.final == 1
 
 
-def test_follow_trial_deck_measures_the_swing(kit, monkeypatch):
-    from emberlib import state
+def test_follow_trial_deck_measures_the_swing(kit):
     from emberlib.characterise import Context
     from emberlib.search import trial_deck
+    from conftest import AnyStates
     context = Context(GATE, "slow_1p08V_125C", kit=kit, root=ROOT)
     constraint = next(item for item in context.cell.constraints if item.name == "CLK-min_pulse_width")
     trial = next(item for item in trials_of(context, constraint) if item.rule == "follow")
-    # no state deck has run here: the copies start without node voltages
-    monkeypatch.setattr(state, "nodeset", lambda *arguments: [])
-    states = {setup: {} for setup in ["CLK=0 GATE=1"]}
+    # no state deck has run here: every node starts at 0 V
+    states = AnyStates()
     deck = trial_deck(context, trial, (0.0186, None), 0.2, states, "entry1")
     reference = trial_deck(context, trial, (0.0186, None), 0.2, states, "entry1", reference=True)
     assert ".meas tran ext max v(gclk_1)" in deck.text and ".meas tran dly" in deck.text

@@ -254,5 +254,7 @@ def test_committed_case_points_read():
     from conftest import CASES
     points = load_points(CASES / "between-points.toml", "sg13g2_dlhq_1", "slow_1p08V_125C")
     assert ("D-setup_falling", "fall", (1.7028, 0.2927)) in points and len(points) == 3
+    # the flop's hold point of the kit's index, and two capture-rule points that the DC start missed
     assert load_points(CASES / "between-points.toml", "sg13g2_dfrbp_2", "slow_1p08V_125C") == \
-        [("D-hold_rising", "rise", (0.70, 0.081))]
+        [("D-hold_rising", "rise", (0.70, 0.081)), ("D-hold_rising", "rise", (0.4219, 0.0669)),
+         ("D-hold_rising", "rise", (1.3731, 0.9991))]

@@ -213,7 +213,7 @@ def test_yosys_rejects_the_latch_with_its_enable_sense_swapped(tmp_path):
 
 SCAN = "sg13g2_sdfbbp_1"
 # listed miss: the scan flop's files are out of the library until its rebuild on refined indices lands
-SCAN_OUT = pytest.mark.xfail(strict=True, reason="listed miss: pending emberlib-own:cell:sg13g2_sdfbbp_1 (no "
+SCAN_OUT = pytest.mark.xfail(strict=True, reason="listed miss: pending emberlib:liberty:sg13g2_sdfbbp_1/*/present (no "
                              "committed sg13g2_sdfbbp_1 file until its release build on refined indices lands)")
 
 

@@ -1,12 +1,11 @@
 import os
 import re
-from collections import defaultdict
 
 import pytest
 
 from emberlib import characterise, runner
 from emberlib.runner import Deck, RunError, RunStats, cache_key, parse_output
-from conftest import copy_kit, run_decks, spice_deck, with_corner
+from conftest import AnyStates, copy_kit, run_decks, spice_deck, with_corner
 
 RC = ["vin in 0 pwl(0 0 1n 0 1.001n 1)", "r1 in out 1k", "c1 out 0 1p", ".tran 2p 6n 0 2p"]
 DELAY = ".meas tran delay trig v(in) val=0.5 rise=1 targ v(out) val=0.5 rise=1"
@@ -17,7 +16,7 @@ def short_gate_deck(context):
     arc = next(arc for arc in context.cell.arcs if arc.name == "GATE-Q")
     _, slews, loads = context.grid(arc)
     # rendered, never run: every node of every state at 0 V
-    states = defaultdict(lambda: defaultdict(float))
+    states = AnyStates()
     return characterise.delay_deck(context, arc, 0, slews[0], [loads[0], loads[-1]], states)
 
 

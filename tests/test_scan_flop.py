@@ -36,7 +36,7 @@ def test_side_state_keys(scan):
 
 
 def test_second_side_state_without_a_first_fails(kit, tmp_path):
-    old = 'output = "Q"\nrise = ["RESET_B=1 SET_B=1 SCD=1", "CLK=1", "CLK=0"]\nrise_2'
+    old = 'output = "Q"\nrise = ["RESET_B=1 SET_B=1 SCD=1", "CLK=1", "CLK=0", "D=1", "D=0"]\nrise_2'
     with pytest.raises(CellError, match="rise switch_2 has no switch trial before it"):
         garbled(kit, tmp_path, old, 'output = "Q"\nrise_2')
     with pytest.raises(CellError, match="rise switch_3 has no switch_2 trial before it"):
@@ -52,7 +52,7 @@ def test_hold_side_state_without_its_capture_trial_fails(kit, tmp_path):
 def test_side_state_that_does_not_switch_fails(kit, tmp_path):
     # SCE rising with D and SCD both high selects the same level: Q cannot switch
     text = CELLS.read_text()
-    old = 'rise_2 = ["RESET_B=1 SET_B=1 D=1", "CLK=1", "CLK=0"]\nfall = ["RESET_B=1 SET_B=1 SCE=1 D=1"'
+    old = 'rise_2 = ["RESET_B=1 SET_B=1 D=1", "CLK=1", "CLK=0", "D=0", "D=1"]\nfall = ["RESET_B=1 SET_B=1 SCE=1 D=1"'
     assert old in text
     with pytest.raises(CellError, match=r"SCE-setup_rising rise \(switch_2\): Q goes from 1 to 1"):
         garbled(kit, tmp_path, old, old.replace('rise_2 = ["RESET_B=1 SET_B=1 D=1"', 'rise_2 = ["RESET_B=1 SET_B=1 D=1 SCD=1"'))
@@ -229,7 +229,7 @@ def plain_is_slowest(groups):
 
 
 @pytest.mark.parametrize("cell", ["sg13g2_dfrbp_2", "sg13g2_dllrq_1", pytest.param(SCAN, marks=pytest.mark.xfail(
-    strict=True, reason="listed miss: pending emberlib-own:cell:sg13g2_sdfbbp_1 (no committed sg13g2_sdfbbp_1 file "
+    strict=True, reason="listed miss: pending emberlib:liberty:sg13g2_sdfbbp_1/*/present (no committed sg13g2_sdfbbp_1 file "
     "until its release build on refined indices lands)"))])
 @pytest.mark.parametrize("corner", ["slow_1p08V_125C", "slow_1p08V_150C"])
 def test_committed_plain_tables_hold_the_slowest_state(cell, corner):

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 
@@ -6,7 +7,8 @@ import pytest
 from emberlib import search
 from emberlib.search import (Bisection, Plan, SearchError, classify, placed_events, start_bracket,
                              verdict_of)
-from conftest import ROOT
+from emberlib.state import RECENT, SETTLED, SHORT
+from conftest import ROOT, AnyStates
 
 PS = 1e-3
 VDD = 1.08
@@ -250,14 +252,13 @@ def test_any_fail_fails_a_combined_trial_in_either_order():
 @pytest.mark.parametrize("quiet, capture", [(-0.0402, -0.0707), (-0.0707, -0.0402)])
 def test_hold_takes_the_larger_value_in_either_order(dfrbp, quiet, capture):
     # each rule searched alone to its own boundary; the written value is the larger, set by that rule
-    table = next(item for item in search.build_tables(dfrbp, dfrbp.cell.constraints)
-                 if item.name == "D-hold_rising" and item.edge == "rise")
+    table = table_of(dfrbp, "D-hold_rising")
     entries = search.point_entries(table, table.point_at((0, 0)), bracket=(-0.2, 0.1))
     for entry, boundary in zip(entries, (quiet, capture)):
         entry.search = Bisection(-0.2, 0.1)
         for offset in run_to_end(entry.search, boundary):
-            entry.history.append((offset, "pass" if offset >= boundary else "fail", "", ("pass" if offset >= boundary
-                                                                                      else "fail",)))
+            verdict = "pass" if offset >= boundary else "fail"
+            entry.history.append((offset, verdict, "", {trial.name: verdict for trial in entry.trials}))
     table.entries = entries
     result = search.point_results(table)[table.point_at((0, 0))]
     assert [entry.rule for entry in entries] == ["quiet", "capture"]
@@ -265,6 +266,7 @@ def test_hold_takes_the_larger_value_in_either_order(dfrbp, quiet, capture):
     lattice = {-0.0402: -0.0400, -0.0707: -0.0705}
     assert result["value"] == pytest.approx(-0.0400)
     assert result["setters"] == ["quiet" if quiet > capture else "capture"]
+    assert result["histories"] == ["settled"] and not result["escalated"]
     assert result["rules"] == {"quiet": pytest.approx(lattice[quiet]), "capture": pytest.approx(lattice[capture])}
 
 
@@ -333,13 +335,22 @@ def fake_results(trial_result, reference_level=VDD):
     return run_unique, decks
 
 
-def one_entry(context, name="D-setup_rising"):
-    from collections import defaultdict
-    table = next(item for item in search.build_tables(context, context.cell.constraints)
-                 if item.constraint.name == name and item.edge == "rise")
+def pinned(constraint, searched="settled", reads=(2.0,)):
+    """A constraint group searched in `searched` and confirmed in the other histories, whatever cells.toml gives."""
+    return dataclasses.replace(constraint, searched=dict.fromkeys(constraint.edges, searched),
+                               reads={edge: list(reads) for edge in constraint.edges})
+
+
+def table_of(context, name, edge="rise", **histories):
+    constraint = pinned(next(item for item in context.cell.constraints if item.name == name), **histories)
+    return next(item for item in search.build_tables(context, [constraint]) if item.edge == edge)
+
+
+def one_entry(context, name="D-setup_rising", **histories):
+    table = table_of(context, name, **histories)
     entry = next(item for item in table.entries if item.position == (0, 0))
     entry.bracket = (0.1, 0.3)
-    return entry, defaultdict(lambda: defaultdict(float))
+    return entry, AnyStates()
 
 
 def test_unresolved_trial_is_retried_once_then_fails_the_entry(dfrbp, monkeypatch):
@@ -348,10 +359,12 @@ def test_unresolved_trial_is_retried_once_then_fails_the_entry(dfrbp, monkeypatc
     entry, states = one_entry(dfrbp)
     search.drive(dfrbp, [entry], states, progress=False)
     names = [deck.name for deck in decks]
-    assert len(names) == 3 and names[0].endswith("reference")
-    assert names[1].endswith("+300.0000ps") and names[2].endswith("+300.0000ps-late2")
+    # a reference for the searched trial and one for its confirming trial in the recent history
+    assert len(names) == 4 and all(name.endswith("reference") for name in names[:2])
+    assert "-switch-recent-" in names[1] and "-recent-" not in names[2] + names[3]
+    assert names[2].endswith("+300.0000ps") and names[3].endswith("+300.0000ps-late2")
     assert "unresolved also with the settle time 2 ns later" in entry.error
-    assert names[2] in entry.error
+    assert names[3] in entry.error
 
 
 def test_unresolved_then_resolved_goes_on(dfrbp, monkeypatch):
@@ -374,8 +387,6 @@ def test_unresolved_then_resolved_goes_on(dfrbp, monkeypatch):
 
 
 def test_quiet_hold_waits_for_the_capture_value_and_probes_it(dfrbp, monkeypatch):
-    from collections import defaultdict
-
     def verdict(deck):
         offset = deck_offset(deck)
         boundary = -0.15 if "-quiet-" in deck.name else -0.07
@@ -387,16 +398,17 @@ def test_quiet_hold_waits_for_the_capture_value_and_probes_it(dfrbp, monkeypatch
     # the capture trial of a rising D hold takes Q low
     run_unique, _ = fake_results(verdict, reference_level=0.0)
     monkeypatch.setattr(search, "run_unique", run_unique)
-    table = next(item for item in search.build_tables(dfrbp, dfrbp.cell.constraints)
-                 if item.constraint.name == "D-hold_rising" and item.edge == "rise")
+    table = table_of(dfrbp, "D-hold_rising")
     capture, quiet = (next(item for item in table.entries if item.position == (1, 1) and item.rule == rule)
                       for rule in ("capture", "quiet"))
     assert quiet.ceiling is capture
     capture.bracket = (-0.09, -0.06)
-    search.drive(dfrbp, [capture, quiet], defaultdict(lambda: defaultdict(float)), progress=False)
+    search.drive(dfrbp, [capture, quiet], AnyStates(), progress=False)
     assert capture.error is None and quiet.error is None
     assert -0.07 <= capture.search.value <= -0.07 + 0.5 * PS
-    assert quiet.search.probed and quiet.search.value == capture.search.value and quiet.decks == 1
+    # the probe, then one confirming trial in the recent history at the same point
+    assert quiet.search.probed and quiet.search.value == capture.search.value and quiet.decks == 2
+    assert quiet.known[search.lattice_point(quiet.search.value)] == {"searched": "pass", "other": "pass"}
 
 
 def test_pass_below_a_fail_fails_the_entry_by_name(dfrbp, monkeypatch):
@@ -417,8 +429,7 @@ def test_pass_below_a_fail_fails_the_entry_by_name(dfrbp, monkeypatch):
 
 
 def hold_entry(context, committed=None):
-    table = next(item for item in search.build_tables(context, context.cell.constraints)
-                 if item.name == "D-hold_rising" and item.edge == "rise")
+    table = table_of(context, "D-hold_rising")
     entries = search.point_entries(table, table.point_at((1, 1)), bracket=(-0.09, -0.06), committed=committed,
                                    combined=True)
     assert len(entries) == 1 and [trial.rule for trial in entries[0].trials] == ["quiet", "capture"]
@@ -426,41 +437,116 @@ def hold_entry(context, committed=None):
     return table, entries[0]
 
 
-def hold_verdicts(quiet_ns, capture_ns):
+def hold_verdicts(quiet_ns, capture_ns, recent=None):
+    """A hold whose quiet and capture trials pass from their own boundaries (ns) on, and in the recent history from
+    those of `recent` where given."""
     def verdict(deck):
         offset = deck_offset(deck)
+        quiet, capture = recent if recent and "-recent-" in deck.name else (quiet_ns, capture_ns)
         if "-quiet-" in deck.name:
-            return {"lvl": 0.0, "ext": 0.01 if offset >= quiet_ns else VDD}
-        if offset >= capture_ns:
+            return {"lvl": 0.0, "ext": 0.01 if offset >= quiet else VDD}
+        if offset >= capture:
             return {"lvl": 0.0, "dly": 300e-12, "bck": None}
         return {"lvl": VDD, "dly": None, "bck": None}
     return verdict
 
 
-# one lattice step below, the capture trial runs first and the quiet one only when the capture trial passes
-@pytest.mark.parametrize("quiet, capture, setter, count", [(-0.0403, -0.0701, "quiet", 5),
-                                                           (-0.0702, -0.0404, "capture", 4)])
-def test_committed_hold_proven_whichever_rule_sets_it(dfrbp, monkeypatch, quiet, capture, setter, count):
-    from collections import defaultdict
-    run_unique, decks = fake_results(hold_verdicts(quiet, capture), reference_level=0.0)
+# One lattice step below, the settled capture trial runs first, then the settled quiet one, then the recent quiet
+# and capture trials, each only while the ones before pass. The counts are two references (the capture trial in
+# both histories), the four trials of both histories at -40.0 ps and one to three at -40.5 ps.
+@pytest.mark.parametrize("quiet, capture, recent, setter, history, count", [
+    (-0.0403, -0.0701, None, "quiet", "settled", 8),
+    (-0.0702, -0.0404, None, "capture", "settled", 7),
+    (-0.0702, -0.0701, (-0.0403, -0.0701), "quiet", "recent", 9),
+    (-0.0702, -0.0701, (-0.0702, -0.0404), "capture", "recent", 10),
+])
+def test_committed_hold_proven_whichever_rule_sets_it(dfrbp, monkeypatch, quiet, capture, recent, setter, history,
+                                                      count):
+    run_unique, decks = fake_results(hold_verdicts(quiet, capture, recent), reference_level=0.0)
     monkeypatch.setattr(search, "run_unique", run_unique)
     table, entry = hold_entry(dfrbp, committed=-0.0400)
-    search.drive(dfrbp, [entry], defaultdict(lambda: defaultdict(float)), progress=False)
+    search.drive(dfrbp, [entry], AnyStates(), progress=False)
     assert entry.error is None and entry.search.value == pytest.approx(-0.0400)
-    # the reference, two trials at -40.0 ps and one or two at -40.5 ps, nothing else
     assert entry.decks == count and len(decks) == count
     result = search.point_results(table)[entry.slews]
     assert result["setters"] == [setter] and result["value"] == pytest.approx(-0.0400)
+    assert result["histories"] == [history] and not result["escalated"]
+
+
+# the larger of the two histories
+
+def switch_verdicts(boundaries):
+    """A switching trial that passes from its history's boundary (ns) on: {"settled": ns, "recent": ns}."""
+    def verdict(deck):
+        boundary = boundaries["recent" if "-recent-" in deck.name else "settled"]
+        if deck_offset(deck) >= boundary:
+            return {"lvl": VDD, "dly": 280e-12, "bck": None}
+        return {"lvl": 0.0, "dly": None, "bck": None}
+    return verdict
+
+
+# Settled and recent boundaries in both orders, with the search in either history. The other history runs once at
+# the searched boundary, and where it fails there the entry searches on upward with both.
+@pytest.mark.parametrize("searched, settled, recent", [
+    ("settled", 0.2103, 0.1952),
+    ("settled", 0.1952, 0.2103),
+    ("recent", 0.1952, 0.2103),
+    ("recent", 0.2103, 0.1952),
+])
+def test_setup_takes_the_larger_history_in_either_order(dfrbp, monkeypatch, searched, settled, recent):
+    boundaries = {"settled": settled, "recent": recent}
+    run_unique, decks = fake_results(switch_verdicts(boundaries))
+    monkeypatch.setattr(search, "run_unique", run_unique)
+    entry, states = one_entry(dfrbp, searched=searched)
+    entry.table.entries = [entry]
+    search.drive(dfrbp, [entry], states, progress=False)
+    assert entry.error is None and entry.finished
+    result = search.point_results(entry.table)[entry.slews]
+    larger = max(boundaries, key=boundaries.get)
+    other = "recent" if searched == "settled" else "settled"
+    assert result["value"] == pytest.approx(0.2105)
+    assert result["setters"] == ["switch"] and result["histories"] == [larger]
+    assert result["escalated"] == (larger != searched)
+
+    # the other history's first trial is at the boundary of the searched one
+    searched_boundary = math.ceil(boundaries[searched] / search.LATTICE_NS - 1e-9) * search.LATTICE_NS
+    tried = [deck_offset(deck) for deck in decks
+             if not deck.name.endswith("reference") and ("-recent-" in deck.name) == (other == "recent")]
+    assert tried[0] == pytest.approx(searched_boundary)
+    if larger == searched:
+        assert len(tried) == 1
+    else:
+        # both histories pass at the value, and a lattice step below only the larger one fails
+        last = {search.lattice_point(offset): verdicts for offset, _, _, verdicts in entry.history}
+        value = search.lattice_point(0.2105)
+        assert list(last[value].values()) == ["pass", "pass"]
+        failing = [name for name, verdict in last[value - 1].items() if verdict == "fail"]
+        assert len(last[value - 1]) == 2 and len(failing) == 1
+        assert failing[0].endswith("-recent") == (larger == "recent")
+
+
+def test_other_histories_of_a_table_searched_recent(dfrbp):
+    constraint = pinned(next(item for item in dfrbp.cell.constraints if item.name == "D-hold_rising"),
+                        searched="recent", reads=(2.0, 0.2))
+    searched = search.trials_of(dfrbp, constraint, "searched")
+    others = search.trials_of(dfrbp, constraint, "other")
+    assert {trial.history for trial in searched} == {RECENT}
+    assert {trial.history for trial in others} == {SETTLED, SHORT}
+    assert len(others) == 2 * len(searched)
+    assert {trial.name for trial in searched}.isdisjoint(trial.name for trial in others)
+    alone = search.trials_of(dfrbp, constraint, SETTLED)
+    assert [trial.rule for trial in alone] == [trial.rule for trial in searched]
+    with pytest.raises(SearchError, match="neither searched, other nor a History"):
+        search.trials_of(dfrbp, constraint, "both")
 
 
 def test_committed_start_far_off_gives_the_same_lattice_point(dfrbp, monkeypatch):
-    from collections import defaultdict
     values = []
     for committed in (None, -0.2405, 0.1595):
         run_unique, _ = fake_results(hold_verdicts(-0.0702, -0.0404), reference_level=0.0)
         monkeypatch.setattr(search, "run_unique", run_unique)
         _, entry = hold_entry(dfrbp, committed=committed)
-        search.drive(dfrbp, [entry], defaultdict(lambda: defaultdict(float)), progress=False)
+        search.drive(dfrbp, [entry], AnyStates(), progress=False)
         assert entry.error is None, entry.error
         values.append(entry.search.value)
     assert values == pytest.approx([-0.0400] * 3, abs=1e-12)
@@ -471,14 +557,9 @@ def test_flop_trials_judge_both_outputs(dfrbp):
     assert [plan.output for plan in capture.plans] == ["Q", "Q_N"]
     q, q_n = capture.plans
     assert (q_n.before, q_n.after, q_n.cause) == (1 - q.before, 1 - q.after, q.cause)
-    deck = search.trial_deck(dfrbp, capture, (0.0186, 0.0186), -0.05, defaultdict_states(), "entry1-1")
+    deck = search.trial_deck(dfrbp, capture, (0.0186, 0.0186), -0.05, AnyStates(), "entry1-1")
     assert {"lvl", "dly", "bck", "lvl2", "dly2", "bck2"} <= set(deck.measures)
     assert "v(q_n_1)" in deck.text and set(deck.may_fail) == {"dly", "bck", "dly2", "bck2"}
-
-
-def defaultdict_states():
-    from collections import defaultdict
-    return defaultdict(lambda: defaultdict(float))
 
 
 @pytest.mark.parametrize("late", ["dly", "dly2"])
@@ -530,7 +611,7 @@ def test_decision_just_inside_and_just_past_the_band():
 
 def test_reference_decks_are_shared_by_entries_with_the_same_switching_slew(dfrbp):
     setup = trial(dfrbp, "D-setup_rising", "rise", "switch")
-    states = defaultdict_states()
+    states = AnyStates()
     same = [search.trial_deck(dfrbp, setup, (first, 0.51636), 0.0, states, label, reference=True)
             for first, label in ((0.0186, "entry1-2"), (2.5074, "entry4-2"))]
     other = search.trial_deck(dfrbp, setup, (0.0186, 1.263), 0.0, states, "entry1-3", reference=True)

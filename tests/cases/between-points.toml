@@ -34,3 +34,22 @@ table = "D-hold_rising"
 edge = "rise"
 at = [0.70, 0.081]
 review = [-242.0, -228.0]
+
+# the capture-rule hold of design review H1 (our R48), where the DC start threw away the charge of the floating
+# master node net9: written -170.3 ps and -310.4 ps against a second bisection, set by a transient, of -156.0 ps and
+# -300.3 ps (Q and Q_N at 1 fF)
+[[point]]
+cell = "sg13g2_dfrbp_2"
+corner = "slow_1p08V_125C"
+table = "D-hold_rising"
+edge = "rise"
+at = [0.4219, 0.0669]
+review = [-170.3, -156.0]
+
+[[point]]
+cell = "sg13g2_dfrbp_2"
+corner = "slow_1p08V_125C"
+table = "D-hold_rising"
+edge = "rise"
+at = [1.3731, 0.9991]
+review = [-310.4, -300.3]

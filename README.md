@@ -2,7 +2,7 @@
 
 emberlib characterises IHP SG13G2 sequential cells with ngspice at operating points the kit's Liberty does not ship (150 °C over the shipped supplies, and the low-supply edge at -40 °C), and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs of the kit's transistor netlists. The shipped Liberty is read only for its header, its index vectors and, in reports, for comparison.
 
-Four of the five cells of the first release are written, each at slow_1p08V_125C (a shipped corner, so the kit comparison applies) and slow_1p08V_150C (extrapolated beyond the models): the latch sg13g2_dlhq_1 and the flip-flop with reset sg13g2_dfrbp_2 (the CI sample), the latch with a negative enable and reset sg13g2_dllrq_1, and the integrated clock gate sg13g2_lgcp_1 (a `statetable` with the `clock_gate` pin attributes). The scan flip-flop with reset and set sg13g2_sdfbbp_1 (with its `test_cell` group) is out of the library until its release build on refined indices lands (`signoff/pending`, `emberlib-own:cell:sg13g2_sdfbbp_1`). The other eleven corners are not built yet. Their files hold delay and slew tables, setup, hold, recovery, removal and pulse width found by bisection on a 0.5 ps lattice, pin capacitance and leakage per state. Every table keeps the kit's index points and gains the points between them that its own check points needed, so that OpenSTA's bilinear reading stays within the specification's bounds between grid points. The refined index of every table is committed beside its Liberty (`liberty/<corner>/<cell>.index.toml`), and every build other than the release build simulates exactly that index. The design is in `doc/method.rst`, and `doc/design_review.rst` keeps the review of it.
+Four of the five cells of the first release are written, each at slow_1p08V_125C (a shipped corner, so the kit comparison applies) and slow_1p08V_150C (extrapolated beyond the models): the latch sg13g2_dlhq_1 and the flip-flop with reset sg13g2_dfrbp_2 (the CI sample), the latch with a negative enable and reset sg13g2_dllrq_1, and the integrated clock gate sg13g2_lgcp_1 (a `statetable` with the `clock_gate` pin attributes). The scan flip-flop with reset and set sg13g2_sdfbbp_1 (with its `test_cell` group) is out of the library until its release build on refined indices lands (`signoff/pending`, `emberlib:liberty:sg13g2_sdfbbp_1/.../present`). The other eleven corners are not built yet. Their files hold delay and slew tables, setup, hold, recovery, removal and pulse width found by bisection on a 0.5 ps lattice, pin capacitance and leakage per state. Every table keeps the kit's index points and gains the points between them that its own check points needed, so that OpenSTA's bilinear reading stays within the specification's bounds between grid points. The refined index of every table is committed beside its Liberty (`liberty/<corner>/<cell>.index.toml`), and every build other than the release build simulates exactly that index. Every delay, slew and constraint entry is taken over two histories, settled (the DC point at the pre-edge inputs) and recent (every node as the set-up transient left it just before the edge), because floating nodes inside the cells keep the charge of a recent data edge: delay and slew write the larger, a constraint the smallest offset at which both pass. The design is in `doc/method.rst`, and `doc/design_review.rst` keeps the review of it.
 
 ## Setting up and running
 
@@ -11,9 +11,9 @@ On a fresh machine, two commands do everything:
     make         # characterise sg13g2_dlhq_1 at slow_1p08V_150C into liberty/, and print a summary
     make test    # what CI runs: unit tests, the sample built afresh, own checks, the pending list, signoff
 
-`make` creates a virtual environment under `build/venv` and installs the Python packages listed in `pyproject.toml` into it. CI calls `.ci/run`, which installs the Debian packages first and then runs `make test`.
+`make` creates a virtual environment under `build/venv` and installs the Python packages listed in `pyproject.toml` into it. CI calls `.ci/run`, which installs the Debian packages first and then runs `make test`. Simulated decks are cached under `build/cache`, keyed by a hash of the deck and every file it reads. Set `EMBERLIB_CACHE` to a folder outside the work tree for a long build, so that a build stopped midway resumes from another checkout.
 
-Other targets are `make liberty` (the release build: the committed per-cell files at both sample corners, each table's index refined from the kit's and written beside it), `make sample` (the CI sample on the committed index under `build/`: sg13g2_dlhq_1 built afresh at slow_1p08V_150C, with the committed files of the other three sample cells and corners copied beside it unchanged, design review R47, and merged into `build/lib/<corner>/emberlib_<corner>.lib`), `make check` (the own checks of pin capacitance and of constraints against a second search, on and between grid points, and one constraint table a sample cell searched from the ordinary start against its committed lattice values), `make map` (Yosys maps `designs/latch_stage.v` onto each merged library), `make signoff` and `make report` (a summary of the last signoff run into `reports/signoff-sample.md`). Several targets work on the committed files of every cell built so far and are not part of CI: `make release-check` (both own checks, into `reports/release-*-check.md`), `make release-signoff` (`signoff run signoff/emberlib.toml` and its summary in `reports/signoff-emberlib.md`), `make refinement-report` (`reports/index-refinement.md`), `make held-out` (delay and slew at the review's points between grid points, `reports/held-out.md`) and `make refinement-study` (every interval midpoint and cell centre of sg13g2_dfrbp_2 and sg13g2_dlhq_1 at slow_1p08V_125C, recorded in `tests/cases/refinement/`). Long runs print how many decks, constraint entries or refinement points are done of the total as they go.
+Other targets are `make liberty` (the release build: the committed per-cell files at both sample corners, each table's committed index checked once more between its points, or refined from the kit's where none is committed, and written beside it), `make sample` (the CI sample on the committed index under `build/`: sg13g2_dlhq_1 built afresh at slow_1p08V_150C, with the committed files of the other three sample cells and corners copied beside it unchanged, design review R47, and merged into `build/lib/<corner>/emberlib_<corner>.lib`), `make check` (the own checks of pin capacitance and of constraints against a second search, on and between grid points, and one constraint table a sample cell searched from the ordinary start against its committed lattice values), `make map` (Yosys maps `designs/latch_stage.v` onto each merged library), `make signoff` and `make report` (a summary of the last signoff run into `reports/signoff-sample.md`). Several targets work on the committed files of every cell built so far and are not part of CI: `make release-check` (both own checks, into `reports/release-*-check.md`), `make release-signoff` (`signoff run signoff/emberlib.toml` and its summary in `reports/signoff-emberlib.md`), `make refinement-report` (`reports/index-refinement.md`), `make history-study` (both histories at the grid corners and centre of every table at slow_1p08V_125C, `reports/history-study.md`), `make held-out` (delay and slew at the review's points between grid points, `reports/held-out.md`) and `make refinement-study` (every interval midpoint and cell centre of sg13g2_dfrbp_2 and sg13g2_dlhq_1 at slow_1p08V_125C, recorded in `tests/cases/refinement/`). Long runs print how many decks, constraint entries or refinement points are done of the total as they go.
 
 ## What the project needs
 
