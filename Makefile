@@ -43,9 +43,12 @@ liberty: setup
 	    --from-index --out liberty
 
 # both histories at the grid corners and centre of every table at the shipped sample corner; not part of CI
+# the cells of the release out of the written library are studied on the kit's own index
+STUDY_ON_KIT := $(filter-out $(LIBRARY_CELLS),$(RELEASE_CELLS))
 history-study: setup
 	$(EMBERLIB) history-study $(call cells,$(LIBRARY_CELLS)) --corner slow_1p08V_125C
-	$(EMBERLIB) report-history $(foreach cell,$(LIBRARY_CELLS),--study build/study/history-$(cell)-slow_1p08V_125C.json) \
+	$(if $(STUDY_ON_KIT),$(EMBERLIB) history-study $(call cells,$(STUDY_ON_KIT)) --corner slow_1p08V_125C --index kit)
+	$(EMBERLIB) report-history $(foreach cell,$(RELEASE_CELLS),--study build/study/history-$(cell)-slow_1p08V_125C.json) \
 	    --commit $$(git rev-parse --short HEAD) --out reports/history-study.md
 
 # every interval midpoint and cell centre of one flop and one latch, recorded for the replay of the check sets

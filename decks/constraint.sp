@@ -1,6 +1,6 @@
 {% include "corner.sp" %}
 
-* one trial: the copy starts from the DC point of its set-up, then the two edges at the trial's offset
+* one trial: the copy starts from its set-up in one history, then the two edges at the trial's offset
 {% include "copies.sp" %}
 
 .tran {{ step }} {{ stop }} 0 {{ step }}

@@ -1,6 +1,6 @@
 {% include "corner.sp" %}
 
-* a copy per output edge and load, each from the DC point of its pre-edge state
+* a copy per output edge, history and load, each from its pre-edge state
 {% include "copies.sp" %}
 
 .tran {{ step }} {{ stop }} 0 {{ step }}

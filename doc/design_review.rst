@@ -233,7 +233,9 @@ Findings from measurement after the first landing
      - Removal keeps the quiet rule, and a flop in reset cannot store the opposite state, so no capture trial
        exists for it. At the written removal of sg13g2_dfrbp_2 (slow_1p08V_125C, smallest slews) Q stays quiet while
        the master nodes ``net6`` and ``net4`` spend 767 ps and 680 ps between 30% and 70% of the supply and the
-       slave node ``net5`` rises to 0.48 V.
+       slave node ``net5`` rises to 0.48 V (the table on the DC start, -174.3 ps). On both histories the removal is
+       -172.5 ps, and there ``net6`` and ``net4`` spend 730 ps and 644 ps in the recent history and 451 ps and
+       350 ps in the settled one (the listed miss below, run on 2026-12-21).
      - None yet. The removal written is the metastability edge, as the flop's hold was before R11.
      - Pending ``emberlib-own:case:flop-removal-mid-supply``, and the listed miss
        ``test_removal_keeps_the_master_off_mid_supply`` in ``tests/test_constraint_decks.py``.
@@ -568,7 +570,8 @@ the two-history change by one reviewer (its rows N1 to N5), and R55 from our own
        Delay and slew write the larger, a constraint the smallest lattice point at which both pass.
      - The two points as cases of the own constraint check in ``tests/cases/between-points.toml``; our own
        trial deck reproduces the review's figures, -171.5 ps settled and -156.0 ps recent at the first point
-       (``doc/method.rst``, "Two histories"); the floating-node deck test in ``tests/test_dc_start.py``.
+       (``doc/method.rst``, "State before the edge"); the floating-node deck tests in ``tests/test_history.py``; the
+       committed table against the review's figures at both points in ``tests/test_history_cases.py``.
    * - R49
      - high
      - The reference delay has a history too. The enable setup of sg13g2_lgcp_1 at slow_1p08V_125C came out
@@ -599,7 +602,10 @@ the two-history change by one reviewer (its rows N1 to N5), and R55 from our own
      - Running the own check's second search in both histories would double its trials and take CI to about 61
        minutes on two cores (the review's N3).
      - The second search runs the table's searched history, and the other history gets one trial at the lattice
-       point it ends on; where that fails, the search goes on upward with both. The build works the same way.
+       point it ends on; where that fails, the search goes on upward with both. The build works the same way. A
+       committed value is proven when every history passes at ``L`` and one trial of any history fails at
+       ``L - 0.5 ps``, the definition of the written value, so an entry that the other history set keeps its short
+       proof instead of a search from the ordinary start.
      - The own constraint check in ``make check``; the CI time on two cores in ``reports/performance.md``.
    * - R53
      - medium

@@ -473,8 +473,8 @@ min_pulse_width         second edge of the pin after its first          at least
 
 Offsets run between the input-threshold crossings (50%) of the two ramps, each at the slew of its index (``index_1`` is the
 constrained pin's slew, ``index_2`` the related pin's). A pulse shorter than its ramps turns back where the two
-ramps meet, so the pin never reaches the rail. The trial deck (``constraint.sp``) holds one copy from the DC point
-of its set-up, with every output at the smallest load, and reads the watched output's level at the settle time,
+ramps meet, so the pin never reaches the rail. The trial deck (``constraint.sp``) holds one copy in one history
+(settled or recent) of its set-up, with every output at the smallest load, and reads the watched output's level at the settle time,
 2 ns after the last ramp ends, and either its largest excursion from its rail (quiet) or its delay from the
 switching edge and any crossing back through its threshold (switching).
 
@@ -593,9 +593,8 @@ Capture reference
 ~~~~~~~~~~~~~~~~~
 
 The reference delay of a flop's capture trial is the CLK to output delay of the same copy with D long settled at
-the old data. The reference deck starts from the DC point at the pre-edge levels of the capture set-up, with the
-nodesets of its state-setting transient, and holds the CLK edge alone. Like every trial it is judged 2 ns after the
-last ramp ends (the settle time).
+the old data. The reference deck starts from the capture set-up in the history of its trial and holds the CLK edge
+alone. Like every trial it is judged 2 ns after the last ramp ends (the settle time).
 
 Design review M4 found that a second bisection put the hold of sg13g2_dfrbp_2 at slow_1p08V_125C 10.4 ps and 11.2 ps
 later than our table at the largest slews. That bisection set its state by a transient and took its reference with D
@@ -632,7 +631,15 @@ Q_N moved the D fall value by 8.0 ps, more than 1 ps, so a flop's trials now jud
 capture reference the method keeps is the one of the table: from the DC point, D long settled, judged 2 ns after
 the last ramp, on Q and Q_N. These variations leave most of the 10.4 ps and 11.2 ps that M4 found unexplained at
 this entry. ``tests/test_capture_reference.py`` repeats the method's value on both outputs against the committed
-table, and the moves of the transient reference, Q alone, Q_N alone and settle times of 1 ns and 8 ns.
+table, and the moves of the transient reference, Q alone, Q_N alone and settle times of 1 ns and 8 ns, in the
+settled history.
+
+The rest of that gap was the history of the trial itself rather than of the reference. At this entry the recent
+history read 2 ns after the set-up's last edge holds 11.5 ps (D rise) and 12.0 ps (D fall) later than the settled
+one, and the read at 0.2 ns 12.0 ps and 13.0 ps later (-385.5 ps and -288.5 ps), close to the 10.4 ps and 11.2 ps
+that M4 found, so the written hold is now the one of the recent histories (design review R48). The table above was
+measured in the settled history, and its moves hold in the others (``tests/test_capture_reference.py``, which now
+takes the method's value as the smallest lattice point at which all three histories pass).
 
 Own check
 ~~~~~~~~~
@@ -708,5 +715,5 @@ In the trials CLK stays high until the settle time, so "stays high while CLK is 
 time. signoff's ``arcs`` check re-simulates the enable and disable rows, and for the CLK high pulse it finds no
 input sequence (GCLK follows the pulse rather than switching once), so that table is judged by our own checks
 alone: the own constraint check, and a deck that ``tests/test_second_simulation.py`` writes itself, pulsing CLK at
-the written width of the smallest-slew entry plus and minus 5 ps (at slow_1p08V_125C, 105.4 ps: GCLK peaks at
-1.069 V at +5 ps and at 0.850 V at -5 ps, against a 0.972 V bound).
+the written width of the smallest-slew entry plus and minus 5 ps (at slow_1p08V_125C, 105.5 ps: GCLK peaks at
+1.071 V at +5 ps and at 0.853 V at -5 ps, against a 0.972 V bound).

@@ -58,8 +58,10 @@ def command_render(arguments):
             tables = json.loads(stored.read_text())
             context = Context(cell_name, corner_name)
             checks = tables.get("checks")
+            from_index = any(group.get("start") == "committed" for groups in tables["index"].values()
+                             for group in groups.values())
             command = f"python -m emberlib characterise --cell {cell_name} --corner {corner_name}" + \
-                (f" --refine {checks}" if checks else "") + \
+                (f" --refine {checks}" if checks else "") + (" --from-index" if from_index else "") + \
                 f", rendered again by python -m emberlib render --cell {cell_name} --corner {corner_name}"
             if checks:
                 for kind, groups in tables["index"].items():
@@ -336,7 +338,8 @@ def main(argv=None):
                                 "the recent history, and the floating nodes of the set-ups")
     study.add_argument("--cell", action="append", required=True)
     study.add_argument("--corner", action="append", required=True)
-    study.add_argument("--index", default="liberty", help="folder of the committed refined index files")
+    study.add_argument("--index", default="liberty", help="folder of the committed refined index files, or 'kit' for "
+                       "the kit's own index (a cell with no release build yet)")
     study.add_argument("--starts", default="liberty", help="folder of the committed Liberty that starts the searches")
     study.add_argument("--out", default="build/study/history-{cell}-{corner}.json")
     study.add_argument("--workers", type=int)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import EmberError
 from .header import THRESHOLDS, UNITS
-from .cells import base_rule
+from .cells import RULES, base_rule
 from .characterise import plain_table
 from .kit import cell_area, ngspice_version
 from .search import GLITCH, PUSH_OUT, RESOLUTION_NS
@@ -300,7 +300,9 @@ RULE_TEXT = {
 def trials_note(name, edge, table):
     """Which trials set how many entries of a table written as the largest over several trials."""
     setters = [rules for row in table["setters"] for rules in row]
-    counts = {rule: sum(1 for rules in setters if rule in rules) for rule in table["rules"]}
+    # the order of the cell's own rules, so that a table read back from its sorted JSON renders the same note
+    order = sorted(table["rules"], key=lambda rule: (RULES.index(base_rule(rule)), rule))
+    counts = {rule: sum(1 for rules in setters if rule in rules) for rule in order}
     return (f"{name} {edge}: the largest of {len(counts)} trials ({', '.join(counts)}) at each entry, set by "
             + ", ".join(f"{rule} at {count}" for rule, count in counts.items())
             + f" of {len(setters)} entries (a trial sets an entry where it fails one lattice step below the "

@@ -20,6 +20,7 @@ STUDY_HALF_NS = 0.010
 SHORT_WORSE_NS = 0.0005
 # a delay or slew table may run one history alone where the other is never slower by more than this (percent)
 ONE_HISTORY_PERCENT = 0.5
+KIT_GRID = "kit"  # history_study(index=KIT_GRID) studies the kit's own index
 
 
 class StudyError(EmberError):
@@ -119,9 +120,11 @@ def delay_study(context, arcs, grids, states, workers=None, stats=None):
     return rows
 
 
-def constraint_study(context, constraints, grids, states, committed, workers=None, stats=None):
+def constraint_study(context, constraints, grids, states, committed, workers=None, stats=None, fresh=False):
     """Each table's value at its studied points, searched in each history alone from the committed value (a proof
-    of two trials where it still holds) and otherwise from 10 ps either side of it."""
+    of two trials where it still holds) and otherwise from 10 ps either side of it. With `fresh` (a cell with no
+    committed file), a point without a committed value is searched from the wide bracket of a first build's first
+    entry."""
     rows = []
     histories = {constraint.name: [SETTLED, RECENT] + ([SHORT] if flop_hold(context, constraint) else [])
                  for constraint in constraints}
@@ -136,6 +139,10 @@ def constraint_study(context, constraints, grids, states, committed, workers=Non
             for edge in constraint.edges:
                 for point in points[constraint.name]:
                     key = (constraint.name, edge, point)
+                    if key not in committed and fresh:
+                        # alone in its table, the point has no neighbours to start from: the first entry's bracket
+                        brackets[key] = search.WIDE_NS[constraint.kind]
+                        continue
                     if key not in committed:
                         raise StudyError(f"{context.cell.name} {constraint.name} {edge} at {point}: no committed value "
                                          "to start the study from")
@@ -162,31 +169,43 @@ def constraint_study(context, constraints, grids, states, committed, workers=Non
 
 def history_study(cell_name, corner_name, index="liberty", starts="liberty", workers=None, stats=None):
     """Both histories (and for a flop's hold the short recent read) at the studied points of every table of a cell,
-    and the floating nodes of its set-ups."""
+    and the floating nodes of its set-ups. `index` is the folder of the refined index files, or KIT_GRID for the
+    kit's own index."""
     context = Context(cell_name, corner_name)
     cell = context.cell
     stats = stats if stats is not None else RunStats()
-    location = index_path(index, corner_name, cell_name)
-    found = read_index(location, cell_name, corner_name)
     grids = {}
-    for arc in cell.arcs:
-        _, slews, loads = context.grid(arc)
-        group = group_index(found, "arc", arc.name, slews, loads, location)
-        grids[arc.name] = (group["index_1"], group["index_2"])
-    for constraint in cell.constraints:
-        _, index_1, index_2 = constraint_index(context, constraint)
-        group = group_index(found, "constraint", constraint.name, index_1, index_2, location)
-        grids[constraint.name] = (group["index_1"], group["index_2"])
-    arcs = [arc for arc in cell.arcs if found["arc"][arc.name]["status"] != "left out"]
-    constraints = [constraint for constraint in cell.constraints
-                   if found["constraint"][constraint.name]["status"] != "left out"]
+    if index == KIT_GRID:
+        # a cell with no release build yet: the kit's own index, whose corners a refined index keeps
+        for arc in cell.arcs:
+            _, slews, loads = context.grid(arc)
+            grids[arc.name] = (list(slews), None if loads is None else list(loads))
+        for constraint in cell.constraints:
+            _, index_1, index_2 = constraint_index(context, constraint)
+            grids[constraint.name] = (list(index_1), None if index_2 is None else list(index_2))
+        arcs, constraints = list(cell.arcs), list(cell.constraints)
+    else:
+        location = index_path(index, corner_name, cell_name)
+        found = read_index(location, cell_name, corner_name)
+        for arc in cell.arcs:
+            _, slews, loads = context.grid(arc)
+            group = group_index(found, "arc", arc.name, slews, loads, location)
+            grids[arc.name] = (group["index_1"], group["index_2"])
+        for constraint in cell.constraints:
+            _, index_1, index_2 = constraint_index(context, constraint)
+            group = group_index(found, "constraint", constraint.name, index_1, index_2, location)
+            grids[constraint.name] = (group["index_1"], group["index_2"])
+        arcs = [arc for arc in cell.arcs if found["arc"][arc.name]["status"] != "left out"]
+        constraints = [constraint for constraint in cell.constraints
+                       if found["constraint"][constraint.name]["status"] != "left out"]
     setups = [getattr(state, edge)[:-1] for arc in arcs for state in arc.states for edge in state.edges]
     trials = [trial for constraint in constraints for trial in search.trials_of(context, constraint)]
     setups += search.setups_needed(context, trials)
     states = run_states(context, setups, workers=workers, stats=stats)
     committed = committed_starts(context, starts, {name: (None, *grid) for name, grid in grids.items()})
     rows = delay_study(context, arcs, grids, states, workers=workers, stats=stats)
-    rows += constraint_study(context, constraints, grids, states, committed, workers=workers, stats=stats)
+    rows += constraint_study(context, constraints, grids, states, committed, workers=workers, stats=stats,
+                             fresh=index == KIT_GRID)
     nodes = floating_nodes(context, setups, states, workers=workers, stats=stats)
     return {"cell": cell_name, "corner": corner_name, "unit_ns": context.time_unit / 1e-9,
             "tables": [{"kind": row.kind, "group": row.group, "table": row.table, "points": row.points,

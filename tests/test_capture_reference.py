@@ -20,8 +20,11 @@ LATTICE_NS = 0.0005
 DATA_LATE_NS = 3.5
 MAX_DOUBLINGS = 8
 
-# capture boundaries (ps) on Q and Q_N, the method's, and how far each variation moves them
-METHOD_PS = {"rise": -397.5, "fall": -301.5}
+# capture boundaries (ps) on Q and Q_N in each history of the table (the history study), where the searches start;
+# the method writes the largest
+HISTORY_PS = {"settled": {"rise": -397.5, "fall": -301.5}, "recent": {"rise": -386.0, "fall": -289.5},
+              "recent0.2ns": {"rise": -385.5, "fall": -288.5}}
+# how far each variation moves the boundary of the settled history, in which they were measured
 MOVES_PS = {"transient reference": {"rise": -0.5, "fall": 0.5},
             "watched Q alone": {"rise": -1.0, "fall": -8.0},
             "watched Q_N alone": {"rise": 0.0, "fall": 0.0},
@@ -174,8 +177,10 @@ def search_all(context, boundaries, states, runs):
 
 
 def hold_trials(context):
+    """Every trial of the table in every history, by edge, rule and history."""
     constraint = next(item for item in context.cell.constraints if item.name == CONSTRAINT)
-    return {(trial.edge, trial.rule): trial for trial in trials_of(context, constraint)}
+    found = trials_of(context, constraint, "searched") + trials_of(context, constraint, "other")
+    return {(trial.edge, trial.rule, trial.history.label): trial for trial in found}
 
 
 def states_of(context, trials, runs):
@@ -190,8 +195,8 @@ def states_of(context, trials, runs):
 
 
 def references_ns(context, trial, states, runs):
-    """The package's own references of every watched output: the switching edge alone, from the DC point with the
-    data long settled."""
+    """The package's own references of every watched output: the switching edge alone with the data long settled,
+    started in the trial's history."""
     deck = trial_deck(context, trial, SLEWS, 0.0, states, label(trial), reference=True)
     [result] = runs([deck])
     found = []
@@ -264,34 +269,44 @@ def test_capture_hold_at_the_largest_slews(kit, tmp_path):
     context = Context("sg13g2_dfrbp_2", CORNER, kit=kit, root=ROOT)
     runs = Runs(context, tmp_path)
     trials = hold_trials(context)
-    edges = ("rise", "fall")
-    captures = {edge: trials[(edge, "capture")] for edge in edges}
+    edges, histories = ("rise", "fall"), list(HISTORY_PS)
+    assert {label for _, _, label in trials} == set(histories), sorted(trials)
+    captures = {(edge, label): trials[(edge, "capture", label)] for edge in edges for label in histories}
     states = states_of(context, list(trials.values()), runs)
 
-    # the method's own boundary on Q and Q_N, with the quiet trial beside it
-    references = {edge: references_ns(context, trial, states, runs) for edge, trial in captures.items()}
-    own = {edge: Watch(trial, list(enumerate(references[edge]))) for edge, trial in captures.items()}
-    method = {edge: Boundary(f"{edge} method", [own[edge]], lattice_point(METHOD_PS[edge] / 1e3), half=1)
+    # each history's own boundary on Q and Q_N, and the method's, where every history must pass
+    references = {key: references_ns(context, trial, states, runs) for key, trial in captures.items()}
+    own = {key: Watch(trial, list(enumerate(references[key]))) for key, trial in captures.items()}
+    alone = {(edge, label): Boundary(f"{edge} {label}", [own[(edge, label)]],
+                                     lattice_point(HISTORY_PS[label][edge] / 1e3), half=1)
+             for edge in edges for label in histories}
+    method = {edge: Boundary(f"{edge} method", [own[(edge, label)] for label in histories],
+                             lattice_point(max(HISTORY_PS[label][edge] for label in histories) / 1e3), half=1)
               for edge in edges}
-    search_all(context, list(method.values()), states, runs)
-    quiet = {edge: Watch(trials[(edge, "quiet")], [(0, None), (1, None)]) for edge in edges}
-    combined = {edge: Boundary(f"{edge} with the quiet trial", [own[edge], quiet[edge]], method[edge].search.value,
-                               half=1) for edge in edges}
+    search_all(context, list(alone.values()) + list(method.values()), states, runs)
+    quiet = {edge: [Watch(trials[(edge, "quiet", label)], [(0, None), (1, None)]) for label in histories]
+             for edge in edges}
+    combined = {edge: Boundary(f"{edge} with the quiet trial", [own[(edge, label)] for label in histories]
+                               + quiet[edge], method[edge].search.value, half=1) for edge in edges}
 
-    # one variation at a time
+    # one variation at a time, in the settled history
+    settled = {edge: captures[(edge, "settled")] for edge in edges}
+    base = {edge: own[(edge, "settled")] for edge in edges}
     variations = {
         "transient reference": {edge: [Watch(trial, list(enumerate(transient_references_ns(context, trial, runs))))]
-                                for edge, trial in captures.items()},
-        "watched Q alone": {edge: [Watch(trial, [(0, references[edge][0])])] for edge, trial in captures.items()},
-        "watched Q_N alone": {edge: [Watch(trial, [(1, references[edge][1])])] for edge, trial in captures.items()},
-        "settle time 1 ns": {edge: [dataclasses.replace(own[edge], extra_ns=1.0 - WINDOW_NS)] for edge in edges},
-        "settle time 8 ns": {edge: [dataclasses.replace(own[edge], extra_ns=8.0 - WINDOW_NS)] for edge in edges},
+                                for edge, trial in settled.items()},
+        "watched Q alone": {edge: [Watch(trial, [(0, references[(edge, "settled")][0])])]
+                            for edge, trial in settled.items()},
+        "watched Q_N alone": {edge: [Watch(trial, [(1, references[(edge, "settled")][1])])]
+                              for edge, trial in settled.items()},
+        "settle time 1 ns": {edge: [dataclasses.replace(base[edge], extra_ns=1.0 - WINDOW_NS)] for edge in edges},
+        "settle time 8 ns": {edge: [dataclasses.replace(base[edge], extra_ns=8.0 - WINDOW_NS)] for edge in edges},
     }
     moved = {}
     for name, by_edge in variations.items():
-        moved[name] = {edge: Boundary(f"{edge} {name}", watches,
-                                      lattice_point((METHOD_PS[edge] + (MOVES_PS[name][edge] or 0.0)) / 1e3), half=1)
-                       for edge, watches in by_edge.items()}
+        moved[name] = {edge: Boundary(f"{edge} {name}", watches, lattice_point(
+            (HISTORY_PS["settled"][edge] + (MOVES_PS[name][edge] or 0.0)) / 1e3), half=1)
+            for edge, watches in by_edge.items()}
     boundaries = list(combined.values()) + [boundary for by_edge in moved.values() for boundary in by_edge.values()]
     search_all(context, boundaries, states, runs)
 
@@ -299,12 +314,16 @@ def test_capture_hold_at_the_largest_slews(kit, tmp_path):
     for edge in edges:
         figures[edge] = {"committed": committed_constraint_ns(context, CONSTRAINT, edge, POSITION) * 1e3,
                          "method": method[edge].value_ps, "with quiet": combined[edge].value_ps,
-                         "reference Q": references[edge][0] * 1e3, "reference Q_N": references[edge][1] * 1e3,
-                         **{name: moved[name][edge].value_ps - method[edge].value_ps for name in moved}}
+                         **{label: alone[(edge, label)].value_ps for label in histories},
+                         **{f"reference {output} {label}": references[(edge, label)][number] * 1e3
+                            for label in histories for number, output in enumerate(("Q", "Q_N"))},
+                         **{name: moved[name][edge].value_ps - alone[(edge, "settled")].value_ps for name in moved}}
         figures[edge] = {key: round(value, 2) for key, value in figures[edge].items()}
     summary = f"{figures} ({runs.stats.simulated} decks run)"
+    print(summary)
     for edge in edges:
         assert abs(figures[edge]["method"] - figures[edge]["committed"]) <= COMMITTED_TOLERANCE_PS, summary
+        assert figures[edge]["method"] == max(figures[edge][label] for label in histories), summary
         assert figures[edge]["with quiet"] == figures[edge]["method"], summary
         for name in moved:
             assert MOVES_PS[name][edge] is not None, summary

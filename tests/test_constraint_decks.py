@@ -7,7 +7,7 @@ from emberlib import search
 from emberlib.cells import sequence_text
 from emberlib.characterise import Context
 from emberlib.runner import Deck, RunError
-from emberlib.state import run_states
+from emberlib.state import RECENT, SETTLED, run_states
 from conftest import ROOT, committed_constraint_ns, run_decks
 
 CORNER = "slow_1p08V_125C"
@@ -25,9 +25,16 @@ def dlhq(kit):
     return Context("sg13g2_dlhq_1", CORNER, kit=kit, root=ROOT)
 
 
-def trial(context, name, edge, rule):
+def trials(context, name, edge, rule, histories=("searched", "other")):
+    """One rule of a table in each of `histories` (a History, "searched" or "other"), by default in every
+    history of the table, the searched one first."""
     constraint = next(item for item in context.cell.constraints if item.name == name)
-    return next(item for item in search.trials_of(context, constraint) if (item.edge, item.rule) == (edge, rule))
+    return [item for which in histories for item in search.trials_of(context, constraint, which)
+            if (item.edge, item.rule) == (edge, rule)]
+
+
+def trial(context, name, edge, rule, history=SETTLED):
+    return trials(context, name, edge, rule, [history])[0]
 
 
 def states_for(context, trials, folder):
@@ -92,9 +99,9 @@ def master_mid_supply(context, item, offset, folder):
 
 @pytest.mark.slow
 def test_capture_fails_where_the_quiet_trial_passes_near_mid_supply(dfrbp, tmp_path):
-    # D rises 158 ps before the clock edge, 1.2 ps above the quiet boundary of the smallest slews (-159.2 ps in
-    # the run of this commit): Q stays low, but the master sits near mid-supply, and from the opposite state Q
-    # does not take the old data
+    # D rises 158 ps before the clock edge, 1.2 ps above the settled quiet boundary of the smallest slews
+    # (-159.2 ps in the run of this commit): Q stays low, but the master sits near mid-supply, and from the opposite
+    # state Q does not take the old data. The recent quiet trial already fails there.
     quiet = trial(dfrbp, "D-hold_rising", "rise", "quiet")
     capture = trial(dfrbp, "D-hold_rising", "rise", "capture")
     (quiet_verdict, quiet_reason), (capture_verdict, capture_reason) = verdicts(dfrbp, [quiet, capture], -0.158,
@@ -106,11 +113,13 @@ def test_capture_fails_where_the_quiet_trial_passes_near_mid_supply(dfrbp, tmp_p
 
 
 @pytest.mark.slow
-def test_capture_trial_started_in_the_quiet_state_fails(dfrbp, tmp_path):
-    capture = trial(dfrbp, "D-hold_rising", "rise", "capture")
-    quiet = trial(dfrbp, "D-hold_rising", "rise", "quiet")
+@pytest.mark.parametrize("history", [SETTLED, RECENT], ids=lambda history: history.label)
+def test_capture_trial_started_in_the_quiet_state_fails(dfrbp, history, tmp_path):
+    capture = trial(dfrbp, "D-hold_rising", "rise", "capture", history)
+    quiet = trial(dfrbp, "D-hold_rising", "rise", "quiet", history)
     states = states_for(dfrbp, [capture, quiet], tmp_path)
-    # the capture set-up's nodesets replaced by those of the quiet set-up, whose Q already holds the old data
+    # the capture set-up's state deck result replaced by that of the quiet set-up, whose Q already holds the old
+    # data: nodesets in the settled history, every node's .ic in the recent one
     swapped = defaultdict(dict, states)
     swapped[sequence_text(capture.setup)] = states[sequence_text(quiet.setup)]
     deck = search.trial_deck(dfrbp, capture, SMALLEST, -0.05, swapped, "test")
@@ -120,22 +129,32 @@ def test_capture_trial_started_in_the_quiet_state_fails(dfrbp, tmp_path):
 
 @pytest.mark.slow
 def test_written_hold_against_the_capture_rule_alone(dfrbp, tmp_path):
+    # searched in the table's searched history and confirmed in its others, as the build does, so the value is
+    # the smallest lattice point at which the capture rule passes in every history
     written = committed_constraint_ns(dfrbp, "D-hold_rising", "rise", (0, 0))
-    capture = trial(dfrbp, "D-hold_rising", "rise", "capture")
+    capture, *others = trials(dfrbp, "D-hold_rising", "rise", "capture")
     table = next(item for item in search.build_tables(dfrbp, dfrbp.cell.constraints)
                  if item.constraint.name == "D-hold_rising" and item.edge == "rise")
-    entry = search.Entry(table, [capture], (0, 0), SMALLEST, bracket=(written - 0.010, written + 0.010))
-    states = states_for(dfrbp, [capture], tmp_path)
+    entry = search.Entry(table, [capture], (0, 0), SMALLEST, bracket=(written - 0.010, written + 0.010),
+                         confirm=others)
+    states = states_for(dfrbp, [capture, *others], tmp_path)
     search.drive(dfrbp, [entry], states, progress=False, workers=2, cache=tmp_path / "cache", runs=tmp_path / "runs")
-    assert entry.error is None
+    assert entry.error is None and entry.finished, entry.error
+    print(f"capture rule {entry.search.value * 1e3:.1f} ps in {capture.history.label} and "
+          f"{', '.join(item.history.label for item in others)} (escalated: {entry.escalated}), written "
+          f"{written * 1e3:.1f} ps")
     assert abs(entry.search.value - written) <= 0.005, (entry.search.value, written)
 
 
 @pytest.mark.slow
 @pytest.mark.xfail(strict=True, reason="listed miss: pending emberlib-own:case:flop-removal-mid-supply (design "
-                   "review R19); removal keeps the quiet rule, which passes with the master near mid-supply")
+                   "review R19); removal keeps the quiet rule, which passes with the master near mid-supply "
+                   "(net6 730 ps between 30% and 70% at -172.5 ps, slow_1p08V_125C, recent history)")
 def test_removal_keeps_the_master_off_mid_supply(dfrbp, tmp_path):
     written = committed_constraint_ns(dfrbp, "RESET_B-removal_rising", "rise", (0, 0))
-    removal = trial(dfrbp, "RESET_B-removal_rising", "rise", "quiet")
-    spent = master_mid_supply(dfrbp, removal, written, tmp_path)
-    assert max(spent.values()) < 100e-12, spent
+    spent = {item.history.label: master_mid_supply(dfrbp, item, written, tmp_path)
+             for item in trials(dfrbp, "RESET_B-removal_rising", "rise", "quiet")}
+    print(f"removal {written * 1e3:.1f} ps: " + "; ".join(
+        f"{label} " + ", ".join(f"{node} {time * 1e12:.0f} ps" for node, time in times.items())
+        for label, times in spent.items()))
+    assert all(max(times.values()) < 100e-12 for times in spent.values()), spent

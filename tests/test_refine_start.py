@@ -9,6 +9,7 @@ from emberlib.characterise import CharacteriseError
 from emberlib.index import RefinedIndexError, index_path
 from emberlib.refine import CONSTRAINT_PRODUCTION, Refinement, RefineError, constraint_limit, midpoint
 from conftest import ROOT
+from test_refine import run
 
 CELL = "sg13g2_dlhq_1"
 CORNER = "slow_1p08V_125C"
@@ -21,20 +22,6 @@ def rooted(x, y):
 
 def plane(x, y):
     return 0.2 + 0.01 * x + 0.003 * y + 0.0001 * x * y
-
-
-def run(refinement, function, offsets=None):
-    asked = []
-
-    def simulate(wanted):
-        found = {}
-        for name, points in wanted.items():
-            asked.extend(points)
-            found[name] = {point: {"table": function(*point) + (offsets or {}).get(point, 0.0)} for point in points}
-        return found
-
-    refine.refine([refinement], simulate)
-    return asked
 
 
 # the start
@@ -65,7 +52,7 @@ def test_only_the_interval_that_misses_gains_a_point():
     # sqrt(x) misses the interpolation on (0.09, 1.0) by about 5 ps and on (0.01, 0.09) by about 1.3 ps
     item = Refinement("constraint", KIT_1, KIT_2, CONSTRAINT_PRODUCTION, constraint_limit,
                       start=([0.01, 0.09, 1.0], KIT_2))
-    asked = run(item, rooted)
+    asked = run(item, function=rooted)
     assert {(midpoint(0.01, 0.09), 0.01), (midpoint(0.09, 1.0), 1.0)} <= set(asked)
     assert item.added(0) == [0.09, 0.4225] and item.added(1) == []
     assert item.rounds == 1 and item.status == "done"
@@ -74,7 +61,7 @@ def test_only_the_interval_that_misses_gains_a_point():
 def test_start_index_that_holds_everywhere_is_kept():
     start = ([0.01, 0.09, 0.4225, 1.0], KIT_2)
     item = Refinement("constraint", KIT_1, KIT_2, CONSTRAINT_PRODUCTION, constraint_limit, start=start)
-    run(item, rooted)
+    run(item, function=rooted)
     assert item.index == [list(axis) for axis in start]
     assert item.rounds == 0 and item.status == "done"
 
@@ -83,7 +70,7 @@ def test_start_index_that_holds_everywhere_is_kept():
 def test_check_point_just_past_half_the_bound_splits_an_interval_of_the_start(offset, added):
     item = Refinement("constraint", [1.0, 4.0], [16.0, 36.0], CONSTRAINT_PRODUCTION, constraint_limit,
                       start=([1.0, 2.25, 4.0], [16.0, 36.0]))
-    run(item, plane, {(3.0625, 16.0): offset})
+    run(item, {(3.0625, 16.0): offset}, function=plane)
     assert item.added(0) == added and item.added(1) == []
     assert item.status == "done"
 

@@ -151,12 +151,19 @@ def test_log_allowed_failure():
 # one thread per run (R3) and the cache
 
 @pytest.mark.slow
-def test_one_thread_and_one_print(kit, gate_deck, tmp_path):
-    outcome = runner.simulate(gate_deck, kit, tmp_path / "runs")
+def test_one_thread_and_one_print(kit, context_150, tmp_path):
+    # a recent copy starts from every node of its state deck, so the deck that runs needs real states
+    arc = next(arc for arc in context_150.cell.arcs if arc.name == "GATE-Q")
+    _, slews, loads = context_150.grid(arc)
+    setups = [getattr(arc.states[0], edge)[:-1] for edge in arc.states[0].edges]
+    states = characterise.run_states(context_150, setups, workers=2, cache=tmp_path / "cache",
+                                     runs=tmp_path / "state-runs", progress=False)
+    deck = characterise.delay_deck(context_150, arc, 0, slews[0], [loads[0], loads[-1]], states)
+    outcome = runner.simulate(deck, kit, tmp_path / "runs")
     assert outcome.error is None, outcome.error
     assert outcome.cpu / outcome.wall < 1.1
     log = (tmp_path / "runs" / f"worker-{os.getpid()}" / "deck.log").read_text()
-    for name in gate_deck.measures:
+    for name in deck.measures:
         printed = re.findall(rf"^{name}\s+=", log, re.MULTILINE | re.IGNORECASE)
         assert len(printed) == 1, f"{name} printed {len(printed)} times"
 

@@ -1,5 +1,7 @@
 """sg13g2_sdfbbp_1: side states of constraints, clear_preset_var from simulation, and the test_cell group."""
 
+import json
+
 import pytest
 
 from emberlib.cells import CellError, base_rule, load_cells
@@ -78,6 +80,18 @@ def test_trials_note_counts_each_trial():
     setters = [[["switch_2"], ["switch_2"]]]
     note = trials_note("SCE-setup_rising", "rise", {"values": values, "rules": rules, "setters": setters})
     assert "set by switch at 0, switch_2 at 2 of 2 entries" in note
+
+
+def test_trials_note_keeps_the_rule_order_of_the_cell_after_sorted_json():
+    # the build passes its rules in the cell's order; the tables file sorts them, and a second render must agree
+    values = [[-0.2, -0.3]]
+    setters = [[["capture"], ["quiet", "capture"]]]
+    built = {"values": values, "rules": {"quiet": [[None, None]], "capture": [[None, None]]}, "setters": setters}
+    read_back = json.loads(json.dumps(built, sort_keys=True))
+    assert list(read_back["rules"]) == ["capture", "quiet"]
+    note = trials_note("D-hold_rising", "rise", built)
+    assert note == trials_note("D-hold_rising", "rise", read_back)
+    assert "largest of 2 trials (quiet, capture)" in note and "set by quiet at 1, capture at 2 of 2 entries" in note
 
 
 # clear_preset_var1 and 2 from the simulation with both asserted

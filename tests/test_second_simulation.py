@@ -1,7 +1,9 @@
 import textwrap
+from dataclasses import dataclass
 
 import pytest
 
+from emberlib.cells import sequence_text
 from emberlib.characterise import Context
 from emberlib.owncheck import written_capacitance
 from emberlib.runner import Deck
@@ -13,6 +15,18 @@ CLOCK_AT_NS = 1.0
 WINDOW_NS = 2.0
 PUSH_OUT = 1.10
 BOUND_NS = 0.005
+SMALLEST = 0.0186
+
+# a recent start: the set-up runs a step a nanosecond at the smallest slew, and the first measured ramp starts its
+# read time plus the measuring deck's own lead after the set-up's last step began
+SETUP_STEP_NS = 1.0
+LEAD_NS = 0.1
+
+# set-ups of cells.toml for the trials below, and the read times of their recent histories
+SETUP_RISE = ["RESET_B=1 D=0", "CLK=1", "CLK=0", "D=1", "D=0"]
+CAPTURE_RISE = ["RESET_B=1 D=1", "CLK=1", "CLK=0", "D=0"]
+SETUP_READS_NS = [2.0]
+HOLD_READS_NS = [2.0, 0.2]
 
 
 def header_numbers(context, slew):
@@ -25,36 +39,90 @@ def header_numbers(context, slew):
         header.threshold("output_threshold_pct_rise") / 100 * vdd
 
 
-def flop_deck(context, name, data, storage, q_edge, slew=0.0186):
-    """sg13g2_dfrbp_2 with RESET_B high: D from `data` = (before, after, crossing in ns or None), the clock
-    rising with its 50% point at CLOCK_AT_NS, and the slave and master nodes set by `storage` (fractions). Q
-    makes `q_edge` and Q_N the opposite edge; both are measured, as the method judges a flop on both outputs."""
+@dataclass
+class Start:
+    """How a deck's flop starts: from the DC point with its slave and master nodes set by `storage` (fractions of
+    the supply), or through the set-up `steps` run as a transient in the deck, with no nodesets."""
+    label: str
+    storage: dict = None
+    steps: list = None
+    read_ns: float = None
+
+
+def settled(storage):
+    return Start("settled", storage=storage)
+
+
+def recent(steps, read_ns):
+    return Start("recent" if read_ns == 2.0 else f"recent{read_ns:g}ns", steps=list(steps), read_ns=read_ns)
+
+
+def step_points(context, steps):
+    """PWL points (ns, fraction) of RESET_B, D and CLK through a set-up, the levels it leaves and the time its
+    last step begins. Every input starts low and the first step holds from time zero."""
+    fast, _, _ = header_numbers(context, SMALLEST)
+    levels = {"RESET_B": 0, "D": 0, "CLK": 0}
+    points = {}
+    for number, step in enumerate(steps):
+        for pin, value in (word.split("=") for word in step.split()):
+            value = int(value)
+            if number == 0:
+                points[pin] = [(0.0, value)]
+            elif value != levels[pin]:
+                at = number * SETUP_STEP_NS
+                points.setdefault(pin, [(0.0, levels[pin])])
+                points[pin] += [(at, levels[pin]), (at + fast, value)]
+            levels[pin] = value
+    for pin, level in levels.items():
+        points.setdefault(pin, [(0.0, level)])
+    return points, levels, (len(steps) - 1) * SETUP_STEP_NS
+
+
+def source(pin, points, vdd):
+    if len(points) == 1:
+        return f"v{pin.lower()} {pin.lower()} 0 {points[0][1] * vdd:.6g}"
+    return f"v{pin.lower()} {pin.lower()} 0 pwl(" + " ".join(f"{time:.6g}n {level * vdd:.6g}"
+                                                             for time, level in points) + ")"
+
+
+def flop_deck(context, name, start, data, q_edge, slew=SMALLEST):
+    """sg13g2_dfrbp_2 from `start` with RESET_B high, the clock rising and D from `data` = (before, after, its
+    crossing in ns after the clock's, or None). From the DC point the clock's 50% point is at CLOCK_AT_NS. Q makes
+    `q_edge` and Q_N the opposite edge; both are measured, as the method judges a flop on both outputs, and Q is
+    read where the first measured ramp starts."""
     vdd = context.corner.vdd
     ramp, trigger, target = header_numbers(context, slew)
     qn_edge = {"rise": "fall", "fall": "rise"}[q_edge]
-    before, after, crossing = data
-    if crossing is None:
-        source = f"vd d 0 {before * vdd}"
+    before, after, offset = data
+    data_first = max(0.0, -offset) if offset is not None else 0.0
+    if start.steps is None:
+        points = {"RESET_B": [(0.0, 1)], "D": [(0.0, before)], "CLK": [(0.0, 0)]}
+        clock_at = CLOCK_AT_NS
     else:
-        start = crossing - ramp / 2
-        source = f"vd d 0 pwl(0 {before * vdd} {start:.6g}n {before * vdd} {start + ramp:.6g}n {after * vdd})"
-    clock_start = CLOCK_AT_NS - ramp / 2
-    stop = CLOCK_AT_NS + ramp / 2 + WINDOW_NS
-    nodesets = "\n".join(f".nodeset v(x1.{node})={value * vdd}" for node, value in storage.items())
-    text = deck_head(context, f"sg13g2_dfrbp_2 {name}, a second simulation") + textwrap.dedent(f"""\
-        vreset reset_b 0 {vdd}
-        {source}
-        vclk clk 0 pwl(0 0 {clock_start:.6g}n 0 {clock_start + ramp:.6g}n {vdd})
-        x1 q qn clk d reset_b vdd 0 sg13g2_dfrbp_2
-        cq q 0 0.001p
-        cqn qn 0 0.001p
-        """) + nodesets + textwrap.dedent(f"""
+        points, levels, last = step_points(context, start.steps)
+        assert levels == {"RESET_B": 1, "D": before, "CLK": 0}, f"{name}: {start.steps} leaves {levels}"
+        clock_at = last + start.read_ns + LEAD_NS + ramp / 2 + data_first
+    clock_start = clock_at - ramp / 2
+    first = clock_start - data_first
+    points["CLK"] += [(clock_start, 0), (clock_start + ramp, 1)]
+    if offset is not None:
+        data_start = clock_at + offset - ramp / 2
+        points["D"] += [(data_start, before), (data_start + ramp, after)]
+    stop = clock_at + max(0.0, offset or 0.0) + ramp / 2 + WINDOW_NS
+    nodesets = [f".nodeset v(x1.{node})={value * vdd}" for node, value in (start.storage or {}).items()]
+    after_clock = f"td={clock_start:.6g}n"
+    clock = f"trig v(clk) val={trigger} rise=1 {after_clock}"
+    text = deck_head(context, f"sg13g2_dfrbp_2 {name}, a second simulation") + "\n".join(
+        [source(pin, points[pin], vdd) for pin in ("RESET_B", "D", "CLK")] + [
+            "x1 q qn clk d reset_b vdd 0 sg13g2_dfrbp_2", "cq q 0 0.001p", "cqn qn 0 0.001p"] + nodesets
+    ) + textwrap.dedent(f"""
         .tran {STEP} {stop:.6g}n 0 {STEP}
         .control
         set num_threads=1
         .endc
-        .meas tran delay trig v(clk) val={trigger} rise=1 targ v(q) val={target} {q_edge}=1
-        .meas tran delay_n trig v(clk) val={trigger} rise=1 targ v(qn) val={target} {qn_edge}=1
+        .meas tran start find v(q) at={first:.6g}n
+        .meas tran delay {clock} targ v(q) val={target} {q_edge}=1 {after_clock}
+        .meas tran delay_n {clock} targ v(qn) val={target} {qn_edge}=1 {after_clock}
         .meas tran level find v(q) at={stop - 0.01:.6g}n
         .meas tran level_n find v(qn) at={stop - 0.01:.6g}n
         .end
@@ -85,30 +153,69 @@ def stored(q, d):
     return {"net6": 1 - d, "net4": d, "net5": q, "net2": 1 - q}
 
 
+def assert_table_histories(context, name, rule, steps, reads):
+    """The trial of the rise table starts from `steps`, and the table's recent histories read at `reads`."""
+    constraint = next(item for item in context.cell.constraints if item.name == name)
+    assert sequence_text(constraint.setups[("rise", rule)]) == ", ".join(steps), (name, rule)
+    assert list(constraint.recent_reads("rise")) == reads, name
+
+
+def judge(context, name, starts, reference_data, trial_data, q_edge, value, folder):
+    """Per history, whether the flop takes its data at value + 5 ps and at value - 5 ps, each against the
+    reference of its own history. `starts` holds the start of every history's trials and of its reference."""
+    vdd = context.corner.vdd
+    decks = []
+    for trial, reference in starts:
+        decks.append(flop_deck(context, f"{name}-{trial.label}-reference", reference, reference_data, q_edge))
+        for offset in (value + BOUND_NS, value - BOUND_NS):
+            decks.append(flop_deck(context, f"{name}-{trial.label}-{offset * 1e3:.2f}ps", trial, trial_data(offset),
+                                   q_edge))
+    results = run_decks(decks, context.kit, folder)
+    for deck, result in zip(decks, results):
+        expected = 0.0 if q_edge == "rise" else vdd
+        assert abs(result["start"] - expected) < 0.1 * vdd, f"{deck.name}: Q at {result['start']:.3f} V at the start"
+    verdicts = {}
+    for number, (trial, _) in enumerate(starts):
+        reference, late, early = results[3 * number:3 * number + 3]
+        assert reference["delay"] and reference["delay_n"], f"{decks[3 * number].name}: the reference does not switch"
+        verdicts[trial.label] = [captures(context, result, reference, q_edge == "rise") for result in (late, early)]
+        print(f"{name} {value * 1e3:.1f} ps, {trial.label}: reference {delays(reference)}; "
+              + "; ".join(f"{sign}5 ps {delays(result)}, {'captures' if took else 'fails'}"
+                          for sign, result, took in (("+", late, verdicts[trial.label][0]),
+                                                     ("-", early, verdicts[trial.label][1]))))
+    return verdicts
+
+
+def delays(result):
+    return ", ".join(f"{output} {result[name] * 1e12 if result[name] else float('nan'):.1f} ps"
+                     for output, name in (("Q", "delay"), ("Q_N", "delay_n")))
+
+
+def agrees(verdicts):
+    """The written value holds: every history captures at value + 5 ps, and at least one fails at value - 5 ps."""
+    return all(late for late, _ in verdicts.values()) and not all(early for _, early in verdicts.values())
+
+
 def setup_agrees(context, value, folder):
-    """D rises `value` ns before the clock from a stored low Q: the flop captures at value + 5 ps and does not
-    at value - 5 ps."""
-    decks = [flop_deck(context, "setup-reference", (1, 1, None), stored(0, 1), "rise")]
-    for offset in (value + BOUND_NS, value - BOUND_NS):
-        decks.append(flop_deck(context, f"setup-{offset * 1e3:.2f}ps", (0, 1, CLOCK_AT_NS - offset), stored(0, 0),
-                               "rise"))
-    reference, late, early = run_decks(decks, context.kit, folder)
-    return captures(context, late, reference, True) and not captures(context, early, reference, True)
+    """D rises `value` ns before the clock from a stored low Q, settled and in the recent history."""
+    starts = [(settled(stored(0, 0)), settled(stored(0, 1)))]
+    starts += [(recent(SETUP_RISE, read), recent(SETUP_RISE + ["D=1"], read)) for read in SETUP_READS_NS]
+    return agrees(judge(context, "setup", starts, (1, 1, None), lambda offset: (0, 1, -offset), "rise", value,
+                        folder))
 
 
 def hold_agrees(context, value, folder):
-    """From a stored high Q with D low, D rises `value` ns after the clock: Q still takes the old low level in
-    time at value + 5 ps and does not at value - 5 ps."""
-    decks = [flop_deck(context, "hold-reference", (0, 0, None), stored(1, 0), "fall")]
-    for offset in (value + BOUND_NS, value - BOUND_NS):
-        decks.append(flop_deck(context, f"hold-{offset * 1e3:.2f}ps", (0, 1, CLOCK_AT_NS + offset), stored(1, 0),
-                               "fall"))
-    reference, late, early = run_decks(decks, context.kit, folder)
-    return captures(context, late, reference, False) and not captures(context, early, reference, False)
+    """From a stored high Q with D low, D rises `value` ns after the clock, and Q must still take the old low level
+    in time, settled and in both recent histories."""
+    starts = [(settled(stored(1, 0)), settled(stored(1, 0)))]
+    starts += [(recent(CAPTURE_RISE, read), recent(CAPTURE_RISE, read)) for read in HOLD_READS_NS]
+    return agrees(judge(context, "hold", starts, (0, 0, None), lambda offset: (0, 1, offset), "fall", value,
+                        folder))
 
 
 @pytest.mark.slow
 def test_written_setup_against_a_second_simulation(dfrbp, tmp_path):
+    assert_table_histories(dfrbp, "D-setup_rising", "switch", SETUP_RISE, SETUP_READS_NS)
     rise, fall = (committed_constraint_ns(dfrbp, "D-setup_rising", edge, (0, 0)) for edge in ("rise", "fall"))
     assert abs(rise - fall) > 2 * BOUND_NS, "the entry must tell the two edges apart"
     assert setup_agrees(dfrbp, rise, tmp_path / "rise")
@@ -119,6 +226,7 @@ def test_written_setup_against_a_second_simulation(dfrbp, tmp_path):
 
 @pytest.mark.slow
 def test_written_hold_against_a_second_simulation(dfrbp, tmp_path):
+    assert_table_histories(dfrbp, "D-hold_rising", "capture", CAPTURE_RISE, HOLD_READS_NS)
     rise, fall = (committed_constraint_ns(dfrbp, "D-hold_rising", edge, (0, 0)) for edge in ("rise", "fall"))
     assert abs(rise - fall) > 2 * BOUND_NS, "the entry must tell the two edges apart"
     assert hold_agrees(dfrbp, rise, tmp_path / "rise")

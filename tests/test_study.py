@@ -8,6 +8,7 @@ import pytest
 from emberlib import study
 from emberlib.cells import parse_sequence, sequence_text
 from emberlib.characterise import Context
+from emberlib.index import RefinedIndexError
 from emberlib.liberty import history_notes
 from emberlib.state import node_measure, state_nodes
 from emberlib.study import (StudyError, TableDifference, floating_nodes, history_report, load_study,
@@ -108,6 +109,64 @@ def test_floating_node_just_past_a_tenth_of_the_supply(dlhq, monkeypatch):
     found = floating_nodes(dlhq, [setup, setup], states)
     assert len(decks) == 1
     assert found == [(key, "qint", 0.5, 0.609)]
+
+
+def test_kit_grid_studies_the_kit_index_without_an_index_file(kit, monkeypatch, tmp_path):
+    # a cell with no release build has no refined index; the study then takes the kit's own index
+    seen = {}
+    monkeypatch.setattr(study, "Context", lambda cell, corner: Context(cell, corner, kit=kit, root=ROOT))
+    monkeypatch.setattr(study, "run_states", lambda context, setups, **options: {})
+    monkeypatch.setattr(study, "committed_starts", lambda context, folder, grids: {})
+    monkeypatch.setattr(study, "floating_nodes", lambda context, setups, states, **options: [])
+
+    def fake_delay(context, arcs, grids, states, **options):
+        seen.update(grids)
+        seen["arcs"] = [arc.name for arc in arcs]
+        return []
+
+    monkeypatch.setattr(study, "delay_study", fake_delay)
+    monkeypatch.setattr(study, "constraint_study", lambda *arguments, **options: [])
+    result = study.history_study(CELL, CORNER, index=study.KIT_GRID, starts=tmp_path)
+    context = Context(CELL, CORNER, kit=kit, root=ROOT)
+    arc = context.cell.arcs[0]
+    _, slews, loads = context.grid(arc)
+    assert seen[arc.name] == (slews, loads)
+    assert seen["arcs"] == [item.name for item in context.cell.arcs]
+    assert result["tables"] == []
+
+
+def test_study_of_a_missing_index_file_fails_by_name(kit, monkeypatch, tmp_path):
+    monkeypatch.setattr(study, "Context", lambda cell, corner: Context(cell, corner, kit=kit, root=ROOT))
+    with pytest.raises(RefinedIndexError, match=f"{CELL}.index.toml does not exist"):
+        study.history_study(CELL, CORNER, index=tmp_path)
+
+
+@pytest.mark.parametrize("fresh", [False, True])
+def test_point_without_a_committed_value(dlhq, monkeypatch, fresh):
+    # a cell with a committed file must have every studied value; a fresh cell searches from the wide bracket
+    constraint = next(item for item in dlhq.cell.constraints if item.timing_type.startswith("setup"))
+    grids = {constraint.name: ([0.1, 0.2, 0.4], [0.1, 0.3, 0.9])}
+    points = study_points(*grids[constraint.name])
+    committed = {(constraint.name, edge, point): -0.05 for edge in constraint.edges for point in points[1:]}
+    calls = []
+
+    def fake_build(context, chosen, **options):
+        calls.append(options)
+        return []
+
+    monkeypatch.setattr(study.search, "build_tables", fake_build)
+    monkeypatch.setattr(study.search, "run_tables", lambda *arguments, **options: {
+        (constraint.name, edge): {point: {"value": -0.05} for point in points} for edge in constraint.edges})
+    if not fresh:
+        with pytest.raises(StudyError, match=r"no committed value to start the study from"):
+            study.constraint_study(dlhq, [constraint], grids, {}, committed)
+        return
+    rows = study.constraint_study(dlhq, [constraint], grids, {}, committed, fresh=True)
+    first = (constraint.name, constraint.edges[0], points[0])
+    assert all(call["brackets"][first] == study.search.WIDE_NS[constraint.kind] and first not in call["committed"]
+               for call in calls)
+    assert all((constraint.name, constraint.edges[0], points[1]) in call["brackets"] for call in calls)
+    assert len(rows) == len(constraint.edges)
 
 
 # stored studies

@@ -1,24 +1,53 @@
 /*
  * Generated file: written by emberlib (python -m emberlib characterise --cell sg13g2_dlhq_1
- * --corner slow_1p08V_125C --refine production). Do not edit; characterise again instead.
+ * --corner slow_1p08V_125C --refine production --from-index, rendered again by python -m emberlib
+ * render --cell sg13g2_dlhq_1 --corner slow_1p08V_125C). Do not edit; characterise again instead.
  * Corner slow_1p08V_125C (shipped, low-supply edge): the kit ships this corner, so its tables are
  * compared with ours.
- * Run b4ce20af0346d522: 2007 ngspice decks, ngspice-45, kit ihp-sg13g2, sections mos_ss, res_wcs,
+ * Run 55f7ce0288493885: 4462 ngspice decks, ngspice-45, kit ihp-sg13g2, sections mos_ss, res_wcs,
  * cap_wcs, plain cell netlists.
  * Header attributes are copied from the kit's shipped slow_1p08V_125C Liberty.
- * D-Q delay index: index_2 adds 0.0085187 (1 round of refinement, 26 check points; largest miss
- * left -0.79 ps, 0.77 of half the bound, in 1/rise_transition at 2.5074, 0.003839).
- * GATE-Q delay index: index_2 adds 0.0085187 (1 round of refinement, 26 check points; largest miss
- * left -0.82 ps, 0.78 of half the bound, in 1/rise_transition at 2.5074, 0.003839).
+ * D-Q delay index: index_2 adds 0.0085187 (0 rounds of refinement from the index committed before,
+ * checked once more, 26 check points; largest miss left -0.79 ps, 0.77 of half the bound, in
+ * 1/rise_transition at 2.5074, 0.003839).
+ * GATE-Q delay index: index_2 adds 0.0085187 (0 rounds of refinement from the index committed
+ * before, checked once more, 26 check points; largest miss left -0.82 ps, 0.78 of half the bound,
+ * in 1/rise_transition at 2.5074, 0.003839).
  * D-hold_falling constraint index: index_1 adds 0.18274, 0.32837, 0.84862, 1.8324; index_2 adds
- * 0.079485, 0.18274, 0.32837, 0.67223, 0.84862, 1.8324 (2 rounds of refinement, 124 check points;
- * 124 of them placed by two trials within half the bound, without their value).
+ * 0.079485, 0.18274, 0.32837, 0.67223, 0.84862, 1.8324 (0 rounds of refinement from the index
+ * committed before, checked once more, 142 check points; 142 of them placed by two trials within
+ * half the bound, without their value).
  * D-setup_falling constraint index: index_1 adds 0.18274, 0.32837, 0.84862, 1.8324; index_2 adds
- * 0.079485, 0.18274, 0.32837, 0.67223, 0.84862, 1.8324 (2 rounds of refinement, 124 check points;
- * 124 of them placed by two trials within half the bound, without their value).
- * GATE-min_pulse_width constraint index: index_1 adds 0.043746, 0.079485, 0.18274, 0.32837,
- * 0.41707, 0.67223, 0.84862, 1.0455, 1.5345, 1.8324 (3 rounds of refinement, 13 check points; 13 of
- * them placed by two trials within half the bound, without their value).
+ * 0.079485, 0.18274, 0.32837, 0.67223, 0.84862, 1.8324 (0 rounds of refinement from the index
+ * committed before, checked once more, 142 check points; 142 of them placed by two trials within
+ * half the bound, without their value).
+ * GATE-min_pulse_width constraint index: index_1 adds 0.043746, 0.079485, 0.18274, 0.25026,
+ * 0.32837, 0.41707, 0.67223, 0.84862, 1.0455, 1.5345, 1.8324, 2.1567 (1 round of refinement from
+ * the index committed before, checked once more, 15 check points; 15 of them placed by two trials
+ * within half the bound, without their value).
+ * Each delay and slew entry is the larger of two histories: settled (the DC point at the pre-edge
+ * inputs) and recent (every node as the set-up transient left it 2 ns after its last edge, given as
+ * .ic).
+ * D-hold_falling fall: the settled history and the recent, searched in the recent history and
+ * confirmed in the other at each entry, the smallest lattice point at which all pass. One lattice
+ * step below, the recent history failed at 80 of 80 entries (where one history failed there, the
+ * ones not yet tried were not run).
+ * D-hold_falling rise: the settled history and the recent, searched in the recent history and
+ * confirmed in the other at each entry, the smallest lattice point at which all pass. One lattice
+ * step below, the recent history failed at 80 of 80 entries (where one history failed there, the
+ * ones not yet tried were not run).
+ * D-setup_falling fall: the settled history and the recent, searched in the settled history and
+ * confirmed in the other at each entry, the smallest lattice point at which all pass. One lattice
+ * step below, the settled history failed at 80 of 80 entries (where one history failed there, the
+ * ones not yet tried were not run).
+ * D-setup_falling rise: the settled history and the recent, searched in the settled history and
+ * confirmed in the other at each entry, the smallest lattice point at which all pass. One lattice
+ * step below, the settled history failed at 80 of 80 entries (where one history failed there, the
+ * ones not yet tried were not run).
+ * GATE-min_pulse_width rise: the settled history and the recent, searched in the recent history and
+ * confirmed in the other at each entry, the smallest lattice point at which all pass. One lattice
+ * step below, the recent history failed at 16 of 16 entries (where one history failed there, the
+ * ones not yet tried were not run).
  * D-Q rise: the plain table holds state 1 of 1 (GATE), the only legal state.
  * D-Q fall: the plain table holds state 1 of 1 (GATE), the only legal state.
  * GATE-Q rise: the plain table holds state 1 of 1, the only legal state.
@@ -134,28 +163,28 @@ library (emberlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.18274, 0.32837, 0.51636, 0.84862, 1.263, 1.8324, 2.5074");
           index_2 ("0.0186, 0.079485, 0.18274, 0.32837, 0.51636, 0.67223, 0.84862, 1.263, 1.8324, 2.5074");
           values ( \
-            "-0.142, -0.124, -0.113, -0.1055, -0.097, -0.091, -0.0845, -0.071, -0.056, -0.0415", \
-            "-0.2105, -0.1925, -0.181, -0.173, -0.165, -0.159, -0.1525, -0.1395, -0.1245, -0.1095", \
-            "-0.254, -0.236, -0.223, -0.215, -0.2065, -0.201, -0.1945, -0.182, -0.167, -0.1525", \
-            "-0.297, -0.279, -0.265, -0.256, -0.2475, -0.242, -0.236, -0.2235, -0.209, -0.1945", \
-            "-0.356, -0.338, -0.3225, -0.3115, -0.303, -0.297, -0.291, -0.279, -0.265, -0.251", \
-            "-0.414, -0.3955, -0.379, -0.3665, -0.357, -0.3505, -0.345, -0.333, -0.3195, -0.3055", \
-            "-0.479, -0.46, -0.442, -0.428, -0.417, -0.4105, -0.404, -0.392, -0.3785, -0.365", \
-            "-0.5425, -0.5235, -0.504, -0.4885, -0.4765, -0.469, -0.462, -0.45, -0.4365, -0.423" \
+            "-0.139, -0.121, -0.109, -0.1005, -0.091, -0.084, -0.077, -0.0625, -0.0465, -0.0315", \
+            "-0.207, -0.189, -0.177, -0.168, -0.159, -0.152, -0.145, -0.131, -0.115, -0.0995", \
+            "-0.25, -0.232, -0.219, -0.2095, -0.2005, -0.1935, -0.187, -0.173, -0.1575, -0.142", \
+            "-0.2925, -0.2745, -0.26, -0.25, -0.241, -0.2345, -0.2275, -0.2145, -0.199, -0.1835", \
+            "-0.351, -0.3325, -0.317, -0.3055, -0.296, -0.2895, -0.283, -0.2695, -0.2545, -0.2395", \
+            "-0.4085, -0.39, -0.373, -0.3605, -0.35, -0.343, -0.3365, -0.323, -0.308, -0.2935", \
+            "-0.4725, -0.454, -0.4355, -0.4215, -0.4095, -0.4025, -0.3955, -0.382, -0.3675, -0.3525", \
+            "-0.5355, -0.5165, -0.497, -0.4815, -0.4685, -0.4605, -0.4535, -0.44, -0.425, -0.4105" \
           );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.18274, 0.32837, 0.51636, 0.84862, 1.263, 1.8324, 2.5074");
           index_2 ("0.0186, 0.079485, 0.18274, 0.32837, 0.51636, 0.67223, 0.84862, 1.263, 1.8324, 2.5074");
           values ( \
-            "-0.0595, -0.035, 0.0065, 0.051, 0.0925, 0.12, 0.1465, 0.197, 0.2515, 0.304", \
-            "-0.1275, -0.102, -0.0605, -0.016, 0.0255, 0.053, 0.08, 0.1305, 0.185, 0.2375", \
-            "-0.169, -0.1435, -0.101, -0.0565, -0.014, 0.0135, 0.0405, 0.0915, 0.146, 0.1985", \
-            "-0.209, -0.183, -0.14, -0.095, -0.052, -0.024, 0.003, 0.0545, 0.1095, 0.1625", \
-            "-0.2615, -0.235, -0.1915, -0.1455, -0.1015, -0.073, -0.0455, 0.007, 0.0625, 0.116", \
-            "-0.3105, -0.2835, -0.2395, -0.1925, -0.148, -0.1185, -0.0905, -0.037, 0.0195, 0.0735", \
-            "-0.362, -0.335, -0.2895, -0.2415, -0.196, -0.166, -0.1375, -0.083, -0.0255, 0.0295", \
-            "-0.41, -0.382, -0.336, -0.287, -0.2405, -0.21, -0.1805, -0.1255, -0.0665, -0.011" \
+            "-0.0545, -0.03, 0.0115, 0.056, 0.0975, 0.125, 0.1515, 0.202, 0.2565, 0.3085", \
+            "-0.122, -0.097, -0.055, -0.011, 0.031, 0.0585, 0.085, 0.1355, 0.19, 0.242", \
+            "-0.1635, -0.138, -0.0955, -0.051, -0.0085, 0.0195, 0.046, 0.097, 0.1515, 0.2035", \
+            "-0.2025, -0.177, -0.134, -0.089, -0.046, -0.018, 0.009, 0.0605, 0.1155, 0.1675", \
+            "-0.2545, -0.228, -0.1845, -0.1385, -0.095, -0.066, -0.0385, 0.0135, 0.069, 0.122", \
+            "-0.3025, -0.2755, -0.2315, -0.1845, -0.14, -0.1105, -0.0825, -0.0295, 0.027, 0.08", \
+            "-0.353, -0.3255, -0.2805, -0.233, -0.1875, -0.1575, -0.1285, -0.0745, -0.017, 0.0375", \
+            "-0.3995, -0.372, -0.326, -0.277, -0.231, -0.2005, -0.171, -0.116, -0.057, -0.002" \
           );
         }
       }
@@ -205,9 +234,9 @@ library (emberlib_slow_1p08V_125C) {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.043746, 0.079485, 0.18274, 0.32837, 0.41707, 0.51636, 0.67223, 0.84862, 1.0455, 1.263, 1.5345, 1.8324, 2.5074");
+          index_1 ("0.0186, 0.043746, 0.079485, 0.18274, 0.25026, 0.32837, 0.41707, 0.51636, 0.67223, 0.84862, 1.0455, 1.263, 1.5345, 1.8324, 2.1567, 2.5074");
           values ( \
-            "0.116, 0.1215, 0.138, 0.2045, 0.278, 0.3145, 0.35, 0.398, 0.4435, 0.487, 0.5275, 0.5715, 0.613, 0.689" \
+            "0.1215, 0.126, 0.141, 0.2055, 0.2425, 0.2795, 0.316, 0.3525, 0.401, 0.447, 0.491, 0.5325, 0.5775, 0.6195, 0.6595, 0.697" \
           );
         }
       }
@@ -226,26 +255,26 @@ library (emberlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0085187, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.259436, 0.296462, 0.361927, 0.429573, 0.541056, 0.727487, 1.03807, 1.55562", \
+            "0.259436, 0.296462, 0.361928, 0.429573, 0.541056, 0.727487, 1.03807, 1.55562", \
             "0.294029, 0.331055, 0.39652, 0.464166, 0.575649, 0.76208, 1.07266, 1.59021", \
             "0.324775, 0.3618, 0.427265, 0.494911, 0.606394, 0.792825, 1.1034, 1.62096", \
             "0.37141, 0.408434, 0.473901, 0.541545, 0.65303, 0.839462, 1.15004, 1.6676", \
-            "0.438125, 0.475155, 0.540617, 0.608264, 0.71975, 0.906183, 1.21676, 1.73432", \
+            "0.438125, 0.475155, 0.540618, 0.608264, 0.71975, 0.906183, 1.21676, 1.73432", \
             "0.531477, 0.568514, 0.633973, 0.701622, 0.813112, 0.99955, 1.31013, 1.82769", \
-            "0.661159, 0.69825, 0.763711, 0.831368, 0.94287, 1.12932, 1.43991, 1.95747" \
+            "0.66116, 0.69825, 0.763712, 0.831369, 0.94287, 1.12932, 1.43991, 1.95747" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0085187, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0253543, 0.0675518, 0.158008, 0.25407, 0.413283, 0.680056, 1.12476, 1.86594", \
-            "0.0253545, 0.0675517, 0.158008, 0.25407, 0.413283, 0.680056, 1.12475, 1.86594", \
-            "0.0253399, 0.0675554, 0.158006, 0.254071, 0.413283, 0.680056, 1.12476, 1.86594", \
+            "0.0253543, 0.0675518, 0.158008, 0.254072, 0.413283, 0.680057, 1.12476, 1.86594", \
+            "0.0253545, 0.0675517, 0.158008, 0.254072, 0.413283, 0.680057, 1.12476, 1.86594", \
+            "0.0253399, 0.0675554, 0.158008, 0.254071, 0.413283, 0.680057, 1.12476, 1.86594", \
             "0.0253491, 0.0675556, 0.15801, 0.254071, 0.413282, 0.680057, 1.12476, 1.86594", \
-            "0.0253642, 0.067566, 0.158009, 0.254072, 0.413284, 0.680057, 1.12476, 1.86594", \
-            "0.0254171, 0.0675863, 0.158016, 0.254075, 0.413285, 0.680057, 1.12476, 1.86594", \
-            "0.0256934, 0.0676834, 0.158044, 0.254088, 0.41329, 0.680059, 1.12476, 1.86594" \
+            "0.0253642, 0.067566, 0.158011, 0.254072, 0.413284, 0.680057, 1.12476, 1.86594", \
+            "0.0254171, 0.0675863, 0.158017, 0.254076, 0.413285, 0.680057, 1.12476, 1.86594", \
+            "0.0256934, 0.0676834, 0.158046, 0.254088, 0.41329, 0.680059, 1.12476, 1.86594" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
@@ -258,20 +287,20 @@ library (emberlib_slow_1p08V_125C) {
             "0.337248, 0.371712, 0.428131, 0.485702, 0.580479, 0.738925, 1.00285, 1.44264", \
             "0.398363, 0.432832, 0.489257, 0.546831, 0.64161, 0.800058, 1.06398, 1.50377", \
             "0.478249, 0.512737, 0.569178, 0.626759, 0.721544, 0.879996, 1.14393, 1.58371", \
-            "0.578154, 0.612723, 0.66921, 0.726808, 0.821605, 0.980065, 1.244, 1.68379" \
+            "0.578156, 0.612725, 0.669212, 0.726809, 0.821607, 0.980066, 1.244, 1.68379" \
           );
         }
         fall_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0085187, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0232302, 0.0574459, 0.128511, 0.204722, 0.331511, 0.544128, 0.898569, 1.48933", \
-            "0.0232149, 0.0574407, 0.128511, 0.204723, 0.331513, 0.544128, 0.898568, 1.48933", \
+            "0.0232302, 0.0574459, 0.128511, 0.204722, 0.331513, 0.544129, 0.898569, 1.48933", \
+            "0.0232149, 0.0574407, 0.128511, 0.204723, 0.331513, 0.544128, 0.898569, 1.48933", \
             "0.0232144, 0.0574402, 0.128511, 0.204723, 0.331513, 0.544128, 0.898569, 1.48933", \
             "0.0232508, 0.057457, 0.128513, 0.204722, 0.331512, 0.544128, 0.898569, 1.48933", \
-            "0.0232647, 0.0574686, 0.128519, 0.204727, 0.331514, 0.544129, 0.898569, 1.48932", \
-            "0.0233532, 0.0575143, 0.128535, 0.204733, 0.331516, 0.544128, 0.898569, 1.48932", \
-            "0.0236258, 0.0576641, 0.128585, 0.204752, 0.331522, 0.544131, 0.898569, 1.48932" \
+            "0.0232647, 0.0574686, 0.12852, 0.204727, 0.331514, 0.544129, 0.898569, 1.48933", \
+            "0.0233532, 0.0575143, 0.128536, 0.204733, 0.331516, 0.544129, 0.898569, 1.48932", \
+            "0.0236258, 0.0576641, 0.128585, 0.204753, 0.331523, 0.544131, 0.898569, 1.48932" \
           );
         }
       }
@@ -283,13 +312,13 @@ library (emberlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0085187, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.220678, 0.258057, 0.323544, 0.391184, 0.502658, 0.689077, 0.999649, 1.5172", \
-            "0.25481, 0.292189, 0.357676, 0.425316, 0.53679, 0.72321, 1.03378, 1.55133", \
-            "0.284873, 0.322254, 0.387737, 0.455377, 0.566852, 0.753273, 1.06384, 1.5814", \
-            "0.332345, 0.369729, 0.435205, 0.502849, 0.614328, 0.800753, 1.11133, 1.62888", \
-            "0.40143, 0.438817, 0.504285, 0.571935, 0.683425, 0.86986, 1.18044, 1.698", \
-            "0.496571, 0.534006, 0.599463, 0.667129, 0.778641, 0.965096, 1.27569, 1.79326", \
-            "0.61771, 0.655423, 0.720877, 0.788562, 0.900103, 1.08659, 1.39721, 1.91479" \
+            "0.226573, 0.263838, 0.329318, 0.396962, 0.508439, 0.694862, 1.00544, 1.52299", \
+            "0.260698, 0.297961, 0.363442, 0.431086, 0.542564, 0.728987, 1.03956, 1.55711", \
+            "0.290757, 0.328022, 0.3935, 0.461144, 0.572623, 0.759047, 1.06962, 1.58717", \
+            "0.338242, 0.37551, 0.440982, 0.508628, 0.620111, 0.806539, 1.11712, 1.63467", \
+            "0.407382, 0.444657, 0.510118, 0.577769, 0.68926, 0.875696, 1.18628, 1.70384", \
+            "0.50299, 0.5403, 0.605751, 0.673413, 0.784924, 0.971377, 1.28197, 1.79954", \
+            "0.625542, 0.66308, 0.728525, 0.796204, 0.907741, 1.09422, 1.40484, 1.92242" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
@@ -309,12 +338,12 @@ library (emberlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0085187, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.232624, 0.267567, 0.324003, 0.38157, 0.476344, 0.634788, 0.898712, 1.3385", \
-            "0.267868, 0.302811, 0.359247, 0.416813, 0.511587, 0.670031, 0.933955, 1.37374", \
-            "0.299308, 0.334251, 0.390687, 0.448253, 0.543027, 0.701471, 0.965396, 1.40518", \
-            "0.346605, 0.381548, 0.437985, 0.49555, 0.590324, 0.748768, 1.01269, 1.45248", \
-            "0.41255, 0.44749, 0.503928, 0.561493, 0.656267, 0.814711, 1.07864, 1.51842", \
-            "0.497501, 0.532438, 0.58888, 0.646445, 0.741219, 0.899662, 1.16359, 1.60337", \
+            "0.23585, 0.270597, 0.327026, 0.384593, 0.479368, 0.637812, 0.901736, 1.34152", \
+            "0.271045, 0.305792, 0.36222, 0.419787, 0.514562, 0.673006, 0.936931, 1.37671", \
+            "0.302283, 0.337031, 0.393459, 0.451026, 0.5458, 0.704245, 0.968169, 1.40795", \
+            "0.349125, 0.383874, 0.440302, 0.497868, 0.592643, 0.751087, 1.01501, 1.4548", \
+            "0.414239, 0.448988, 0.505417, 0.562984, 0.657758, 0.816202, 1.08013, 1.51991", \
+            "0.497851, 0.532604, 0.589036, 0.646603, 0.741377, 0.899821, 1.16375, 1.60353", \
             "0.599326, 0.634272, 0.690719, 0.748287, 0.84306, 1.0015, 1.26543, 1.70521" \
           );
         }
@@ -322,12 +351,12 @@ library (emberlib_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0085187, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0239833, 0.0577503, 0.128563, 0.204734, 0.331514, 0.544126, 0.898566, 1.48933", \
-            "0.0239994, 0.0577541, 0.128563, 0.204733, 0.331512, 0.544126, 0.898568, 1.48933", \
+            "0.0239833, 0.0577503, 0.128563, 0.204734, 0.331514, 0.544127, 0.898566, 1.48933", \
+            "0.0239994, 0.0577541, 0.128563, 0.204733, 0.331513, 0.544127, 0.898569, 1.48933", \
             "0.023986, 0.0577522, 0.128562, 0.204734, 0.331514, 0.544128, 0.898569, 1.48933", \
             "0.0239896, 0.0577566, 0.12856, 0.204732, 0.331513, 0.544128, 0.898569, 1.48933", \
             "0.0239838, 0.0577505, 0.128561, 0.204733, 0.331513, 0.544127, 0.898569, 1.48933", \
-            "0.0240019, 0.0577537, 0.128566, 0.204734, 0.331513, 0.544125, 0.898567, 1.48933", \
+            "0.0240019, 0.0577537, 0.128566, 0.204734, 0.331513, 0.544125, 0.898568, 1.48933", \
             "0.0240184, 0.0577655, 0.128576, 0.204743, 0.331517, 0.544127, 0.898566, 1.48933" \
           );
         }

@@ -1,26 +1,55 @@
 /*
  * Generated file: written by emberlib (python -m emberlib characterise --cell sg13g2_dlhq_1
- * --corner slow_1p08V_150C --refine production). Do not edit; characterise again instead.
+ * --corner slow_1p08V_150C --refine production --from-index, rendered again by python -m emberlib
+ * render --cell sg13g2_dlhq_1 --corner slow_1p08V_150C). Do not edit; characterise again instead.
  * Corner slow_1p08V_150C (new, extrapolated): 150 C lies outside the models' -40 C to 125 C. The
  * SG13G2 Process Specification, section 1.2 (Process Control), gives -40 C to 125 C as the range
  * over which the temperature coefficients of the models were extracted, so every figure in this
  * file is extrapolated beyond the models.
- * Run b208497b87d4060d: 2033 ngspice decks, ngspice-45, kit ihp-sg13g2, sections mos_ss, res_wcs,
+ * Run 4a980313c2eda83d: 4762 ngspice decks, ngspice-45, kit ihp-sg13g2, sections mos_ss, res_wcs,
  * cap_wcs, plain cell netlists.
  * Header attributes are copied from the kit's shipped slow_1p08V_125C Liberty.
- * D-Q delay index: index_2 adds 0.0085187 (1 round of refinement, 26 check points; largest miss
- * left -0.80 ps, 0.78 of half the bound, in 1/rise_transition at 2.5074, 0.003839).
- * GATE-Q delay index: index_2 adds 0.0085187 (1 round of refinement, 26 check points; largest miss
- * left -0.81 ps, 0.76 of half the bound, in 1/rise_transition at 2.5074, 0.003839).
+ * D-Q delay index: index_2 adds 0.0085187 (0 rounds of refinement from the index committed before,
+ * checked once more, 26 check points; largest miss left -0.80 ps, 0.78 of half the bound, in
+ * 1/rise_transition at 2.5074, 0.003839).
+ * GATE-Q delay index: index_2 adds 0.0085187 (0 rounds of refinement from the index committed
+ * before, checked once more, 26 check points; largest miss left -0.81 ps, 0.76 of half the bound,
+ * in 1/rise_transition at 2.5074, 0.003839).
  * D-hold_falling constraint index: index_1 adds 0.079485, 0.18274, 0.32837, 0.84862, 1.8324;
- * index_2 adds 0.079485, 0.18274, 0.32837, 0.84862, 1.8324 (2 rounds of refinement, 128 check
- * points; 128 of them placed by two trials within half the bound, without their value).
- * D-setup_falling constraint index: index_1 adds 0.18274, 0.32837, 0.84862, 1.8324; index_2 adds
- * 0.079485, 0.18274, 0.32837, 0.67223, 0.84862, 1.8324 (2 rounds of refinement, 124 check points;
- * 124 of them placed by two trials within half the bound, without their value).
+ * index_2 adds 0.079485, 0.18274, 0.32837, 0.84862, 1.8324 (0 rounds of refinement from the index
+ * committed before, checked once more, 144 check points; 144 of them placed by two trials within
+ * half the bound, without their value).
+ * D-setup_falling constraint index: index_1 adds 0.079485, 0.18274, 0.32837, 0.84862, 1.8324;
+ * index_2 adds 0.079485, 0.18274, 0.32837, 0.67223, 0.84862, 1.8324 (1 round of refinement from the
+ * index committed before, checked once more, 152 check points; 152 of them placed by two trials
+ * within half the bound, without their value).
  * GATE-min_pulse_width constraint index: index_1 adds 0.043746, 0.079485, 0.18274, 0.25026,
- * 0.32837, 0.67223, 0.84862, 1.0455, 1.5345, 1.8324, 2.1567 (3 rounds of refinement, 14 check
- * points; 14 of them placed by two trials within half the bound, without their value).
+ * 0.32837, 0.41707, 0.67223, 0.84862, 1.0455, 1.5345, 1.8324, 2.1567 (1 round of refinement from
+ * the index committed before, checked once more, 15 check points; 15 of them placed by two trials
+ * within half the bound, without their value).
+ * Each delay and slew entry is the larger of two histories: settled (the DC point at the pre-edge
+ * inputs) and recent (every node as the set-up transient left it 2 ns after its last edge, given as
+ * .ic).
+ * D-hold_falling fall: the settled history and the recent, searched in the recent history and
+ * confirmed in the other at each entry, the smallest lattice point at which all pass. One lattice
+ * step below, the recent history failed at 81 of 81 entries (where one history failed there, the
+ * ones not yet tried were not run).
+ * D-hold_falling rise: the settled history and the recent, searched in the recent history and
+ * confirmed in the other at each entry, the smallest lattice point at which all pass. One lattice
+ * step below, the recent history failed at 81 of 81 entries (where one history failed there, the
+ * ones not yet tried were not run).
+ * D-setup_falling fall: the settled history and the recent, searched in the settled history and
+ * confirmed in the other at each entry, the smallest lattice point at which all pass. One lattice
+ * step below, the settled history failed at 90 of 90 entries (where one history failed there, the
+ * ones not yet tried were not run).
+ * D-setup_falling rise: the settled history and the recent, searched in the settled history and
+ * confirmed in the other at each entry, the smallest lattice point at which all pass. One lattice
+ * step below, the settled history failed at 90 of 90 entries (where one history failed there, the
+ * ones not yet tried were not run).
+ * GATE-min_pulse_width rise: the settled history and the recent, searched in the recent history and
+ * confirmed in the other at each entry, the smallest lattice point at which all pass. One lattice
+ * step below, the recent history failed at 16 of 16 entries (where one history failed there, the
+ * ones not yet tried were not run).
  * D-Q rise: the plain table holds state 1 of 1 (GATE), the only legal state.
  * D-Q fall: the plain table holds state 1 of 1 (GATE), the only legal state.
  * GATE-Q rise: the plain table holds state 1 of 1, the only legal state.
@@ -136,30 +165,30 @@ library (emberlib_slow_1p08V_150C) {
           index_1 ("0.0186, 0.079485, 0.18274, 0.32837, 0.51636, 0.84862, 1.263, 1.8324, 2.5074");
           index_2 ("0.0186, 0.079485, 0.18274, 0.32837, 0.51636, 0.84862, 1.263, 1.8324, 2.5074");
           values ( \
-            "-0.141, -0.1235, -0.113, -0.106, -0.0985, -0.0875, -0.076, -0.063, -0.0505", \
-            "-0.1675, -0.15, -0.1395, -0.132, -0.125, -0.114, -0.1025, -0.0895, -0.0765", \
-            "-0.207, -0.19, -0.1785, -0.171, -0.164, -0.1535, -0.142, -0.129, -0.116", \
-            "-0.248, -0.2305, -0.2185, -0.2105, -0.2035, -0.193, -0.182, -0.169, -0.1565", \
-            "-0.288, -0.271, -0.2575, -0.249, -0.2415, -0.231, -0.2205, -0.208, -0.1955", \
-            "-0.3435, -0.326, -0.311, -0.301, -0.293, -0.2825, -0.272, -0.26, -0.2475", \
-            "-0.398, -0.38, -0.364, -0.3525, -0.3435, -0.3325, -0.322, -0.31, -0.298", \
-            "-0.459, -0.4405, -0.4235, -0.4105, -0.4, -0.388, -0.3775, -0.3655, -0.3535", \
-            "-0.519, -0.5, -0.482, -0.4675, -0.456, -0.443, -0.4315, -0.4195, -0.4075" \
+            "-0.1385, -0.121, -0.11, -0.102, -0.094, -0.0825, -0.0705, -0.0565, -0.0435", \
+            "-0.1645, -0.1475, -0.1365, -0.1285, -0.1205, -0.109, -0.0965, -0.083, -0.07", \
+            "-0.2045, -0.187, -0.1755, -0.1675, -0.1595, -0.148, -0.136, -0.1225, -0.109", \
+            "-0.245, -0.2275, -0.215, -0.2065, -0.1985, -0.1875, -0.1755, -0.1625, -0.149", \
+            "-0.2845, -0.2675, -0.254, -0.2445, -0.2365, -0.2255, -0.214, -0.201, -0.188", \
+            "-0.3395, -0.322, -0.307, -0.2965, -0.288, -0.2765, -0.265, -0.2525, -0.2395", \
+            "-0.3935, -0.376, -0.36, -0.348, -0.3385, -0.3265, -0.315, -0.3025, -0.29", \
+            "-0.454, -0.436, -0.4185, -0.4055, -0.3945, -0.382, -0.3705, -0.3575, -0.345", \
+            "-0.5135, -0.495, -0.4765, -0.4625, -0.4505, -0.4365, -0.4245, -0.4115, -0.399" \
           );
         }
         fall_constraint (CONSTRAINT_4x4) {
           index_1 ("0.0186, 0.079485, 0.18274, 0.32837, 0.51636, 0.84862, 1.263, 1.8324, 2.5074");
           index_2 ("0.0186, 0.079485, 0.18274, 0.32837, 0.51636, 0.84862, 1.263, 1.8324, 2.5074");
           values ( \
-            "-0.061, -0.037, 0.0035, 0.045, 0.0835, 0.1335, 0.18, 0.23, 0.2785", \
-            "-0.087, -0.0625, -0.0225, 0.019, 0.0575, 0.1075, 0.154, 0.2045, 0.2525", \
-            "-0.126, -0.101, -0.061, -0.019, 0.02, 0.07, 0.1165, 0.167, 0.2155", \
-            "-0.164, -0.139, -0.0985, -0.056, -0.017, 0.0335, 0.0805, 0.1315, 0.18", \
-            "-0.2005, -0.175, -0.134, -0.091, -0.0515, 0, 0.0475, 0.0985, 0.147", \
-            "-0.248, -0.222, -0.18, -0.1365, -0.096, -0.0435, 0.0045, 0.0565, 0.106", \
-            "-0.2915, -0.2655, -0.2225, -0.1785, -0.137, -0.0835, -0.034, 0.0185, 0.0685", \
-            "-0.3375, -0.3105, -0.267, -0.222, -0.1795, -0.125, -0.0745, -0.021, 0.03", \
-            "-0.379, -0.352, -0.3075, -0.2615, -0.218, -0.1625, -0.111, -0.0565, -0.0045" \
+            "-0.0565, -0.0325, 0.008, 0.0495, 0.088, 0.1375, 0.184, 0.234, 0.282", \
+            "-0.0825, -0.058, -0.018, 0.0235, 0.062, 0.1115, 0.158, 0.208, 0.256", \
+            "-0.121, -0.0965, -0.056, -0.0145, 0.0245, 0.074, 0.1205, 0.171, 0.219", \
+            "-0.159, -0.134, -0.093, -0.051, -0.012, 0.0385, 0.085, 0.1355, 0.184", \
+            "-0.195, -0.1695, -0.128, -0.0855, -0.046, 0.005, 0.0525, 0.103, 0.1515", \
+            "-0.2415, -0.2155, -0.1735, -0.1305, -0.09, -0.0375, 0.0105, 0.0615, 0.1105", \
+            "-0.2845, -0.258, -0.2155, -0.1715, -0.13, -0.077, -0.028, 0.0245, 0.074", \
+            "-0.3295, -0.3025, -0.259, -0.214, -0.172, -0.1175, -0.0675, -0.014, 0.0365", \
+            "-0.37, -0.343, -0.2985, -0.253, -0.21, -0.1545, -0.103, -0.0485, 0.003" \
           );
         }
       }
@@ -167,10 +196,11 @@ library (emberlib_slow_1p08V_150C) {
         related_pin : "GATE";
         timing_type : setup_falling;
         rise_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.18274, 0.32837, 0.51636, 0.84862, 1.263, 1.8324, 2.5074");
+          index_1 ("0.0186, 0.079485, 0.18274, 0.32837, 0.51636, 0.84862, 1.263, 1.8324, 2.5074");
           index_2 ("0.0186, 0.079485, 0.18274, 0.32837, 0.51636, 0.67223, 0.84862, 1.263, 1.8324, 2.5074");
           values ( \
             "0.1515, 0.1335, 0.1265, 0.1315, 0.1435, 0.156, 0.1705, 0.208, 0.2615, 0.3265", \
+            "0.177, 0.1595, 0.152, 0.1555, 0.1665, 0.1775, 0.1905, 0.2245, 0.2735, 0.3335", \
             "0.216, 0.1985, 0.19, 0.192, 0.2, 0.209, 0.2205, 0.2495, 0.292, 0.3445", \
             "0.2565, 0.239, 0.229, 0.2285, 0.2345, 0.2415, 0.251, 0.275, 0.312, 0.3575", \
             "0.296, 0.2785, 0.2675, 0.265, 0.2685, 0.274, 0.2815, 0.3015, 0.333, 0.3725", \
@@ -181,10 +211,11 @@ library (emberlib_slow_1p08V_150C) {
           );
         }
         fall_constraint (CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.18274, 0.32837, 0.51636, 0.84862, 1.263, 1.8324, 2.5074");
+          index_1 ("0.0186, 0.079485, 0.18274, 0.32837, 0.51636, 0.84862, 1.263, 1.8324, 2.5074");
           index_2 ("0.0186, 0.079485, 0.18274, 0.32837, 0.51636, 0.67223, 0.84862, 1.263, 1.8324, 2.5074");
           values ( \
             "0.0755, 0.0505, 0.0095, -0.033, -0.072, -0.097, -0.1205, -0.165, -0.212, -0.2555", \
+            "0.1, 0.0755, 0.0345, -0.0075, -0.0465, -0.0715, -0.0955, -0.14, -0.1875, -0.2315", \
             "0.138, 0.1125, 0.072, 0.0295, -0.0095, -0.035, -0.059, -0.104, -0.152, -0.197", \
             "0.1755, 0.15, 0.1085, 0.066, 0.0265, 0.001, -0.0235, -0.0695, -0.118, -0.164", \
             "0.211, 0.1855, 0.1435, 0.1005, 0.0605, 0.034, 0.0095, -0.037, -0.0865, -0.133", \
@@ -209,9 +240,9 @@ library (emberlib_slow_1p08V_150C) {
         related_pin : "GATE";
         timing_type : min_pulse_width;
         rise_constraint (mpw_CONSTRAINT_4x4) {
-          index_1 ("0.0186, 0.043746, 0.079485, 0.18274, 0.25026, 0.32837, 0.51636, 0.67223, 0.84862, 1.0455, 1.263, 1.5345, 1.8324, 2.1567, 2.5074");
+          index_1 ("0.0186, 0.043746, 0.079485, 0.18274, 0.25026, 0.32837, 0.41707, 0.51636, 0.67223, 0.84862, 1.0455, 1.263, 1.5345, 1.8324, 2.1567, 2.5074");
           values ( \
-            "0.115, 0.1205, 0.137, 0.2, 0.2345, 0.2685, 0.3355, 0.379, 0.4205, 0.4595, 0.4965, 0.5365, 0.5735, 0.6085, 0.641" \
+            "0.12, 0.1245, 0.1395, 0.2015, 0.2355, 0.27, 0.3045, 0.3375, 0.382, 0.424, 0.4635, 0.5015, 0.5415, 0.5795, 0.615, 0.6485" \
           );
         }
       }
@@ -235,21 +266,21 @@ library (emberlib_slow_1p08V_150C) {
             "0.320444, 0.357459, 0.422446, 0.489558, 0.600157, 0.785105, 1.09321, 1.60663", \
             "0.364478, 0.401493, 0.466479, 0.533592, 0.644191, 0.82914, 1.13724, 1.65067", \
             "0.426895, 0.463915, 0.528899, 0.596014, 0.706615, 0.891564, 1.19967, 1.71309", \
-            "0.514285, 0.551316, 0.616298, 0.683415, 0.794022, 0.978975, 1.28708, 1.80051", \
-            "0.636447, 0.673552, 0.738537, 0.805664, 0.916282, 1.10125, 1.40936, 1.92279" \
+            "0.514285, 0.551316, 0.616298, 0.683416, 0.794022, 0.978975, 1.28708, 1.80051", \
+            "0.636447, 0.673552, 0.738537, 0.805665, 0.916282, 1.10125, 1.40936, 1.92279" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0085187, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0257976, 0.067561, 0.157469, 0.253089, 0.411608, 0.677238, 1.12004, 1.85806", \
-            "0.0258008, 0.0675668, 0.157467, 0.253088, 0.411609, 0.677238, 1.12004, 1.85806", \
-            "0.0257976, 0.0675634, 0.157469, 0.253089, 0.411608, 0.677238, 1.12004, 1.85806", \
-            "0.0258052, 0.0675669, 0.15747, 0.25309, 0.411608, 0.677238, 1.12004, 1.85806", \
-            "0.0258312, 0.0675808, 0.157472, 0.253091, 0.41161, 0.677238, 1.12004, 1.85806", \
-            "0.0258958, 0.0676092, 0.15748, 0.253094, 0.411611, 0.677239, 1.12004, 1.85806", \
-            "0.0262332, 0.0677326, 0.157514, 0.25311, 0.411618, 0.677241, 1.12004, 1.85806" \
+            "0.0257976, 0.067561, 0.157469, 0.253089, 0.411609, 0.677239, 1.12004, 1.85806", \
+            "0.0258008, 0.0675668, 0.157467, 0.253089, 0.411609, 0.677238, 1.12004, 1.85806", \
+            "0.0257976, 0.0675634, 0.157469, 0.253089, 0.411609, 0.677239, 1.12004, 1.85806", \
+            "0.0258052, 0.0675669, 0.15747, 0.25309, 0.41161, 0.677239, 1.12004, 1.85806", \
+            "0.0258312, 0.0675808, 0.157472, 0.253091, 0.41161, 0.677239, 1.12004, 1.85806", \
+            "0.0258958, 0.0676092, 0.15748, 0.253095, 0.411611, 0.677239, 1.12004, 1.85806", \
+            "0.0262332, 0.0677326, 0.157517, 0.253112, 0.411618, 0.677241, 1.12004, 1.85806" \
           );
         }
         cell_fall (TIMING_DELAY_7x7ds1) {
@@ -257,9 +288,9 @@ library (emberlib_slow_1p08V_150C) {
           index_2 ("0.001, 0.0085187, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.227864, 0.26287, 0.320239, 0.378774, 0.475134, 0.636222, 0.904543, 1.35165", \
-            "0.260917, 0.295923, 0.353292, 0.411827, 0.508188, 0.669275, 0.937596, 1.3847", \
+            "0.260917, 0.295923, 0.353292, 0.411827, 0.508188, 0.669275, 0.937597, 1.3847", \
             "0.289434, 0.32444, 0.381809, 0.440345, 0.536705, 0.697793, 0.966114, 1.41322", \
-            "0.330729, 0.365738, 0.42311, 0.481648, 0.578009, 0.739098, 1.00742, 1.45452", \
+            "0.330729, 0.365738, 0.42311, 0.481647, 0.578009, 0.739098, 1.00742, 1.45452", \
             "0.386043, 0.421059, 0.478438, 0.536978, 0.633342, 0.794433, 1.06276, 1.50986", \
             "0.457416, 0.492453, 0.549848, 0.608397, 0.704767, 0.865861, 1.13419, 1.58129", \
             "0.545277, 0.580406, 0.637849, 0.696415, 0.792798, 0.953901, 1.22223, 1.66934" \
@@ -269,12 +300,12 @@ library (emberlib_slow_1p08V_150C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0085187, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0237234, 0.0585583, 0.13107, 0.208868, 0.338305, 0.555367, 0.917221, 1.52033", \
-            "0.0237231, 0.0585559, 0.131073, 0.208868, 0.338306, 0.555368, 0.917222, 1.52033", \
-            "0.0237252, 0.0585594, 0.131073, 0.208868, 0.338306, 0.555368, 0.917222, 1.52033", \
-            "0.0237471, 0.0585759, 0.131072, 0.208869, 0.338305, 0.555367, 0.917222, 1.52033", \
+            "0.0237234, 0.0585583, 0.131071, 0.208868, 0.338305, 0.555368, 0.917223, 1.52033", \
+            "0.0237231, 0.0585559, 0.131073, 0.208868, 0.338306, 0.555368, 0.917223, 1.52033", \
+            "0.0237252, 0.0585594, 0.131073, 0.208868, 0.338306, 0.555368, 0.917223, 1.52033", \
+            "0.023747, 0.0585759, 0.131072, 0.208869, 0.338306, 0.555368, 0.917222, 1.52033", \
             "0.0237738, 0.058596, 0.131083, 0.208872, 0.338307, 0.555368, 0.917222, 1.52033", \
-            "0.0238823, 0.0586446, 0.131097, 0.208879, 0.338308, 0.555368, 0.917222, 1.52033", \
+            "0.0238823, 0.0586446, 0.131098, 0.20888, 0.338309, 0.555368, 0.917222, 1.52033", \
             "0.0241847, 0.0588055, 0.131159, 0.208905, 0.338317, 0.55537, 0.917222, 1.52033" \
           );
         }
@@ -287,13 +318,13 @@ library (emberlib_slow_1p08V_150C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0085187, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.219328, 0.256694, 0.321701, 0.388809, 0.499398, 0.684334, 0.99243, 1.50585", \
-            "0.252502, 0.289869, 0.354874, 0.421983, 0.532572, 0.717508, 1.0256, 1.53902", \
-            "0.281397, 0.318762, 0.383767, 0.450876, 0.561466, 0.746403, 1.0545, 1.56792", \
-            "0.32638, 0.363752, 0.428751, 0.495861, 0.606456, 0.791399, 1.0995, 1.61292", \
-            "0.390822, 0.4282, 0.493192, 0.56031, 0.670917, 0.855868, 1.16397, 1.6774", \
-            "0.478181, 0.515629, 0.580612, 0.647748, 0.758375, 0.943346, 1.25147, 1.7649", \
-            "0.587683, 0.62547, 0.690455, 0.757607, 0.868262, 1.05326, 1.36141, 1.87486" \
+            "0.224671, 0.261948, 0.32695, 0.394061, 0.504654, 0.689593, 0.99769, 1.51111", \
+            "0.257827, 0.295107, 0.360107, 0.427218, 0.537811, 0.72275, 1.03085, 1.54427", \
+            "0.28671, 0.32399, 0.388988, 0.456099, 0.566693, 0.751634, 1.05973, 1.57315", \
+            "0.331707, 0.36899, 0.433985, 0.501098, 0.611695, 0.79664, 1.10474, 1.61816", \
+            "0.396216, 0.433509, 0.498494, 0.565612, 0.67622, 0.861173, 1.16928, 1.6827", \
+            "0.484046, 0.521394, 0.58637, 0.653503, 0.764129, 0.949099, 1.25722, 1.77065", \
+            "0.594819, 0.632451, 0.697429, 0.764577, 0.875228, 1.06023, 1.36837, 1.88182" \
           );
         }
         rise_transition (TIMING_DELAY_7x7ds1) {
@@ -301,9 +332,9 @@ library (emberlib_slow_1p08V_150C) {
           index_2 ("0.001, 0.0085187, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
             "0.0262023, 0.0677634, 0.157483, 0.25309, 0.411608, 0.677234, 1.12004, 1.85806", \
-            "0.0262043, 0.0677662, 0.157482, 0.253089, 0.411609, 0.677237, 1.12004, 1.85806", \
+            "0.0262043, 0.0677662, 0.157482, 0.25309, 0.411609, 0.677237, 1.12004, 1.85806", \
             "0.0262342, 0.0677655, 0.157482, 0.253089, 0.411609, 0.677238, 1.12004, 1.85806", \
-            "0.0262642, 0.0677866, 0.157489, 0.253092, 0.411609, 0.677237, 1.12004, 1.85806", \
+            "0.0262642, 0.0677866, 0.157489, 0.253092, 0.411609, 0.677238, 1.12004, 1.85806", \
             "0.0264034, 0.0678276, 0.157495, 0.253095, 0.411611, 0.677239, 1.12004, 1.85806", \
             "0.0268165, 0.0679827, 0.157531, 0.253109, 0.411617, 0.677238, 1.12004, 1.85806", \
             "0.0280345, 0.068457, 0.157662, 0.253168, 0.411639, 0.677244, 1.12004, 1.85807" \
@@ -313,12 +344,12 @@ library (emberlib_slow_1p08V_150C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0085187, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.232644, 0.268123, 0.325512, 0.384045, 0.480403, 0.64149, 0.90981, 1.35691", \
-            "0.26697, 0.302449, 0.359838, 0.41837, 0.514729, 0.675815, 0.944136, 1.39124", \
-            "0.29718, 0.332659, 0.390048, 0.44858, 0.544939, 0.706025, 0.974346, 1.42145", \
-            "0.341788, 0.377266, 0.434654, 0.493187, 0.589545, 0.750631, 1.01895, 1.46606", \
-            "0.402826, 0.438302, 0.495692, 0.554225, 0.650582, 0.811668, 1.07999, 1.52709", \
-            "0.480229, 0.515703, 0.573097, 0.631629, 0.727987, 0.889073, 1.15739, 1.6045", \
+            "0.235521, 0.270832, 0.328214, 0.386748, 0.483107, 0.644194, 0.912514, 1.35962", \
+            "0.269791, 0.305102, 0.362483, 0.421017, 0.517376, 0.678463, 0.946784, 1.39389", \
+            "0.299807, 0.335118, 0.392499, 0.451032, 0.547391, 0.708478, 0.976798, 1.4239", \
+            "0.343991, 0.379304, 0.436685, 0.495218, 0.591577, 0.752663, 1.02098, 1.46809", \
+            "0.404282, 0.439595, 0.496978, 0.555512, 0.65187, 0.812956, 1.08128, 1.52838", \
+            "0.48051, 0.515829, 0.573215, 0.631748, 0.728106, 0.889193, 1.15751, 1.60462", \
             "0.571901, 0.607385, 0.664784, 0.723318, 0.819676, 0.980762, 1.24908, 1.69619" \
           );
         }
@@ -326,12 +357,12 @@ library (emberlib_slow_1p08V_150C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0085187, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0244605, 0.0588711, 0.13112, 0.208877, 0.338305, 0.555365, 0.917219, 1.52033", \
+            "0.0244605, 0.0588711, 0.13112, 0.208877, 0.338306, 0.555365, 0.917219, 1.52033", \
             "0.0244528, 0.0588717, 0.131122, 0.208876, 0.338306, 0.555366, 0.917222, 1.52033", \
             "0.0244538, 0.0588713, 0.131123, 0.208877, 0.338306, 0.555367, 0.917222, 1.52033", \
             "0.0244718, 0.0588682, 0.131119, 0.208878, 0.338305, 0.555366, 0.917222, 1.52033", \
             "0.0244528, 0.0588686, 0.131124, 0.208878, 0.338306, 0.555366, 0.917222, 1.52033", \
-            "0.0244865, 0.0588582, 0.131127, 0.208881, 0.338307, 0.555364, 0.91722, 1.52033", \
+            "0.0244865, 0.0588582, 0.131127, 0.208881, 0.338307, 0.555364, 0.917221, 1.52033", \
             "0.0245118, 0.0588742, 0.131138, 0.208889, 0.33831, 0.555366, 0.917219, 1.52033" \
           );
         }

@@ -223,3 +223,52 @@ Commit 4ef0a0e, the other cores idle (the two release builds of sg13g2_sdfbbp_1 
 | whole `.ci/run` | 27 m 37 s |
 
 The same sg13g2_dlhq_1 build took 484 s in the run on f6bbd34, while the other cores were busy, against 365 s here.
+
+## Two histories
+
+Every delay, slew and constraint entry is now taken in a settled and a recent history (design review R48).
+
+A delay deck holds a copy per output edge and history, so the number of delay decks is unchanged and each deck is
+larger. Three points of CLK to Q of sg13g2_dfrbp_2 at slow_1p08V_125C (smallest, middle and largest slew and load),
+each run with the settled history alone and with both, one after the other on one worker with an empty cache (a
+short script, not committed, that renders `emberlib.characterise.delay_deck` both ways and runs it through
+`emberlib.runner.run`, in the working tree of this change while release builds kept the other cores busy, load
+average about 8), took 12.8 core-seconds with one history and 23.9 with both, a ratio of 1.87.
+
+A constraint entry is searched in one history and confirmed in the other (or, for the hold of sg13g2_dfrbp_2, in two
+others) with one trial per rule at the value found, and searched on upward with all of them where that fails.
+
+The history study at slow_1p08V_125C (`make history-study`, eight workers, load average 5 to 7):
+
+| cell | decks | simulated | core-seconds | wall |
+|---|---|---|---|---|
+| sg13g2_dlhq_1 | 294 | 276 | 407 | 90 s |
+| sg13g2_dfrbp_2 | 812 | 759 | 2021 | 327 s |
+| sg13g2_dllrq_1 | 481 | 446 | 722 | 131 s |
+| sg13g2_lgcp_1 | 333 | 305 | 437 | 89 s |
+
+The release build on both histories (`python -m emberlib characterise --cell CELL --corner CORNER --refine
+production --from-index --out liberty`, four workers each, two builds at once on the eight cores, the deck cache
+outside the work tree) ran on 2026-12-21. The first six ran from 06:25 to 10:03 at a load average of about 15; the
+two builds of sg13g2_dfrbp_2 stopped when that session ended and were started again at 11:35, at a load average of
+6 to 11 (the scan flop's history study and the own checks beside them). The run that wrote each file of
+sg13g2_dfrbp_2 took 18,479 and 18,345 decks from the cache of the stopped run and the study; its core-seconds are
+those of the decks it simulated. The old decks are those of the build on one history in the table above.
+
+| cell | corner | decks of the build | before, one history | simulated by the run that wrote it | its core-seconds | its wall time | constraint decks in a history not searched |
+|---|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | slow_1p08V_125C | 4462 | 2007 | 4278 | 5342 | 2429 s | not printed by that build |
+| sg13g2_dlhq_1 | slow_1p08V_150C | 4762 | 2033 | 4667 | 5863 | 2673 s | not printed by that build |
+| sg13g2_dfrbp_2 | slow_1p08V_125C | 30729 | 6502 | 12250 | 23858 | 7585 s | 8766 of 29630 |
+| sg13g2_dfrbp_2 | slow_1p08V_150C | 29354 | 11497 | 11009 | 21479 | 6928 s | 8519 of 28255 |
+| sg13g2_dllrq_1 | slow_1p08V_125C | 6617 | 6176 | 6534 | 9849 | 5342 s | 726 of 5988 |
+| sg13g2_dllrq_1 | slow_1p08V_150C | 6981 | 6530 | 6886 | 10282 | 5504 s | 773 of 6349 |
+| sg13g2_lgcp_1 | slow_1p08V_125C | 6581 | 5301 | 6410 | 9065 | 5040 s | 826 of 6336 |
+| sg13g2_lgcp_1 | slow_1p08V_150C | 6276 | 4808 | 6147 | 8825 | 4865 s | 770 of 6030 |
+
+Most of the growth is not the confirming trials of the other history, which are 12% to 13% of the constraint decks
+of the latch and the clock gate and 30% of the flop's (whose holds run three histories): an entry whose committed
+value no longer passes in both histories is searched again from its ordinary start, and the holds of every cell
+moved (by up to +37.0 ps on sg13g2_dfrbp_2). The D-hold_rising table of sg13g2_dfrbp_2 took 25,982 of the 30,729
+decks at slow_1p08V_125C, where the confirming round of the build added four D slews and one CLK slew to its index
+(three and one at slow_1p08V_150C), each new interval checked in turn.
