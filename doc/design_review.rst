@@ -629,7 +629,19 @@ the two-history change by one reviewer (its rows N1 to N5), and R55 from our own
        -348.0 ps), so a table read at 0.2 ns alone would be optimistic there by 16 ps against a history as real
        as the other.
      - A table whose 0.2 ns read is worse anywhere keeps both recent reads as histories of their own
-       (``recent_reads_ns = [2.0, 0.2]`` in ``cells.toml``), and every entry passes in all three. Both hold
-       tables of sg13g2_dfrbp_2 take it.
+       (``recent_reads_ns`` in ``cells.toml``, the searched read first), and every entry passes in all three.
+       Both hold tables of sg13g2_dfrbp_2 take it, searched in the 0.2 ns read.
      - The history study (``reports/history-study.md``); the Liberty comment of each such table names its
        histories.
+   * - R56
+     - high
+     - The 0.2 ns read is not always a history. The trial's first edge starts 0.1 ns after the state is read, so
+       the old data edge lies about 0.3 ns before the clock edge, and on sg13g2_sdfbbp_1 at slow_1p08V_125C that is
+       no more than the setup of the old edge itself at the smallest slews (SCD setup fall 324.5 ps). The study's
+       0.2 ns read there puts the SCD hold rise at +13.5 ps against -189.0 ps at 2 ns, and moves the other holds
+       of the scan flop by up to +66.5 ps. The holds of sg13g2_dfrbp_2 leave the old data about 100 ps more than
+       its setup.
+     - A short read is a history only where the old edge meets its own setup; the read must be bounded by the
+       setup of the old edge. Not built: the scan flop's holds run the settled and the 2 ns recent history alone.
+     - The scan flop's history study in ``reports/history-study.md`` and ``doc/method.rst`` ("History study");
+       its two rows in ``signoff/pending``.

@@ -144,8 +144,13 @@ Which history is the slower one, and by how much, we measured on every table of 
 slow_1p08V_125C, at the four grid corners of its refined index and its centre entry (a pulse width at both ends and
 its centre), each constraint searched in each history alone (``make history-study``, run on 2026-12-21 on eight
 workers, load 5 to 7, 1920 decks and 3588 core-seconds in all; ``reports/history-study.md`` has every entry). The
-table gives the range of recent minus settled over the studied entries and the history that is larger over them.
-A flop's hold is also read 0.2 ns after the set-up's last edge (the last column, against the 2 ns read).
+scan flop sg13g2_sdfbbp_1, which has no release build yet, was studied the same way on the kit's index, whose
+corners a refined index keeps, and from the ordinary wide start of each constraint search (``history-study --index
+kit``, run on 2026-12-21 beside the release builds and CI, load 6 to 11: 5859 decks, of which its last run, on six
+workers, simulated 1611 in 4331 core-seconds and took the rest from the cache of two earlier runs on three workers,
+stopped to mend the study's start and to add workers). The table gives the range of recent minus settled over the studied
+entries, over every side state of an arc, and the history that is larger over them. A flop's hold is also read
+0.2 ns after the set-up's last edge (the last column, against the 2 ns read).
 
 =======  =======================  ===============  =====================  ================  ==================  ==============
 cell     group                    table            recent - settled (ps)  (%)               0.2 ns - 2 ns (ps)  worse
@@ -214,6 +219,42 @@ lgcp_1   GATE-hold_rising         rise             +2.00 to +10.00              
 lgcp_1   GATE-hold_rising         fall             +2.00 to +8.50                                               recent
 lgcp_1   CLK-min_pulse_width      rise             -5.50 to -1.00                                               settled
 lgcp_1   CLK-min_pulse_width      fall             +3.50 to +8.00                                               recent
+sdfbbp_1 CLK-Q                    cell_rise        -1.93 to +2.65         -0.22% to +0.60%                      recent
+sdfbbp_1 CLK-Q                    rise_transition  -0.05 to +0.00         -0.18% to +0.00%                      settled
+sdfbbp_1 CLK-Q                    cell_fall        +4.02 to +5.76         +0.27% to +1.18%                      recent
+sdfbbp_1 CLK-Q                    fall_transition  -0.03 to +0.00         -0.11% to +0.00%                      settled
+sdfbbp_1 CLK-Q_N                  cell_rise        +4.00 to +5.80         +0.25% to +1.44%                      recent
+sdfbbp_1 CLK-Q_N                  rise_transition  -0.20 to +0.00         -0.49% to +0.00%                      settled
+sdfbbp_1 CLK-Q_N                  cell_fall        -2.00 to +3.09         -0.19% to +0.86%                      recent
+sdfbbp_1 CLK-Q_N                  fall_transition  -0.45 to +0.00         -0.93% to +0.00%                      settled
+sdfbbp_1 RESET_B-Q                cell_fall        -0.26 to +1.58         -0.06% to +0.41%                      recent
+sdfbbp_1 RESET_B-Q                fall_transition  -0.01 to +0.12         -0.05% to +0.44%                      recent
+sdfbbp_1 RESET_B-Q_N              cell_rise        -0.53 to +1.19         -0.07% to +0.17%                      recent
+sdfbbp_1 RESET_B-Q_N              rise_transition  -0.35 to +1.15         -0.19% to +2.28%                      recent
+sdfbbp_1 SET_B-Q                  cell_rise        -3.53 to -0.26         -0.47% to -0.02%                      settled
+sdfbbp_1 SET_B-Q                  rise_transition  -0.77 to +0.00         -2.23% to +0.00%                      settled
+sdfbbp_1 SET_B-Q_N                cell_fall        -3.78 to -0.11         -0.23% to -0.04%                      settled
+sdfbbp_1 SET_B-Q_N                fall_transition  -1.03 to +0.01         -0.99% to +0.00%                      settled
+sdfbbp_1 D-setup_rising           rise             -7.00 to -2.00                                               settled
+sdfbbp_1 D-setup_rising           fall             -25.00 to -11.50                                             settled
+sdfbbp_1 D-hold_rising            rise             +2.50 to +4.50                           -20.5 to +48.0      recent
+sdfbbp_1 D-hold_rising            fall             +2.00 to +10.00                          -4.0 to +30.5       recent
+sdfbbp_1 SCD-setup_rising         rise             -9.00 to -3.50                                               settled
+sdfbbp_1 SCD-setup_rising         fall             -31.50 to -19.00                                             settled
+sdfbbp_1 SCD-hold_rising          rise             +4.00 to +6.00                           -37.0 to +202.5     recent
+sdfbbp_1 SCD-hold_rising          fall             +8.00 to +20.00                          -10.0 to +64.0      recent
+sdfbbp_1 SCE-setup_rising         rise             -12.00 to -2.00                                              settled
+sdfbbp_1 SCE-setup_rising         fall             -14.50 to -4.00                                              settled
+sdfbbp_1 SCE-hold_rising          rise             -2.50 to +6.00                           -2.5 to +46.0       recent
+sdfbbp_1 SCE-hold_rising          fall             +4.00 to +10.50                          -12.5 to +66.5      recent
+sdfbbp_1 RESET_B-recovery_rising  rise             -9.50 to -5.50                                               settled
+sdfbbp_1 RESET_B-removal_rising   rise             +3.50 to +8.50                                               recent
+sdfbbp_1 SET_B-recovery_rising    rise             -70.50 to -9.00                                              settled
+sdfbbp_1 SET_B-removal_rising     rise             +1.50 to +8.50                                               recent
+sdfbbp_1 CLK-min_pulse_width      rise             -5.50 to -4.00                                               settled
+sdfbbp_1 CLK-min_pulse_width      fall             -6.00 to -2.50                                               settled
+sdfbbp_1 RESET_B-min_pulse_width  fall             -1.50 to +0.00                                               settled
+sdfbbp_1 SET_B-min_pulse_width    fall             -3.00 to -1.50                                               settled
 =======  =======================  ===============  =====================  ================  ==================  ==============
 
 Delay and slew differ by 2.7% at most, and the settled history is the slower one on the data-to-output and reset
@@ -232,14 +273,33 @@ records no table that runs one history alone.
 The 0.2 ns read of the flop's hold is up to 19.0 ps later than the 2 ns read at the smallest slews and up to 18.5 ps
 earlier at the largest D slew with the smallest CLK slew. A table read at 0.2 ns alone would be optimistic there
 against a history just as real, so both hold tables of sg13g2_dfrbp_2 keep both recent reads as histories of their
-own (``recent_reads_ns = [2.0, 0.2]``) and every entry passes in all three (design review R55).
+own and every entry passes in all three (design review R55). The committed files of sg13g2_dfrbp_2 were searched
+in the 2 ns read and confirmed in the others. In their own constraint check (``make release-check``) a confirming
+trial failed at 13 of the 15 hold entries of both corners, each of which then searched on with all three (45 to 77
+decks an entry, against 21 and 23 at the two that passed), and the study puts the 0.2 ns read later at the smallest
+slews, so ``cells.toml`` now lists the 0.2 ns read first (``recent_reads_ns = [0.2, 2.0]``) and searches it. That
+changes the decks and never the value, the smallest lattice point at which all three pass.
+
+The scan flop follows the same pattern, with larger moves: the setup of SCD falls 31.5 ps earlier in the recent
+history, and the recovery of SET_B 70.5 ps earlier at the largest SET_B slew with the smallest CLK slew
+(1174.0 ps settled, 1103.5 ps recent). Its 0.2 ns reads move its holds by up to +202.5 ps (SCD hold rise at the
+smallest slews, +13.5 ps against -189.0 ps), and that read is not a history a running design can have there. The
+trial's first edge starts 0.1 ns after the state is read, so the old data edge lies about 0.3 ns before the clock
+edge (more by the size of a negative hold), and at the smallest slews that is no more than the setup of the old edge
+itself (the SCD setup fall is 324.5 ps recent). The old data is then captured only just, and the search pushes the
+hold out until the new edge no longer disturbs it. A 0.2 ns read is a
+history only where the old edge meets its own setup; the holds of sg13g2_dfrbp_2 meet it by about 100 ps (its D
+setup is 193 to 219 ps at the smallest slews, against about 0.33 ns). The rule that bounds the short read by the
+setup of the old edge is not built, so the scan flop's holds run the settled and the 2 ns recent history alone,
+and its rows in ``signoff/pending`` say so. Its ``searched`` keys in ``cells.toml`` follow its study.
 
 Floating nodes, whose voltage 2 ns after the set-up's last edge and at the settled DC point differ by more than 10%
 of the supply, were found in every cell: ``net4``, ``net7``, ``net8`` and ``net9`` of sg13g2_dlhq_1, ``net3``,
 ``net7``, ``net9``, ``net10`` and ``net12`` of sg13g2_dfrbp_2, ``net59``, ``net61``, ``net89``, ``net92`` and
-``net116`` of sg13g2_dllrq_1, and ``net2`` and ``net4`` to ``net7`` of sg13g2_lgcp_1. The largest moves are
-those of the master nodes after a data edge, -0.170 V against +0.049 V for ``net9`` of sg13g2_dfrbp_2 and
-sg13g2_dlhq_1.
+``net116`` of sg13g2_dllrq_1, ``net2`` and ``net4`` to ``net7`` of sg13g2_lgcp_1, and ``net1`` to ``net7``,
+``net10`` and ``net12`` to ``net15`` of sg13g2_sdfbbp_1 (the largest, ``net3`` at 0.507 V after SCD falls with SCE
+high against 1.080 V at the DC point). In the four cells of the library the largest moves are those of the
+master nodes after a data edge, -0.170 V against +0.049 V for ``net9`` of sg13g2_dfrbp_2 and sg13g2_dlhq_1.
 
 Each cell copy carries exactly one measured edge, so a rise and a fall sequence never share a copy. A delay deck
 holds one point of an arc's tables (one side state, input slew and load) with a copy per output edge, and a

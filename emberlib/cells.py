@@ -356,10 +356,10 @@ def _constraint(group, inputs, outputs, label):
     for edge, values in reads.items():
         if edge not in constraint.edges:
             raise CellError(f"{label}: recent_reads_ns names {edge}, which is not an edge of the group")
-        if not isinstance(values, list) or not values or values[0] != 2.0 or \
+        if not isinstance(values, list) or 2.0 not in values or \
                 any(value not in (2.0, 0.2) for value in values) or len(set(values)) != len(values):
-            raise CellError(f"{label}: recent_reads_ns {edge} = {values!r} must start with 2.0 and may add 0.2, the "
-                            "state deck's reads")
+            raise CellError(f"{label}: recent_reads_ns {edge} = {values!r} must hold 2.0 and may add 0.2, the "
+                            "state deck's reads, each once (the first is searched)")
         constraint.reads[edge] = [float(value) for value in values]
     return constraint
 

@@ -7,6 +7,7 @@ from emberlib.cells import CellError, last_edge_pins, load_cells
 from emberlib.corners import CornerError, load_corners
 from emberlib.kit import KitError, find_kit
 from emberlib.liberty import STATETABLES
+from emberlib.search import table_histories
 from conftest import CELL, HEADER_SOURCE, ROOT, shipped_library
 
 CELLS = ROOT / "cells.toml"
@@ -69,6 +70,15 @@ def test_new_cells_match_shipped_logic(kit):
 
 # garbled cells.toml
 
+def load_changed(kit, tmp_path, old, new, name):
+    """cells.toml with its first `old` replaced by `new`, read for the one cell `name`."""
+    text = CELLS.read_text()
+    assert old in text, old
+    path = tmp_path / "cells.toml"
+    path.write_text(text.replace(old, new, 1))
+    return load_cells(kit, path, [name])
+
+
 @pytest.mark.parametrize("old, new, message", [
     ('"D=1*"', '"D=2*"', r"step word 'D=2\*' is not PIN=0 or PIN=1"),
     ('"D=1*"', '"E=1*"', "E is not an input"),
@@ -88,12 +98,8 @@ def test_new_cells_match_shipped_logic(kit):
      r"after GATE=0 D=0, D=1 the level of Q is not known"),
 ])
 def test_garbled_cells(kit, tmp_path, old, new, message):
-    text = CELLS.read_text()
-    assert old in text, old
-    path = tmp_path / "cells.toml"
-    path.write_text(text.replace(old, new, 1))
     with pytest.raises(CellError, match=message):
-        load_cells(kit, path, [CELL])
+        load_changed(kit, tmp_path, old, new, CELL)
 
 
 # the last step of a set-up must move a data input, or the recent start is the settled one
@@ -119,12 +125,8 @@ def test_garbled_cells(kit, tmp_path, old, new, message):
      r"data input \(GATE\)"),
 ])
 def test_setup_that_does_not_end_on_a_data_edge_fails(kit, tmp_path, name, old, new, message):
-    text = CELLS.read_text()
-    assert old in text, old
-    path = tmp_path / "cells.toml"
-    path.write_text(text.replace(old, new, 1))
     with pytest.raises(CellError, match=message):
-        load_cells(kit, path, [name])
+        load_changed(kit, tmp_path, old, new, name)
 
 
 def test_last_step_that_moves_the_data_with_the_gate_passes(kit, tmp_path):
@@ -214,3 +216,34 @@ def test_kit_incomplete(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(KitError, match="kit ihp-sg13g2 is incomplete .* missing .*sg13g2_stdcell.spice"):
         find_kit()
+
+
+# the recent reads of a hold table: 2.0 ns always, 0.2 ns may be added, the first listed is searched
+
+READS = 'recent_reads_ns = { rise = [0.2, 2.0], fall = [0.2, 2.0] }'
+
+
+@pytest.mark.parametrize("new, message", [
+    ('recent_reads_ns = { rise = [0.2], fall = [0.2, 2.0] }', r"recent_reads_ns rise = \[0.2\] must hold 2.0"),
+    ('recent_reads_ns = { rise = [2.0, 2.0], fall = [0.2, 2.0] }', r"rise = \[2.0, 2.0\] must hold 2.0 .* each once"),
+    ('recent_reads_ns = { rise = [2.0, 1.0], fall = [0.2, 2.0] }', r"rise = \[2.0, 1.0\] must hold 2.0 and may add 0.2"),
+    ('recent_reads_ns = { rise = [], fall = [0.2, 2.0] }', r"rise = \[\] must hold 2.0"),
+    ('recent_reads_ns = { rise = "2.0", fall = [0.2, 2.0] }', r"rise = '2.0' must hold 2.0"),
+    ('recent_reads_ns = { rise = [0.2, 2.0], high = [2.0] }', r"recent_reads_ns names high, which is not an edge"),
+    ('recent_reads_ns = [0.2, 2.0]', r"recent_reads_ns must map an edge to a list of read times"),
+])
+def test_garbled_recent_reads_fail(kit, tmp_path, new, message):
+    with pytest.raises(CellError, match=message):
+        load_changed(kit, tmp_path, READS, new, "sg13g2_dfrbp_2")
+
+
+@pytest.mark.parametrize("reads, order", [("[0.2, 2.0]", [0.2, None, 2.0]), ("[2.0, 0.2]", [2.0, None, 0.2]),
+                                          ("[2.0]", [2.0, None])])
+def test_first_recent_read_listed_is_searched(kit, tmp_path, reads, order):
+    # the hold is searched in a recent history: its first read comes first, then settled, then the other read
+    cells = load_changed(kit, tmp_path, READS, f"recent_reads_ns = {{ rise = {reads}, fall = [0.2, 2.0] }}",
+                         "sg13g2_dfrbp_2")
+    hold = next(item for item in cells["sg13g2_dfrbp_2"].constraints if item.name == "D-hold_rising")
+    assert [item.read_ns for item in table_histories(hold, "rise")] == order
+    assert [item.read_ns for item in table_histories(hold, "fall")] == [0.2, None, 2.0]
+

@@ -38,9 +38,9 @@ def test_side_state_keys(scan):
 
 
 def test_second_side_state_without_a_first_fails(kit, tmp_path):
-    old = 'output = "Q"\nrise = ["RESET_B=1 SET_B=1 SCD=1", "CLK=1", "CLK=0", "D=1", "D=0"]\nrise_2'
+    old = 'rise = ["RESET_B=1 SET_B=1 SCD=1", "CLK=1", "CLK=0", "D=1", "D=0"]\nrise_2'
     with pytest.raises(CellError, match="rise switch_2 has no switch trial before it"):
-        garbled(kit, tmp_path, old, 'output = "Q"\nrise_2')
+        garbled(kit, tmp_path, old, 'rise_2')
     with pytest.raises(CellError, match="rise switch_3 has no switch_2 trial before it"):
         garbled(kit, tmp_path, old, old.replace("rise_2", "rise_3"))
 

@@ -26,7 +26,7 @@ LEAD_NS = 0.1
 SETUP_RISE = ["RESET_B=1 D=0", "CLK=1", "CLK=0", "D=1", "D=0"]
 CAPTURE_RISE = ["RESET_B=1 D=1", "CLK=1", "CLK=0", "D=0"]
 SETUP_READS_NS = [2.0]
-HOLD_READS_NS = [2.0, 0.2]
+HOLD_READS_NS = [0.2, 2.0]
 
 
 def header_numbers(context, slew):

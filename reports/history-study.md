@@ -1,6 +1,6 @@
 # History study
 
-Made by `python -m emberlib report-history --study build/study/history-sg13g2_dlhq_1-slow_1p08V_125C.json --study build/study/history-sg13g2_dfrbp_2-slow_1p08V_125C.json --study build/study/history-sg13g2_dllrq_1-slow_1p08V_125C.json --study build/study/history-sg13g2_lgcp_1-slow_1p08V_125C.json` from `python -m emberlib history-study` runs on commit 4799d96 (working tree of the change that adds this report). Each table is taken at its four grid corners and its centre entry (a pulse width at both ends and the centre) in the settled history (DC point at the pre-edge inputs) and the recent one (every node as the set-up transient left it 2 ns after its last edge, as .ic); a flop's hold also 0.2 ns after it. Differences are recent minus settled, the one of largest size over the studied entries, in ps and for delay and slew also in percent of the settled value.
+Made by `python -m emberlib report-history --study build/study/history-sg13g2_dlhq_1-slow_1p08V_125C.json --study build/study/history-sg13g2_dfrbp_2-slow_1p08V_125C.json --study build/study/history-sg13g2_dllrq_1-slow_1p08V_125C.json --study build/study/history-sg13g2_lgcp_1-slow_1p08V_125C.json --study build/study/history-sg13g2_sdfbbp_1-slow_1p08V_125C.json` from `python -m emberlib history-study` runs on commit 4799d96 for the four library cells and c4bbc34 for sg13g2_sdfbbp_1 on the kit's index (the working trees of the changes that add them). Each table is taken at its four grid corners and its centre entry (a pulse width at both ends and the centre) in the settled history (DC point at the pre-edge inputs) and the recent one (every node as the set-up transient left it 2 ns after its last edge, as .ic); a flop's hold also 0.2 ns after it. Differences are recent minus settled, the one of largest size over the studied entries, in ps and for delay and slew also in percent of the settled value.
 
 | cell | corner | group | table | recent - settled (ps) | (%) | recent 0.2 ns - recent (ps) | worse |
 |---|---|---|---|---|---|---|---|
@@ -86,6 +86,122 @@ Made by `python -m emberlib report-history --study build/study/history-sg13g2_dl
 | sg13g2_lgcp_1 | slow_1p08V_125C | constraint GATE-hold_rising | fall | +8.50 |  |  | recent |
 | sg13g2_lgcp_1 | slow_1p08V_125C | constraint CLK-min_pulse_width | rise | -5.50 |  |  | settled |
 | sg13g2_lgcp_1 | slow_1p08V_125C | constraint CLK-min_pulse_width | fall | +8.00 |  |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q | 1/cell_rise | +2.65 | +0.60 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q | 1/rise_transition | -0.05 | -0.18 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q | 1/cell_fall | +5.55 | +1.11 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q | 1/fall_transition | -0.03 | -0.11 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q | 2/cell_rise | +2.65 | +0.60 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q | 2/rise_transition | -0.05 | -0.18 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q | 2/cell_fall | +5.55 | +1.11 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q | 2/fall_transition | -0.03 | -0.11 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q | 3/cell_rise | +2.65 | +0.60 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q | 3/rise_transition | -0.05 | -0.18 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q | 3/cell_fall | +5.51 | +1.10 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q | 3/fall_transition | -0.03 | -0.11 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q | 4/cell_rise | +2.64 | +0.60 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q | 4/rise_transition | -0.05 | -0.18 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q | 4/cell_fall | +5.76 | +1.18 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q | 4/fall_transition | -0.01 | -0.03 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q_N | 1/cell_rise | +5.75 | +1.42 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q_N | 1/rise_transition | -0.19 | -0.48 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q_N | 1/cell_fall | +3.09 | +0.86 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q_N | 1/fall_transition | -0.45 | -0.93 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q_N | 2/cell_rise | +5.75 | +1.42 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q_N | 2/rise_transition | -0.19 | -0.48 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q_N | 2/cell_fall | +3.09 | +0.86 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q_N | 2/fall_transition | -0.45 | -0.93 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q_N | 3/cell_rise | +5.71 | +1.41 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q_N | 3/rise_transition | -0.20 | -0.49 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q_N | 3/cell_fall | +3.09 | +0.86 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q_N | 3/fall_transition | -0.45 | -0.93 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q_N | 4/cell_rise | +5.80 | +1.44 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q_N | 4/rise_transition | -0.08 | -0.21 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q_N | 4/cell_fall | +3.08 | +0.86 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc CLK-Q_N | 4/fall_transition | -0.44 | -0.92 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q | 1/cell_fall | -0.15 | -0.04 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q | 1/fall_transition | -0.01 | -0.05 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q | 2/cell_fall | -0.09 | -0.03 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q | 2/fall_transition | -0.01 | -0.05 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q | 3/cell_fall | +0.00 | +0.00 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q | 3/fall_transition | -0.00 | -0.00 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q | 4/cell_fall | +0.13 | +0.02 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q | 4/fall_transition | +0.01 | +0.02 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q | 5/cell_fall | -0.26 | -0.06 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q | 5/fall_transition | -0.01 | -0.01 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q | 6/cell_fall | -0.26 | -0.06 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q | 6/fall_transition | -0.01 | -0.01 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q | 7/cell_fall | +1.58 | +0.41 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q | 7/fall_transition | +0.12 | +0.44 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q | 8/cell_fall | +1.56 | +0.40 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q | 8/fall_transition | +0.12 | +0.44 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q_N | 1/cell_rise | -0.30 | -0.03 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q_N | 1/rise_transition | -0.13 | -0.19 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q_N | 2/cell_rise | -0.26 | -0.03 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q_N | 2/rise_transition | -0.13 | -0.09 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q_N | 3/cell_rise | -0.00 | -0.00 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q_N | 3/rise_transition | -0.00 | -0.00 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q_N | 4/cell_rise | +0.12 | +0.01 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q_N | 4/rise_transition | +0.10 | +0.21 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q_N | 5/cell_rise | -0.53 | -0.07 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q_N | 5/rise_transition | -0.24 | -0.13 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q_N | 6/cell_rise | -0.51 | -0.07 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q_N | 6/rise_transition | -0.22 | -0.16 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q_N | 7/cell_rise | +1.19 | +0.17 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q_N | 7/rise_transition | +1.15 | +2.28 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q_N | 8/cell_rise | +1.19 | +0.17 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc RESET_B-Q_N | 8/rise_transition | +1.14 | +2.26 |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q | 1/cell_rise | -1.29 | -0.18 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q | 1/rise_transition | -0.03 | -0.12 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q | 2/cell_rise | -1.34 | -0.18 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q | 2/rise_transition | -0.03 | -0.12 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q | 3/cell_rise | -1.29 | -0.18 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q | 3/rise_transition | -0.03 | -0.12 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q | 4/cell_rise | -1.35 | -0.18 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q | 4/rise_transition | -0.03 | -0.12 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q | 5/cell_rise | -3.41 | -0.45 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q | 5/rise_transition | -0.73 | -2.12 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q | 6/cell_rise | -3.52 | -0.47 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q | 6/rise_transition | -0.77 | -2.22 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q | 7/cell_rise | -3.42 | -0.45 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q | 7/rise_transition | -0.74 | -2.12 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q | 8/cell_rise | -3.53 | -0.47 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q | 8/rise_transition | -0.77 | -2.23 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q_N | 1/cell_fall | -1.91 | -0.16 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q_N | 1/fall_transition | -0.80 | -0.79 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q_N | 2/cell_fall | -1.98 | -0.17 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q_N | 2/fall_transition | -0.83 | -0.82 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q_N | 3/cell_fall | -1.91 | -0.16 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q_N | 3/fall_transition | -0.80 | -0.79 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q_N | 4/cell_fall | -1.98 | -0.17 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q_N | 4/fall_transition | -0.83 | -0.83 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q_N | 5/cell_fall | -3.65 | -0.23 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q_N | 5/fall_transition | -1.01 | -0.96 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q_N | 6/cell_fall | -3.77 | -0.23 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q_N | 6/fall_transition | -1.03 | -0.98 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q_N | 7/cell_fall | -3.65 | -0.23 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q_N | 7/fall_transition | -1.01 | -0.96 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q_N | 8/cell_fall | -3.78 | -0.23 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | arc SET_B-Q_N | 8/fall_transition | -1.03 | -0.99 |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint D-setup_rising | rise | -7.00 |  |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint D-setup_rising | fall | -25.00 |  |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint D-hold_rising | rise | +4.50 |  | +48.0 | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint D-hold_rising | fall | +10.00 |  | +30.5 | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint SCD-setup_rising | rise | -9.00 |  |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint SCD-setup_rising | fall | -31.50 |  |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint SCD-hold_rising | rise | +6.00 |  | +202.5 | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint SCD-hold_rising | fall | +20.00 |  | +64.0 | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint SCE-setup_rising | rise | -12.00 |  |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint SCE-setup_rising | fall | -14.50 |  |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint SCE-hold_rising | rise | +6.00 |  | +46.0 | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint SCE-hold_rising | fall | +10.50 |  | +66.5 | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint RESET_B-recovery_rising | rise | -9.50 |  |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint RESET_B-removal_rising | rise | +8.50 |  |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint SET_B-recovery_rising | rise | -70.50 |  |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint SET_B-removal_rising | rise | +8.50 |  |  | recent |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint CLK-min_pulse_width | rise | -5.50 |  |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint CLK-min_pulse_width | fall | -6.00 |  |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint RESET_B-min_pulse_width | fall | -1.50 |  |  | settled |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | constraint SET_B-min_pulse_width | fall | -3.00 |  |  | settled |
 
 ## Floating nodes
 
@@ -148,6 +264,185 @@ Nodes whose voltage 2 ns after the set-up's last edge and at the settled DC poin
 | sg13g2_lgcp_1 | slow_1p08V_125C | CLK=0 GATE=0, CLK=1, GATE=1, CLK=0 | net4 | 0.362 | 0.197 |
 | sg13g2_lgcp_1 | slow_1p08V_125C | CLK=0 GATE=0, CLK=1, GATE=1, CLK=0 | net6 | 1.243 | 1.039 |
 | sg13g2_lgcp_1 | slow_1p08V_125C | CLK=0 GATE=0, CLK=1, GATE=1, CLK=0 | net5 | 0.719 | 0.914 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0, CLK=1, CLK=0, D=1 | net10 | 1.219 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0, CLK=1, CLK=0, D=1 | net1 | 1.223 | 1.080 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0, CLK=1, CLK=0, D=1 | net14 | 0.727 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0 | net6 | 0.354 | 0.199 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0 | net15 | -0.152 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0 | net13 | -0.155 | 0.000 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCD=1 D=0, CLK=1, CLK=0, D=1 | net10 | 1.219 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCD=1 D=0, CLK=1, CLK=0, D=1 | net1 | 1.223 | 1.080 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCD=1 D=0, CLK=1, CLK=0, D=1 | net14 | 0.727 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCD=1 D=1, CLK=1, CLK=0, D=0 | net6 | 0.354 | 0.199 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCD=1 D=1, CLK=1, CLK=0, D=0 | net15 | -0.152 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCD=1 D=1, CLK=1, CLK=0, D=0 | net13 | -0.155 | 0.000 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=0, CLK=1, CLK=0, SCD=1 | net3 | 0.366 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=0, CLK=1, CLK=0, SCD=1 | net10 | 1.219 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=0, CLK=1, CLK=0, SCD=1 | net1 | 1.223 | 1.080 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=0, CLK=1, CLK=0, SCD=1 | net2 | 0.366 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=0, CLK=1, CLK=0, SCD=1 | net14 | 0.727 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0 | net6 | 0.354 | 0.199 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0 | net5 | 0.710 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0 | net15 | -0.151 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0 | net13 | -0.154 | 0.000 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 D=1 SCD=0, CLK=1, CLK=0, SCD=1 | net10 | 1.218 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 D=1 SCD=0, CLK=1, CLK=0, SCD=1 | net1 | 1.223 | 1.080 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 D=1 SCD=0, CLK=1, CLK=0, SCD=1 | net2 | 0.366 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 D=1 SCD=0, CLK=1, CLK=0, SCD=1 | net14 | 0.727 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 D=1 SCD=1, CLK=1, CLK=0, SCD=0 | net5 | 0.710 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 D=1 SCD=1, CLK=1, CLK=0, SCD=0 | net4 | 0.710 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 D=1 SCD=1, CLK=1, CLK=0, SCD=0 | net15 | -0.152 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 D=1 SCD=1, CLK=1, CLK=0, SCD=0 | net13 | -0.155 | 0.000 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1, CLK=1, CLK=0, D=0 SCD=0 | net6 | 0.354 | 0.199 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1, CLK=1, CLK=0, D=0 SCD=0 | net5 | -0.189 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1, CLK=1, CLK=0, D=0 SCD=0 | net15 | -0.152 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1, CLK=1, CLK=0, D=0 SCD=0 | net13 | -0.155 | 0.000 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1, CLK=1, CLK=0, D=0, D=1 | net10 | 1.221 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1, CLK=1, CLK=0, D=0, D=1 | net1 | 1.220 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1, CLK=1, CLK=0, D=0, D=1 | net6 | 0.342 | 0.199 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1 SCE=1, CLK=1, CLK=0, D=0 SCD=0 | net5 | 0.709 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1 SCE=1, CLK=1, CLK=0, D=0 SCD=0 | net4 | -0.199 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1 SCE=1, CLK=1, CLK=0, D=0 SCD=0 | net15 | -0.152 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1 SCE=1, CLK=1, CLK=0, D=0 SCD=0 | net13 | -0.154 | 0.000 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1 SCE=1, CLK=1, CLK=0, SCD=0, SCD=1 | net10 | 1.220 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1 SCE=1, CLK=1, CLK=0, SCD=0, SCD=1 | net1 | 1.220 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1 SCE=1, CLK=1, CLK=0, SCD=0, SCD=1 | net2 | 0.366 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1, CLK=1, D=0 SCD=0 | net10 | 0.353 | 0.199 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1, CLK=1, D=0 SCD=0 | net1 | 0.347 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1, CLK=1, D=0 SCD=0 | net6 | 1.204 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1, CLK=1, D=0 SCD=0 | net5 | -0.188 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1, CLK=1, D=0, D=1 | net10 | 0.341 | 0.199 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1, CLK=1, D=0, D=1 | net1 | 0.335 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1, CLK=1, D=0, D=1 | net6 | 1.200 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1 SCE=1, CLK=1, D=0 SCD=0 | net10 | 0.353 | 0.199 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1 SCE=1, CLK=1, D=0 SCD=0 | net1 | 0.346 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1 SCE=1, CLK=1, D=0 SCD=0 | net6 | 0.501 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1 SCE=1, CLK=1, D=0 SCD=0 | net5 | 0.712 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1 SCE=1, CLK=1, D=0 SCD=0 | net4 | -0.202 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1 SCE=1, CLK=1, SCD=0, SCD=1 | net10 | 0.341 | 0.199 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1 SCE=1, CLK=1, SCD=0, SCD=1 | net1 | 0.334 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1 SCE=1, CLK=1, SCD=0, SCD=1 | net2 | 0.364 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1 SCD=1 SCE=1, CLK=1, SCD=0, SCD=1 | net6 | 0.501 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0, CLK=1, CLK=0, D=1, D=0 | net14 | 0.739 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0, CLK=1, CLK=0, D=1, D=0 | net15 | -0.154 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0, CLK=1, CLK=0, D=1, D=0 | net13 | -0.153 | 0.051 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0, CLK=1, CLK=0, D=1 SCD=1 | net10 | 1.219 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0, CLK=1, CLK=0, D=1 SCD=1 | net1 | 1.223 | 1.080 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0, CLK=1, CLK=0, D=1 SCD=1 | net2 | 1.250 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0, CLK=1, CLK=0, D=1 SCD=1 | net14 | 0.727 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0 SCE=1, CLK=1, CLK=0, SCD=1, SCD=0 | net5 | 0.710 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0 SCE=1, CLK=1, CLK=0, SCD=1, SCD=0 | net14 | 0.739 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0 SCE=1, CLK=1, CLK=0, SCD=1, SCD=0 | net15 | -0.153 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0 SCE=1, CLK=1, CLK=0, SCD=1, SCD=0 | net13 | -0.152 | 0.051 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0 SCE=1, CLK=1, CLK=0, D=1 SCD=1 | net3 | 1.256 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0 SCE=1, CLK=1, CLK=0, D=1 SCD=1 | net10 | 1.218 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0 SCE=1, CLK=1, CLK=0, D=1 SCD=1 | net1 | 1.223 | 1.080 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0 SCE=1, CLK=1, CLK=0, D=1 SCD=1 | net2 | 0.366 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0 SCE=1, CLK=1, CLK=0, D=1 SCD=1 | net14 | 0.727 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0, CLK=1, D=1, D=0 | net14 | -0.121 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0, CLK=1, D=1, D=0 | net15 | 0.739 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0, CLK=1, D=1, D=0 | net13 | 0.744 | 0.913 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0, CLK=1, D=1 SCD=1 | net2 | 1.250 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0, CLK=1, D=1 SCD=1 | net14 | -0.123 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0, CLK=1, D=1 SCD=1 | net15 | 0.728 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0, CLK=1, D=1 SCD=1 | net13 | 0.733 | 0.913 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0 SCE=1, CLK=1, SCD=1, SCD=0 | net5 | 0.712 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0 SCE=1, CLK=1, SCD=1, SCD=0 | net14 | -0.121 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0 SCE=1, CLK=1, SCD=1, SCD=0 | net15 | 0.739 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0 SCE=1, CLK=1, SCD=1, SCD=0 | net13 | 0.744 | 0.913 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0 SCE=1, CLK=1, D=1 SCD=1 | net3 | 1.257 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0 SCE=1, CLK=1, D=1 SCD=1 | net2 | 0.365 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0 SCE=1, CLK=1, D=1 SCD=1 | net14 | -0.123 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0 SCE=1, CLK=1, D=1 SCD=1 | net15 | 0.728 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0 SCD=0 SCE=1, CLK=1, D=1 SCD=1 | net13 | 0.733 | 0.913 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0, CLK=1, CLK=0, D=1, D=0 | net14 | 0.739 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0, CLK=1, CLK=0, D=1, D=0 | net15 | -0.154 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0, CLK=1, CLK=0, D=1, D=0 | net13 | -0.153 | 0.051 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0, CLK=1, CLK=0, D=1, D=0, D=1 | net10 | 1.221 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0, CLK=1, CLK=0, D=1, D=0, D=1 | net1 | 1.225 | 1.080 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0, CLK=1, CLK=0, D=1, D=0, D=1 | net14 | 0.747 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0, D=1 | net10 | 1.221 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0, D=1 | net1 | 1.220 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0, D=1 | net6 | 0.342 | 0.199 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0, D=1, D=0 | net6 | 0.333 | 0.199 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0, D=1, D=0 | net15 | -0.154 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0, D=1, D=0 | net13 | -0.157 | 0.000 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=0, CLK=1, CLK=0, SCD=1, SCD=0 | net5 | 0.710 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=0, CLK=1, CLK=0, SCD=1, SCD=0 | net14 | 0.739 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=0, CLK=1, CLK=0, SCD=1, SCD=0 | net15 | -0.153 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=0, CLK=1, CLK=0, SCD=1, SCD=0 | net13 | -0.152 | 0.051 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=0, CLK=1, CLK=0, SCD=1, SCD=0, SCD=1 | net3 | 0.366 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=0, CLK=1, CLK=0, SCD=1, SCD=0, SCD=1 | net10 | 1.221 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=0, CLK=1, CLK=0, SCD=1, SCD=0, SCD=1 | net1 | 1.225 | 1.080 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=0, CLK=1, CLK=0, SCD=1, SCD=0, SCD=1 | net2 | 0.366 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=0, CLK=1, CLK=0, SCD=1, SCD=0, SCD=1 | net14 | 0.747 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0, SCD=1 | net3 | 0.366 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0, SCD=1 | net10 | 1.221 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0, SCD=1 | net1 | 1.220 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0, SCD=1 | net2 | 0.366 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0, SCD=1 | net6 | 0.342 | 0.199 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0, SCD=1, SCD=0 | net6 | 0.333 | 0.199 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0, SCD=1, SCD=0 | net5 | 0.710 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0, SCD=1, SCD=0 | net15 | -0.153 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0, SCD=1, SCD=0 | net13 | -0.156 | 0.000 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCD=1, CLK=1, CLK=0, D=1, D=0 | net14 | 0.739 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCD=1, CLK=1, CLK=0, D=1, D=0 | net15 | -0.154 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCD=1, CLK=1, CLK=0, D=1, D=0 | net13 | -0.153 | 0.051 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCD=1, CLK=1, CLK=0, D=1, D=0, SCE=1 | net3 | 0.366 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCD=1, CLK=1, CLK=0, D=1, D=0, SCE=1 | net10 | 1.220 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCD=1, CLK=1, CLK=0, D=1, D=0, SCE=1 | net1 | 1.225 | 1.080 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCD=1, CLK=1, CLK=0, D=1, D=0, SCE=1 | net2 | 0.365 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCD=1, CLK=1, CLK=0, D=1, D=0, SCE=1 | net4 | -0.200 | 0.000 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCD=1, CLK=1, CLK=0, D=1, D=0, SCE=1 | net14 | 0.747 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0, D=1, SCE=1 | net3 | 1.262 | 1.080 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0, D=1, SCE=1 | net6 | 0.333 | 0.199 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0, D=1, SCE=1 | net5 | 0.709 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0, D=1, SCE=1 | net4 | 0.709 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0, D=1, SCE=1 | net15 | -0.154 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0, D=1, SCE=1 | net13 | -0.157 | 0.000 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 D=1, CLK=1, CLK=0, SCD=1, SCD=0 | net5 | 0.710 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 D=1, CLK=1, CLK=0, SCD=1, SCD=0 | net4 | 0.710 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 D=1, CLK=1, CLK=0, SCD=1, SCD=0 | net14 | 0.739 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 D=1, CLK=1, CLK=0, SCD=1, SCD=0 | net15 | -0.154 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 D=1, CLK=1, CLK=0, SCD=1, SCD=0 | net13 | -0.153 | 0.051 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 D=1, CLK=1, CLK=0, SCD=1, SCD=0, SCE=0 | net10 | 1.221 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 D=1, CLK=1, CLK=0, SCD=1, SCD=0, SCE=0 | net1 | 1.226 | 1.080 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 D=1, CLK=1, CLK=0, SCD=1, SCD=0, SCE=0 | net5 | 0.356 | 0.000 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 D=1, CLK=1, CLK=0, SCD=1, SCD=0, SCE=0 | net14 | 0.747 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0, SCD=1, SCE=0 | net2 | 0.700 | 1.080 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0, SCD=1, SCE=0 | net6 | 0.333 | 0.199 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0, SCD=1, SCE=0 | net15 | -0.154 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0, SCD=1, SCE=0 | net13 | -0.157 | 0.000 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0 SCD=1 | net2 | 1.263 | 1.080 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0 SCD=1 | net6 | 0.354 | 0.199 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0 SCD=1 | net15 | -0.152 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=1, CLK=1, CLK=0, D=0 SCD=1 | net13 | -0.155 | 0.000 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1, CLK=1, CLK=0, D=1 | net10 | 1.219 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1, CLK=1, CLK=0, D=1 | net1 | 1.223 | 1.080 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1, CLK=1, CLK=0, D=1 | net14 | 0.727 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0 D=1 | net3 | 0.507 | 1.080 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0 D=1 | net6 | 0.354 | 0.199 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0 D=1 | net5 | 0.710 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0 D=1 | net4 | 0.710 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0 D=1 | net15 | -0.152 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1 SCD=1, CLK=1, CLK=0, SCD=0 D=1 | net13 | -0.155 | 0.000 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1, CLK=1, CLK=0, SCD=1 | net3 | 0.366 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1, CLK=1, CLK=0, SCD=1 | net10 | 1.219 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1, CLK=1, CLK=0, SCD=1 | net1 | 1.223 | 1.080 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1, CLK=1, CLK=0, SCD=1 | net2 | 0.366 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 SCE=1, CLK=1, CLK=0, SCD=1 | net14 | 0.727 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=0 SET_B=1 D=0, D=1 | net7 | 0.366 | 0.197 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=0 SET_B=1 D=0, D=1, RESET_B=1 | net10 | 1.220 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=0 SET_B=1 D=0, D=1, RESET_B=1 | net1 | 1.225 | 1.080 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=0 D=1, D=0 | net12 | 0.698 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=0 D=1, D=0, SET_B=1 | net15 | -0.157 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=0 D=1, D=0, SET_B=1 | net13 | -0.161 | 0.000 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0, CLK=1, D=1 | net14 | -0.123 | 0.049 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0, CLK=1, D=1 | net15 | 0.728 | 0.912 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0, CLK=1, D=1 | net13 | 0.733 | 0.913 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0, CLK=1, D=1, CLK=0 | net10 | 1.219 | 1.039 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0, CLK=1, D=1, CLK=0 | net1 | 1.223 | 1.080 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | RESET_B=1 SET_B=1 D=0, CLK=1, D=1, CLK=0 | net14 | 0.712 | 0.912 |
 
 ## Runs
 
@@ -157,3 +452,4 @@ Nodes whose voltage 2 ns after the set-up's last edge and at the settled DC poin
 | sg13g2_dfrbp_2 | slow_1p08V_125C | 812 | 759 | 2021.1 | 327 |
 | sg13g2_dllrq_1 | slow_1p08V_125C | 481 | 446 | 722.3 | 131 |
 | sg13g2_lgcp_1 | slow_1p08V_125C | 333 | 305 | 437.4 | 89 |
+| sg13g2_sdfbbp_1 | slow_1p08V_125C | 5859 | 1611 | 4330.9 | 848 |

@@ -272,3 +272,26 @@ value no longer passes in both histories is searched again from its ordinary sta
 moved (by up to +37.0 ps on sg13g2_dfrbp_2). The D-hold_rising table of sg13g2_dfrbp_2 took 25,982 of the 30,729
 decks at slow_1p08V_125C, where the confirming round of the build added four D slews and one CLK slew to its index
 (three and one at slow_1p08V_150C), each new interval checked in turn.
+
+## CI on two cores, two histories
+
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of c4bbc34, the cache empty, started 14:18:08 on
+2026-12-21 while the two release builds of sg13g2_sdfbbp_1 ran on the other six cores (three workers each, load
+average 7 to 8). It passed (SIGNOFF PASS) but took 71 m 29 s, past the specification's 60 minutes:
+
+| stage | wall time |
+|---|---|
+| virtual environment and Python packages | 32 s |
+| pending list and unit tests (495 passed, 6 listed misses; 624 s as pytest reports it) | 10 m 28 s |
+| sample: sg13g2_dlhq_1 afresh at slow_1p08V_150C, three files copied | 11 m 39 s |
+| own checks of capacitance and constraints on all four files, and check-lattice (480 decks for its 32 entries) | 35 m 42 s |
+| Yosys mapping | 4 s |
+| signoff, of which the three planted faults take 714 s | 13 m 04 s |
+| whole `.ci/run` | 71 m 29 s |
+
+Against the run on 4ef0a0e (27 m 37 s, the other cores idle) every stage that simulates grew: the delay decks hold
+a copy per history, a constraint entry confirms its value in the other histories, and the holds of sg13g2_dfrbp_2
+run three. In the own check, 13 of the 15 hold entries of sg13g2_dfrbp_2 failed their confirming trial and searched
+on with all three histories (45 to 77 decks an entry). Listing the 0.2 ns read first, so that it is the one searched
+(`doc/method.rst`, "History study"), is the first cut; CI has not been timed with it. Until CI is back within 60
+minutes, `signoff/pending` holds the row `emberlib-own:ci-time`.
