@@ -8,6 +8,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from emberlib import characterise, runner
+from emberlib.cells import load_cells
 from emberlib.header import matched_header
 from emberlib.kit import Kit, find_kit
 
@@ -105,3 +106,13 @@ def run_decks(decks, kit, folder, stats=None, runs="runs"):
     folder = Path(folder)
     return runner.run(decks, workers=WORKERS, cache=folder / "cache", runs=folder / runs, kit=kit, stats=stats,
                       progress=False)
+
+
+def changed_cells(kit, tmp_path, old, new, name):
+    """cells.toml with its first `old` replaced by `new`, read for the one cell `name`."""
+    text = (ROOT / "cells.toml").read_text()
+    assert old in text, old
+    path = tmp_path / "cells.toml"
+    path.write_text(text.replace(old, new, 1))
+    return load_cells(kit, path, [name])
+

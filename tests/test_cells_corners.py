@@ -8,7 +8,7 @@ from emberlib.corners import CornerError, load_corners
 from emberlib.kit import KitError, find_kit
 from emberlib.liberty import STATETABLES
 from emberlib.search import table_histories
-from conftest import CELL, HEADER_SOURCE, ROOT, shipped_library
+from conftest import CELL, HEADER_SOURCE, ROOT, changed_cells, shipped_library
 
 CELLS = ROOT / "cells.toml"
 
@@ -70,15 +70,6 @@ def test_new_cells_match_shipped_logic(kit):
 
 # garbled cells.toml
 
-def load_changed(kit, tmp_path, old, new, name):
-    """cells.toml with its first `old` replaced by `new`, read for the one cell `name`."""
-    text = CELLS.read_text()
-    assert old in text, old
-    path = tmp_path / "cells.toml"
-    path.write_text(text.replace(old, new, 1))
-    return load_cells(kit, path, [name])
-
-
 @pytest.mark.parametrize("old, new, message", [
     ('"D=1*"', '"D=2*"', r"step word 'D=2\*' is not PIN=0 or PIN=1"),
     ('"D=1*"', '"E=1*"', "E is not an input"),
@@ -99,7 +90,7 @@ def load_changed(kit, tmp_path, old, new, name):
 ])
 def test_garbled_cells(kit, tmp_path, old, new, message):
     with pytest.raises(CellError, match=message):
-        load_changed(kit, tmp_path, old, new, CELL)
+        changed_cells(kit, tmp_path, old, new, CELL)
 
 
 # the last step of a set-up must move a data input, or the recent start is the settled one
@@ -126,7 +117,7 @@ def test_garbled_cells(kit, tmp_path, old, new, message):
 ])
 def test_setup_that_does_not_end_on_a_data_edge_fails(kit, tmp_path, name, old, new, message):
     with pytest.raises(CellError, match=message):
-        load_changed(kit, tmp_path, old, new, name)
+        changed_cells(kit, tmp_path, old, new, name)
 
 
 def test_last_step_that_moves_the_data_with_the_gate_passes(kit, tmp_path):
@@ -234,14 +225,14 @@ READS = 'recent_reads_ns = { rise = [0.2, 2.0], fall = [0.2, 2.0] }'
 ])
 def test_garbled_recent_reads_fail(kit, tmp_path, new, message):
     with pytest.raises(CellError, match=message):
-        load_changed(kit, tmp_path, READS, new, "sg13g2_dfrbp_2")
+        changed_cells(kit, tmp_path, READS, new, "sg13g2_dfrbp_2")
 
 
 @pytest.mark.parametrize("reads, order", [("[0.2, 2.0]", [0.2, None, 2.0]), ("[2.0, 0.2]", [2.0, None, 0.2]),
                                           ("[2.0]", [2.0, None])])
 def test_first_recent_read_listed_is_searched(kit, tmp_path, reads, order):
     # the hold is searched in a recent history: its first read comes first, then settled, then the other read
-    cells = load_changed(kit, tmp_path, READS, f"recent_reads_ns = {{ rise = {reads}, fall = [0.2, 2.0] }}",
+    cells = changed_cells(kit, tmp_path, READS, f"recent_reads_ns = {{ rise = {reads}, fall = [0.2, 2.0] }}",
                          "sg13g2_dfrbp_2")
     hold = next(item for item in cells["sg13g2_dfrbp_2"].constraints if item.name == "D-hold_rising")
     assert [item.read_ns for item in table_histories(hold, "rise")] == order

@@ -6,7 +6,7 @@ import pytest
 from emberlib.cells import CellError, cell_logic, load_cells, outputs_after, parse_sequence, trial_plan
 from emberlib.characterise import choose_states, plain_table
 from emberlib.search import Plan, classify, trials_of
-from conftest import ROOT
+from conftest import ROOT, changed_cells
 
 CELLS = ROOT / "cells.toml"
 LATCH = "sg13g2_dllrq_1"
@@ -21,11 +21,7 @@ def cells(kit):
 
 
 def garbled(kit, tmp_path, name, old, new):
-    text = CELLS.read_text()
-    assert old in text, old
-    path = tmp_path / "cells.toml"
-    path.write_text(text.replace(old, new, 1))
-    return load_cells(kit, path, [name])
+    return changed_cells(kit, tmp_path, old, new, name)
 
 
 def sequence(cell, steps):

@@ -8,7 +8,7 @@ from emberlib.cells import CellError, base_rule, load_cells
 from emberlib.characterise import CharacteriseError, choose_states, clear_preset_vars, plain_table
 from emberlib.liberty import LibertyError, state_group, scan_test_cell, trials_note
 from emberlib.search import build_tables
-from conftest import ROOT
+from conftest import ROOT, changed_cells
 
 CELLS = ROOT / "cells.toml"
 SCAN = "sg13g2_sdfbbp_1"
@@ -22,11 +22,7 @@ def scan(kit):
 
 
 def garbled(kit, tmp_path, old, new):
-    text = CELLS.read_text()
-    assert old in text, old
-    path = tmp_path / "cells.toml"
-    path.write_text(text.replace(old, new, 1))
-    return load_cells(kit, path, [SCAN])
+    return changed_cells(kit, tmp_path, old, new, SCAN)
 
 
 # side states of a constraint
