@@ -295,3 +295,16 @@ run three. In the own check, 13 of the 15 hold entries of sg13g2_dfrbp_2 failed 
 on with all three histories (45 to 77 decks an entry). Listing the 0.2 ns read first, so that it is the one searched
 (`doc/method.rst`, "History study"), is the first cut; CI has not been timed with it. Until CI is back within 60
 minutes, `signoff/pending` holds the row `emberlib-own:ci-time`.
+
+With the 0.2 ns read of the flop's holds searched first (7ac00a2), `make check` alone ran on a clean clone on two
+cores (`taskset -c 0,1`, the other cores idle, load average 2 to 3), the sample's files copied from `liberty/` in
+place of `make sample`, so that no deck came from the sample's cache. It passed with the same worst figures and took
+27 m 00 s. The decks of sg13g2_dfrbp_2 against the CI run above:
+
+| part | CI run on c4bbc34 | 7ac00a2 |
+|---|---|---|
+| own constraint check, slow_1p08V_125C | 656 | 492 |
+| own constraint check, slow_1p08V_150C | 568 | 378 |
+| check-lattice, both tables | 536 | 394 |
+
+The whole of `.ci/run` has not been timed on 7ac00a2.
