@@ -174,30 +174,22 @@ def history_study(cell_name, corner_name, index="liberty", starts="liberty", wor
     context = Context(cell_name, corner_name)
     cell = context.cell
     stats = stats if stats is not None else RunStats()
-    grids = {}
-    if index == KIT_GRID:
-        # a cell with no release build yet: the kit's own index, whose corners a refined index keeps
-        for arc in cell.arcs:
-            _, slews, loads = context.grid(arc)
-            grids[arc.name] = (list(slews), None if loads is None else list(loads))
-        for constraint in cell.constraints:
-            _, index_1, index_2 = constraint_index(context, constraint)
-            grids[constraint.name] = (list(index_1), None if index_2 is None else list(index_2))
-        arcs, constraints = list(cell.arcs), list(cell.constraints)
-    else:
-        location = index_path(index, corner_name, cell_name)
-        found = read_index(location, cell_name, corner_name)
-        for arc in cell.arcs:
-            _, slews, loads = context.grid(arc)
-            group = group_index(found, "arc", arc.name, slews, loads, location)
-            grids[arc.name] = (group["index_1"], group["index_2"])
-        for constraint in cell.constraints:
-            _, index_1, index_2 = constraint_index(context, constraint)
-            group = group_index(found, "constraint", constraint.name, index_1, index_2, location)
-            grids[constraint.name] = (group["index_1"], group["index_2"])
-        arcs = [arc for arc in cell.arcs if found["arc"][arc.name]["status"] != "left out"]
-        constraints = [constraint for constraint in cell.constraints
-                       if found["constraint"][constraint.name]["status"] != "left out"]
+    # a cell with no release build yet takes the kit's own index, whose corners a refined index keeps
+    location = None if index == KIT_GRID else index_path(index, corner_name, cell_name)
+    found = None if location is None else read_index(location, cell_name, corner_name)
+
+    def grid(kind, name, index_1, index_2):
+        group = {"index_1": index_1, "index_2": index_2} if found is None else \
+            group_index(found, kind, name, index_1, index_2, location)
+        return group["index_1"], group["index_2"]
+
+    def kept(kind, items):
+        return [item for item in items if found is None or found[kind][item.name]["status"] != "left out"]
+
+    grids = {arc.name: grid("arc", arc.name, *context.grid(arc)[1:]) for arc in cell.arcs}
+    grids.update({constraint.name: grid("constraint", constraint.name, *constraint_index(context, constraint)[1:])
+                  for constraint in cell.constraints})
+    arcs, constraints = kept("arc", cell.arcs), kept("constraint", cell.constraints)
     setups = [getattr(state, edge)[:-1] for arc in arcs for state in arc.states for edge in state.edges]
     trials = [trial for constraint in constraints for trial in search.trials_of(context, constraint)]
     setups += search.setups_needed(context, trials)
