@@ -19,7 +19,7 @@ FIRST_CORNER := slow_1p08V_150C
 cells = $(foreach cell,$(1),--cell $(cell))
 corners = $(foreach corner,$(1),--corner $(corner))
 
-.PHONY: all setup liberty sample merge check map test unit signoff report pending fault-tables clean \
+.PHONY: all setup liberty sample merge check map test unit signoff report pending fault-leakage fault-delay clean \
 	release-check release-signoff refinement-study refinement-report held-out history-study
 
 all: setup
@@ -81,9 +81,13 @@ sample: setup
 merge: setup
 	$(EMBERLIB) merge $(call corners,$(SAMPLE_CORNERS)) --source build/liberty --out build/lib
 
-# a planted fault's copy remakes only what its catch reads
-fault-tables:
-	$(EMBERLIB) characterise --cell sg13g2_dlhq_1 --corner slow_1p08V_150C --only leakage,GATE-Q --out build/liberty
+# a planted fault's copy remakes only what its catch reads: the latch's leakage, or its GATE to Q tables
+fault-leakage:
+	$(EMBERLIB) characterise --cell sg13g2_dlhq_1 --corner slow_1p08V_150C --only leakage --out build/liberty
+	$(EMBERLIB) merge --corner slow_1p08V_150C --source build/liberty --out build/lib
+
+fault-delay:
+	$(EMBERLIB) characterise --cell sg13g2_dlhq_1 --corner slow_1p08V_150C --only GATE-Q --out build/liberty
 	$(EMBERLIB) merge --corner slow_1p08V_150C --source build/liberty --out build/lib
 
 # own accuracy checks of pin capacitance and constraints on the sample just built, and one constraint table a

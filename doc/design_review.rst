@@ -54,8 +54,8 @@ Findings on the plan
    * - R5
      - high
      - Each planted patch changes text that every deck carries, so a full rebuild per fault costs a whole sample.
-     - Each fault's build remakes only the leakage and GATE to Q tables of sg13g2_dlhq_1 at slow_1p08V_150C and
-       merges them into the copy's library.
+     - Each fault's build remakes only what its catch reads of sg13g2_dlhq_1 at slow_1p08V_150C, the leakage or
+       the GATE to Q tables (R57), and merges them into the copy's library.
      - The three ``[[fault]]`` entries, caught by ``arcs`` in CI. CI time in ``reports/performance.md``.
    * - R6
      - high
@@ -645,3 +645,23 @@ the two-history change by one reviewer (its rows N1 to N5), and R55 from our own
        setup of the old edge. Not built: the scan flop's holds run the settled and the 2 ns recent history alone.
      - The scan flop's history study in ``reports/history-study.md`` and ``doc/method.rst`` ("History study");
        its two rows in ``signoff/pending``.
+   * - R57
+     - high
+     - CI on two cores took 71 m 29 s on c4bbc34, past the specification's 60 minutes. The own constraint check
+       searched every point from the written value plus and minus 10 ps, about ten decks an entry, and the holds of
+       sg13g2_dfrbp_2, searched in one history and confirmed in two others, took 45 to 77 decks where a confirming
+       trial failed. Each of the three planted faults remade the latch's GATE to Q tables, 56 decks in both
+       histories, though two of them are caught by leakage.
+     - The own check first proves the lattice point at or above the written value, as a rebuild proves a committed
+       one (R52), and where either verdict differs it searches every history together beside the proof's verdicts,
+       each step running its trials one at a time until one fails. The value it ends on is the one the search from
+       10 ps either side ends on wherever pass and fail are monotonic in the offset, which every search assumes and
+       checks on the verdicts it has. At the grid points of the file that CI builds, the two trials are decks
+       the build ran, read from the cache, as the last two trials of the wider search were before (R39); the
+       points between grid points and the cases run decks no build ran. A planted fault's build remakes only what
+       its catch reads: the leakage for the dropped ``.temp`` and the swapped MOS section, the GATE to Q tables
+       for the delay threshold.
+     - ``test_right_written_value_is_proven``, ``test_wrong_written_value_is_searched_to_the_same_point`` and
+       ``test_found_by_stands_in_the_report`` in ``tests/test_owncheck.py``, the ``beside`` cases in
+       ``tests/test_search.py``; the own check on the four sample files, run both ways, in
+       ``reports/performance.md``; CI on two cores there.

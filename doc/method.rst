@@ -501,15 +501,17 @@ for a failed run.
 Planted faults
 --------------
 
-The sample configuration plants three faults, each a patch under ``tests/faults/``. Each fault's build
-(``make fault-tables``) remakes only the leakage and the GATE to Q tables of sg13g2_dlhq_1 at slow_1p08V_150C,
-takes the other tables from the stored JSON under ``build/tables/`` and merges the result into the copy's library.
+The sample configuration plants three faults, each a patch under ``tests/faults/``. Each fault's build remakes
+only what its catch reads in sg13g2_dlhq_1 at slow_1p08V_150C (``make fault-leakage``: the leakage and its state
+decks; ``make fault-delay``: the GATE to Q tables), takes the other tables from the stored JSON under
+``build/tables/`` and merges the result into the copy's library. Until 2026-12-21 every fault remade both, and
+the two faults caught by leakage paid for 56 delay decks each in both histories (design review R57).
 
 =================================  ===============================  ==============================================
 fault                              planted in                       caught by signoff ``arcs`` on
 =================================  ===============================  ==============================================
 ``.temp`` dropped                  ``decks/corner.sp``              leakage (the deck runs at 27 °C)
-MOS section swapped to ``mos_ff``  ``decks.corner_libraries``       leakage and delays
+MOS section swapped to ``mos_ff``  ``decks.corner_libraries``       leakage (19 and 22 times ngspice on c4bbc34)
 delay threshold from slew          ``measure.thresholds``           GATE to Q delay (20%/80% instead of 50%)
 =================================  ===============================  ==============================================
 
@@ -711,11 +713,15 @@ points. The widest cell is the one with the largest product of its widths in the
 square root, the kind of point that refinement checks. There the written value is the table's bilinear
 interpolation, as OpenSTA reads it. A case file (``tests/cases/between-points.toml``) adds the points between grid
 points where the review found the tables on the kit's index off by 8.5 to 12.0 ps, and the two points of the flop's
-capture hold where the DC start was 14.3 ps and 10.1 ps optimistic (design review R48). The second search starts
-from the written value plus and minus 10 ps, runs every trial of the table at once in its searched history (a
-flop's hold passes only when both its trials pass, on both outputs) and ends on the smallest passing lattice point.
-One trial of each other history then runs there, and where one fails the search goes on upward with all of them,
-as the build does. Each must land within 5 ps of the written value. This is an accuracy gate: a miss fails CI.
+capture hold where the DC start was 14.3 ps and 10.1 ps optimistic (design review R48). The second search runs
+every trial of the table at once (a flop's hold passes only when both its trials pass, on both outputs) and finds
+the smallest lattice point at which every history passes. It first tries to prove the lattice point at or above
+the written value, as a rebuild proves a committed one: every trial of every history must pass there, and one
+lattice step below the trials run one at a time until one fails. Where either verdict differs (at about half the
+points between grid points, where the written value is an interpolation), it searches every history together from
+those two verdicts, 2.5 ps out on the side they leave open, with the bracket check of every search widening a
+bracket that is wrong, and each step runs its trials one at a time until one fails (design review R57). Each must
+land within 5 ps of the written value. This is an accuracy gate: a miss fails CI.
 
 ``make release-check`` runs both own checks on the same points of the committed files of every cell built so far
 at both sample corners, and writes ``reports/release-capacitance-check.md`` and

@@ -15,13 +15,15 @@ from .characterise import (DELAY_TEMPLATE, MAX_STEP, TAIL_NS, Context, capacitan
 from .runner import Deck, run
 from .index import index_path, read_index
 from .refine import interpolate
-from .search import RESOLUTION_NS, Table, build_tables, drive, point_entries, run_tables, setups_needed, trials_of
+from .search import (LATTICE_NS, RESOLUTION_NS, Proof, Table, build_tables, drive, point_entries, run_tables,
+                     setups_needed, trials_of)
 
 CAPACITANCE_PERCENT = 3.0
 CAPACITANCE_FF = 0.1
 SECOND_SLEW_INDEX = 1
 CONSTRAINT_PS = 5.0
-CHECK_HALF_PS = 10.0
+# after a proof that disagrees, the second search starts beside its verdicts, this far out on the side not known
+CHECK_NEAR_PS = 2.5
 
 
 class CheckError(EmberError):
@@ -246,6 +248,7 @@ class ConstraintRow:
     kind: str = "grid"
     searched: str = "settled"
     other: str = "pass"
+    found: str = "search"
 
     @property
     def error_ps(self):
@@ -286,13 +289,20 @@ def load_points(path, cell, corner):
     return points
 
 
+def lattice_at_or_above(value_ns):
+    """The smallest lattice point (ns) at or above a value: the written value itself on a grid entry, the next
+    point up from a value interpolated between grid points."""
+    return math.ceil(value_ns / LATTICE_NS - 1e-6) * LATTICE_NS
+
+
 def second_search_entries(context, written, extra=()):
     """Entries of the second search, every trial of a table at once: the smallest-slew and largest-slew entries
-    of every table and the centre of its widest cell, each from the written (or interpolated) value plus and
-    minus CHECK_HALF_PS, and the `extra` points (constraint name, edge, point). `written` maps (constraint name,
-    edge) to index_1, index_2 and the values in ns. Returns the entries with, for each, its kind and the value
-    the table gives there."""
-    half = CHECK_HALF_PS * 1e-3
+    of every table and the centre of its widest cell, and the `extra` points (constraint name, edge, point). Each
+    first tries to prove the lattice point at or above the written (or interpolated) value, every trial of every
+    history passing there and the combined verdict failing one step below. Where either verdict differs, it
+    searches every history together from the proof's verdicts, CHECK_NEAR_PS out on the side they leave open.
+    `written` maps (constraint name, edge) to index_1, index_2 and the values in ns. Returns the entries with, for
+    each, its kind and the value the table gives there."""
     tables = {}
     for constraint in context.cell.constraints:
         trials = trials_of(context, constraint)
@@ -319,7 +329,8 @@ def second_search_entries(context, written, extra=()):
     for key, point, kind in wanted:
         index_1, index_2, values = written[key]
         value = interpolate(index_1, index_2, values, *point)
-        entry, = point_entries(tables[key], point, bracket=(value - half, value + half), combined=True)
+        entry, = point_entries(tables[key], point, combined=True, committed=lattice_at_or_above(value),
+                               near=CHECK_NEAR_PS * 1e-3)
         tables[key].entries.append(entry)
         entries.append((entry, kind, value))
     return entries
@@ -362,8 +373,17 @@ def check_constraints(cell_name, corner_name, liberty_folder, workers=None, poin
         table = f"{entry.table.constraint.name} {entry.table.edge}"
         rows.append(ConstraintRow(cell_name, corner_name, table, entry.position, entry.slews, value * 1e3,
                                   entry.search.value * 1e3, entry.decks, kind, searched=searched_label(entry),
-                                  other="fail, searched on with both" if entry.escalated else "pass"))
+                                  other=other_history(entry),
+                                  found="proof" if isinstance(entry.search, Proof) else "search"))
     return rows
+
+
+def other_history(entry):
+    """What the other history did in a second search: passed where the searched one ended, failed there so that
+    both were searched on, or was searched together with it from the start of the search."""
+    if entry.together:
+        return "searched together"
+    return "fail, searched on with both" if entry.escalated else "pass"
 
 
 def searched_label(entry):
@@ -381,20 +401,22 @@ def constraint_report(rows, command):
              f"Made by `{command}`. In every constraint table a second search checks the entry with the smallest "
              "slews, the entry with the largest, and a point between grid points a quarter of the way across the "
              "table's widest cell (in the square root of both indices), where the written value is the table's "
-             "bilinear interpolation as OpenSTA reads it; a case file may add points. The second search starts from the "
-             f"written value plus and minus {CHECK_HALF_PS:g} ps, runs every trial of the table at once (a flop's "
-             "hold passes only when its quiet and capture trials both pass) and ends on the smallest passing "
-             f"lattice point, {RESOLUTION_NS * 1e3:g} ps apart, in the table's searched history. One trial of the "
-             "other history then runs at that point, and where it fails the search goes on upward with both "
-             f"histories. The bound is {CONSTRAINT_PS:g} ps.", "",
-             "| cell | corner | table | entry | slews (ns) | searched history | other history there | written (ps) | "
-             "second (ps) | error (ps) | decks | result |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "bilinear interpolation as OpenSTA reads it; a case file may add points. The second search runs every "
+             "trial of the table at once (a flop's hold passes only when its quiet and capture trials both pass). It "
+             f"first tries to prove the lattice point at or above the written value ({RESOLUTION_NS * 1e3:g} ps "
+             "apart): every trial of every history must pass there, and the combined verdict must fail one step "
+             "below (found by proof). Where either verdict differs, it searches every history together for the "
+             "smallest lattice point at which all pass, from the proof's two verdicts and "
+             f"{CHECK_NEAR_PS:g} ps out on the side they leave open, a bracket that widens where it is wrong (found "
+             f"by search). The bound is {CONSTRAINT_PS:g} ps.", "",
+             "| cell | corner | table | entry | slews (ns) | searched history | other history there | found by | "
+             "written (ps) | second (ps) | error (ps) | decks | result |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         slews = ", ".join(f"{slew:g}" for slew in row.slews if slew is not None)
         lines.append(f"| {row.cell} | {row.corner} | {row.table} | {row.where} | {slews} | {row.searched} | "
-                     f"{row.other} | {row.written_ps:.2f} | {row.second_ps:.2f} | {row.error_ps:+.2f} | {row.decks} | "
-                     f"{'pass' if row.passed else 'MISS'} |")
+                     f"{row.other} | {row.found} | {row.written_ps:.2f} | {row.second_ps:.2f} | "
+                     f"{row.error_ps:+.2f} | {row.decks} | {'pass' if row.passed else 'MISS'} |")
     lines += ["", f"Worst: {worst.cell} {worst.corner} {worst.table} at {worst.where}, {worst.error_ps:+.2f} ps "
               f"against {CONSTRAINT_PS:g} ps."]
     return "\n".join(lines) + "\n"

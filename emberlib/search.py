@@ -103,6 +103,38 @@ class Bisection(Walk):
         search.last["tight"] = (value, "fail")
         return search
 
+    @classmethod
+    def beside(cls, history, width, floor=None):
+        """A search that starts from verdicts already known [(lattice point, verdict)]: between the highest fail
+        and the lowest pass when both are known, else outward from the one end known by `width` (ns), which the
+        bracket check widens when it is wrong. None when nothing is known."""
+        passes = [point for point, verdict in history if verdict == "pass"]
+        fails = [point for point, verdict in history if verdict == "fail"]
+        if not passes and not fails:
+            return None
+        steps = max(1, round(width / LATTICE_NS))
+        high = min(passes) if passes else max(fails) + steps
+        low = max(fails) if fails else high - steps
+        if floor is not None and not fails:
+            low = max(low, math.ceil(floor / LATTICE_NS - 1e-9))
+            if low >= high:
+                # a pass at the floor: the ordinary start finds and reports it
+                return None
+        if low >= high:
+            raise SearchError(f"the known verdicts are not monotonic: a pass at {high * LATTICE_NS * 1e3:+.1f} ps "
+                              f"and a fail at {low * LATTICE_NS * 1e3:+.1f} ps")
+        search = cls(low * LATTICE_NS, high * LATTICE_NS, floor=floor, history=history)
+        search.low, search.high, search.width = low, high, high - low
+        search.tight_known = bool(fails)
+        if fails:
+            search.last["tight"] = (low * LATTICE_NS, "fail")
+        if passes:
+            search.last["relaxed"] = (high * LATTICE_NS, "pass")
+        search.phase = ("bisect" if fails else "tight") if passes else "relaxed"
+        if search.phase == "bisect" and high - low <= 1:
+            search.phase = "done"
+        return search
+
     @property
     def probed(self):
         """True when the search ended at its probe, which passed."""
@@ -540,8 +572,10 @@ class Entry:
 
     An entry with a `ceiling` waits for that entry and first tries its value: a flop's quiet hold only needs
     searching where its trial fails at the capture value, because the larger of the two is written. An entry with a
-    `committed` lattice value first tries to prove it (Proof) and falls back to its ordinary start. `position` is
-    the entry's place in its table's grid, or None for a point between grid points, which needs a `bracket`.
+    `committed` lattice value first tries to prove it (Proof) and falls back to its ordinary start, or, with a
+    `near` width (ns), to a search of every history together beside the proof's verdicts (Bisection.beside).
+    `position` is the entry's place in its table's grid, or None for a point between grid points, which needs a
+    `bracket`.
     """
     table: object
     trials: list
@@ -551,6 +585,8 @@ class Entry:
     ceiling: object = None
     committed: float = None
     band: tuple = None
+    near: float = None
+    together: bool = False
     confirm: list = field(default_factory=list)
     references: dict = None
     search: object = None
@@ -722,8 +758,9 @@ def drive(context, entries, states, progress=True, **options):
 
 
 def staged_order(entry):
-    """Trials one step below a committed value or a band, in the order they run until one fails: the searched
-    history's switching rules, its quiet ones, then the other history's."""
+    """Trials one step below a committed value or a band, or at each step of a search of every history together,
+    in the order they run until one fails: the searched history's switching rules, its quiet ones, then the other
+    history's."""
     searched = sorted(entry.trials, key=lambda trial: base_rule(trial.rule) == "quiet")
     return searched + list(entry.confirm)
 
@@ -736,7 +773,7 @@ def check_of(entry):
     point = search.point()
     if isinstance(search, Proof) and search.phase == "at" or isinstance(search, Decision) and search.phase == "top":
         return point, entry.every_trial
-    if isinstance(search, (Proof, Decision)):
+    if isinstance(search, (Proof, Decision)) or entry.together:
         waiting = [trial for trial in staged_order(entry) if trial.name not in entry.staged]
         return point, waiting[:1]
     return point, list(entry.trials)
@@ -753,7 +790,8 @@ def take_check(entry, point, verdicts, names):
         return
     entry.extra = 0.0
     search = entry.search
-    staged = isinstance(search, (Proof, Decision)) and search.phase in ("below", "under") and not search.done
+    staged = (isinstance(search, (Proof, Decision)) and search.phase in ("below", "under") or entry.together) \
+        and not search.done
     if staged:
         entry.staged.update(verdicts)
         if all(verdict == "pass" for verdict, _ in verdicts.values()) and len(entry.staged) < len(entry.every_trial):
@@ -777,7 +815,18 @@ def take_check(entry, point, verdicts, names):
             escalate(entry)
         return
     search.record(verdict)
-    if search.phase == "disagree":
+    if search.phase == "disagree" and entry.near is not None:
+        # a second search near its written value: every history together, beside the proof's verdicts
+        entry.committed = None
+        entry.trials, entry.confirm, entry.together = entry.every_trial, [], True
+        try:
+            entry.search = Bisection.beside([(lattice_point(at), verdict) for at, verdict, _, _ in entry.history],
+                                            entry.near, floor=PULSE_FLOOR_NS if entry.kind == "pulse" else None)
+        except SearchError as error:
+            entry.error = f"{', '.join(names)}: {error}"
+        if entry.search is None and entry.error is None:
+            entry.error = f"{', '.join(names)}: the proof disagreed with a pass at the smallest pulse width allowed"
+    elif search.phase == "disagree":
         # the committed value no longer holds: search again from the ordinary start, with what is known of the
         # searched history alone
         entry.prior = [(at, parts["searched"]) for at, parts in entry.known.items() if parts.get("searched")]
@@ -827,7 +876,7 @@ def start_entry(entry):
                                  history=entry.prior)
 
 
-def point_entries(table, point, bracket=None, committed=None, combined=False, band=None):
+def point_entries(table, point, bracket=None, committed=None, combined=False, band=None, near=None):
     """The entries that find one table's value at one point.
 
     Normally one entry a rule, where a quiet hold waits for the value of its capture trial (except at the first
@@ -839,7 +888,7 @@ def point_entries(table, point, bracket=None, committed=None, combined=False, ba
         committed = None
     if committed is not None or band is not None or combined:
         return [Entry(table, list(table.trials), position, point, bracket=bracket, committed=committed, band=band,
-                      confirm=list(table.confirm))]
+                      near=near, confirm=list(table.confirm))]
     added = {trial.rule: Entry(table, [trial], position, point, bracket=bracket,
                                confirm=[other for other in table.confirm if other.rule == trial.rule])
              for trial in table.trials}

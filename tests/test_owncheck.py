@@ -258,3 +258,76 @@ def test_committed_case_points_read():
     assert load_points(CASES / "between-points.toml", "sg13g2_dfrbp_2", "slow_1p08V_125C") == \
         [("D-hold_rising", "rise", (0.70, 0.081)), ("D-hold_rising", "rise", (0.4219, 0.0669)),
          ("D-hold_rising", "rise", (1.3731, 0.9991))]
+
+
+# the second search proves the lattice point at or above the written value first
+
+@pytest.mark.parametrize("value, point", [(0.2105, 0.2105), (0.21051, 0.2110), (0.21049, 0.2105),
+                                          (-0.0702, -0.0700), (-0.07, -0.07)])
+def test_lattice_point_at_or_above_the_written_value(value, point):
+    from emberlib.owncheck import lattice_at_or_above
+    assert lattice_at_or_above(value) == pytest.approx(point, abs=1e-12)
+
+
+def setup_entries(context, value_ns):
+    """The second search's entries of the flop's D setup rise, its written 2 x 2 table `value_ns` everywhere."""
+    from emberlib.owncheck import second_search_entries
+    written = {("D-setup_rising", "rise"): ([0.0186, 2.5074], [0.0186, 2.5074], [[value_ns] * 2] * 2)}
+    return second_search_entries(context, written)
+
+
+def drive_setup(context, monkeypatch, value_ns, settled, recent):
+    from emberlib import search
+    from emberlib.owncheck import Proof
+    from conftest import AnyStates
+    from test_search import fake_results, switch_verdicts
+    run_unique, decks = fake_results(switch_verdicts({"settled": settled, "recent": recent}))
+    monkeypatch.setattr(search, "run_unique", run_unique)
+    entries = setup_entries(context, value_ns)
+    search.drive(context, [entry for entry, _, _ in entries], AnyStates(), progress=False)
+    assert [kind for _, kind, _ in entries] == ["grid", "grid", "between"]
+    found = []
+    for entry, _, _ in entries:
+        assert entry.error is None, entry.error
+        found.append((entry.search.value, isinstance(entry.search, Proof), entry.decks))
+    return found
+
+
+@pytest.fixture(scope="module")
+def dfrbp(kit):
+    from emberlib.characterise import Context
+    from conftest import ROOT
+    return Context("sg13g2_dfrbp_2", "slow_1p08V_125C", kit=kit, root=ROOT)
+
+
+# Settled and recent boundaries in both orders. A written value on the lattice point where both histories pass is
+# proven by the trials of both histories there and one failing trial a step below, after the two references.
+@pytest.mark.parametrize("settled, recent", [(0.2103, 0.1952), (0.1952, 0.2103)])
+def test_right_written_value_is_proven(dfrbp, monkeypatch, settled, recent):
+    found = drive_setup(dfrbp, monkeypatch, 0.2105, settled, recent)
+    for value, proven, decks in found:
+        assert value == pytest.approx(0.2105) and proven
+        assert decks <= 6
+    assert found[0][2] == (5 if settled > recent else 6)
+
+
+# A written value half a picosecond high or low, or 200 ps off, is searched with both histories together from the
+# proof's verdicts and ends on the same lattice point, whichever history sets it. Near the written value that costs
+# a few decks more than the proof; 200 ps off, the bracket doubles six times.
+@pytest.mark.parametrize("written, most", [(0.2110, 14), (0.2100, 10), (0.2105 + 0.200, 36), (0.2105 - 0.200, 36)])
+@pytest.mark.parametrize("settled, recent", [(0.2103, 0.1952), (0.1952, 0.2103)])
+def test_wrong_written_value_is_searched_to_the_same_point(dfrbp, monkeypatch, written, most, settled, recent):
+    for value, proven, decks in drive_setup(dfrbp, monkeypatch, written, settled, recent):
+        assert value == pytest.approx(0.2105) and not proven
+        assert 6 < decks <= most
+
+
+def test_found_by_stands_in_the_report():
+    from emberlib.owncheck import constraint_report
+    proven = constraint_row(200.0, 200.0)
+    searched = ConstraintRow("sg13g2_dfrbp_2", "slow_1p08V_125C", "D-setup_rising rise", None, (0.1, 0.2), 201.2,
+                             200.0, 12, kind="between", found="search")
+    proven.found = "proof"
+    text = constraint_report([proven, searched], "check")
+    assert "| settled | pass | proof | 200.00 | 200.00 | +0.00 | 8 | pass |" in text
+    assert "| between | 0.1, 0.2 | settled | pass | search | 201.20 | 200.00 | +1.20 | 12 | pass |" in text

@@ -120,6 +120,39 @@ def test_proof_of_a_committed_value():
         search.Proof(0.24021)
 
 
+# a search that starts beside verdicts already known (lattice points of 0.5 ps: 420 is 210.0 ps)
+
+@pytest.mark.parametrize("known, boundary, first", [
+    ([(421, "pass"), (420, "pass")], 0.2081, 0.2100 - 0.0025),   # the pass end known: the tight end 2.5 ps below
+    ([(420, "pass"), (421, "pass")], 0.2081, 0.2100 - 0.0025),   # the same in the other order
+    ([(421, "fail")], 0.2123, 0.2105 + 0.0025),                  # the fail end known: the relaxed end 2.5 ps above
+    ([(430, "pass"), (421, "fail")], 0.2123, 0.2125),            # both known: bisection between them
+    ([(421, "fail"), (430, "pass")], 0.2123, 0.2125),
+    ([(421, "pass")], 0.1900, 0.2105 - 0.0025),                  # a boundary beyond the width widens the bracket
+    ([(421, "fail")], 0.2300, 0.2105 + 0.0025),
+])
+def test_search_beside_known_verdicts_ends_on_the_boundary(known, boundary, first):
+    bisection = Bisection.beside(known, 0.0025)
+    tried = run_to_end(bisection, boundary)
+    assert tried[0] == pytest.approx(first)
+    assert bisection.value == pytest.approx(math.ceil(boundary / search.LATTICE_NS - 1e-9) * search.LATTICE_NS)
+
+
+def test_search_beside_adjacent_verdicts_is_done():
+    bisection = Bisection.beside([(421, "pass"), (420, "fail")], 0.0025)
+    assert bisection.done and bisection.trials == 0 and bisection.value == pytest.approx(0.2105)
+
+
+def test_search_beside_nothing_or_a_contradiction():
+    assert Bisection.beside([], 0.0025) is None
+    with pytest.raises(SearchError, match="not monotonic: a pass at \\+210.0 ps and a fail at \\+210.5 ps"):
+        Bisection.beside([(420, "pass"), (421, "fail")], 0.0025)
+    # a pass at the pulse floor leaves nothing below it: the ordinary start takes the entry
+    assert Bisection.beside([(1, "pass")], 0.0025, floor=search.PULSE_FLOOR_NS) is None
+    floored = Bisection.beside([(3, "pass")], 0.0025, floor=search.PULSE_FLOOR_NS)
+    assert floored.offset() == pytest.approx(search.PULSE_FLOOR_NS)
+
+
 def test_pulse_that_passes_at_the_floor_fails():
     bisection = Bisection(0.001, 0.1, floor=search.PULSE_FLOOR_NS)
     run_to_end(bisection, -1.0)
