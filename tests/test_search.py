@@ -575,14 +575,28 @@ def test_other_histories_of_a_table_searched_recent(dfrbp):
 
 def test_committed_start_far_off_gives_the_same_lattice_point(dfrbp, monkeypatch):
     values = []
-    for committed in (None, -0.2405, 0.1595):
+    # the ordinary start, 200 ps low and high, and half a picosecond high and low
+    for committed in (None, -0.2405, 0.1595, -0.0395, -0.0405):
         run_unique, _ = fake_results(hold_verdicts(-0.0702, -0.0404), reference_level=0.0)
         monkeypatch.setattr(search, "run_unique", run_unique)
         _, entry = hold_entry(dfrbp, committed=committed)
         search.drive(dfrbp, [entry], AnyStates(), progress=False)
         assert entry.error is None, entry.error
+        assert not isinstance(entry.search, search.Proof)
         values.append(entry.search.value)
-    assert values == pytest.approx([-0.0400] * 3, abs=1e-12)
+    assert values == pytest.approx([-0.0400] * 5, abs=1e-12)
+
+
+def test_right_committed_setup_ends_in_two_trials(dfrbp, monkeypatch):
+    run_unique, decks = fake_results(switch_verdicts({"settled": 0.2103, "recent": 0.1952}))
+    monkeypatch.setattr(search, "run_unique", run_unique)
+    entry, states = one_entry(dfrbp)
+    entry.committed = 0.2105
+    search.drive(dfrbp, [entry], states, progress=False)
+    assert isinstance(entry.search, search.Proof) and entry.search.trials == 2
+    assert entry.search.value == pytest.approx(0.2105)
+    # at 210.5 ps both histories, at 210.0 ps the settled one, which fails, after a reference for each history
+    assert [deck_offset(deck) for deck in decks[2:]] == pytest.approx([0.2105, 0.2105, 0.2100])
 
 
 def test_flop_trials_judge_both_outputs(dfrbp):
