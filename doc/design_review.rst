@@ -664,4 +664,5 @@ the two-history change by one reviewer (its rows N1 to N5), and R55 from our own
      - ``test_right_written_value_is_proven``, ``test_wrong_written_value_is_searched_to_the_same_point`` and
        ``test_found_by_stands_in_the_report`` in ``tests/test_owncheck.py``, the ``beside`` cases in
        ``tests/test_search.py``; the own check on the four sample files, run both ways, in
-       ``reports/performance.md``; CI on two cores there.
+       ``reports/performance.md``, where all 90 entries end on the lattice points of the wider search; CI on two
+       cores there, 53 m 36 s on 46ce6be.

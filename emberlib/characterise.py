@@ -474,15 +474,24 @@ def arc_group(context, arc, template, slews, loads, found):
 
 
 def committed_starts(context, folder, grids=None):
-    """{(constraint name, edge, point): value in ns} of the constraint tables committed under `folder`, or {} when
-    the cell has no committed file there. A table the file lacks (an arc left out) gives no starts. With `grids`
+    """{(constraint name, edge, point): value in ns} of the constraint tables committed under `folder`, or {} with a
+    line saying so when the cell has no committed file there or the file does not read as Liberty with the cell in
+    it: the entries then take their ordinary start, never a default value. A table the file lacks (an arc left out)
+    gives no starts. With `grids`
     (name: (template, index_1, index_2)), a committed table must have been written on exactly that index."""
     if folder is None:
         return {}
     path = Path(folder) / context.corner.name / f"{context.cell.name}.lib"
     if not path.exists():
+        print(f"{path} does not exist, so every constraint entry of {context.cell.name} at {context.corner.name} "
+              "starts from its ordinary start", file=sys.stderr)
         return {}
-    group = readback.read_library(path, context.cell.name)
+    try:
+        group = readback.read_library(path, context.cell.name)
+    except readback.ReadbackError as error:
+        print(f"{error}, so every constraint entry of {context.cell.name} at {context.corner.name} starts from its "
+              "ordinary start", file=sys.stderr)
+        return {}
     unit_ns = context.time_unit / 1e-9
     starts = {}
     for constraint in context.cell.constraints:

@@ -114,3 +114,34 @@ def test_garbled_index_file_fails_by_name(kit, tmp_path, monkeypatch):
         characterise.characterise(CELL, CORNER, kit=kit, root=ROOT, tables=tmp_path / "tables", checks="production",
                                   index=tmp_path, starts=tmp_path, from_index=True)
     assert str(location) in str(raised.value)
+
+
+# the committed starts of a rebuild
+
+@pytest.fixture(scope="module")
+def dlhq(kit):
+    return characterise.Context(CELL, CORNER, kit=kit, root=ROOT)
+
+
+@pytest.mark.parametrize("text, said", [
+    (None, "does not exist"),
+    ("library (x) { cell (sg13g2_dlhq_1) { pin (D) { direction : input; }\n", "does not parse as Liberty"),
+    ("library (x) {\n  cell (sg13g2_dfrbp_2) {\n  }\n}\n", "holds no cell sg13g2_dlhq_1"),
+])
+def test_missing_or_garbled_committed_file_takes_the_ordinary_start(dlhq, tmp_path, capsys, text, said):
+    path = tmp_path / CORNER / f"{CELL}.lib"
+    if text is not None:
+        path.parent.mkdir()
+        path.write_text(text)
+    assert characterise.committed_starts(dlhq, tmp_path) == {}
+    line = capsys.readouterr().err
+    assert said in line and str(path) in line
+    assert f"so every constraint entry of {CELL} at {CORNER} starts from its ordinary start" in line
+
+
+def test_committed_file_gives_its_lattice_values_as_starts(dlhq):
+    starts = characterise.committed_starts(dlhq, ROOT / "liberty")
+    setup = {point: value for (name, edge, point), value in starts.items()
+             if (name, edge) == ("D-setup_falling", "rise")}
+    # the written smallest-slew entry, in ns (the own check's report gives 153.00 ps there)
+    assert setup[(0.0186, 0.0186)] == pytest.approx(0.153)

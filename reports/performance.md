@@ -293,8 +293,8 @@ Against the run on 4ef0a0e (27 m 37 s, the other cores idle) every stage that si
 a copy per history, a constraint entry confirms its value in the other histories, and the holds of sg13g2_dfrbp_2
 run three. In the own check, 13 of the 15 hold entries of sg13g2_dfrbp_2 failed their confirming trial and searched
 on with all three histories (45 to 77 decks an entry). Listing the 0.2 ns read first, so that it is the one searched
-(`doc/method.rst`, "History study"), is the first cut; CI has not been timed with it. Until CI is back within 60
-minutes, `signoff/pending` holds the row `emberlib-own:ci-time`.
+(`doc/method.rst`, "History study"), is the first cut. Until CI was back within 60 minutes (below), `signoff/pending`
+held the row `emberlib-own:ci-time`.
 
 With the 0.2 ns read of the flop's holds searched first (7ac00a2), `make check` alone ran on a clean clone on two
 cores (`taskset -c 0,1`, the other cores idle, load average 2 to 3), the sample's files copied from `liberty/` in
@@ -308,3 +308,51 @@ place of `make sample`, so that no deck came from the sample's cache. It passed 
 | check-lattice, both tables | 536 | 394 |
 
 The whole of `.ci/run` has not been timed on 7ac00a2.
+
+## The own check proven first
+
+The own constraint check now first proves the lattice point at or above the written value and, where the proof
+disagrees, searches every history together beside its two verdicts (design review R57). It ran on the four sample
+files (the committed ones, copied to `build/liberty`) with `EMBERLIB_WORKERS=2 taskset -c 6,7 python -m emberlib
+check-constraints` and an empty cache, once with the proof followed by the old search from the written value plus
+and minus 10 ps, and once as landed, one after the other on 2026-12-21 while the two release builds of
+sg13g2_sdfbbp_1 ran on cores 2 to 7 (load average 8 to 10). The decks of the check in the CI run on c4bbc34 are
+beside them. All 90 entries ended on the same lattice point in all three runs.
+
+| cell | corner | entries | decks, CI run on c4bbc34 | proof, then 10 ps either side | as landed | proven |
+|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | slow_1p08V_125C | 18 | 180 | 137 | 111 | 11 |
+| sg13g2_dlhq_1 | slow_1p08V_150C | 15 | 149 | 81 | 73 | 13 |
+| sg13g2_dfrbp_2 | slow_1p08V_125C | 30 | 656 | 408 | 286 | 20 |
+| sg13g2_dfrbp_2 | slow_1p08V_150C | 27 | 568 | 267 | 219 | 19 |
+| all four | | 90 | 1553 | 893 | 689 | 63 |
+
+The two runs of this change took 21 m 40 s (1814 core-seconds) and 17 m 43 s (1507 core-seconds) under the same
+load; the landed check took 0.83 times the core-seconds of the proof with the wide search after it. A proven entry
+takes 3 to 10 decks (two trials a history at the written point, one to six a step below, and the references); an
+entry between grid points whose written value is an interpolation is proven only where the search would end on
+the lattice point just above it, and the other 27 took 8 to 27 decks.
+
+Each planted fault's build now remakes only what its catch reads: the leakage and its six state decks for the
+dropped `.temp` and the swapped MOS section, the 56 GATE to Q decks for the delay threshold.
+
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of 46ce6be (this change), the cache empty, started
+18:00:52 on 2026-12-21 with the other six cores idle (the two release builds of sg13g2_sdfbbp_1 stopped for the run;
+load average 1.6 to 2.0 from the run itself). It passed (SIGNOFF PASS) in 53 m 36 s:
+
+| stage | wall time |
+|---|---|
+| virtual environment and Python packages | 43 s |
+| pending list and unit tests (531 passed, 6 listed misses; 718 s as pytest reports it) | 12 m 01 s |
+| sample: sg13g2_dlhq_1 afresh at slow_1p08V_150C (1293 decks, 1539 core-seconds, 825 s), three files copied | 13 m 51 s |
+| own checks: capacitance 1 m 40 s, constraints 9 m 40 s (689 decks for 90 entries), check-lattice 7 m 39 s (394 decks for 20 entries) | 18 m 59 s |
+| Yosys mapping | 5 s |
+| signoff, of which the three planted faults take 411 s | 7 m 57 s |
+| whole `.ci/run` | 53 m 36 s |
+
+The same sg13g2_dlhq_1 build took 1297 core-seconds in the run on c4bbc34 and 1539 here, with the same 1293 decks,
+so the machine ran slower in this run than in that one although its other cores were idle; the stage times of the
+two runs are not a measured ratio. The own constraint check took 689 decks where the run on c4bbc34 took 1553, and
+the planted faults 411 s against 714 s. CI is inside the specification's 60 minutes with 6 minutes to spare, and
+the own check-lattice, which searches one table of each sample cell from the ordinary start (design review R38),
+is now the largest part of `make check` after the constraint check.
