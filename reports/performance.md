@@ -356,3 +356,10 @@ two runs are not a measured ratio. The own constraint check took 689 decks where
 the planted faults 411 s against 714 s. CI is inside the specification's 60 minutes with 6 minutes to spare, and
 the own check-lattice, which searches one table of each sample cell from the ordinary start (design review R38),
 is now the largest part of `make check` after the constraint check.
+
+The same command on a clean clone of 908d20f (which changes no deck), started 18:56:45 while the two release builds
+of sg13g2_sdfbbp_1 ran on the other six cores (three workers each, load average 8 to 9), passed (SIGNOFF PASS) in
+65 m 20 s: unit tests 14 m 00 s, sample 19 m 04 s (the same 1293 decks in 2050 core-seconds), own checks 22 m 33 s
+(capacitance 1 m 58 s, constraints 11 m 48 s, check-lattice 8 m 47 s), signoff 8 m 48 s (faults 447 s). So on
+this machine CI keeps within 60 minutes on two cores only while the other cores are idle; under the load of two
+release builds beside it, it does not.
