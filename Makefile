@@ -82,12 +82,10 @@ merge: setup
 	$(EMBERLIB) merge $(call corners,$(SAMPLE_CORNERS)) --source build/liberty --out build/lib
 
 # a planted fault's copy remakes only what its catch reads: the latch's leakage, or its GATE to Q tables
-fault-leakage:
-	$(EMBERLIB) characterise --cell sg13g2_dlhq_1 --corner slow_1p08V_150C --only leakage --out build/liberty
-	$(EMBERLIB) merge --corner slow_1p08V_150C --source build/liberty --out build/lib
-
-fault-delay:
-	$(EMBERLIB) characterise --cell sg13g2_dlhq_1 --corner slow_1p08V_150C --only GATE-Q --out build/liberty
+FAULT_ONLY_leakage := leakage
+FAULT_ONLY_delay := GATE-Q
+fault-leakage fault-delay: fault-%:
+	$(EMBERLIB) characterise --cell sg13g2_dlhq_1 --corner slow_1p08V_150C --only $(FAULT_ONLY_$*) --out build/liberty
 	$(EMBERLIB) merge --corner slow_1p08V_150C --source build/liberty --out build/lib
 
 # own accuracy checks of pin capacitance and constraints on the sample just built, and one constraint table a

@@ -482,10 +482,6 @@ def committed_starts(context, folder, grids=None):
     if folder is None:
         return {}
     path = Path(folder) / context.corner.name / f"{context.cell.name}.lib"
-    if not path.exists():
-        print(f"{path} does not exist, so every constraint entry of {context.cell.name} at {context.corner.name} "
-              "starts from its ordinary start", file=sys.stderr)
-        return {}
     try:
         group = readback.read_library(path, context.cell.name)
     except readback.ReadbackError as error:

@@ -107,7 +107,8 @@ class Bisection(Walk):
     def beside(cls, history, width, floor=None):
         """A search that starts from verdicts already known [(lattice point, verdict)]: between the highest fail
         and the lowest pass when both are known, else outward from the one end known by `width` (ns), which the
-        bracket check widens when it is wrong. None when nothing is known."""
+        bracket check widens when it is wrong. None when nothing is known, or when a pass at `floor` leaves
+        nothing below it."""
         passes = [point for point, verdict in history if verdict == "pass"]
         fails = [point for point, verdict in history if verdict == "fail"]
         if not passes and not fails:
@@ -118,7 +119,7 @@ class Bisection(Walk):
         if floor is not None and not fails:
             low = max(low, math.ceil(floor / LATTICE_NS - 1e-9))
             if low >= high:
-                # a pass at the floor: the ordinary start finds and reports it
+                # a pass at the floor leaves nothing below it to search
                 return None
         if low >= high:
             raise SearchError(f"the known verdicts are not monotonic: a pass at {high * LATTICE_NS * 1e3:+.1f} ps "
