@@ -14,7 +14,7 @@ from . import readback
 from . import refine
 from . import search
 from .cells import cell_logic, levels_after, load_cells, sequence_text, step_text
-from .corners import load_corners
+from .corners import load_corners, start_corner
 from .header import cell_index, matched_header
 from .index import check_method, group_index, index_path, read_index
 from .kit import find_kit
@@ -26,6 +26,9 @@ DELAY_WINDOW_NS = 4.5
 SHORT_WINDOW_NS = 1.5
 MEASURE_NAMES = re.compile(r"^\.meas tran ([ds][rf]\d+[srt]) ", re.MULTILINE)
 CHARGE_WINDOW_NS = 1.0
+# a start taken from another corner that does not hold is searched this far beside the proof's verdicts, a width
+# the bracket check doubles while it is wrong
+NEIGHBOUR_NEAR_NS = 0.001
 
 
 class CharacteriseError(EmberError):
@@ -473,7 +476,7 @@ def arc_group(context, arc, template, slews, loads, found):
             "states": states, "plain": plain, "per_state": per_state}
 
 
-def committed_starts(context, folder, grids=None):
+def committed_starts(context, folder, grids=None, corner_name=None):
     """{(constraint name, edge, point): value in ns} of the constraint tables committed under `folder`, or {} with a
     line saying so when the cell has no committed file there or the file does not read as Liberty with the cell in
     it: the entries then take their ordinary start, never a default value. A table the file lacks (an arc left out)
@@ -481,7 +484,7 @@ def committed_starts(context, folder, grids=None):
     (name: (template, index_1, index_2)), a committed table must have been written on exactly that index."""
     if folder is None:
         return {}
-    path = Path(folder) / context.corner.name / f"{context.cell.name}.lib"
+    path = Path(folder) / (corner_name or context.corner.name) / f"{context.cell.name}.lib"
     try:
         group = readback.read_library(path, context.cell.name)
     except readback.ReadbackError as error:
@@ -504,6 +507,46 @@ def committed_starts(context, folder, grids=None):
                 for second, value in zip(index_2 if index_2 is not None else [None], row):
                     starts[(constraint.name, edge, (first, second))] = value * unit_ns
     return starts
+
+
+def digits(first, second):
+    return f"{first:.6g}", None if second is None else f"{second:.6g}"
+
+
+def neighbour_starts(context, folder, constraints, states, workers=None, stats=None):
+    """A search.Carried for a cell's first build at a corner: the constraint values committed under `folder` at
+    the corner built before it at its process and supply (corners.start_corner), at the kit's grid points alone,
+    with the change of each table's reference delay at its first entry. None when no such corner is built."""
+    corners = load_corners(context.root / "corners.toml", context.kit)
+    built = {name for name in corners if (Path(folder) / name / f"{context.cell.name}.lib").exists()}
+    neighbour = start_corner(context.corner, corners, built)
+    if neighbour is None or not constraints:
+        return None
+    other = Context(context.cell.name, neighbour.name, kit=context.kit, root=context.root)
+    committed = committed_starts(other, folder)
+
+    # matched at six digits, because a written index point and the kit's may differ in the last bit
+    kit_points, firsts = {}, []
+    for constraint in constraints:
+        _, index_1, index_2 = constraint_index(context, constraint)
+        kit_points[constraint.name] = {digits(first, second): (first, second)
+                                       for first in index_1 for second in (index_2 or [None])}
+        firsts += [(constraint.name, edge, (index_1[0], index_2[0] if index_2 else None))
+                   for edge in constraint.edges]
+    values = {}
+    for (name, edge, point), value in committed.items():
+        kit_point = kit_points.get(name, {}).get(digits(*point))
+        if kit_point is not None:
+            values[(name, edge, kit_point)] = value
+
+    trials = [trial for constraint in constraints for trial in search.trials_of(other, constraint)]
+    there_states = run_states(other, search.setups_needed(other, trials), workers=workers, stats=stats)
+    there = search.reference_delays(other, constraints, there_states, firsts, workers=workers, stats=stats)
+    here = search.reference_delays(context, constraints, states, firsts, workers=workers, stats=stats)
+    shifts = {key[:2]: here[key] - there[key] for key in firsts if key in here and key in there}
+    print(f"{context.cell.name} at {context.corner.name} starts {len(values)} constraint entries from "
+          f"{neighbour.name}", file=sys.stderr, flush=True)
+    return search.Carried(neighbour.name, values, shifts, NEIGHBOUR_NEAR_NS)
 
 
 def constraint_index(context, constraint):
@@ -540,7 +583,8 @@ def placed_bracket(bound):
     return bound.low - lattice, bound.high
 
 
-def refine_cell(context, arcs, constraints, states, checks, committed, workers=None, stats=None, start=None):
+def refine_cell(context, arcs, constraints, states, checks, committed, workers=None, stats=None, start=None,
+                carried=None):
     """Refine the index of every timing group of a cell together, a pass at a time, from the kit's index or, with
     `start` ({group name: (index_1, index_2)}), from a committed refined index, every interval of which is checked
     once more.
@@ -617,7 +661,7 @@ def refine_cell(context, arcs, constraints, states, checks, committed, workers=N
                 continue
             chosen = [constraint for constraint in constraints if constraint.name in points]
             tables = search.build_tables(context, chosen, grids=grids, points=points, brackets=brackets,
-                                         committed=committed, bands=bands)
+                                         committed=committed, bands=bands, carried=carried)
             found = search.run_tables(context, tables, states, workers=workers, stats=stats)
             for (constraint_name, edge), by_point in found.items():
                 name = f"constraint {constraint_name}"
@@ -735,12 +779,17 @@ def characterise(cell_name, corner_name, only=None, workers=None, tables="build/
                                              for trial in search.trials_of(context, constraint)])
     stats = stats if stats is not None else RunStats()
     states = run_states(context, setups, workers=workers, stats=stats)
-    committed = committed_starts(context, starts, None if checks and not from_index else grids)
+    carried, committed = None, {}
+    if starts is not None and not (Path(starts) / corner_name / f"{cell_name}.lib").exists():
+        carried = neighbour_starts(context, starts, constraints, states, workers=workers, stats=stats)
+    if carried is None:
+        committed = committed_starts(context, starts, None if checks and not from_index else grids)
 
     if checks:
         begin = {name: grid[1:] for name, grid in grids.items()} if from_index else None
         refinements, delay_found, constraint_found, spent = refine_cell(context, arcs, constraints, states, checks,
                                                                         committed, workers=workers, stats=stats,
+                                                                        carried=carried,
                                                                         start=begin)
         for name, item in refinements.items():
             kind, _, group_name = name.partition(" ")
@@ -769,7 +818,8 @@ def characterise(cell_name, corner_name, only=None, workers=None, tables="build/
     if found_constraints is None:
         found = search.constraint_tables(context, kept, states,
                                          grids={name: grid[1:] for name, grid in grids.items()},
-                                         committed=committed, workers=workers, stats=stats) if kept else {}
+                                         committed=committed, carried=carried, workers=workers,
+                                         stats=stats) if kept else {}
     else:
         found = {constraint.name: search.grid_group(context, constraint, grids[constraint.name][1],
                                                     grids[constraint.name][2], found_constraints)
@@ -798,7 +848,8 @@ def characterise(cell_name, corner_name, only=None, workers=None, tables="build/
     tables["checks"] = checks
     run_digest = hashlib.sha256(json.dumps(sorted(tables_digest_input(tables))).encode()).hexdigest()[:16]
     tables["run"] = {"digest": run_digest, "decks": stats.decks, "simulated": stats.simulated,
-                     "cached": stats.cached, "core_seconds": round(stats.core_seconds, 1)}
+                     "cached": stats.cached, "core_seconds": round(stats.core_seconds, 1),
+                     "constraint_starts": carried.corner if carried else "committed" if committed else "ordinary"}
     if checks:
         tables["study"] = study_record(refinements)
     path.parent.mkdir(parents=True, exist_ok=True)

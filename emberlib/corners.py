@@ -13,6 +13,12 @@ SECTIONS = {"ss": "wcs", "tt": "typ", "ff": "bcs"}
 NAME = re.compile(r"^(slow|typ|fast)_(\d+)p(\d+)V_(m?\d+)C$")
 PROCESS = {"slow": "ss", "typ": "tt", "fast": "ff"}
 
+# the order corners are built in: a corner's constraint searches start from one built before it at its process and
+# supply, and never from another supply, where the values lie hundreds of picoseconds away
+BUILD_ORDER = ("slow_1p08V_125C", "slow_1p08V_150C", "slow_1p08V_m40C", "typ_1p20V_25C", "typ_1p20V_150C",
+               "typ_1p50V_25C", "typ_1p50V_150C", "fast_1p32V_m40C", "fast_1p32V_150C", "fast_1p65V_m40C",
+               "fast_1p65V_150C", "slow_1p35V_125C", "slow_1p35V_150C")
+
 
 class CornerError(EmberError):
     pass
@@ -56,6 +62,9 @@ def load_corners(path="corners.toml", kit=None):
         corners[corner.name] = corner
     if not corners:
         raise CornerError(f"{path} holds no [[corner]]")
+    unordered = sorted(set(corners) - set(BUILD_ORDER))
+    if unordered:
+        raise CornerError(f"{path}: {', '.join(unordered)} has no place in the build order of the corners")
     if kit is not None:
         check_against_kit(corners, kit)
     return corners
@@ -91,3 +100,17 @@ def check_against_kit(corners, kit):
             raise CornerError(f"{corner.name}: header source {corner.header} is not a shipped corner")
         if corner.shipped != (corner.name in shipped) or (corner.shipped and corner.header != corner.name):
             raise CornerError(f"{corner.name}: role {corner.role!r} disagrees with the kit's shipped corners")
+
+
+def start_corner(corner, corners, built):
+    """The corner whose committed values start the constraint searches of `corner` when it is built for the first
+    time: of the corners in `built` that come before it in BUILD_ORDER at the same process and supply, the nearest
+    in temperature (the earlier in the order on a tie), or None."""
+    if corner.name not in BUILD_ORDER:
+        raise CornerError(f"{corner.name} has no place in the build order of the corners")
+    earlier = [corners[name] for name in BUILD_ORDER[:BUILD_ORDER.index(corner.name)]
+               if name in corners and name in built]
+    same = [other for other in earlier if other.process == corner.process and abs(other.vdd - corner.vdd) < 1e-9]
+    if not same:
+        return None
+    return min(same, key=lambda other: (abs(other.temp - corner.temp), BUILD_ORDER.index(other.name)))

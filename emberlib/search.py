@@ -642,6 +642,8 @@ class Table:
     trials: list
     entries: list = field(default_factory=list)
     confirm: list = field(default_factory=list)
+    carried: dict = field(default_factory=dict)
+    shift: float = 0.0
 
     @property
     def name(self):
@@ -849,12 +851,62 @@ def escalate(entry):
     entry.search = Bisection.above(value, history=fails)
 
 
+@dataclass
+class Carried:
+    """Values (ns) of the corner built before this one at its process and supply, at the kit's grid points
+    {(name, edge, point): ns}, the change of each table's reference delay at its first entry {(name, edge): ns},
+    and the width (ns) searched beside a start that does not hold."""
+    corner: str
+    values: dict
+    shifts: dict
+    near: float
+
+
+def carried_start(entry):
+    """The lattice point an entry starts from at a corner built for the first time: the other corner's value at its
+    point, moved by the change that its finished neighbours in the grid saw between the two corners, or at the
+    first entry of its table by the change of the reference delay. None while the neighbours run.
+
+    Between two corners the change runs smoother over the grid than the values, so an inner entry adds the change
+    of its left and upper neighbours less that of the diagonal one, and the first row and column continue the step
+    of their two previous entries.
+    """
+    table = entry.table
+    change = {position: value - table.carried[table.point_at(position)]
+              for position, value in table.values(entry.rule).items() if table.point_at(position) in table.carried}
+    row, column = entry.position
+    if row and column:
+        needed = [(row, column - 1), (row - 1, column), (row - 1, column - 1)]
+    else:
+        along = column if row == 0 else row
+        needed = [(0, k) if row == 0 else (k, 0) for k in (along - 1, along - 2) if k >= 0]
+    if any(place not in change for place in needed):
+        return None
+    if not needed:
+        guess = table.shift
+    elif row and column:
+        left, above, diagonal = (change[place] for place in needed)
+        guess = left + above - diagonal
+    elif len(needed) == 1:
+        guess = change[needed[0]]
+    else:
+        guess = 2 * change[needed[0]] - change[needed[1]]
+    return math.ceil((table.carried[table.point_at(entry.position)] + guess) / LATTICE_NS - 1e-6) * LATTICE_NS
+
+
 def start_entry(entry):
     """Give an entry its search once its start is known: a committed value, a ceiling, a bracket or neighbours."""
     if entry.search is not None or entry.error is not None:
         return
     if entry.committed is not None:
         entry.search = Proof(entry.committed)
+        return
+    carried = entry.position is not None and entry.table.point_at(entry.position) in entry.table.carried
+    if carried and entry.bracket is None and entry.band is None:
+        start = carried_start(entry)
+        if start is not None:
+            entry.committed = start
+            entry.search = Proof(start)
         return
     if entry.band is not None:
         entry.search = Decision(*entry.band, history=entry.prior)
@@ -901,7 +953,7 @@ def point_entries(table, point, bracket=None, committed=None, combined=False, ba
 
 
 def build_tables(context, constraints, grids=None, points=None, brackets=None, committed=None, combined=False,
-                 bands=None, history=None):
+                 bands=None, history=None, carried=None):
     """A Table per constraint and edge, with the entries of every point asked for.
 
     `grids` maps a constraint name to its (index_1, index_2), the kit's grid by default; `points` maps it to the
@@ -909,7 +961,8 @@ def build_tables(context, constraints, grids=None, points=None, brackets=None, c
     start bracket (ns), a committed value (ns) or a band (ns) to decide the value against. A table with any
     committed value takes every rule at once at every point, so that its entries start from each other. The trials
     run in each table's searched history and are confirmed in the other; a `history` (a History) runs them in that
-    one alone, as the history study does.
+    one alone, as the history study does. With `carried` (a Carried), the entries at its points start from another
+    corner's values (carried_start).
     """
     tables = []
     for constraint in constraints:
@@ -922,15 +975,19 @@ def build_tables(context, constraints, grids=None, points=None, brackets=None, c
             table = Table(constraint, edge, template, list(index_1), None if index_2 is None else list(index_2),
                           [trial for trial in trials if trial.edge == edge],
                           confirm=[trial for trial in others if trial.edge == edge])
+            if carried is not None:
+                table.carried = {point: value for (name, side, point), value in carried.values.items()
+                                 if (name, side) == (constraint.name, edge)}
+                table.shift = carried.shifts.get((constraint.name, edge), 0.0)
             wanted = points[constraint.name] if points is not None else [table.point_at(position)
                                                                           for position in table.positions]
             held = {point: (committed or {}).get((constraint.name, edge, point)) for point in wanted}
-            together = combined or any(value is not None and lattice_point(value) is not None
-                                       for value in held.values())
+            together = combined or bool(table.carried) or any(value is not None and lattice_point(value) is not None
+                                                              for value in held.values())
             for point in wanted:
                 key = (constraint.name, edge, point)
                 added = point_entries(table, point, (brackets or {}).get(key), held[point], together,
-                                      (bands or {}).get(key))
+                                      (bands or {}).get(key), near=carried.near if point in table.carried else None)
                 # a point searched from a bracket is named by its slews, so that its decks are those of the
                 # check point it was before it joined the grid
                 for entry in added:
@@ -1020,11 +1077,31 @@ def grid_group(context, constraint, index_1, index_2, found):
     return group
 
 
-def constraint_tables(context, constraints, states, grids=None, committed=None, progress=True, **options):
+def reference_delays(context, constraints, states, keys, **options):
+    """{(constraint name, edge, point): ns} the reference delay of the first switching trial of each table at the
+    points asked for. A table whose trials all keep their outputs quiet has none."""
+    switching = {}
+    for constraint in constraints:
+        for trial in trials_of(context, constraint):
+            if trial.plan.cause is not None:
+                switching.setdefault((constraint.name, trial.edge), trial)
+    asked = [key for key in keys if key[:2] in switching]
+    decks = [trial_deck(context, switching[key[:2]], key[2], 0.0, states, "", reference=True) for key in asked]
+    delays = {}
+    for key, deck, result in zip(asked, decks, run_unique(decks, **options)):
+        verdict, reason = classify(result, switching[key[:2]].plan.reference, context.corner.vdd)
+        if verdict != "pass":
+            raise SearchError(f"{deck.name}: the reference trial does not switch as the logic says ({reason})")
+        delays[key] = result["dly"] * 1e9
+    return delays
+
+
+def constraint_tables(context, constraints, states, grids=None, committed=None, progress=True, carried=None,
+                      **options):
     """Search every grid entry of the constraints, and return per constraint its grid and, per edge, the written
     values (library units), the rules that set each entry, each rule's own values and the decks each entry took.
     Raises SearchError naming every entry that could not finish."""
-    tables = build_tables(context, constraints, grids=grids, committed=committed)
+    tables = build_tables(context, constraints, grids=grids, committed=committed, carried=carried)
     found = run_tables(context, tables, states, progress=progress, **options)
     result = {}
     for constraint in constraints:
