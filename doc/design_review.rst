@@ -666,3 +666,19 @@ the two-history change by one reviewer (its rows N1 to N5), and R55 from our own
        ``tests/test_search.py``; the own check on the four sample files, run both ways, in
        ``reports/performance.md``, where all 90 entries end on the lattice points of the wider search; CI on two
        cores there, 53 m 36 s on 46ce6be.
+   * - R58
+     - medium
+     - The plan starts a corner's entries from the corner built before it at its supply, shifted by the change of
+       the entry's reference delay. Predicting slow_1p08V_150C from slow_1p08V_125C on the committed files of the
+       four library cells, that shift misses by a median of 8.0 to 12.0 ps a cell, no better than no shift at all
+       (9.5 to 11.0 ps), because the reference delay follows the related pin while the constraints move most with
+       the constrained pin's slew. At the sdfbbp-sized cost of a corner every extra trial an entry counts.
+     - The first entry of a table keeps the reference delay's change. Every other entry is moved by the change
+       that its finished neighbours in the grid saw between the two corners, which misses by a median of 1.0 ps
+       (79% of the entries within 2.5 ps) on the same files. A start that does not hold is searched beside the
+       proof's verdicts, 1 ps out. Build order and supply rule as the plan says (V4).
+     - ``tests/test_neighbour_start.py``: the corner taken (nearest temperature in both orders, never a later
+       corner or another supply, a tie, a corner outside the order), the start of the first, edge and inner
+       entries against hand values, waiting for neighbours, and a whole table carried with a smooth change and
+       with 40 ps jumps, which ends on the same lattice points as the ordinary search; the decks an entry of the
+       slow_1p08V_m40C build in ``reports/performance.md``.

@@ -634,6 +634,42 @@ from the ordinary start, rule by rule, and requires exactly the committed lattic
 (``python -m emberlib check-lattice``, GATE min_pulse_width rise of sg13g2_dlhq_1 and D hold_rising rise of
 sg13g2_dfrbp_2 at slow_1p08V_150C, at the kit's index points of each).
 
+Start from another corner
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A cell built for the first time at a corner has no committed file to prove, so its constraint entries start from
+the corner built before it at the same process and supply with the nearest temperature. The corners are built in a
+fixed order (``BUILD_ORDER`` in ``emberlib/corners.py``: the two sample corners, slow_1p08V_m40C, the typical, fast
+and slow_1p35V corners), and a corner never starts from a later one or from another supply, where the values lie
+hundreds of picoseconds away. slow_1p08V_m40C therefore starts from slow_1p08V_125C. Only the kit's grid points
+start this way, because every corner holds them. Points that refinement adds at the new corner start as they
+would in any build.
+
+The start of an entry is the other corner's value there, moved by the change between the two corners that its
+finished neighbours in the grid saw: an inner entry adds the change of its left and upper neighbours less that of
+the diagonal one, and the first row and column continue the step of their two previous entries. The first entry
+of a table, which has no neighbour, is moved by the change of its reference delay (the clock to output delay of
+the trial's switching edge) between the two corners. The entry then proves that start as a rebuild proves a
+committed value. Where either verdict differs, it searches every history together beside the two verdicts, 1 ps
+out on the side they leave open, a width that the bracket check doubles while it is wrong. The start changes the
+number of decks and never the written value, which is the smallest passing lattice point as before.
+
+We chose the change of the neighbours over the reference delay alone by predicting the committed slow_1p08V_150C
+values from the committed slow_1p08V_125C ones, at the 324 kit grid entries of the four library cells after the
+first entry of each table (both files as committed on d3abc15). The reference delay tracks the related pin alone,
+while the constraints move most with the constrained pin's slew (the D setup fall of sg13g2_dfrbp_2 moves by
+-4.5 ps at the smallest and -41.0 ps at the largest D slew, with the same 0.9 ps change of the reference delay).
+
+==============================================  =================  =========  =========  ==============
+start                                           median miss (ps)   75% (ps)   90% (ps)   within 2.5 ps
+==============================================  =================  =========  =========  ==============
+slow_1p08V_125C value                           11.0               19.0       26.5       11%
+the same, moved by the reference delay          8.0 to 12.0 [#]_
+the same, moved by the neighbours' change       1.0                1.5        7.5        79%
+==============================================  =================  =========  =========  ==============
+
+.. [#] The median of each cell, over all of its kit grid entries including the first ones.
+
 The CI sample
 ~~~~~~~~~~~~~
 
