@@ -672,7 +672,8 @@ the two-history change by one reviewer (its rows N1 to N5), and R55 from our own
        the entry's reference delay. Predicting slow_1p08V_150C from slow_1p08V_125C on the committed files of the
        four library cells, that shift misses by a median of 8.0 to 12.0 ps a cell, no better than no shift at all
        (9.5 to 11.0 ps), because the reference delay follows the related pin while the constraints move most with
-       the constrained pin's slew. At the sdfbbp-sized cost of a corner every extra trial an entry counts.
+       the constrained pin's slew. Constraint searches are two thirds of a corner's decks, so the start decides
+       much of its cost.
      - The first entry of a table keeps the reference delay's change. Every other entry is moved by the change
        that its finished neighbours in the grid saw between the two corners, which misses by a median of 1.0 ps
        (79% of the entries within 2.5 ps) on the same files. A start that does not hold is searched beside the
