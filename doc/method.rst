@@ -152,9 +152,9 @@ stopped to mend the study's start and to add workers). The table gives the range
 entries, over every side state of an arc, and the history that is larger over them. A flop's hold is also read
 0.2 ns after the set-up's last edge (the last column, against the 2 ns read).
 
-=======  =======================  ===============  =====================  ================  ==================  ==============
+======== =======================  ===============  =====================  ================  ==================  ==============
 cell     group                    table            recent - settled (ps)  (%)               0.2 ns - 2 ns (ps)  worse
-=======  =======================  ===============  =====================  ================  ==================  ==============
+======== =======================  ===============  =====================  ================  ==================  ==============
 dlhq_1   D-Q                      cell_rise        -6.53 to -2.83         -1.09% to -0.19%                      settled
 dlhq_1   D-Q                      rise_transition  -0.18 to +0.00         -0.71% to +0.00%                      settled
 dlhq_1   D-Q                      cell_fall        -7.39 to -3.08         -1.35% to -0.24%                      settled
@@ -255,7 +255,7 @@ sdfbbp_1 CLK-min_pulse_width      rise             -5.50 to -4.00               
 sdfbbp_1 CLK-min_pulse_width      fall             -6.00 to -2.50                                               settled
 sdfbbp_1 RESET_B-min_pulse_width  fall             -1.50 to +0.00                                               settled
 sdfbbp_1 SET_B-min_pulse_width    fall             -3.00 to -1.50                                               settled
-=======  =======================  ===============  =====================  ================  ==================  ==============
+======== =======================  ===============  =====================  ================  ==================  ==============
 
 Delay and slew differ by 2.7% at most, and the settled history is the slower one on the data-to-output and reset
 arcs, as design review R16 found. The clock arcs of the flop and the latch's opening edge are slower in the recent
