@@ -26,9 +26,8 @@ DELAY_WINDOW_NS = 4.5
 SHORT_WINDOW_NS = 1.5
 MEASURE_NAMES = re.compile(r"^\.meas tran ([ds][rf]\d+[srt]) ", re.MULTILINE)
 CHARGE_WINDOW_NS = 1.0
-# a start taken from another corner that does not hold is searched this far beside the proof's verdicts, a width
-# the bracket check doubles while it is wrong
-NEIGHBOUR_NEAR_NS = 0.001
+# half the bracket around a start taken from another corner, which the bracket check widens while it is wrong
+NEIGHBOUR_HALF_NS = 0.001
 
 
 class CharacteriseError(EmberError):
@@ -546,7 +545,7 @@ def neighbour_starts(context, folder, constraints, states, workers=None, stats=N
     shifts = {key[:2]: here[key] - there[key] for key in firsts if key in here and key in there}
     print(f"{context.cell.name} at {context.corner.name} starts {len(values)} constraint entries from "
           f"{neighbour.name}", file=sys.stderr, flush=True)
-    return search.Carried(neighbour.name, values, shifts, NEIGHBOUR_NEAR_NS)
+    return search.Carried(neighbour.name, values, shifts, NEIGHBOUR_HALF_NS)
 
 
 def constraint_index(context, constraint):

@@ -644,6 +644,7 @@ class Table:
     confirm: list = field(default_factory=list)
     carried: dict = field(default_factory=dict)
     shift: float = 0.0
+    half: float = 0.0
 
     @property
     def name(self):
@@ -855,17 +856,17 @@ def escalate(entry):
 class Carried:
     """Values (ns) of the corner built before this one at its process and supply, at the kit's grid points
     {(name, edge, point): ns}, the change of each table's reference delay at its first entry {(name, edge): ns},
-    and the width (ns) searched beside a start that does not hold."""
+    and the half width (ns) of the bracket around each start."""
     corner: str
     values: dict
     shifts: dict
-    near: float
+    half: float
 
 
 def carried_start(entry):
-    """The lattice point an entry starts from at a corner built for the first time: the other corner's value at its
-    point, moved by the change that its finished neighbours in the grid saw between the two corners, or at the
-    first entry of its table by the change of the reference delay. None while the neighbours run.
+    """The lattice point an entry's bracket is centred on at a corner built for the first time: the other corner's
+    value at its point, moved by the change that its finished neighbours in the grid saw between the two corners,
+    or at the first entry of its table by the change of the reference delay. None while the neighbours run.
 
     Between two corners the change runs smoother over the grid than the values, so an inner entry adds the change
     of its left and upper neighbours less that of the diagonal one, and the first row and column continue the step
@@ -902,11 +903,12 @@ def start_entry(entry):
         entry.search = Proof(entry.committed)
         return
     carried = entry.position is not None and entry.table.point_at(entry.position) in entry.table.carried
-    if carried and entry.bracket is None and entry.band is None:
+    if carried and entry.bracket is None and entry.band is None and entry.ceiling is None:
         start = carried_start(entry)
         if start is not None:
-            entry.committed = start
-            entry.search = Proof(start)
+            half = entry.table.half
+            entry.search = Bisection(start - half, start + half, floor=PULSE_FLOOR_NS if entry.kind == "pulse" else None,
+                                     history=entry.prior)
         return
     if entry.band is not None:
         entry.search = Decision(*entry.band, history=entry.prior)
@@ -979,15 +981,16 @@ def build_tables(context, constraints, grids=None, points=None, brackets=None, c
                 table.carried = {point: value for (name, side, point), value in carried.values.items()
                                  if (name, side) == (constraint.name, edge)}
                 table.shift = carried.shifts.get((constraint.name, edge), 0.0)
+                table.half = carried.half
             wanted = points[constraint.name] if points is not None else [table.point_at(position)
                                                                           for position in table.positions]
             held = {point: (committed or {}).get((constraint.name, edge, point)) for point in wanted}
-            together = combined or bool(table.carried) or any(value is not None and lattice_point(value) is not None
-                                                              for value in held.values())
+            together = combined or any(value is not None and lattice_point(value) is not None
+                                       for value in held.values())
             for point in wanted:
                 key = (constraint.name, edge, point)
                 added = point_entries(table, point, (brackets or {}).get(key), held[point], together,
-                                      (bands or {}).get(key), near=carried.near if point in table.carried else None)
+                                      (bands or {}).get(key))
                 # a point searched from a bracket is named by its slews, so that its decks are those of the
                 # check point it was before it joined the grid
                 for entry in added:

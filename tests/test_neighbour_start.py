@@ -7,7 +7,7 @@ import pytest
 
 from emberlib import characterise as characterise_module
 from emberlib import search
-from emberlib.characterise import NEIGHBOUR_NEAR_NS, Context, neighbour_starts
+from emberlib.characterise import NEIGHBOUR_HALF_NS, Context, neighbour_starts
 from emberlib.corners import BUILD_ORDER, CornerError, load_corners, start_corner
 from emberlib.search import SearchError, carried_start, reference_delays
 from conftest import ROOT, AnyStates
@@ -212,7 +212,7 @@ def test_table_carried_from_another_corner_ends_on_the_same_lattice_points(dfrbp
     carried = search.Carried("slow_1p08V_125C", {(name, "rise", table.point_at(position)):
                                                  boundaries[position] - change[position]
                                                  for position in table.positions},
-                             {(name, "rise"): -0.0035}, NEIGHBOUR_NEAR_NS)
+                             {(name, "rise"): -0.0035}, NEIGHBOUR_HALF_NS)
     values, decks = searched_table(dfrbp, monkeypatch, boundaries, carried)
     assert values == pytest.approx(expected, abs=1e-12)
     if not jumps:
@@ -235,7 +235,7 @@ def test_first_build_starts_from_the_kit_points_of_its_neighbour(kit, tmp_path, 
     setup = next(item for item in context.cell.constraints if item.name == "D-setup_falling")
     hold = next(item for item in context.cell.constraints if item.name == "D-hold_falling")
     carried = neighbour_starts(context, tmp_path, [setup, hold], AnyStates())
-    assert carried.corner == "slow_1p08V_125C" and carried.near == NEIGHBOUR_NEAR_NS
+    assert carried.corner == "slow_1p08V_125C" and carried.half == NEIGHBOUR_HALF_NS
     starts = carried.values
 
     written = characterise_module.committed_starts(Context("sg13g2_dlhq_1", "slow_1p08V_125C", kit=kit, root=ROOT),
