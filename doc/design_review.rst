@@ -676,8 +676,9 @@ the two-history change by one reviewer (its rows N1 to N5), and R55 from our own
        much of its cost.
      - The first entry of a table keeps the reference delay's change. Every other entry is moved by the change
        that its finished neighbours in the grid saw between the two corners, which misses by a median of 1.0 ps
-       (79% of the entries within 2.5 ps) on the same files. A start that does not hold is searched beside the
-       proof's verdicts, 1 ps out. Build order and supply rule as the plan says (V4).
+       (79% of the entries within 2.5 ps) on the same files. The entry is searched from a bracket 1 ps either
+       side of its start, in one history and confirmed in the others, as every search is. Build order and supply
+       rule as the plan says (V4).
      - ``tests/test_neighbour_start.py``: the corner taken (nearest temperature in both orders, never a later
        corner or another supply, a tie, a corner outside the order), the start of the first, edge and inner
        entries against hand values, waiting for neighbours, and a whole table carried with a smooth change and

@@ -649,10 +649,12 @@ The start of an entry is the other corner's value there, moved by the change bet
 finished neighbours in the grid saw: an inner entry adds the change of its left and upper neighbours less that of
 the diagonal one, and the first row and column continue the step of their two previous entries. The first entry
 of a table, which has no neighbour, is moved by the change of its reference delay (the clock to output delay of
-the trial's switching edge) between the two corners. The entry then proves that start as a rebuild proves a
-committed value. Where either verdict differs, it searches every history together beside the two verdicts, 1 ps
-out on the side they leave open, a width that the bracket check doubles while it is wrong. The start changes the
-number of decks and never the written value, which is the smallest passing lattice point as before.
+the trial's switching edge) between the two corners. The entry is then searched as any other, from a bracket 1 ps
+either side of that start, which the bracket check widens while it is wrong. A proof of the start as a committed
+value, with every history together, took 16.5 decks an entry on the first 68 entries of sg13g2_dlhq_1 at
+slow_1p08V_m40C (a stopped run on e47b1fc), because each passing step there runs every rule in every history. The
+start changes the number of decks and never the written value, which is the smallest passing lattice point as
+before.
 
 We chose the change of the neighbours over the reference delay alone by predicting the committed slow_1p08V_150C
 values from the committed slow_1p08V_125C ones, at the 324 kit grid entries of the four library cells after the
