@@ -20,7 +20,7 @@ cells = $(foreach cell,$(1),--cell $(cell))
 corners = $(foreach corner,$(1),--corner $(corner))
 
 .PHONY: all setup liberty sample merge check map test unit signoff report pending fault-leakage fault-delay clean \
-	release-check release-signoff refinement-study refinement-report held-out history-study
+	release-check release-signoff refinement-study refinement-report held-out history-study verdict
 
 all: setup
 	$(EMBERLIB) characterise $(call cells,sg13g2_dlhq_1) --corner $(FIRST_CORNER) --out liberty
@@ -50,6 +50,12 @@ history-study: setup
 	$(if $(STUDY_ON_KIT),$(EMBERLIB) history-study $(call cells,$(STUDY_ON_KIT)) --corner slow_1p08V_125C --index kit)
 	$(EMBERLIB) report-history $(foreach cell,$(RELEASE_CELLS),--study build/study/history-$(cell)-slow_1p08V_125C.json) \
 	    --commit $$(git rev-parse --short HEAD) --out reports/history-study.md
+
+# the worst temperature of every table of the library's cells at each supply, from the committed files, with a
+# picture a supply under build/reports/; not part of CI
+verdict: setup
+	$(EMBERLIB) verdict $(call cells,$(LIBRARY_CELLS)) --liberty liberty --history reports/history-study.md \
+	    --pictures build/reports --out reports/verdict.md
 
 # every interval midpoint and cell centre of one flop and one latch, recorded for the replay of the check sets
 refinement-study: setup

@@ -7,8 +7,11 @@ import time
 from pathlib import Path
 
 from . import EmberError
+from .cells import load_cells
 from .characterise import Context, characterise, plain_table, refinement_method
+from .corners import load_corners
 from .index import index_path, write_index
+from .kit import find_kit, read_toml
 from .liberty import merge, write_cell_library
 from .mapping import map_design
 from .owncheck import (capacitance_report, check_capacitance, check_constraints, check_lattice, constraint_report,
@@ -17,6 +20,7 @@ from .probe import load_points as load_probe_points, probe, probe_report
 from .report import load_report, refinement_report, signoff_summary
 from .runner import RunStats
 from .study import history_report, history_study, load_study
+from .verdict import KitIndex, draw, judge, load_history, verdict_report
 
 
 def command_characterise(arguments):
@@ -234,6 +238,21 @@ def command_report_history(arguments):
     publish(text, arguments.out)
 
 
+def command_verdict(arguments):
+    kit = find_kit()
+    cells = load_cells(kit, "cells.toml", arguments.cell)
+    result = judge([cells[name] for name in arguments.cell], load_corners("corners.toml", kit), arguments.liberty,
+                   load_history(arguments.history), KitIndex())
+    for supply in result.supplies:
+        if supply.built:
+            draw(supply, arguments.pictures)
+    command = "python -m emberlib verdict " + " ".join(
+        [f"--cell {cell}" for cell in arguments.cell]
+        + [f"--liberty {arguments.liberty}", f"--history {arguments.history}", f"--pictures {arguments.pictures}"])
+    described = list(read_toml("cells.toml", EmberError))
+    publish(verdict_report(result, command, described, arguments.history), arguments.out)
+
+
 def command_map(arguments):
     expected = {}
     for item in arguments.expect:
@@ -350,6 +369,16 @@ def main(argv=None):
     study_report.add_argument("--commit", required=True, help="the commit the study ran on")
     study_report.add_argument("--out")
     study_report.set_defaults(handler=command_report_history)
+
+    worst = commands.add_parser("verdict", help="the worst temperature of every table over the temperatures built at "
+                                "each supply, at the kit's index points")
+    worst.add_argument("--cell", action="append", required=True)
+    worst.add_argument("--liberty", default="liberty", help="folder of the per-cell Liberty files")
+    worst.add_argument("--history", default="reports/history-study.md", help="the committed history study, whose "
+                       "differences decide where the fastest temperature is withheld")
+    worst.add_argument("--pictures", default="build/reports", help="folder of the PNG a supply")
+    worst.add_argument("--out", help="markdown file for the report")
+    worst.set_defaults(handler=command_verdict)
 
     mapping = commands.add_parser("map", help="map a small design with Yosys onto written libraries")
     mapping.add_argument("--design", required=True)
