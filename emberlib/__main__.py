@@ -250,7 +250,7 @@ def command_verdict(arguments):
         [f"--cell {cell}" for cell in arguments.cell]
         + [f"--liberty {arguments.liberty}", f"--history {arguments.history}", f"--pictures {arguments.pictures}"])
     described = list(read_toml("cells.toml", EmberError))
-    publish(verdict_report(result, command, described, arguments.history), arguments.out)
+    publish(verdict_report(result, command, described), arguments.out)
 
 
 def command_map(arguments):

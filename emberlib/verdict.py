@@ -410,8 +410,8 @@ def judge_cell(supply, cell, written, history):
                                     "on its plain table")
             else:
                 partial = sorted({corner.name for corners in having.values() for corner in corners})
-                supply.notes.append(f"{cell.name} {name} has per-state tables at {', '.join(partial)} only, so its "
-                                    "states are not judged and its plain table is")
+                supply.notes.append(f"{cell.name} {name} has per-state tables at {', '.join(partial)} but not at "
+                                    "every temperature, so only its plain table is judged")
         for state in variants:
             for table in table_names(arc, edges, state):
                 values = [written[(cell.name, corner.name)].tables[(name, state, table)] for corner in supply.corners]
@@ -523,7 +523,7 @@ def supply_section(supply):
     return lines
 
 
-def verdict_report(result, command, described=(), history_path=None, commits=None):
+def verdict_report(result, command, described=(), commits=None):
     """Markdown: the files read, then per supply its verdict table or the reason it has none."""
     commits = commits or {str(path): last_commit(path) for path in result.files}
     lines = ["# Worst-temperature verdict", "",
@@ -543,12 +543,12 @@ def verdict_report(result, command, described=(), history_path=None, commits=Non
               "often depends on slew and load.", "",
               "The fastest temperature of a delay table is the one hold analysis sees. Every entry holds the larger "
               "of the settled and the recent history, so it is withheld where the two fastest temperatures lie "
-              "closer than the table's history difference: the largest recent-minus-settled difference of that "
-              f"cell, group and table in the {HISTORY_TITLE} (for the plain table of an arc with several states, "
-              "the largest over the rows of its states). A temperature outside the models' range is marked "
+              "closer than the table's history difference. That is the largest recent-minus-settled difference of "
+              f"the cell, group and table in the {HISTORY_TITLE}, and for the plain table of an arc with several "
+              "states the largest over the rows of its states. A temperature outside the models' range is marked "
               "extrapolated, as its corner's role in corners.toml says.", ""]
-    if history_path:
-        lines += [f"The history differences were read from the committed {HISTORY_TITLE} (`{history_path}`).", ""]
+    lines += [f"The history differences come from the table of differences in the {HISTORY_TITLE}, read from the "
+              "file that the command names.", ""]
     lines += ["| supply | temperatures in corners.toml | built | verdict |", "|---|---|---|---|"]
     for supply in result.supplies:
         lines.append(f"| {supply.title} | {', '.join(temperature_text(corner) for corner in supply.corners)} | "
