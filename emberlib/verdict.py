@@ -335,7 +335,7 @@ def table_names(arc, constraint_edges, state=""):
 
 
 def corners_text(corners):
-    return ", ".join(f"{corner.temp:g} °C ({corner.name})" for corner in corners)
+    return listing(f"{corner.temp:g} °C ({corner.name})" for corner in corners)
 
 
 def judge(cells, corners, liberty, history, kit_index):
@@ -403,15 +403,16 @@ def judge_cell(supply, cell, written, history):
             having = {state: [corner for corner in supply.corners
                               if (name, state) not in written[(cell.name, corner.name)].missing]
                       for state, _ in state_tables(arc)[1:]}
-            if all(len(corners) == len(supply.corners) for corners in having.values()):
-                variants += list(having)
-            elif not any(having.values()):
+            if not any(having.values()):
                 supply.notes.append(f"{cell.name} {name} has no per-state tables at any temperature, so it is judged "
                                     "on its plain table")
-            else:
-                partial = sorted({corner.name for corners in having.values() for corner in corners})
-                supply.notes.append(f"{cell.name} {name} has per-state tables at {', '.join(partial)} but not at "
-                                    "every temperature, so only its plain table is judged")
+            for state, corners in having.items():
+                if len(corners) == len(supply.corners):
+                    variants.append(state)
+                elif corners:
+                    lacking = [corner for corner in supply.corners if corner not in corners]
+                    supply.notes.append(f"{cell.name} {name} when {state} is not written at {corners_text(lacking)}, "
+                                        "so that state is not judged")
         for state in variants:
             for table in table_names(arc, edges, state):
                 values = [written[(cell.name, corner.name)].tables[(name, state, table)] for corner in supply.corners]
@@ -440,6 +441,11 @@ def last_commit(path):
     if result.returncode != 0 or not commit:
         return "not committed"
     return f"{commit}, changed since" if status.stdout.strip() else commit
+
+
+def listing(words):
+    words = list(words)
+    return words[0] if len(words) == 1 else ", ".join(words[:-1]) + " and " + words[-1]
 
 
 def plural(count, one, many=None):
@@ -480,8 +486,8 @@ def fastest_text(supply, table):
 
 def supply_section(supply):
     lines = [f"## {supply.title}", ""]
-    listed = ", ".join(temperature_text(corner) for corner in supply.corners)
-    built = ", ".join(temperature_text(corner) for corner in supply.built) or "none"
+    listed = listing(temperature_text(corner) for corner in supply.corners)
+    built = listing(temperature_text(corner) for corner in supply.built)
     lines.append(f"corners.toml lists {listed} at this supply, and {built} "
                  f"{'is' if len(supply.built) == 1 else 'are'} built.")
     lines.append("")
@@ -493,6 +499,9 @@ def supply_section(supply):
             by_cell.setdefault(item.cell, []).append(item.group)
         lines += [f"- {cell}: {', '.join(names)}" for cell, names in by_cell.items()]
         unwritten = [item for item in supply.unjudged if item.unwritten]
+        lines += ["", f"The files of {listing(temperature_text(corner) for corner in supply.built)} were read, and "
+                  "every table in them holds the kit's index points, but nothing is compared without every "
+                  "temperature that corners.toml lists."]
         if unwritten:
             lines += ["", "Some of them also lack tables at temperatures that are built:", ""]
             lines += [f"- {item.cell} {item.group}: {item.why}" for item in unwritten]
@@ -558,13 +567,13 @@ def verdict_report(result, command, described=(), commits=None):
                         + (f", {plural(len(supply.unjudged), 'arc or constraint', 'arcs or constraints')} without"
                            if supply.unjudged else "")) + " |")
     skipped = [name for name in described if name not in result.cells]
-    lines += ["", f"Cells judged: {', '.join(result.cells)}."]
+    lines += ["", f"Cells asked for: {', '.join(result.cells)}."]
     if skipped:
         lines.append(f"cells.toml also describes {', '.join(skipped)}, which this run was not asked to judge, so "
                      "none of its files were read.")
     unbuilt = [supply.title for supply in result.supplies if not supply.built]
     if unbuilt:
-        lines.append(f"Nothing is built at {', '.join(unbuilt)}, so no file was read and no picture drawn there.")
+        lines.append(f"Nothing is built at {listing(unbuilt)}, so no file was read and no picture drawn there.")
     for supply in result.supplies:
         if supply.built:
             lines += [""] + supply_section(supply)

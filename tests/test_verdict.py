@@ -295,3 +295,14 @@ def test_an_unknown_cell_fails(monkeypatch, capsys):
     monkeypatch.chdir(ROOT)
     assert main(["verdict", "--cell", "sg13g2_nocell_1", "--out", "/dev/null"]) == 1
     assert "sg13g2_nocell_1" in capsys.readouterr().err
+
+
+def test_a_state_missing_at_one_temperature_is_not_judged(tmp_path):
+    liberty = tmp_path / "liberty"
+    shutil.copytree(VERDICT / "liberty", liberty)
+    path = liberty / "slow_1p08V_125C" / "sg13g2_dfrbp_2.lib"
+    path.write_text(path.read_text().replace('when : "CLK";', 'when : "CLK&D";'))
+    low = supply_named(verdict_of(liberty=liberty), "slow 1.08 V")
+    assert {item.state for item in low.tables if item.group == "RESET_B-Q"} == {"", "!CLK"}
+    assert low.notes == ["sg13g2_dfrbp_2 RESET_B-Q when CLK is not written at 125 °C (slow_1p08V_125C), so that "
+                         "state is not judged"]
