@@ -821,3 +821,25 @@ input sequence (GCLK follows the pulse rather than switching once), so that tabl
 alone: the own constraint check, and a deck that ``tests/test_second_simulation.py`` writes itself, pulsing CLK at
 the written width of the smallest-slew entry plus and minus 5 ps (at slow_1p08V_125C, 105.5 ps: GCLK peaks at
 1.071 V at +5 ps and at 0.853 V at -5 ps, against a 0.972 V bound).
+
+Worst-temperature verdict
+-------------------------
+
+``python -m emberlib verdict`` (``make verdict``) tells, for every table of every cell and supply, which temperature
+gives the largest value, and writes ``reports/verdict.md`` and one picture a supply under ``build/reports/``. It
+reads the committed Liberty of every temperature that ``corners.toml`` lists at the supply and compares the kit's
+grid points alone. Every refined index holds them and every corner simulated them, so no interpolation error enters
+a comparison between corners (design review V3). Largest is worst for every kind (delay, slew, setup, hold,
+recovery, removal and pulse width), and values within 0.5 ps of the largest tie with it.
+
+Per table the report gives the temperature worst at most entries and the share of each, the entries at the
+smallest and largest index points with every temperature's value and the margin to the runner-up, and for delays
+the fastest temperature, which hold analysis sees. The fastest temperature is withheld at an entry where the two
+fastest values lie closer than the table's history difference in the history study above, because every entry
+holds the larger of two histories. A table whose worst temperature changes over the grid is marked mixed. An arc
+with several side states is judged on its plain table and on each state's own tables. A 150 °C value is marked
+extrapolated.
+
+A supply with a listed temperature not built, or an arc missing at any temperature of its supply, gets no verdict,
+and the report names them. A file that is missing or does not read stops the command with its path, because a
+verdict drawn from the temperatures that happen to be present could name the wrong one.
