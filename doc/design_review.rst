@@ -433,8 +433,11 @@ model of the committed tables and ran no simulation.
      - A verdict read at an off-grid point compares interpolation errors that differ between corners refined
        differently, and an arc dropped at one temperature would leave the others to win silently (the review's
        V3).
-     - The verdict compares the kit's index points only, which every refined index holds.
-     - Not built: pending ``emberlib-own:verdict``.
+     - The verdict compares the kit's index points only, which every refined index holds, and an arc missing at
+       any temperature of its supply gets no verdict.
+     - ``tests/test_verdict.py``: only the kit's points are compared, a kit point a table lacks fails, an arc
+       missing at one temperature and a supply with one temperature get none, unequal values in both orders of
+       the corners. The supplies still without a second temperature stand in ``emberlib-own:verdict``.
    * - R38
      - high
      - CI would pass 60 minutes: the reviewer's model of the refined sample grew its constraint entries from 352
@@ -612,9 +615,10 @@ the two-history change by one reviewer (its rows N1 to N5), and R55 from our own
      - A table holds the slower history, so the fastest temperature of the verdict (the hold side) could flip
        between histories: D to Q fall of sg13g2_dlhq_1 is 225.0 ps at -40 °C and 225.7 ps at 125 °C after 5.5 ns
        of D high, but 229.5 and 228.2 ps from the DC point (the review's N4).
-     - The study gives the history difference per table (``reports/history-study.md``), and the verdict is to
-       give no fastest temperature where temperatures lie closer than it.
-     - Not built: the verdict stands in ``signoff/pending`` (``emberlib-own:verdict``).
+     - The study gives the history difference per table (``reports/history-study.md``), and the verdict gives
+       no fastest temperature where the two fastest lie closer than it.
+     - ``test_fastest_temperature_and_an_entry_inside_the_history_difference`` and
+       ``test_a_table_without_a_history_row_gives_no_fastest_temperature`` in ``tests/test_verdict.py``.
    * - R54
      - low
      - 2 ns after the last edge is not the shortest real history; a D edge one setup time before CLK leaves
