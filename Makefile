@@ -20,7 +20,7 @@ cells = $(foreach cell,$(1),--cell $(cell))
 corners = $(foreach corner,$(1),--corner $(corner))
 
 .PHONY: all setup liberty sample merge check map test unit signoff report pending fault-leakage fault-delay clean \
-	release-check release-signoff refinement-study refinement-report held-out history-study verdict
+	release-check release-signoff refinement-study refinement-report held-out history-study verdict kit-comparison
 
 all: setup
 	$(EMBERLIB) characterise $(call cells,sg13g2_dlhq_1) --corner $(FIRST_CORNER) --out liberty
@@ -126,6 +126,13 @@ release-signoff: setup
 	signoff run signoff/emberlib.toml
 	$(EMBERLIB) report-signoff --report build/signoff/emberlib/report.json --commit $$(git rev-parse --short HEAD) \
 	    --title "Signoff of the release configuration" --out reports/signoff-emberlib.md
+
+# our tables against the kit's shipped Liberty per arc class, from the files of the last make release-signoff,
+# with a picture a corner under build/reports/; not part of CI
+KIT_CORNERS := slow_1p08V_125C
+kit-comparison: setup
+	$(EMBERLIB) kit-comparison $(call corners,$(KIT_CORNERS)) --signoff build/signoff/emberlib \
+	    --pictures build/reports --out reports/kit-comparison.md
 
 unit: setup
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q

@@ -843,3 +843,51 @@ extrapolated.
 A supply with a listed temperature not built, or an arc missing at any temperature of its supply, gets no verdict,
 and the report names them. A file that is missing or does not read stops the command with its path, because a
 verdict drawn from the temperatures that happen to be present could name the wrong one.
+
+Kit comparison
+--------------
+
+signoff's reference check compares every entry of our Liberty with the kit's shipped Liberty at the same corner and
+writes the pairs to ``models/reference.<corner>.csv`` beside its ``report.json``.
+``python -m emberlib kit-comparison`` (``make kit-comparison``, after ``make release-signoff``) reads both and writes
+``reports/kit-comparison.md`` and one histogram picture a corner under ``build/reports/``. Only a corner that the kit
+ships can be compared, and the command fails on any other. Of the six shipped corners that ``corners.toml`` lists,
+only slow_1p08V_125C is built today, so the others, typ_1p20V_25C among them, have no comparison yet.
+
+Each row is classed by its cell, pins and timing type as ``cells.toml`` describes them, with the classes of the
+worst-temperature verdict above:
+
+================================  =========================================================================
+class                             rows
+================================  =========================================================================
+clock to output                   ``rising_edge`` and ``falling_edge`` arcs, and any arc whose related pin is
+                                  a clock of the cell (the clock gate's CLK to GCLK, typed ``combinational``)
+set or reset to output            ``clear`` and ``preset`` arcs
+data to output through the latch  the other delay arcs, such as D to Q of a latch
+one per constraint kind           setup, hold, recovery, removal and pulse width (``min_pulse_width``), each
+                                  on its own
+================================  =========================================================================
+
+For a delay or slew the error is (own - kit) / kit in percent, and a positive error means that our value is the
+larger one. For a constraint it is own - kit in ps, because the kit's setup and hold often lie near zero or below
+it, where a percentage means nothing. Per class the report gives the count, the median of the signed errors, the
+median and the 90th percentile of their size, and the worst entry by size with its sign, cell, arc, table and
+index. Delay and transition tables are given together and apart. The 90th percentile is the nearest rank, the
+ceil(0.9 n)-th smallest of n sizes. The text histograms have fixed bins, each holding its lower edge, of 2% for
+delays and slews, 10 ps for constraints and 100 ps for pulse widths (the kit's lie up to 3.5 ns above ours at
+slow_1p08V_125C). Values more than 20 bins from zero are gathered into one bin at each end.
+
+Note that the constraint errors compare definitions as much as values. We accept a push-out of 10% and judge both
+outputs of a flop (see "Constraints" above), and the kit's rules are not published. signoff therefore reports the
+median constraint error (``kit_median_error_<corner>_constraints_pct``) without judging it, and bounds only the
+median of delays and slews (``kit_median_error_<corner>_plain_pct``, at most 25%). The report quotes both figures
+from ``report.json`` and recomputes them from the rows, so a change in what signoff compares shows up as a
+difference. It also counts signoff's re-simulated ``arcs`` items per class, at every corner signoff judged, with
+their median of \|table - ngspice\| / ngspice. Where ngspice gives a range over side states, a delay is taken
+against the slowest and a slew against the nearest, as in the signoff summary.
+
+The report names the signoff run by its name, version and verdict, the SHA-256 of both files read, and whether
+the Liberty files that the run lists as its inputs hold the same bytes as the committed ones. A missing reference
+table, a missing column or figure, or a number that does not parse stops the command with the file and line, and
+so does a row whose arc or constraint ``cells.toml`` does not describe. A class without rows is listed with a
+count of 0.

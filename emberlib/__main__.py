@@ -9,6 +9,8 @@ from pathlib import Path
 from . import EmberError
 from .cells import load_cells
 from .characterise import Context, characterise, plain_table, refinement_method
+from .comparison import (compare, comparison_report, draw as draw_comparison, read_reference, reference_path,
+                         report_cells)
 from .corners import load_corners
 from .index import index_path, write_index
 from .kit import find_kit, read_toml
@@ -253,6 +255,26 @@ def command_verdict(arguments):
     publish(verdict_report(result, command, described), arguments.out)
 
 
+def command_kit_comparison(arguments):
+    kit = find_kit()
+    unshipped = [corner for corner in arguments.corner if corner not in kit.shipped_corners()]
+    if unshipped:
+        raise EmberError(f"the kit ships no Liberty at {', '.join(unshipped)}, so there is nothing to compare with "
+                         f"(it ships {', '.join(kit.shipped_corners())})")
+    folder = Path(arguments.signoff)
+    report_path = folder / "report.json"
+    report = load_report(report_path)
+    references = [read_reference(reference_path(folder, corner), corner) for corner in arguments.corner]
+    cells = load_cells(kit, "cells.toml", report_cells(references, report))
+    comparison = compare(report, report_path, references, cells)
+    for corner in comparison.corners:
+        draw_comparison(corner, comparison, arguments.pictures)
+    command = "python -m emberlib kit-comparison " + " ".join(
+        [f"--corner {corner}" for corner in arguments.corner]
+        + [f"--signoff {arguments.signoff}", f"--pictures {arguments.pictures}"])
+    publish(comparison_report(comparison, command), arguments.out)
+
+
 def command_map(arguments):
     expected = {}
     for item in arguments.expect:
@@ -379,6 +401,15 @@ def main(argv=None):
     worst.add_argument("--pictures", default="build/reports", help="folder of the PNG a supply")
     worst.add_argument("--out", help="markdown file for the report")
     worst.set_defaults(handler=command_verdict)
+
+    kit = commands.add_parser("kit-comparison", help="our tables against the kit's shipped Liberty per arc class, "
+                              "from the reference table and arcs items of a signoff run")
+    kit.add_argument("--corner", action="append", required=True, help="a corner the kit ships")
+    kit.add_argument("--signoff", default="build/signoff/emberlib", help="folder of the signoff run's report.json "
+                     "and models/reference.CORNER.csv")
+    kit.add_argument("--pictures", default="build/reports", help="folder of the PNG a corner")
+    kit.add_argument("--out", help="markdown file for the report")
+    kit.set_defaults(handler=command_kit_comparison)
 
     mapping = commands.add_parser("map", help="map a small design with Yosys onto written libraries")
     mapping.add_argument("--design", required=True)

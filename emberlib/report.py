@@ -1,6 +1,7 @@
 """Short markdown reports drawn from signoff's report.json."""
 
 import json
+import math
 from pathlib import Path
 
 from . import EmberError
@@ -24,26 +25,37 @@ def load_report(path):
     return report
 
 
-def arc_errors(report):
-    """Relative error of every delay and slew item of signoff's arcs check, in percent, by kind.
+def item_error(item):
+    """Relative error of one delay or slew item of signoff's arcs check, in percent.
 
     Where signoff gives a range (the side states that a table without `when` covers), a delay is held
     to the slowest of them, because that is the state the table must hold, and a slew to the nearest.
     """
+    simulated, table = item.get("ngspice_ps"), item.get("table_ps")
+    if not isinstance(simulated, list):
+        simulated = [simulated]
+    numbers = [table] + simulated
+    if not simulated or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in numbers):
+        raise ReportError(f"{item['name']}: table_ps {table!r} or ngspice_ps {item.get('ngspice_ps')!r} is not a "
+                          "number")
+    if item["name"].split("/")[2:3] == ["delay"]:
+        reference = max(simulated)
+    else:
+        reference = min(simulated, key=lambda value: abs(value - table))
+    if reference == 0:
+        raise ReportError(f"{item['name']}: ngspice gives 0 ps")
+    return (table - reference) / reference * 100
+
+
+def arc_errors(report):
+    """Relative error of every delay and slew item of signoff's arcs check, in percent, by kind."""
     errors = {}
     for item in report["checks"].get("arcs", {}).get("items", []):
         if "table_ps" not in item:
             continue
         parts = item["name"].split("/")
         kind = parts[2] + (" between points" if parts[-1] == "between" else " on the grid")
-        simulated = item["ngspice_ps"]
-        if parts[2] == "delay":
-            reference = max(simulated)
-        else:
-            reference = min(simulated, key=lambda value: abs(value - item["table_ps"]))
-        if reference == 0:
-            raise ReportError(f"{item['name']}: ngspice gives 0 ps")
-        error = (item["table_ps"] - reference) / reference * 100
+        error = item_error(item)
         errors.setdefault(kind, []).append((abs(error), error, item["name"]))
     return errors
 
