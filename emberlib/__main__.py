@@ -19,7 +19,7 @@ from .mapping import map_design
 from .owncheck import (capacitance_report, check_capacitance, check_constraints, check_lattice, constraint_report,
                        lattice_report)
 from .probe import load_points as load_probe_points, probe, probe_report
-from .report import load_report, refinement_report, signoff_summary
+from .report import load_report, refinement_report, search_cost_report, signoff_summary
 from .runner import RunStats
 from .study import history_report, history_study, load_study
 from .verdict import KitIndex, draw, judge, load_history, verdict_report
@@ -218,6 +218,14 @@ def command_report_refinement(arguments):
     publish(text, arguments.out)
 
 
+def command_report_search(arguments):
+    command = "python -m emberlib report-search " + " ".join(
+        [f"--cell {cell}" for cell in arguments.cell] + [f"--corner {corner}" for corner in arguments.corner]
+        + [f"--tables {arguments.tables}"])
+    publish(search_cost_report(arguments.tables, arguments.cell, arguments.corner, command, arguments.run),
+            arguments.out)
+
+
 def command_history_study(arguments):
     for cell_name in arguments.cell:
         for corner_name in arguments.corner:
@@ -374,6 +382,15 @@ def main(argv=None):
     refined.add_argument("--commit", required=True, help="the commit whose files are read")
     refined.add_argument("--out")
     refined.set_defaults(handler=command_report_refinement)
+
+    cost = commands.add_parser("report-search", help="decks a constraint entry at the kit's grid points, from the "
+                               "stored tables of a build")
+    cost.add_argument("--cell", action="append", required=True)
+    cost.add_argument("--corner", action="append", required=True)
+    cost.add_argument("--tables", default="build/tables")
+    cost.add_argument("--run", required=True, help="the build that stored them, as the report names it")
+    cost.add_argument("--out")
+    cost.set_defaults(handler=command_report_search)
 
     study = commands.add_parser("history-study", help="every table at its grid corners and centre in the settled and "
                                 "the recent history, and the floating nodes of the set-ups")

@@ -153,3 +153,52 @@ def refinement_report(cells, corners, folder, commit, command):
             second = ", ".join(f"{value:g}" for value in group.get("added_2") or []) or "none"
             lines.append(f"| {cell} | {corner} | {kind} {name} | {first} | {second} | {group['rounds']} |")
     return "\n".join(lines) + "\n"
+
+
+def search_cost_rows(folder, cells, corners):
+    """Decks a constraint entry at the kit's grid points, per table, from the stored tables of a build: one row per
+    cell, corner, constraint and edge, with where its searches started."""
+    rows = []
+    for corner in corners:
+        for cell in cells:
+            path = Path(folder) / corner / f"{cell}.json"
+            if not path.exists():
+                raise ReportError(f"{path} does not exist: characterise {cell} at {corner} first")
+            try:
+                tables = json.loads(path.read_text())
+                starts = tables["run"].get("constraint_starts", "not recorded")
+                for name, group in sorted(tables["constraints"].items()):
+                    record = tables["index"]["constraint"][name]
+                    added = (set(record.get("added_1") or []), set(record.get("added_2") or []))
+                    kit_1 = [number for number, value in enumerate(group["index_1"]) if value not in added[0]]
+                    columns = group["index_2"] if group["index_2"] is not None else [None]
+                    kit_2 = [number for number, value in enumerate(columns) if value is None or value not in added[1]]
+                    for edge, table in sorted(group["edges"].items()):
+                        decks = [table["decks"][row][column] for row in kit_1 for column in kit_2]
+                        rows.append({"cell": cell, "corner": corner, "table": f"{name} {edge}", "starts": starts,
+                                     "entries": len(decks), "decks": sum(decks)})
+            except (KeyError, IndexError, TypeError, ValueError) as error:
+                raise ReportError(f"{path} does not hold a build's constraint tables ({error!r})") from None
+            if not any(row["cell"] == cell and row["corner"] == corner for row in rows):
+                raise ReportError(f"{path} holds no constraint table")
+    return rows
+
+
+def search_cost_report(folder, cells, corners, command, run):
+    rows = search_cost_rows(folder, cells, corners)
+    lines = ["# Decks a constraint entry", "",
+             f"Made by `{command}` from the stored tables under `{folder}/` of {run}. Only the kit's grid points are "
+             "counted, because every corner searches them, while the points refinement adds differ between corners. "
+             "An entry's decks are every trial and reference deck of every rule at that point, cached or not.", "",
+             "| cell | corner | table | searches started from | kit entries | decks | decks an entry |",
+             "|---|---|---|---|---|---|---|"]
+    for row in rows:
+        lines.append(f"| {row['cell']} | {row['corner']} | {row['table']} | {row['starts']} | {row['entries']} | "
+                     f"{row['decks']} | {row['decks'] / row['entries']:.1f} |")
+    lines += ["", "| cell | corner | kit entries | decks an entry |", "|---|---|---|---|"]
+    for corner in corners:
+        for cell in cells:
+            mine = [row for row in rows if (row["cell"], row["corner"]) == (cell, corner)]
+            entries = sum(row["entries"] for row in mine)
+            lines.append(f"| {cell} | {corner} | {entries} | {sum(row['decks'] for row in mine) / entries:.1f} |")
+    return "\n".join(lines) + "\n"
