@@ -1,7 +1,6 @@
 """Our tables against the kit's shipped Liberty per arc class, from the reference table of a signoff run."""
 
 import csv
-import hashlib
 import math
 import statistics
 from dataclasses import dataclass, field
@@ -9,6 +8,7 @@ from pathlib import Path
 
 from . import EmberError
 from .report import ReportError, item_error
+from .runner import digest
 from .verdict import CLASSES, DELAY_CLASSES, arc_class, constraint_class, last_commit, listing, plural
 
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
@@ -24,10 +24,6 @@ ITEM_KINDS = {"setup": "setup", "hold": "hold", "recovery": "recovery", "removal
 
 class ComparisonError(EmberError):
     pass
-
-
-def sha256(path):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
 def split_arc(name):
@@ -119,7 +115,7 @@ def read_reference(path, corner):
             entries.append(entry)
     if not entries:
         raise ComparisonError(f"{path} holds no entry")
-    return Reference(corner, path, entries, sha256(path))
+    return Reference(corner, path, entries, digest(path))
 
 
 def report_cells(references, report):
@@ -324,12 +320,12 @@ def corner_figures(report, corner, path):
 def match_inputs(report, root):
     """The run's input files by whether the file of that name under `root` holds the same bytes."""
     found = {"same": [], "different": [], "absent": []}
-    for name, digest in sorted(report.get("inputs", {}).items()):
+    for name, recorded in sorted(report.get("inputs", {}).items()):
         path = Path(root) / name
         if not path.exists():
             found["absent"].append(name)
         else:
-            found["same" if sha256(path) == digest else "different"].append(name)
+            found["same" if digest(path) == recorded else "different"].append(name)
     return found
 
 
@@ -359,7 +355,7 @@ def compare(report, report_path, references, cells, root="."):
                 raise ComparisonError(f"{report_path}: {error}") from None
     order = {kind: number for number, kind in enumerate(CLASSES)}
     items = sorted(rows.values(), key=lambda row: (row.corner, order[row.kind]))
-    return Comparison(Path(report_path), report, sha256(report_path), corners, items, unclassed,
+    return Comparison(Path(report_path), report, digest(report_path), corners, items, unclassed,
                       match_inputs(report, root), Path(root))
 
 

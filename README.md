@@ -13,7 +13,7 @@ On a fresh machine, two commands do everything:
 
 `make` creates a virtual environment under `build/venv` and installs the Python packages listed in `pyproject.toml` into it. CI calls `.ci/run`, which installs the Debian packages first and then runs `make test`. Simulated decks are cached under `build/cache`, keyed by a hash of the deck and every file it reads. Set `EMBERLIB_CACHE` to a folder outside the work tree for a long build, so that a build stopped midway resumes from another checkout.
 
-Other targets are `make liberty` (the release build: the committed per-cell files at both sample corners, each table's committed index checked once more between its points, or refined from the kit's where none is committed, and written beside it), `make sample` (the CI sample on the committed index under `build/`: sg13g2_dlhq_1 built afresh at slow_1p08V_150C, with the committed files of the other three sample cells and corners copied beside it unchanged, design review R47, and merged into `build/lib/<corner>/emberlib_<corner>.lib`), `make check` (the own checks of pin capacitance and of constraints against a second search, on and between grid points, and one constraint table a sample cell searched from the ordinary start against its committed lattice values), `make map` (Yosys maps `designs/latch_stage.v` onto each merged library), `make signoff` and `make report` (a summary of the last signoff run into `reports/signoff-sample.md`). Several targets work on the committed files of every cell built so far and are not part of CI: `make release-check` (both own checks, into `reports/release-*-check.md`), `make release-signoff` (`signoff run signoff/emberlib.toml` and its summary in `reports/signoff-emberlib.md`), `make refinement-report` (`reports/index-refinement.md`), `make history-study` (both histories at the grid corners and centre of every table at slow_1p08V_125C, on the kit's own index for a cell that has no release build yet, `reports/history-study.md`), `make held-out` (delay and slew at the review's points between grid points, `reports/held-out.md`), `make verdict` (the worst temperature of every table at each supply, compared at the kit's index points over the temperatures built there, `reports/verdict.md`, with a picture a supply under `build/reports/`), `make kit-comparison` (after `make release-signoff`, our tables against the kit's shipped Liberty per arc class from signoff's reference table, `reports/kit-comparison.md`, with a picture a corner under `build/reports/`) `python -m emberlib report-search` (decks a constraint entry at the kit's grid points, per table, from a build's stored tables under `build/tables/`) and `make refinement-study` (every interval midpoint and cell centre of sg13g2_dfrbp_2 and sg13g2_dlhq_1 at slow_1p08V_125C, recorded in `tests/cases/refinement/`). Long runs print how many decks, constraint entries or refinement points are done of the total as they go.
+Other targets are `make liberty` (the release build: the committed per-cell files at both sample corners, each table's committed index checked once more between its points, or refined from the kit's where none is committed, and written beside it), `make sample` (the CI sample on the committed index under `build/`: sg13g2_dlhq_1 built afresh at slow_1p08V_150C, with the committed files of the other three sample cells and corners copied beside it unchanged, design review R47, and merged into `build/lib/<corner>/emberlib_<corner>.lib`), `make check` (the own checks of pin capacitance and of constraints against a second search, on and between grid points, and one constraint table a sample cell searched from the ordinary start against its committed lattice values), `make map` (Yosys maps `designs/latch_stage.v` onto each merged library), `make signoff` and `make report` (a summary of the last signoff run into `reports/signoff-sample.md`). Several targets work on the committed files of every cell built so far and are not part of CI: `make release-check` (both own checks, into `reports/release-*-check.md`), `make release-signoff` (`signoff run signoff/emberlib.toml` and its summary in `reports/signoff-emberlib.md`), `make refinement-report` (`reports/index-refinement.md`), `make history-study` (both histories at the grid corners and centre of every table at slow_1p08V_125C, on the kit's own index for a cell that has no release build yet, `reports/history-study.md`), `make held-out` (delay and slew at the review's points between grid points, `reports/held-out.md`), `make verdict` (the worst temperature of every table at each supply, compared at the kit's index points over the temperatures built there, `reports/verdict.md`, with a picture a supply under `build/reports/`), `make kit-comparison` (after `make release-signoff`, our tables against the kit's shipped Liberty per arc class from signoff's reference table, `reports/kit-comparison.md`, with a picture a corner under `build/reports/`), `python -m emberlib report-search` (decks a constraint entry at the kit's grid points, per table, from a build's stored tables under `build/tables/`) and `make refinement-study` (every interval midpoint and cell centre of sg13g2_dfrbp_2 and sg13g2_dlhq_1 at slow_1p08V_125C, recorded in `tests/cases/refinement/`). Long runs print how many decks, constraint entries or refinement points are done of the total as they go.
 
 ## What the project needs
 

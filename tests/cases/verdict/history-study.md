@@ -1,6 +1,6 @@
 # History study
 
-Test input of the verdict tests, written by hand in the layout of the committed study. CLK to Q rise has no row on
+Test input of the verdict tests, in the layout of the committed study. CLK to Q rise has no row on
 purpose.
 
 | cell | corner | group | table | recent - settled (ps) | (%) | recent 0.2 ns - recent (ps) | worse |
