@@ -4,7 +4,10 @@
 * source current is that of one copy only
 {% include "copies.sp" %}
 
-.tran {{ step }} {{ stop }} 0 {{ step }}
+{% if step.options %}
+{{ step.options }}
+{% endif %}
+.tran {{ step.print_step }} {{ stop }} 0 {{ step.cap }}
 .control
 set num_threads=1
 .endc

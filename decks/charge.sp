@@ -6,7 +6,10 @@
 
 .save time{% for vector in vectors %} {{ vector }}{% endfor %}
 
-.tran {{ step }} {{ stop }} 0 {{ step }}
+{% if step.options %}
+{{ step.options }}
+{% endif %}
+.tran {{ step.print_step }} {{ stop }} 0 {{ step.cap }}
 .control
 set num_threads=1
 set filetype=ascii

@@ -3,7 +3,10 @@
 * one trial: the copy starts from its set-up in one history, then the two edges at the trial's offset
 {% include "copies.sp" %}
 
-.tran {{ step }} {{ stop }} 0 {{ step }}
+{% if step.options %}
+{{ step.options }}
+{% endif %}
+.tran {{ step.print_step }} {{ stop }} 0 {{ step.cap }}
 .control
 set num_threads=1
 .endc

@@ -3,7 +3,10 @@
 * a copy per output edge, history and load, each from its pre-edge state
 {% include "copies.sp" %}
 
-.tran {{ step }} {{ stop }} 0 {{ step }}
+{% if step.options %}
+{{ step.options }}
+{% endif %}
+.tran {{ step.print_step }} {{ stop }} 0 {{ step.cap }}
 .control
 set num_threads=1
 .endc

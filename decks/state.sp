@@ -3,7 +3,10 @@
 * a cell copy driven through a set-up sequence into its state
 {% include "copies.sp" %}
 
-.tran {{ step }} {{ stop }} 0 {{ step }}
+{% if step.options %}
+{{ step.options }}
+{% endif %}
+.tran {{ step.print_step }} {{ stop }} 0 {{ step.cap }}
 .control
 set num_threads=1
 .endc

@@ -295,6 +295,47 @@ def command_map(arguments):
         print(f"{arguments.design} mapped with {liberty}: " + ", ".join(f"{name} x{count}" for name, count in counts.items()))
 
 
+def command_step_study(arguments):
+    from . import timestep
+    if arguments.list:
+        contexts = [Context(cell, timestep.STUDY_CORNERS[0]) for cell in arguments.cell]
+        command = "python -m emberlib step-study " + " ".join(f"--cell {cell}" for cell in arguments.cell) + \
+            f" --list {arguments.list}"
+        timestep.write_items(timestep.list_items(contexts), arguments.list, command)
+        print(f"{arguments.list}: written")
+        return
+    items = timestep.load_items(arguments.decks)
+    if arguments.cell:
+        items = [item for item in items if item.cell in arguments.cell]
+    record = timestep.study(items, tuple(arguments.corner or timestep.STUDY_CORNERS), parts=arguments.part or ("decks", "trials"),
+                            workers=arguments.workers)
+    Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.out).write_text(json.dumps(record, indent=1))
+    print(f"{arguments.out}: {len(record['comparisons'])} comparisons, {len(record['sweeps'])} sweeps, "
+          f"{record['simulated']} decks simulated, {record['core_seconds']:.0f} core-seconds")
+
+
+def command_report_step(arguments):
+    from . import timestep
+    record = timestep.merge_records([timestep.load_record(path) for path in arguments.record])
+    command = "python -m emberlib report-step " + " ".join(f"--record {path}" for path in arguments.record)
+    publish(timestep.report(record, command, arguments.commit), arguments.out)
+
+
+def command_bench_step(arguments):
+    import os
+    import tempfile
+    from . import timestep
+    items = timestep.load_items(arguments.decks)
+    corners = tuple(arguments.corner or timestep.STUDY_CORNERS)
+    with tempfile.TemporaryDirectory(prefix="bench-step-", dir="build") as folder:
+        seconds, decks = timestep.bench(items, corners, workers=arguments.workers, cache=folder)
+    load = "load average " + " ".join(f"{value:.1f}" for value in os.getloadavg()) + " at the end"
+    command = "python -m emberlib bench-step --decks " + arguments.decks + \
+        "".join(f" --corner {corner}" for corner in corners)
+    publish(timestep.bench_report(seconds, decks, command, load), arguments.out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m emberlib")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -427,6 +468,32 @@ def main(argv=None):
     kit.add_argument("--pictures", default="build/reports", help="folder of the PNG a corner")
     kit.add_argument("--out", help="markdown file for the report")
     kit.set_defaults(handler=command_kit_comparison)
+
+    step = commands.add_parser("step-study", help="the study's decks at the 0.1 ps reference, the fixed step and the "
+                               "capped one, or with --list the list of its decks")
+    step.add_argument("--decks", default="tests/cases/timestep-study.toml", help="the study's deck list")
+    step.add_argument("--list", help="write the deck list of the cells named here instead of running it")
+    step.add_argument("--cell", action="append", help="the cells to list, or to run of the list")
+    step.add_argument("--corner", action="append", help="corners to run (default: the four extreme corners)")
+    step.add_argument("--part", action="append", choices=("decks", "trials"),
+                      help="delay, capacitance, charge and state decks, or the constraint trials (default: both)")
+    step.add_argument("--out", default="build/step-study/study.json")
+    step.add_argument("--workers", type=int)
+    step.set_defaults(handler=command_step_study)
+
+    step_report = commands.add_parser("report-step", help="the time-step study's table from its records")
+    step_report.add_argument("--record", action="append", required=True)
+    step_report.add_argument("--commit", required=True)
+    step_report.add_argument("--out")
+    step_report.set_defaults(handler=command_report_step)
+
+    step_bench = commands.add_parser("bench-step", help="the study's decks at the fixed and the capped step, "
+                                     "alternating in one run, and the ratio of their core-seconds per template")
+    step_bench.add_argument("--decks", default="tests/cases/timestep-study.toml")
+    step_bench.add_argument("--corner", action="append")
+    step_bench.add_argument("--workers", type=int)
+    step_bench.add_argument("--out")
+    step_bench.set_defaults(handler=command_bench_step)
 
     mapping = commands.add_parser("map", help="map a small design with Yosys onto written libraries")
     mapping.add_argument("--design", required=True)

@@ -19,8 +19,8 @@ from .header import cell_index, matched_header
 from .index import check_method, group_index, index_path, read_index
 from .kit import find_kit
 from .runner import Deck, RunStats, run
-from .state import (BOTH, DELAY_TEMPLATE, EDGE_NS, MAX_STEP, TAIL_NS, copy_block, nodeset, output_loads,
-                    run_states, start_checks)
+from .state import (BOTH, DELAY_TEMPLATE, EDGE_NS, STEPS, TAIL_NS, copy_block, nodeset, output_loads, run_states,
+                    start_checks)
 
 DELAY_WINDOW_NS = 4.5
 SHORT_WINDOW_NS = 1.5
@@ -189,7 +189,7 @@ def delay_copies(arc_state, loads, histories):
                 yield number, edge, history, load_number
 
 
-def delay_deck(context, arc, state_number, slew, loads, states, step=MAX_STEP, window=DELAY_WINDOW_NS,
+def delay_deck(context, arc, state_number, slew, loads, states, step=None, window=DELAY_WINDOW_NS,
                histories=BOTH):
     """An arc's delay and slew at one input slew: a copy per output edge, history and load, each with its one
     measured edge, followed by `window` (ns). The characteriser gives one load a deck, so every table point is a
@@ -223,7 +223,7 @@ def delay_deck(context, arc, state_number, slew, loads, states, step=MAX_STEP, w
              f"slew {slew:g} load {' '.join(f'{load:g}' for load in loads)} "
              f"{' and '.join(history.label for history in histories)} at {corner.name}")
     text = deckgen.render("delay.sp", corner, context.kit, title, copies=copies,
-                          ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name, step=step,
+                          ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name, step=step or STEPS["delay"],
                           stop=f"{max(stops) + TAIL_NS:.6g}n", measures=lines)
     name = (f"{corner.name}/{cell.name}/delay-{arc.name}-{arc.timing_type}-state{state_number + 1}-slew{slew:g}-"
             f"load{'-'.join(f'{load:g}' for load in loads)}-{'-'.join(history.label for history in histories)}"
@@ -285,7 +285,7 @@ def capacitance_copies(context, group, ramps, states, vectors=False):
     return copies, lines, starts, windows
 
 
-def capacitance_deck(context, group, states, step=MAX_STEP):
+def capacitance_deck(context, group, states, step=None):
     cell, corner = context.cell, context.corner
     pin = group["pin"]
     copies, lines, starts, windows = capacitance_copies(context, group, context.fast_ramps(), states)
@@ -295,8 +295,9 @@ def capacitance_deck(context, group, states, step=MAX_STEP):
                                               end * 1e-9))
     title = f"capacitance {cell.name} pin {pin} at {corner.name}"
     text = deckgen.render("capacitance.sp", corner, context.kit, title, copies=copies,
-                          ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name, step=step,
-                          stop=f"{max(end for *_, end in windows) + TAIL_NS:.6g}n", measures=lines)
+                          ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name,
+                          step=step or STEPS["capacitance"], stop=f"{max(end for *_, end in windows) + TAIL_NS:.6g}n",
+                          measures=lines)
     return Deck(f"{corner.name}/{cell.name}/capacitance-{pin}", text, starts=tuple(starts))
 
 

@@ -381,9 +381,10 @@ def history_notes(tables):
             recent = "the recent" if len(reads) == 1 else \
                 "two recent ones (read " + " and ".join(f"{read:g} ns" for read in reads) + " after the last edge)"
             others = "the other" if len(reads) == 1 else "the others"
-            notes.append(f"{name} {edge}: the settled history and {recent}, searched in the {table['searched']} "
-                         f"history and confirmed in {others} at each entry, the smallest lattice point at which all "
-                         "pass. One lattice step below, "
+            how = ("searched in every history at each step" if table["searched"] == "every" else
+                   f"searched in the {table['searched']} history and confirmed in {others} at each entry")
+            notes.append(f"{name} {edge}: the settled history and {recent}, {how}, the smallest lattice point at "
+                         "which all pass. One lattice step below, "
                          + (", ".join(f"the {label} history failed at {count}" for label, count in counts.items())
                             or "no history was seen to fail")
                          + f" of {len(marks)} entries (where one history failed there, the ones not yet tried were "

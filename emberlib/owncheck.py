@@ -10,13 +10,13 @@ import numpy
 from . import EmberError
 from . import readback
 from . import decks as deckgen
-from .characterise import (DELAY_TEMPLATE, MAX_STEP, TAIL_NS, Context, capacitance_copies, capacitance_setups,
-                           run_states)
+from .characterise import (DELAY_TEMPLATE, TAIL_NS, Context, capacitance_copies, capacitance_setups, run_states)
+from .state import STEPS
 from .runner import Deck, run
 from .index import index_path, read_index
 from .refine import interpolate
 from .search import (LATTICE_NS, RESOLUTION_NS, Proof, Table, build_tables, drive, point_entries, run_tables,
-                     setups_needed, trials_of)
+                     setups_needed, table_trials, trials_of)
 
 CAPACITANCE_PERCENT = 3.0
 CAPACITANCE_FF = 0.1
@@ -51,7 +51,7 @@ def integrate(times, values, start, stop):
     return float(numpy.sum((grid[1:] - grid[:-1]) * (samples[1:] + samples[:-1]) / 2))
 
 
-def charge_deck(context, group, states, slew_index=SECOND_SLEW_INDEX, step=MAX_STEP):
+def charge_deck(context, group, states, slew_index=SECOND_SLEW_INDEX, step=None):
     """The second capacitance deck: a slower ramp, the pin's source current logged rather than measured."""
     cell, corner = context.cell, context.corner
     template = context.header.templates[DELAY_TEMPLATE]
@@ -62,7 +62,7 @@ def charge_deck(context, group, states, slew_index=SECOND_SLEW_INDEX, step=MAX_S
     outputs = sorted({start.name for start in starts})
     text = deckgen.render("charge.sp", corner, context.kit, f"charge {cell.name} pin {group['pin']} at {corner.name}",
                           copies=copies, ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name,
-                          vectors=branches + outputs, step=step,
+                          vectors=branches + outputs, step=step or STEPS["charge"],
                           stop=f"{max(end for *_, end in windows) + TAIL_NS:.6g}n")
     vectors = tuple(f"i(v{pin}_{copy['number']})" for copy in copies) + tuple(outputs)
     windows = [(rising, start * 1e-9, end * 1e-9) for _, rising, start, end in windows]
@@ -305,17 +305,14 @@ def second_search_entries(context, written, extra=()):
     each, its kind and the value the table gives there."""
     tables = {}
     for constraint in context.cell.constraints:
-        trials = trials_of(context, constraint)
-        others = trials_of(context, constraint, "other")
         for edge in constraint.edges:
             if (constraint.name, edge) not in written:
                 continue
             index_1, index_2, _ = written[(constraint.name, edge)]
             template, *_ = context.constraint_grid(constraint, edge)
+            trials, confirm = table_trials(context, constraint, edge)
             tables[(constraint.name, edge)] = Table(constraint, edge, template, list(index_1),
-                                                    None if index_2 is None else list(index_2),
-                                                    [trial for trial in trials if trial.edge == edge],
-                                                    confirm=[trial for trial in others if trial.edge == edge])
+                                                    None if index_2 is None else list(index_2), trials, confirm=confirm)
     wanted = []
     for key, table in tables.items():
         wanted += [(key, table.point_at(position), "grid") for position in check_positions(table)]

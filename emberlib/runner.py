@@ -310,11 +310,16 @@ def simulate(deck, kit, runs):
 
 
 def _store(cache, key, result):
+    """Write a cache entry under a temporary name and rename it; a write that fails (a full disk) leaves nothing."""
     path = Path(cache) / key[:2] / f"{key}.json"
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_suffix(f".{os.getpid()}.tmp")
-    temporary.write_text(json.dumps(result, sort_keys=True))
-    os.replace(temporary, path)
+    try:
+        temporary.write_text(json.dumps(result, sort_keys=True))
+        os.replace(temporary, path)
+    except OSError:
+        temporary.unlink(missing_ok=True)
+        raise
 
 
 def _load(cache, key):
@@ -332,6 +337,8 @@ class RunStats:
     retried: int = 0
     core_seconds: float = 0.0
     kinds: dict = field(default_factory=dict)
+    # core-seconds and retry of every deck simulated in this run, by name
+    simulations: dict = field(default_factory=dict)
 
     def add(self, deck, seconds, simulated):
         kind = deck.name.rsplit("/", 1)[-1].split("-", 1)[0]
@@ -362,10 +369,11 @@ class Progress:
             print(line, file=self.stream, flush=True)
 
 
-def run(decks, workers=None, cache=None, runs="build/runs", kit=None, stats=None, progress=True):
+def run(decks, workers=None, cache=None, runs="build/runs", kit=None, stats=None, progress=True, strict=True):
     """Measures for every deck, in order; raises RunError naming each failed deck. The cache is build/cache unless
     EMBERLIB_CACHE names another folder (one outside the work tree outlives it; the content-hash key keeps a shared
-    cache safe)."""
+    cache safe). With `strict` off, a failed deck gives None and its error goes into the returned list instead:
+    (results, errors)."""
     kit = kit or find_kit()
     cache = cache or os.environ.get("EMBERLIB_CACHE") or "build/cache"
     stats = stats if stats is not None else RunStats()
@@ -391,16 +399,23 @@ def run(decks, workers=None, cache=None, runs="build/runs", kit=None, stats=None
             stats.core_seconds += outcome.cpu
             stats.retried += outcome.retried
             stats.add(decks[index], outcome.cpu, 1)
+            stats.simulations[decks[index].name] = {"core_seconds": outcome.cpu, "retried": outcome.retried}
             if outcome.error:
                 failures.append(outcome.error)
-            else:
-                stats.simulated += 1
+                continue
+            try:
                 _store(cache, keys[index], outcome.measures)
-                results[index] = outcome.measures
+            except OSError as error:
+                failures.append(f"{decks[index].name}: its result could not be stored in the cache {cache} ({error})")
+                continue
+            stats.simulated += 1
+            results[index] = outcome.measures
             if meter:
                 meter.show(len(decks) - len(to_run) + done)
     elif meter:
         meter.show(len(decks))
+    if not strict:
+        return results, failures
     if failures:
         raise RunError(f"{len(failures)} of {len(decks)} decks failed:\n  " + "\n  ".join(failures))
     return results

@@ -8,7 +8,7 @@ from . import decks as deckgen
 from . import measure
 from .cells import base_rule, trial_plan
 from .runner import Deck, Progress, run
-from .state import EDGE_NS, MAX_STEP, SETTLED, TAIL_NS, History, copy_block, output_loads, start_checks
+from .state import EDGE_NS, SETTLED, STEPS, TAIL_NS, History, copy_block, output_loads, start_checks
 
 PUSH_OUT = 0.10
 GLITCH = 0.10
@@ -23,6 +23,11 @@ EXTRAPOLATED_NS = 0.010
 # the first bracket above a boundary that the other history failed at
 CONFIRM_NS = 0.004
 PULSE_FLOOR_NS = 0.0005
+# a reference's relaxed offset: a constrained edge before the switching one ends this long before that edge's ramp
+# begins and at least RELAXED_LEAD_NS before its threshold crossing; an edge after the switching one begins this
+# long after the output has settled, at the settle time
+RELAXED_GAP_NS = 2.0
+RELAXED_LEAD_NS = 3.5
 
 
 class SearchError(EmberError):
@@ -346,11 +351,6 @@ class Plan:
     returns: bool = False
 
     @property
-    def reference(self):
-        """The plan of the reference, where only the switching edge comes."""
-        return Plan(self.output, self.before, self.after, self.cause)
-
-    @property
     def final(self):
         return self.before if self.returns else self.after
 
@@ -383,6 +383,23 @@ def table_histories(constraint, edge):
     histories = [SETTLED] + [History("recent", read) for read in constraint.recent_reads(edge)]
     searched = SETTLED if constraint.searched_history(edge) == "settled" else histories[1]
     return [searched] + [history for history in histories if history != searched]
+
+
+def every_history(context, constraint):
+    """True for a flop's holds, whose histories disagree so often that every bisection step runs all of them."""
+    return bool(context.cell.ff) and constraint.timing_type.startswith("hold")
+
+
+def table_trials(context, constraint, edge, history=None):
+    """The trials a table searches with and those that confirm its boundary: the searched history's and the
+    others', or for a flop's hold every history's trials and no confirming ones. A `history` runs that one alone."""
+    if history is not None:
+        return [trial for trial in trials_of(context, constraint, history) if trial.edge == edge], []
+    searched = [trial for trial in trials_of(context, constraint) if trial.edge == edge]
+    others = [trial for trial in trials_of(context, constraint, "other") if trial.edge == edge]
+    if every_history(context, constraint):
+        return searched + others, []
+    return searched, others
 
 
 def trials_of(context, constraint, which="searched"):
@@ -437,23 +454,38 @@ def placed_events(context, trial, slews, offset, edge_ns):
     return [deckgen.Event(pin, level, start + shift, ramp) for pin, level, start, ramp in placed]
 
 
-def reference_parts(trial, events, edge_ns):
-    """Set-up and event of the trial's reference: every edge before the switching one has long settled."""
-    cause = trial.plan.cause
-    setup = list(trial.setup) + [{event.pin: (event.level, False)} for event in events[:cause]]
-    event = events[cause]
-    return setup, [deckgen.Event(event.pin, event.level, edge_ns, event.ramp)]
+def relaxed_offset(context, trial, slews):
+    """The offset (ns, on the lattice) of a switching trial's reference, at which the constrained edge no longer
+    moves the output.
+
+    Setup and recovery, and a pulse whose output switches on its second edge, end the first ramp RELAXED_GAP_NS
+    before the second begins and at least RELAXED_LEAD_NS before the second's threshold crossing. A capture hold, a
+    clock gate's disable hold and a pulse whose output switches on its first edge start the second ramp
+    RELAXED_GAP_NS after the output has settled, which is at the settle time WINDOW_NS after the first ramp ends.
+    """
+    if trial.plan.cause is None:
+        raise SearchError(f"{trial.name}: a quiet trial has no reference")
+    ramps, shares = [], []
+    for pin, level, role in trial.constraint.events(trial.edge):
+        ramps.append(context.ramps(slews[0] if role == "constrained" else slews[1])[level == 1])
+        shares.append(context.levels.delay_input("rise") if level == 1 else 1 - context.levels.delay_input("fall"))
+    if trial.constraint.kind == "setup" or trial.plan.cause == 1:
+        gap = max(RELAXED_GAP_NS, RELAXED_LEAD_NS - shares[1] * ramps[1])
+    else:
+        gap = WINDOW_NS + RELAXED_GAP_NS
+    span = (1 - shares[0]) * ramps[0] + gap + shares[1] * ramps[1]
+    return math.ceil(span / LATTICE_NS - 1e-9) * LATTICE_NS
 
 
-def trial_deck(context, trial, slews, offset, states, label, extra_ns=0.0, reference=False):
-    """One trial of `trial` at `offset` (ns), or its reference, in a deck of one copy, measuring every watched
-    output."""
+def trial_deck(context, trial, slews, offset, states, label, extra_ns=0.0, reference=False, step=None):
+    """One trial of `trial` at `offset` (ns) in a deck of one copy, measuring every watched output. The reference
+    is the same deck at the relaxed offset, whose output must also have settled before the second edge where the
+    first edge switches it."""
     cell, corner, levels, vdd = context.cell, context.corner, context.levels, context.corner.vdd
+    if reference:
+        offset = relaxed_offset(context, trial, slews)
     events = placed_events(context, trial, slews, offset, EDGE_NS)
     setup, cause = trial.setup, trial.plan.cause
-    if reference:
-        setup, events = reference_parts(trial, events, EDGE_NS)
-        cause = 0
     first = min(event.start for event in events)
     settle = max(event.end for event in events) + WINDOW_NS + extra_ns
     copies = [copy_block(context, 1, setup, events, output_loads(context), states, trial.history)]
@@ -463,7 +495,9 @@ def trial_deck(context, trial, slews, offset, states, label, extra_ns=0.0, refer
         tag = suffix(number)
         node = f"{plan.output.lower()}_1"
         lines.append(measure.level_statement(f"lvl{tag}", node, settle * 1e-9))
-        if cause is None or (plan.returns and not reference):
+        if reference and cause == 0:
+            lines.append(measure.level_statement(f"set{tag}", node, events[1].start * 1e-9))
+        if cause is None or plan.returns:
             kind = "max" if plan.before == 0 else "min"
             lines.append(f".meas tran ext{tag} {kind} v({node}) from={first * 1e-9:.6g} to={settle * 1e-9:.6g}")
         if cause is not None:
@@ -476,13 +510,11 @@ def trial_deck(context, trial, slews, offset, states, label, extra_ns=0.0, refer
             lines.append(f".meas tran bck{tag} when v({node})={levels.delay_output(back) * vdd:.6g} {back}=1 "
                          f"td={event.start * 1e-9:.6g}")
             may_fail += (f"dly{tag}", f"bck{tag}")
-    if reference:
-        # the reference holds the switching edge alone, so entries with the same slew of that edge share one deck
-        label = f"{events[0].pin} ramp {events[0].ramp:.6g} ns"
-    what = ("reference" if reference else f"offset {offset * 1e3:.4f} ps") + f", {trial.history.label}"
+    what = ("reference at " if reference else "") + f"offset {offset * 1e3:.4f} ps, {trial.history.label}"
     title = f"constraint {cell.name} {trial.name} {label} {what} at {corner.name}"
     text = deckgen.render("constraint.sp", corner, context.kit, title, copies=copies,
-                          ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name, step=MAX_STEP,
+                          ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name,
+                          step=step or STEPS["constraint"],
                           stop=f"{settle + TAIL_NS:.6g}n", measures=lines)
     label_suffix = "reference" if reference else f"{offset * 1e3:+.4f}ps" + (f"-late{extra_ns:g}" if extra_ns else "")
     return Deck(f"{corner.name}/{cell.name}/constraint-{trial.name}-{label.replace(' ', '')}-{label_suffix}", text,
@@ -529,6 +561,20 @@ def classify(result, plan, vdd, reference_ns=None, tag=""):
         return "fail", (f"delay {delay_ns * 1e3:.1f} ps over {(1 + PUSH_OUT) * reference_ns * 1e3:.1f} ps, "
                         f"{1 + PUSH_OUT:g} times the reference")
     return "pass", f"delay {delay_ns * 1e3:.1f} ps"
+
+
+def classify_reference(result, plan, vdd, tag=""):
+    """pass or fail, with the reason, of a reference: the output switches as a met trial's does, and where its first
+    edge switches it, it has settled at its new level before the second edge comes."""
+    verdict, reason = classify(result, plan, vdd, tag=tag)
+    if verdict != "pass" or plan.cause != 0:
+        return verdict, reason
+    if "set" + tag not in result:
+        raise SearchError(f"a reference's result lacks set{tag}")
+    level = result["set" + tag]
+    if abs(level - plan.after * vdd) > GLITCH * vdd:
+        return "fail", f"{plan.output} at {level:.3f} V, not settled at its new level, when the second edge comes"
+    return verdict, reason
 
 
 def start_bracket(kind, position, done, index_1, index_2):
@@ -671,14 +717,8 @@ class Table:
 
 
 def setups_needed(context, trials):
-    """Every set-up that a trial or its reference starts from."""
-    setups = []
-    for trial in trials:
-        setups.append(trial.setup)
-        if trial.plan.cause is not None:
-            events = trial.constraint.events(trial.edge)
-            setups.append(list(trial.setup) + [{pin: (level, False)} for pin, level, _ in events[:trial.plan.cause]])
-    return setups
+    """Every set-up that a trial starts from; its reference starts from the same."""
+    return [trial.setup for trial in trials]
 
 
 # a round of the constraint search with at least this many decks prints its decks done as it goes
@@ -722,7 +762,7 @@ def drive(context, entries, states, progress=True, **options):
     if meter:
         meter.show(0, f"{len(entries)} entries to search")
     for (entry, trial), deck, result in zip(switching, decks, run_unique(decks, progress=progress, **options)):
-        verdicts = [classify(result, plan.reference, vdd, tag=suffix(output)) for output, plan in enumerate(trial.plans)]
+        verdicts = [classify_reference(result, plan, vdd, tag=suffix(output)) for output, plan in enumerate(trial.plans)]
         verdict, reason = verdict_of(verdicts)
         if verdict != "pass":
             entry.error = f"{deck.name}: the reference trial does not switch as the logic says ({reason})"
@@ -944,9 +984,10 @@ def point_entries(table, point, bracket=None, committed=None, combined=False, ba
     if committed is not None or band is not None or combined:
         return [Entry(table, list(table.trials), position, point, bracket=bracket, committed=committed, band=band,
                       near=near, confirm=list(table.confirm))]
-    added = {trial.rule: Entry(table, [trial], position, point, bracket=bracket,
-                               confirm=[other for other in table.confirm if other.rule == trial.rule])
-             for trial in table.trials}
+    rules = dict.fromkeys(trial.rule for trial in table.trials)
+    added = {rule: Entry(table, [trial for trial in table.trials if trial.rule == rule], position, point,
+                         bracket=bracket, confirm=[other for other in table.confirm if other.rule == rule])
+             for rule in rules}
     for rule in added:
         capture = rule.replace("quiet", "capture")
         if base_rule(rule) == "quiet" and capture in added and position != (0, 0):
@@ -968,15 +1009,13 @@ def build_tables(context, constraints, grids=None, points=None, brackets=None, c
     """
     tables = []
     for constraint in constraints:
-        trials = trials_of(context, constraint, history or "searched")
-        others = [] if history is not None else trials_of(context, constraint, "other")
         for edge in constraint.edges:
             template, index_1, index_2 = context.constraint_grid(constraint, edge)
             if grids and constraint.name in grids:
                 index_1, index_2 = grids[constraint.name]
+            trials, confirm = table_trials(context, constraint, edge, history)
             table = Table(constraint, edge, template, list(index_1), None if index_2 is None else list(index_2),
-                          [trial for trial in trials if trial.edge == edge],
-                          confirm=[trial for trial in others if trial.edge == edge])
+                          trials, confirm=confirm)
             if carried is not None:
                 table.carried = {point: value for (name, side, point), value in carried.values.items()
                                  if (name, side) == (constraint.name, edge)}
@@ -1070,7 +1109,7 @@ def grid_group(context, constraint, index_1, index_2, found):
             "values": [[result["value"] * unit for result in row] for row in grid],
             "setters": [[result["setters"] for result in row] for row in grid],
             "histories": [[result.get("histories", []) for result in row] for row in grid],
-            "searched": constraint.searched_history(edge),
+            "searched": "every" if every_history(context, constraint) else constraint.searched_history(edge),
             "reads": constraint.recent_reads(edge),
             "decks": [[result["decks"] for result in row] for row in grid],
             "other_decks": [[result.get("other_decks", 0) for result in row] for row in grid],
@@ -1092,7 +1131,7 @@ def reference_delays(context, constraints, states, keys, **options):
     decks = [trial_deck(context, switching[key[:2]], key[2], 0.0, states, "", reference=True) for key in asked]
     delays = {}
     for key, deck, result in zip(asked, decks, run_unique(decks, **options)):
-        verdict, reason = classify(result, switching[key[:2]].plan.reference, context.corner.vdd)
+        verdict, reason = classify_reference(result, switching[key[:2]].plan, context.corner.vdd)
         if verdict != "pass":
             raise SearchError(f"{deck.name}: the reference trial does not switch as the logic says ({reason})")
         delays[key] = result["dly"] * 1e9

@@ -13,7 +13,6 @@ SETTLE_NS = 1.0
 EDGE_NS = 0.1
 START_MARGIN = 0.1
 TAIL_NS = 0.1
-MAX_STEP = "1.9p"
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 # times after the set-up's last edge at which the state deck reads every node
 RECENT_NS = 2.0
@@ -23,6 +22,30 @@ READS_NS = (RECENT_NS, SHORT_NS)
 
 class StateError(EmberError):
     pass
+
+
+@dataclass(frozen=True)
+class TimeStep:
+    """How a transient is stepped: ngspice's print step, its largest internal step (TMAX) and, where `tight`, error
+    control tightened to reltol 1e-6 and trtol 1, under which ngspice takes long steps where nothing moves."""
+    name: str
+    cap: str
+    tight: bool = True
+    print_step: str = "1.9p"
+
+    @property
+    def options(self):
+        return ".options reltol=1e-6 trtol=1" if self.tight else ""
+
+
+# the first design's fixed step, the candidate, and the reference the time-step study compares both with
+FIXED = TimeStep("fixed", "1.9p", tight=False)
+CAPPED = TimeStep("capped", "10p")
+REFERENCE = TimeStep("reference", "0.1p", print_step="0.1p")
+SETTINGS = {step.name: step for step in (FIXED, CAPPED, REFERENCE)}
+
+# the setting of each template, as the time-step study adopted it (doc/method.rst, "Time step")
+STEPS = {"delay": CAPPED, "constraint": CAPPED, "capacitance": CAPPED, "charge": CAPPED, "state": CAPPED}
 
 
 @dataclass(frozen=True)
@@ -111,7 +134,7 @@ def copy_block(context, number, setup, events, loads, states, history=SETTLED):
     return block
 
 
-def state_deck(context, setup, step=MAX_STEP):
+def state_deck(context, setup, step=None):
     """A transient that drives one copy through a set-up sequence, and reads every node 2 ns and 0.2 ns after the
     set-up's last step began (the end of the deck is the later read)."""
     cell, corner = context.cell, context.corner
@@ -124,7 +147,7 @@ def state_deck(context, setup, step=MAX_STEP):
     copies = [{"number": 1, "stimulus": deckgen.sources(points), "loads": [], "nodeset": [], "ic": []}]
     text = deckgen.render("state.sp", corner, context.kit, f"state {cell.name} after {sequence_text(setup)} "
                           f"at {corner.name}", copies=copies, ports=deckgen.ports(cell, shared_inputs=False),
-                          cell=cell.name, step=step, stop=f"{stop + TAIL_NS:.6g}n", measures=lines)
+                          cell=cell.name, step=step or STEPS["state"], stop=f"{stop + TAIL_NS:.6g}n", measures=lines)
     return Deck(f"{corner.name}/{cell.name}/state-{sequence_text(setup)}", text)
 
 

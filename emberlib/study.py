@@ -12,7 +12,7 @@ from .cells import sequence_text
 from .characterise import (DELAY_NAMES, Context, committed_starts, constraint_index, delay_points)
 from .index import group_index, index_path, read_index
 from .runner import Deck, RunStats, run
-from .state import (MAX_STEP, RECENT, SETTLED, SHORT, copy_block, node_measure, run_states, state_nodes)
+from .state import (RECENT, SETTLED, SHORT, TimeStep, copy_block, node_measure, run_states, state_nodes)
 
 FLOATING_SHARE = 0.10
 STUDY_HALF_NS = 0.010
@@ -41,6 +41,10 @@ def flop_hold(context, constraint):
     return bool(context.cell.ff) and constraint.timing_type.startswith("hold")
 
 
+# a transient of two points, so the nodes are read at the DC point
+OPERATING_POINT = TimeStep("operating point", "0.1p", tight=False, print_step="0.1p")
+
+
 def operating_point_deck(context, setup, states):
     """The settled start of a set-up alone: the DC point at its pre-edge levels with its nodesets, every node read
     right after time zero."""
@@ -49,7 +53,7 @@ def operating_point_deck(context, setup, states):
     lines = [measure.level_statement(node_measure(node), node, 1e-12) for node in state_nodes(context)]
     text = deckgen.render("state.sp", corner, context.kit, f"operating point {cell.name} after "
                           f"{sequence_text(setup)} at {corner.name}", copies=copies,
-                          ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name, step="0.1p", stop="0.002n",
+                          ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name, step=OPERATING_POINT, stop="0.002n",
                           measures=lines)
     return Deck(f"{corner.name}/{cell.name}/operating-point-{sequence_text(setup)}", text)
 

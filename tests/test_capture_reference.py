@@ -7,9 +7,9 @@ from emberlib import measure
 from emberlib.cells import levels_after
 from emberlib.characterise import Context
 from emberlib.runner import Deck, RunStats, run
-from emberlib.search import (WINDOW_NS, Trial, classify, placed_events, reference_parts, suffix, trial_deck,
+from emberlib.search import (WINDOW_NS, Trial, classify, classify_reference, placed_events, suffix, trial_deck,
                              trials_of)
-from emberlib.state import EDGE_NS, MAX_STEP, SETTLE_NS, TAIL_NS, output_loads, run_states, start_checks
+from emberlib.state import STEPS, SETTLE_NS, TAIL_NS, output_loads, run_states, start_checks
 from conftest import ROOT, WORKERS, committed_constraint_ns
 
 CORNER = "slow_1p08V_125C"
@@ -184,24 +184,19 @@ def hold_trials(context):
 
 
 def states_of(context, trials, runs):
-    setups = []
-    for trial in trials:
-        setups.append(trial.setup)
-        if trial.plan.cause is not None:
-            events = placed_events(context, trial, SLEWS, 0.0, EDGE_NS)
-            setups.append(reference_parts(trial, events, EDGE_NS)[0])
+    setups = [trial.setup for trial in trials]
     return run_states(context, setups, workers=WORKERS, cache=runs.folder / "cache", runs=runs.folder / "runs",
                       stats=runs.stats, progress=False)
 
 
 def references_ns(context, trial, states, runs):
-    """The package's own references of every watched output: the switching edge alone with the data long settled,
-    started in the trial's history."""
+    """The package's own references of every watched output: the same deck with the data changing long after the
+    output has settled, in the trial's history."""
     deck = trial_deck(context, trial, SLEWS, 0.0, states, label(trial), reference=True)
     [result] = runs([deck])
     found = []
     for number, plan in enumerate(trial.plans):
-        verdict, reason = classify(result, plan.reference, context.corner.vdd, tag=suffix(number))
+        verdict, reason = classify_reference(result, plan, context.corner.vdd, tag=suffix(number))
         assert verdict == "pass", f"{deck.name}: {reason}"
         found.append(result["dly" + suffix(number)] * 1e9)
     return found
@@ -244,7 +239,7 @@ def transient_reference_deck(context, trial, data_late=True):
     what = "data late" if data_late else "data held"
     title = f"constraint {cell.name} {trial.name} {label(trial)} reference after a transient, {what}, at {corner.name}"
     text = deckgen.render("constraint.sp", corner, context.kit, title, copies=copies,
-                          ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name, step=MAX_STEP,
+                          ports=deckgen.ports(cell, shared_inputs=False), cell=cell.name, step=STEPS["constraint"],
                           stop=f"{settle + TAIL_NS:.6g}n", measures=lines)
     name = f"{corner.name}/{cell.name}/constraint-{trial.name}-{label(trial)}-transient-" + what.replace(" ", "-")
     return Deck(name, text, may_fail=may_fail, starts=tuple(starts))
@@ -254,7 +249,8 @@ def transient_references_ns(context, trial, runs, data_late=True):
     [result] = runs([transient_reference_deck(context, trial, data_late)])
     found = []
     for number, plan in enumerate(trial.plans):
-        verdict, reason = classify(result, plan.reference, context.corner.vdd, tag=suffix(number))
+        verdict, reason = classify(result, dataclasses.replace(plan, returns=False), context.corner.vdd,
+                                   tag=suffix(number))
         assert verdict == "pass", f"{trial.name} transient reference: {reason}"
         found.append(result["dly" + suffix(number)] * 1e9)
     return found
