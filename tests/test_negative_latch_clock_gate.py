@@ -5,7 +5,7 @@ import pytest
 
 from emberlib.cells import CellError, cell_logic, load_cells, outputs_after, parse_sequence, trial_plan
 from emberlib.characterise import choose_states, plain_table
-from emberlib.search import Plan, classify, trials_of
+from emberlib.search import Plan, classify, classify_reference, trials_of
 from conftest import ROOT, changed_cells
 
 CELLS = ROOT / "cells.toml"
@@ -179,9 +179,17 @@ def test_follow_result_without_its_extreme_fails():
         classify({"lvl": 0.0, "dly": 320e-12, "bck": 0.6e-9}, FOLLOW, VDD, reference_ns=0.3)
 
 
-def test_follow_reference_is_a_plain_switch():
-    assert FOLLOW.reference == Plan("GCLK", 0, 1, cause=0)
-    assert FOLLOW.final == 0 and FOLLOW.reference.final == 1
+# The reference is the follow trial with a long pulse: it must come back down too, and must have settled high
+# before CLK falls.
+@pytest.mark.parametrize("result, verdict, reason", [
+    ({"lvl": 0.0, "set": 0.91 * VDD, "ext": 0.95 * VDD, "dly": 320e-12, "bck": 4.2e-9}, "pass", "delay 320.0 ps"),
+    ({"lvl": 0.0, "set": 0.89 * VDD, "ext": 0.95 * VDD, "dly": 320e-12, "bck": 4.2e-9}, "fail", "not settled"),
+    ({"lvl": VDD, "set": VDD, "ext": VDD, "dly": 320e-12, "bck": None}, "fail", "the other rail"),
+    ({"lvl": 0.0, "set": 0.89 * VDD, "ext": 0.89 * VDD, "dly": 320e-12, "bck": 4.2e-9}, "fail", "came 0.119 V short"),
+])
+def test_follow_reference_judges_the_return_and_the_settled_level(result, verdict, reason):
+    got, text = classify_reference(result, FOLLOW, VDD)
+    assert got == verdict and reason in text
 
 
 def test_follow_trial_deck_measures_the_swing(kit):
@@ -195,5 +203,10 @@ def test_follow_trial_deck_measures_the_swing(kit):
     states = AnyStates()
     deck = trial_deck(context, trial, (0.0186, None), 0.2, states, "entry1")
     reference = trial_deck(context, trial, (0.0186, None), 0.2, states, "entry1", reference=True)
-    assert ".meas tran ext max v(gclk_1)" in deck.text and ".meas tran dly" in deck.text
-    assert ".meas tran ext" not in reference.text and ".meas tran dly" in reference.text
+    for text in (deck.text, reference.text):
+        assert ".meas tran ext max v(gclk_1)" in text and ".meas tran dly" in text
+    # CLK ramps over 0.0186 / 0.6 = 0.031 ns from 0.1 ns; the long pulse falls 2 ns after GCLK has settled, which
+    # is 2 ns after the rise ends at 0.131 ns, so at 4.131 ns, where the reference reads GCLK
+    assert "vclk_1 clk_1 0 pwl(0n 0 0.1n 0 0.131n 1.08 4.131n 1.08 4.162n 0)" in reference.text
+    assert ".meas tran set find v(gclk_1) at=4.131e-09" in reference.text
+    assert ".meas tran set" not in deck.text

@@ -158,8 +158,15 @@ def test_reference_delays_of_the_switching_trial(dfrbp, monkeypatch):
     delays = reference_delays(dfrbp, [constraint], AnyStates(), keys)
     assert delays == {keys[0]: pytest.approx(0.300), keys[1]: pytest.approx(0.280)}
     assert all(deck.name.endswith("reference") for deck in decks)
-    # the reference edge is the clock's, at the related slew of the entry
-    assert all("CLKramp" in deck.name for deck in decks)
+    # The reference is the switching trial itself with D long settled before CLK. D ramps over 0.0186 / 0.6 =
+    # 0.031 ns from 0.1 ns and CLK over 0.516 / 0.6 = 0.86 ns. D ends 3.5 ns before CLK's 50% point, which leaves
+    # 3.07 ns (more than 2 ns) before CLK's ramp begins at 3.201 ns, so the two 50% points lie 0.0155 + 3.5 =
+    # 3.5155 ns apart.
+    for deck, data in zip(decks, ("0 0.1n 0 0.131n 1.08", "1.08 0.1n 1.08 0.131n 0")):
+        lines = deck.text.splitlines()
+        assert "reference at offset 3515.5000 ps, settled" in lines[0]
+        assert f"vd_1 d_1 0 pwl(0n {data})" in lines
+        assert "vclk_1 clk_1 0 pwl(0n 0 3.201n 0 4.061n 1.08)" in lines
 
 
 def test_reference_that_does_not_switch_fails_by_name(dfrbp, monkeypatch):

@@ -1,3 +1,4 @@
+import errno
 import os
 import re
 
@@ -179,3 +180,35 @@ def test_second_run_from_cache(kit, tmp_path):
     assert (second.decks, second.simulated, second.cached) == (2, 0, 2)
     assert again == results
     assert not (tmp_path / "runs-again").exists()
+
+
+# a cache write on a full disk
+
+def full_disk(monkeypatch):
+    """Every cache entry's Path.write_text writes half its text and then fails as a full disk does; the run folder's
+    deck is written as usual."""
+    original = runner.Path.write_text
+
+    def write_half(path, text, *arguments, **options):
+        if not path.name.endswith(".tmp"):
+            return original(path, text, *arguments, **options)
+        original(path, text[:len(text) // 2], *arguments, **options)
+        raise OSError(errno.ENOSPC, "No space left on device", str(path))
+
+    monkeypatch.setattr(runner.Path, "write_text", write_half)
+
+
+def test_failed_cache_write_leaves_no_file(monkeypatch, tmp_path):
+    full_disk(monkeypatch)
+    with pytest.raises(OSError, match="No space left on device"):
+        runner._store(tmp_path / "cache", "ab" + "0" * 62, {"delay": 1e-12})
+    assert [path for path in (tmp_path / "cache").rglob("*") if path.is_file()] == []
+
+
+@pytest.mark.slow
+def test_full_disk_fails_the_run_with_the_deck_named(kit, monkeypatch, tmp_path):
+    deck = spice_deck("rc-full-disk", RC, [DELAY])
+    full_disk(monkeypatch)
+    with pytest.raises(RunError, match=r"rc-full-disk: its result could not be stored in the cache .*No space left"):
+        run_decks([deck], kit, tmp_path)
+    assert [path for path in (tmp_path / "cache").rglob("*") if path.is_file()] == []

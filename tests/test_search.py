@@ -284,22 +284,29 @@ def test_any_fail_fails_a_combined_trial_in_either_order():
 
 @pytest.mark.parametrize("quiet, capture", [(-0.0402, -0.0707), (-0.0707, -0.0402)])
 def test_hold_takes_the_larger_value_in_either_order(dfrbp, quiet, capture):
-    # each rule searched alone to its own boundary; the written value is the larger, set by that rule
+    # each rule searched alone to its own boundary, every history at each step: the quiet trial's boundary is its
+    # settled one, the capture trial's its recent one, each 10 ps above the other history's; the written value is
+    # the larger, set by that rule in that history
     table = table_of(dfrbp, "D-hold_rising")
     entries = search.point_entries(table, table.point_at((0, 0)), bracket=(-0.2, 0.1))
+    assert [entry.rule for entry in entries] == ["quiet", "capture"]
+    boundaries = {"quiet": {"settled": quiet, "recent": quiet - 0.0100},
+                  "capture": {"settled": capture - 0.0100, "recent": capture}}
     for entry, boundary in zip(entries, (quiet, capture)):
+        assert [trial.history.label for trial in entry.trials] == ["settled", "recent"] and entry.confirm == []
         entry.search = Bisection(-0.2, 0.1)
         for offset in run_to_end(entry.search, boundary):
-            verdict = "pass" if offset >= boundary else "fail"
-            entry.history.append((offset, verdict, "", {trial.name: verdict for trial in entry.trials}))
+            verdicts = {trial.name: "pass" if offset >= boundaries[trial.rule][trial.history.label] else "fail"
+                        for trial in entry.trials}
+            verdict = "fail" if "fail" in verdicts.values() else "pass"
+            entry.history.append((offset, verdict, "", verdicts))
     table.entries = entries
     result = search.point_results(table)[table.point_at((0, 0))]
-    assert [entry.rule for entry in entries] == ["quiet", "capture"]
     # boundaries between lattice points end on the next one up
     lattice = {-0.0402: -0.0400, -0.0707: -0.0705}
     assert result["value"] == pytest.approx(-0.0400)
     assert result["setters"] == ["quiet" if quiet > capture else "capture"]
-    assert result["histories"] == ["settled"] and not result["escalated"]
+    assert result["histories"] == ["settled" if quiet > capture else "recent"] and not result["escalated"]
     assert result["rules"] == {"quiet": pytest.approx(lattice[quiet]), "capture": pytest.approx(lattice[capture])}
 
 
@@ -351,6 +358,8 @@ def deck_offset(deck):
 def mirrored(result):
     """A flop's result with Q_N, the second watched output, doing the mirror of Q."""
     second = {"lvl2": VDD - result["lvl"]}
+    if "set" in result:
+        second["set2"] = VDD - result["set"]
     if "ext" in result:
         second["ext2"] = VDD - result["ext"]
     if "dly" in result:
@@ -363,7 +372,8 @@ def fake_results(trial_result, reference_level=VDD):
 
     def run_unique(batch, **options):
         decks.extend(batch)
-        return [mirrored({"lvl": reference_level, "dly": 300e-12, "bck": None}) if deck.name.endswith("reference")
+        return [mirrored({"lvl": reference_level, "set": reference_level, "dly": 300e-12, "bck": None})
+                if deck.name.endswith("reference")
                 else mirrored(trial_result(deck)) for deck in batch]
     return run_unique, decks
 
@@ -420,13 +430,15 @@ def test_unresolved_then_resolved_goes_on(dfrbp, monkeypatch):
 
 
 def test_quiet_hold_waits_for_the_capture_value_and_probes_it(dfrbp, monkeypatch):
+    # the capture trial passes from -70.0 ps settled and -65.2 ps recent, the quiet one from -150 ps in both
     def verdict(deck):
         offset = deck_offset(deck)
-        boundary = -0.15 if "-quiet-" in deck.name else -0.07
-        passed = offset >= boundary
         if "-quiet-" in deck.name:
-            return {"lvl": 0.0, "ext": 0.01 if passed else VDD}
-        return {"lvl": 0.0, "dly": 300e-12, "bck": None} if passed else {"lvl": VDD, "dly": None, "bck": None}
+            return {"lvl": 0.0, "ext": 0.01 if offset >= -0.15 else VDD}
+        boundary = -0.0652 if "-recent-" in deck.name else -0.07
+        if offset >= boundary:
+            return {"lvl": 0.0, "dly": 300e-12, "bck": None}
+        return {"lvl": VDD, "dly": None, "bck": None}
 
     # the capture trial of a rising D hold takes Q low
     run_unique, _ = fake_results(verdict, reference_level=0.0)
@@ -435,13 +447,20 @@ def test_quiet_hold_waits_for_the_capture_value_and_probes_it(dfrbp, monkeypatch
     capture, quiet = (next(item for item in table.entries if item.position == (1, 1) and item.rule == rule)
                       for rule in ("capture", "quiet"))
     assert quiet.ceiling is capture
+    for entry in (capture, quiet):
+        assert [trial.history for trial in entry.trials] == [SETTLED, RECENT] and entry.confirm == []
     capture.bracket = (-0.09, -0.06)
     search.drive(dfrbp, [capture, quiet], AnyStates(), progress=False)
     assert capture.error is None and quiet.error is None
-    assert -0.07 <= capture.search.value <= -0.07 + 0.5 * PS
-    # the probe, then one confirming trial in the recent history at the same point
+    # the capture value is that of the later history, and every step ran both
+    assert capture.search.value == pytest.approx(-0.0650)
+    assert all(len(verdicts) == 2 for _, _, _, verdicts in capture.history)
+    # one probe at the capture value, in both histories at once, and nothing after it
     assert quiet.search.probed and quiet.search.value == capture.search.value and quiet.decks == 2
-    assert quiet.known[search.lattice_point(quiet.search.value)] == {"searched": "pass", "other": "pass"}
+    [(offset, verdict, _, verdicts)] = quiet.history
+    assert offset == pytest.approx(-0.0650) and verdict == "pass"
+    assert sorted(verdicts) == ["D-hold_rising-rise-quiet", "D-hold_rising-rise-quiet-recent"]
+    assert quiet.known[search.lattice_point(quiet.search.value)] == {"searched": "pass"}
 
 
 def test_pass_below_a_fail_fails_the_entry_by_name(dfrbp, monkeypatch):
@@ -465,7 +484,9 @@ def hold_entry(context, committed=None):
     table = table_of(context, "D-hold_rising")
     entries = search.point_entries(table, table.point_at((1, 1)), bracket=(-0.09, -0.06), committed=committed,
                                    combined=True)
-    assert len(entries) == 1 and [trial.rule for trial in entries[0].trials] == ["quiet", "capture"]
+    assert len(entries) == 1 and entries[0].confirm == []
+    assert [(trial.rule, trial.history.label) for trial in entries[0].trials] == [
+        ("quiet", "settled"), ("capture", "settled"), ("quiet", "recent"), ("capture", "recent")]
     table.entries = entries
     return table, entries[0]
 
@@ -484,23 +505,28 @@ def hold_verdicts(quiet_ns, capture_ns, recent=None):
     return verdict
 
 
-# One lattice step below, the settled capture trial runs first, then the settled quiet one, then the recent quiet
-# and capture trials, each only while the ones before pass. The counts are two references (the capture trial in
-# both histories), the four trials of both histories at -40.0 ps and one to three at -40.5 ps.
-@pytest.mark.parametrize("quiet, capture, recent, setter, history, count", [
-    (-0.0403, -0.0701, None, "quiet", "settled", 8),
-    (-0.0702, -0.0404, None, "capture", "settled", 7),
-    (-0.0702, -0.0701, (-0.0403, -0.0701), "quiet", "recent", 9),
-    (-0.0702, -0.0701, (-0.0702, -0.0404), "capture", "recent", 10),
+# One lattice step below, the capture trials run first, settled then recent, then the quiet ones in the same order,
+# each only while the ones before pass. The counts are two references (the capture trial in both histories), the
+# four trials at -40.0 ps and one to four at -40.5 ps.
+@pytest.mark.parametrize("quiet, capture, recent, setter, history, below", [
+    (-0.0403, -0.0701, None, "quiet", "settled", 3),
+    (-0.0702, -0.0404, None, "capture", "settled", 1),
+    (-0.0702, -0.0701, (-0.0403, -0.0701), "quiet", "recent", 4),
+    (-0.0702, -0.0701, (-0.0702, -0.0404), "capture", "recent", 2),
 ])
 def test_committed_hold_proven_whichever_rule_sets_it(dfrbp, monkeypatch, quiet, capture, recent, setter, history,
-                                                      count):
+                                                      below):
     run_unique, decks = fake_results(hold_verdicts(quiet, capture, recent), reference_level=0.0)
     monkeypatch.setattr(search, "run_unique", run_unique)
     table, entry = hold_entry(dfrbp, committed=-0.0400)
     search.drive(dfrbp, [entry], AnyStates(), progress=False)
     assert entry.error is None and entry.search.value == pytest.approx(-0.0400)
-    assert entry.decks == count and len(decks) == count
+    # proven where it stands, and not searched again
+    assert isinstance(entry.search, search.Proof) and entry.search.phase == "done"
+    assert entry.decks == 2 + 4 + below and len(decks) == entry.decks
+    order = ["capture", "capture-recent", "quiet", "quiet-recent"]
+    assert [deck.name.split("-rise-")[1].split("-entry")[0] for deck in decks[6:]] == order[:below]
+    assert [deck_offset(deck) for deck in decks[2:]] == pytest.approx([-0.0400] * 4 + [-0.0405] * below)
     result = search.point_results(table)[entry.slews]
     assert result["setters"] == [setter] and result["value"] == pytest.approx(-0.0400)
     assert result["histories"] == [history] and not result["escalated"]
@@ -575,14 +601,16 @@ def test_other_histories_of_a_table_searched_recent(dfrbp):
 
 def test_committed_start_far_off_gives_the_same_lattice_point(dfrbp, monkeypatch):
     values = []
-    # the ordinary start, 200 ps low and high, and half a picosecond high and low
+    # the ordinary start, 200 ps low and high, and half a picosecond high and low; the recent capture trial sets
+    # the value, and every history runs at each step, so nothing is escalated
     for committed in (None, -0.2405, 0.1595, -0.0395, -0.0405):
-        run_unique, _ = fake_results(hold_verdicts(-0.0702, -0.0404), reference_level=0.0)
+        run_unique, _ = fake_results(hold_verdicts(-0.0702, -0.0701, recent=(-0.0702, -0.0404)),
+                                     reference_level=0.0)
         monkeypatch.setattr(search, "run_unique", run_unique)
         _, entry = hold_entry(dfrbp, committed=committed)
         search.drive(dfrbp, [entry], AnyStates(), progress=False)
         assert entry.error is None, entry.error
-        assert not isinstance(entry.search, search.Proof)
+        assert not isinstance(entry.search, search.Proof) and not entry.escalated
         values.append(entry.search.value)
     assert values == pytest.approx([-0.0400] * 5, abs=1e-12)
 
@@ -597,6 +625,24 @@ def test_right_committed_setup_ends_in_two_trials(dfrbp, monkeypatch):
     assert entry.search.value == pytest.approx(0.2105)
     # at 210.5 ps both histories, at 210.0 ps the settled one, which fails, after a reference for each history
     assert [deck_offset(deck) for deck in decks[2:]] == pytest.approx([0.2105, 0.2105, 0.2100])
+
+
+def test_committed_setup_set_by_the_other_history_is_proven_not_searched(dfrbp, monkeypatch):
+    # searched in the settled history, but the recent one sets the value: at 210.5 ps both pass, and one lattice
+    # step below the settled trial passes and the recent one fails, which proves the value in four decks
+    run_unique, decks = fake_results(switch_verdicts({"settled": 0.1952, "recent": 0.2103}))
+    monkeypatch.setattr(search, "run_unique", run_unique)
+    entry, states = one_entry(dfrbp, searched="settled")
+    entry.committed = 0.2105
+    entry.table.entries = [entry]
+    search.drive(dfrbp, [entry], states, progress=False)
+    assert entry.error is None and isinstance(entry.search, search.Proof) and entry.search.phase == "done"
+    assert entry.search.value == pytest.approx(0.2105) and not entry.escalated
+    trials = [deck for deck in decks if not deck.name.endswith("reference")]
+    assert [deck_offset(deck) for deck in trials] == pytest.approx([0.2105, 0.2105, 0.2100, 0.2100])
+    assert ["-recent-" in deck.name for deck in trials[2:]] == [False, True]
+    result = search.point_results(entry.table)[entry.slews]
+    assert result["histories"] == ["recent"] and result["decks"] == 2 + 4
 
 
 def test_flop_trials_judge_both_outputs(dfrbp):
@@ -654,15 +700,6 @@ def test_decision_just_inside_and_just_past_the_band():
         decision = search.Decision(0.2 - 0.0025, 0.2 + 0.0025)
         run_to_end(decision, boundary)
         assert decision.side == side, boundary
-
-
-def test_reference_decks_are_shared_by_entries_with_the_same_switching_slew(dfrbp):
-    setup = trial(dfrbp, "D-setup_rising", "rise", "switch")
-    states = AnyStates()
-    same = [search.trial_deck(dfrbp, setup, (first, 0.51636), 0.0, states, label, reference=True)
-            for first, label in ((0.0186, "entry1-2"), (2.5074, "entry4-2"))]
-    other = search.trial_deck(dfrbp, setup, (0.0186, 1.263), 0.0, states, "entry1-3", reference=True)
-    assert same[0].text == same[1].text and other.text != same[0].text
 
 
 def test_committed_value_anywhere_makes_the_whole_table_take_every_rule_at_once(dfrbp):
