@@ -20,10 +20,12 @@ cells = $(foreach cell,$(1),--cell $(cell))
 corners = $(foreach corner,$(1),--corner $(corner))
 
 .PHONY: all setup liberty sample merge check map test unit signoff report pending fault-leakage fault-delay clean \
-	release-check release-signoff refinement-study refinement-report held-out history-study verdict kit-comparison
+	release-check release-signoff refinement-study refinement-report held-out history-study verdict kit-comparison \
+	step-study bench-step
 
+# the first build goes under build/, so that a fresh clone keeps its committed files unchanged
 all: setup
-	$(EMBERLIB) characterise $(call cells,sg13g2_dlhq_1) --corner $(FIRST_CORNER) --out liberty
+	$(EMBERLIB) characterise $(call cells,sg13g2_dlhq_1) --corner $(FIRST_CORNER) --out build/liberty
 
 setup: $(VENV)/.installed
 
@@ -56,6 +58,21 @@ history-study: setup
 verdict: setup
 	$(EMBERLIB) verdict $(call cells,$(LIBRARY_CELLS)) --liberty liberty --history reports/history-study.md \
 	    --pictures build/reports --out reports/verdict.md
+
+# the time-step study: every deck of the committed list at the four extreme corners, at the 0.1 ps reference, the
+# fixed step and the capped one, in two runs side by side; not part of CI
+STEP_WORKERS ?= 4
+step-study: setup
+	$(EMBERLIB) step-study --part decks --workers $(STEP_WORKERS) --out build/step-study/decks.json & \
+	$(EMBERLIB) step-study --part trials --workers $(STEP_WORKERS) --out build/step-study/trials.json; \
+	status=$$?; wait $$! && [ $$status -eq 0 ]
+	$(EMBERLIB) report-step --record build/step-study/decks.json --record build/step-study/trials.json \
+	    --commit $$(git rev-parse --short HEAD) --out reports/timestep-study.md
+
+# the study's decks at the fixed and the capped step, alternating in one run with an empty cache, and the ratio of
+# their core-seconds per template; not part of CI
+bench-step: setup
+	$(EMBERLIB) bench-step --out build/reports/bench-step.txt
 
 # every interval midpoint and cell centre of one flop and one latch, recorded for the replay of the check sets
 refinement-study: setup

@@ -308,7 +308,7 @@ def command_step_study(arguments):
     if arguments.cell:
         items = [item for item in items if item.cell in arguments.cell]
     record = timestep.study(items, tuple(arguments.corner or timestep.STUDY_CORNERS), parts=arguments.part or ("decks", "trials"),
-                            workers=arguments.workers)
+                            workers=arguments.workers, states=timestep.SETTINGS[arguments.states])
     Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.out).write_text(json.dumps(record, indent=1))
     print(f"{arguments.out}: {len(record['comparisons'])} comparisons, {len(record['sweeps'])} sweeps, "
@@ -479,6 +479,8 @@ def main(argv=None):
                       help="delay, capacitance, charge and state decks, or the constraint trials (default: both)")
     step.add_argument("--out", default="build/step-study/study.json")
     step.add_argument("--workers", type=int)
+    step.add_argument("--states", choices=("reference", "capped"), default="reference",
+                      help="the setting of the state decks every studied deck starts from")
     step.set_defaults(handler=command_step_study)
 
     step_report = commands.add_parser("report-step", help="the time-step study's table from its records")

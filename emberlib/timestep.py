@@ -14,7 +14,7 @@ from .characterise import Context, capacitance_deck, capacitance_values, delay_d
 from .owncheck import charge_deck, second_capacitance
 from .runner import Deck, RunStats, run
 from .cells import sequence_text as state_setup_text
-from .state import CAPPED, FIXED, REFERENCE, node_measure, state_deck, state_nodes
+from .state import CAPPED, FIXED, REFERENCE, SETTINGS, node_measure, state_deck, state_nodes
 
 STUDY_CORNERS = ("fast_1p65V_m40C", "fast_1p65V_150C", "slow_1p08V_m40C", "slow_1p08V_150C")
 SWEEP_CORNER = "fast_1p65V_m40C"
@@ -62,8 +62,11 @@ def load_items(path):
         data = tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise StudyError(f"study deck list {path} does not read as TOML: {error}") from None
+    entries = data.get("deck", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise StudyError(f"{path}: deck is not a list of tables")
     items = []
-    for number, entry in enumerate(data.get("deck", []), 1):
+    for number, entry in enumerate(entries, 1):
         missing = [key for key in ("template", "cell", "name") if key not in entry]
         if missing:
             raise StudyError(f"{path}: deck {number} lacks {', '.join(missing)}")
@@ -75,6 +78,8 @@ def load_items(path):
                              f"{', '.join(TEMPLATES)}")
         if entry.get("end", "smallest") not in ENDS:
             raise StudyError(f"{path}: deck {number} end {entry.get('end')!r} is neither smallest nor largest")
+        if not isinstance(entry.get("sweep", False), bool):
+            raise StudyError(f"{path}: deck {number} sweep {entry['sweep']!r} is neither true nor false")
         items.append(Item(entry["template"], entry["cell"], entry["name"], entry.get("end", "smallest"),
                           bool(entry.get("sweep", False))))
     if not items:
@@ -197,7 +202,8 @@ class Sweep:
     def shift_ps(self):
         if self.boundary_ns is None or self.reference_ns is None:
             return None
-        return (self.boundary_ns - self.reference_ns) * 1e3
+        # Rounded because a shift of exactly 0.1 ps (ten steps of the fine grid) can come out a hair under it.
+        return round((self.boundary_ns - self.reference_ns) * 1e3, 6)
 
 
 def largest_difference(ours, reference, names, scale):
@@ -262,8 +268,10 @@ def judge(comparisons, sweeps):
 class Study:
     """The study's decks, run with one runner call a round so that the settings share the machine's load."""
 
-    def __init__(self, items, corners=STUDY_CORNERS, workers=None, cache=None, runs="build/runs", progress=True):
+    def __init__(self, items, corners=STUDY_CORNERS, workers=None, cache=None, runs="build/runs", progress=True,
+                 states=REFERENCE):
         self.items, self.corners = items, corners
+        self.state_step = states
         self.options = {"workers": workers, "cache": cache, "runs": runs}
         self.progress = progress
         self.stats = RunStats()
@@ -307,7 +315,7 @@ class Study:
             for setup in setups:
                 text = state_setup_text(setup)
                 if text not in known and (cell, corner, text) not in owners:
-                    decks.append(state_deck(context, setup, step=REFERENCE))
+                    decks.append(state_deck(context, setup, step=self.state_step))
                     owners.append((cell, corner, text))
         if decks:
             results = run(decks, stats=self.stats, progress=self.progress, **self.options)
@@ -379,12 +387,12 @@ class Study:
         raise StudyError(f"{item.label}: no deck of template {template}")
 
     def state_results(self, context, setups):
-        """Node voltages of the set-ups at the reference setting, so that only the deck under study changes."""
+        """Node voltages of the set-ups, the same for every setting, so that only the deck under study changes."""
         key = (context.cell.name, context.corner.name)
         cache = self.contexts.setdefault(("states", key), {})
         wanted = [setup for setup in setups if state_setup_text(setup) not in cache]
         if wanted:
-            decks = {state_setup_text(setup): state_deck(context, setup, step=REFERENCE) for setup in wanted}
+            decks = {state_setup_text(setup): state_deck(context, setup, step=self.state_step) for setup in wanted}
             results = run(list(decks.values()), stats=self.stats, progress=False, **self.options)
             cache.update(zip(decks, results))
         return cache
@@ -592,7 +600,7 @@ class Study:
                     bracket[0] = offset
 
     def record(self):
-        return {"comparisons": [asdict(row) for row in self.comparisons],
+        return {"states": self.state_step.name, "comparisons": [asdict(row) for row in self.comparisons],
                 "sweeps": [asdict(row) for row in self.sweeps],
                 "core_seconds": round(self.stats.core_seconds, 1), "decks": self.stats.decks,
                 "simulated": self.stats.simulated}
@@ -625,8 +633,8 @@ def flat_capacitance(values):
 def largest_share(ours, reference):
     """The largest |ours - reference| in per cent of the reference, with its name."""
     worst, where = None, ""
-    for name in sorted(reference):
-        if name not in ours:
+    for name in sorted(set(reference) | set(ours)):
+        if name not in ours or name not in reference:
             raise StudyError(f"{name} is given at one setting and not at the other")
         if reference[name] == 0:
             raise StudyError(f"{name} is zero at the reference, so no share of it can be taken")
