@@ -368,10 +368,16 @@ def clear_preset_vars(context, states):
                                 "and preset asserted cannot be read")
     results = []
     for setup in cell.both_asserted:
+        if sequence_text(setup) not in states:
+            raise CharacteriseError(f"{cell.name} at {context.corner.name}: no state deck result for clear and preset "
+                                    f"asserted after {sequence_text(setup[:-1])} ({sequence_text(setup)})")
         state = states[sequence_text(setup)]
         levels = []
         for name in names:
             node = f"n_{outputs[name].lower()}_1"
+            if node not in state:
+                raise CharacteriseError(f"{cell.name} at {context.corner.name}: the state deck with clear and preset "
+                                        f"asserted after {sequence_text(setup[:-1])} has no {node}")
             value = state[node]
             if abs(value) <= 0.1 * vdd:
                 levels.append(0)

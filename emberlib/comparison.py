@@ -211,7 +211,8 @@ class Group:
 
     def worst(self):
         """The entry of the largest error by size, the first in the file among equal ones."""
-        return max(self.entries, key=lambda entry: abs(entry.error))
+        # sizes equal as written can differ in the last bits once divided, so they are compared rounded
+        return max(self.entries, key=lambda entry: round(abs(entry.error), 9))
 
 
 def bin_width(kind):

@@ -75,7 +75,10 @@ def second_capacitance(context, group, result, windows):
     vectors = result["vectors"]
     values = {True: [], False: []}
     for number, (rising, start, stop) in enumerate(windows, 1):
-        current = vectors[f"i(v{group['pin'].lower()}_{number})"]
+        name = f"i(v{group['pin'].lower()}_{number})"
+        if name not in vectors or "time" not in vectors:
+            raise CheckError(f"pin {group['pin']}: the logged result lacks {name} or time")
+        current = vectors[name]
         charge = integrate(vectors["time"], current, start, stop)
         swing = context.corner.vdd if rising else -context.corner.vdd
         values[rising].append(-charge / swing / 1e-15)
@@ -283,7 +286,9 @@ def load_points(path, cell, corner):
         if (case["cell"], case["corner"]) != (cell, corner):
             continue
         at = case["at"]
-        if not isinstance(at, list) or len(at) not in (1, 2) or not all(isinstance(value, (int, float)) for value in at):
+        # a TOML boolean is a Python int, so it is refused by name
+        if not isinstance(at, list) or len(at) not in (1, 2) or \
+                not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in at):
             raise CheckError(f"{path}: point {number} at {at!r} is not one or two slews")
         points.append((case["table"], case["edge"], (float(at[0]), float(at[1]) if len(at) == 2 else None)))
     return points
@@ -466,6 +471,8 @@ def check_lattice(cell_name, corner_name, table_name, edge, committed_folder, wo
 
 
 def lattice_report(rows, command):
+    if not rows:
+        raise CheckError("no lattice entry to report: the check searched no table")
     lines = ["# One table a cell searched from the ordinary start", "",
              f"Made by `{command}`. Every kit index point of the table is searched rule by rule from the start it "
              "would take with no committed file, and must end on the committed lattice point exactly.", "",

@@ -63,7 +63,8 @@ class Entry:
     def fastest(self, history):
         """The temperatures of the smallest value, or None where the two smallest lie closer than `history`."""
         ordered = sorted(self.values.values())
-        if ordered[1] - ordered[0] < history:
+        # the same rounding slack as the tie, so that two values written exactly `history` apart are judged
+        if ordered[1] - ordered[0] < history - ROUNDING_PS:
             return None
         return {temp for temp, value in self.values.items() if value - ordered[0] <= TIE_PS + ROUNDING_PS}
 

@@ -169,7 +169,7 @@ def test_measured_step_must_move_the_pin():
 
 
 def test_measured_edge_in_first_step_fails():
-    with pytest.raises(DeckError):
+    with pytest.raises(DeckError, match="the measured edge of D is in the first step, which holds from time zero"):
         build([[{"D": (1, True)}]])
 
 

@@ -106,6 +106,51 @@ def test_largest_constraint_error_in_both_orders(tmp_path, first, second, worst)
     assert Group("hold", "rise and fall constraint", reference.entries).worst().error == pytest.approx(worst)
 
 
+# equal sizes: the first in the file is the worst entry, as the report says, also where the division leaves
+# +3.000000000000007% for 10.3 ps against 10 ps and +2.999999999999995% for 30.9 ps against 30 ps
+@pytest.mark.parametrize("first, second, worst", [
+    ("103,100", "97,100", +3.0), ("97,100", "103,100", -3.0), ("97,100", "10.3,10", -3.0),
+    ("10.3,10", "97,100", +3.0), ("30.9,30", "103,100", +3.0), ("103,100", "30.9,30", +3.0)])
+def test_the_first_of_equal_errors_is_the_worst(tmp_path, first, second, worst):
+    reference = written(tmp_path, [f"sg13g2_dfrbp_2,CLK-Q,rising_edge,cell_rise,0 0,{first}",
+                                   f"sg13g2_dfrbp_2,CLK-Q,rising_edge,cell_fall,2 1,{second}"])
+    entry = Group("clock to output", "delay", reference.entries).worst()
+    assert entry.place == "sg13g2_dfrbp_2 CLK-Q cell_rise at index 0 0"
+    assert entry.error == pytest.approx(worst)
+
+
+# 0.3 - 0.1 is 0.19999999999999998 and 0.2 - 0 is 0.2
+@pytest.mark.parametrize("first, second, worst", [("12,-2", "-16,-2", +14.0), ("-16,-2", "12,-2", -14.0),
+                                                  ("0.3,0.1", "0.2,0", 0.2), ("0.2,0", "0.3,0.1", 0.2)])
+def test_the_first_of_equal_constraint_errors_is_the_worst(tmp_path, first, second, worst):
+    reference = written(tmp_path, [f"sg13g2_dfrbp_2,CLK-D,hold_rising,rise_constraint,0 0,{first}",
+                                   f"sg13g2_dfrbp_2,CLK-D,hold_rising,fall_constraint,0 0,{second}"])
+    entry = Group("hold", "rise and fall constraint", reference.entries).worst()
+    assert entry.table == "rise_constraint"
+    assert entry.error == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("values, width, bins", [
+    # 20 bins either side of zero: -2000 ps is the low edge of the twentieth bin below, 2000 ps that of the open bin
+    ([-2000.0], 100.0, [(-2000, -1900, 1)]),
+    ([-2000.5], 100.0, [(None, -2000, 1)]),
+    ([1999.5], 100.0, [(1900, 2000, 1)]),
+    ([2000.0], 100.0, [(2000, None, 1)]),
+    ([-40.0, 39.9], 2.0, [(-40, -38, 1)] + [(low, low + 2, 0) for low in range(-38, 38, 2)] + [(38, 40, 1)]),
+    ([-40.1, 40.0], 2.0, [(None, -40, 1)] + [(low, low + 2, 0) for low in range(-40, 40, 2)] + [(40, None, 1)]),
+])
+def test_open_bins_begin_exactly_twenty_bins_out(values, width, bins):
+    assert histogram(values, width) == bins
+
+
+def test_open_bin_labels_at_the_edge():
+    lines = histogram_lines(histogram([-2000.5, -2000.0, 2000.0], 100.0), " ps")
+    assert len(lines) == 42
+    assert lines[:3] == ["   below -2000 ps 1 " + "#" * 40, "-2000 to -1900 ps 1 " + "#" * 40, "-1900 to -1800 ps 0"]
+    assert lines[-1] == "2000 ps and above 1 " + "#" * 40
+    assert histogram_lines(histogram([2000.0], 100.0), " ps") == ["2000 ps and above 1 " + "#" * 40]
+
+
 def test_a_class_without_rows(cells):
     comparison = small(cells)
     assert comparison.corners[0].classes["recovery"] == []
@@ -221,4 +266,57 @@ def test_a_missing_figure_fails(tmp_path, cells):
     del report["figures"]["kit_median_error_slow_1p08V_125C_constraints_pct"]
     reference = read_reference(SMALL / "models" / f"reference.{CORNER}.csv", CORNER)
     with pytest.raises(ComparisonError, match="has no figure kit_median_error_slow_1p08V_125C_constraints_pct"):
+        compare(report, report_path, [reference], cells)
+
+
+def test_an_empty_field_fails_by_name(tmp_path):
+    with pytest.raises(ComparisonError, match=r"reference\.csv line 2: index empty"):
+        written(tmp_path, ["sg13g2_dfrbp_2,CLK-Q,rising_edge,cell_rise,,97,100"])
+    with pytest.raises(ComparisonError, match=r"reference\.csv line 3: timing_type, kit_ps empty"):
+        written(tmp_path, ["sg13g2_dfrbp_2,CLK-Q,rising_edge,cell_rise,0 0,97,100",
+                           "sg13g2_dfrbp_2,CLK-Q, ,cell_rise,0 1,97,"])
+
+
+def test_an_unknown_table_fails_by_name(tmp_path):
+    with pytest.raises(ComparisonError, match=r"reference\.csv line 2: table 'cell_rse' is not a delay, transition or "
+                                              "constraint table"):
+        written(tmp_path, ["sg13g2_dfrbp_2,CLK-Q,rising_edge,cell_rse,0 0,97,100"])
+
+
+def test_a_row_of_a_cell_or_constraint_that_cells_toml_lacks_fails(tmp_path, cells):
+    report_path = SMALL / "report.json"
+    reference = written(tmp_path, ["sg13g2_nocell_1,CLK-Q,rising_edge,cell_rise,0 0,97,100"])
+    with pytest.raises(ComparisonError, match=r"reference\.csv line 2: cells\.toml does not describe sg13g2_nocell_1"):
+        compare(load_report(report_path), report_path, [reference], cells)
+    reference = written(tmp_path, ["sg13g2_dfrbp_2,CLK-D,hold_rising,rise_constraint,0 0,10,-2",
+                                   "sg13g2_dfrbp_2,CLK-D,hold_falling,rise_constraint,0 0,10,-2"])
+    with pytest.raises(ComparisonError, match=r"reference\.csv line 3: sg13g2_dfrbp_2 has no hold_falling of D against "
+                                              r"CLK in cells\.toml"):
+        compare(load_report(report_path), report_path, [reference], cells)
+
+
+@pytest.mark.parametrize("cut", ["arcs", "items"])
+def test_a_run_without_arcs_items_fails(cells, cut):
+    report_path = SMALL / "report.json"
+    report = load_report(report_path)
+    if cut == "arcs":
+        del report["checks"]["arcs"]
+    else:
+        del report["checks"]["arcs"]["items"]
+    reference = read_reference(SMALL / "models" / f"reference.{CORNER}.csv", CORNER)
+    with pytest.raises(ComparisonError, match="report.json has no items of the arcs check"):
+        compare(report, report_path, [reference], cells)
+
+
+@pytest.mark.parametrize("cut", ["reference", "item"])
+def test_a_run_without_the_corners_plain_item_fails(cells, cut):
+    report_path = SMALL / "report.json"
+    report = load_report(report_path)
+    if cut == "reference":
+        del report["checks"]["reference"]
+    else:
+        report["checks"]["reference"]["items"][0]["name"] = "slow_1p08V_150C/plain"
+    reference = read_reference(SMALL / "models" / f"reference.{CORNER}.csv", CORNER)
+    with pytest.raises(ComparisonError, match=r"small/report\.json has no item slow_1p08V_125C/plain of the reference "
+                                              "check"):
         compare(report, report_path, [reference], cells)

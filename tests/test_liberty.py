@@ -273,7 +273,7 @@ def test_per_state_arc_needs_when(kit, header, tmp_path):
     states = [state("", rise=0.40, fall=0.30), state("!D", rise=0.30, fall=0.40)]
     data = tables(gate_states=states)
     assert data["arcs"]["GATE-Q"]["per_state"] is True
-    with pytest.raises(LibertyError):
+    with pytest.raises(LibertyError, match="GATE to Q: a per-state table needs a when in every state"):
         write(kit, header, tmp_path, "slow_1p08V_150C", data)
 
 

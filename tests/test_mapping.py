@@ -1,13 +1,13 @@
 import json
 import re
-from pathlib import Path
 
 import pytest
 
 from emberlib.mapping import MappingError, cell_counts, judge, map_design
+from conftest import ROOT
 
-LIBERTY = Path("liberty/slow_1p08V_150C/sg13g2_dlhq_1.lib")
-DESIGN = "designs/latch_stage.v"
+LIBERTY = ROOT / "liberty" / "slow_1p08V_150C" / "sg13g2_dlhq_1.lib"
+DESIGN = ROOT / "designs" / "latch_stage.v"
 
 
 def test_exact_cells_pass():
@@ -44,5 +44,6 @@ def test_library_without_a_latch_group_fails(tmp_path):
     assert "latch (" not in text
     stripped = tmp_path / "no_latch.lib"
     stripped.write_text(text)
-    with pytest.raises(MappingError):
+    with pytest.raises(MappingError, match=r"yosys exited with 1 on \S+latch_stage\.v with \S+no_latch\.lib") as error:
         map_design(DESIGN, "latch_stage", stripped, {"sg13g2_dlhq_1": 2}, work=tmp_path)
+    assert "D latches are not supported" in str(error.value)

@@ -100,7 +100,7 @@ def test_clock_gate_with_a_garbled_statetable_fails(tmp_path):
 
 
 def test_missing_library_fails(tmp_path):
-    with pytest.raises(ReadBackError):
+    with pytest.raises(ReadBackError, match=r"(?s)sta exited with 1: .*Error: cannot read file \S+absent\.lib"):
         clock_gate_read_back(tmp_path / "absent.lib")
 
 

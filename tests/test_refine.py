@@ -9,6 +9,7 @@ from emberlib.index import RefinedIndexError, group_index, read_index, write_ind
 from emberlib.refine import (CONSTRAINT_PRODUCTION, DELAY_PRODUCTION, DENSE, Refinement, RefineError,
                              constraint_limit, delay_limit, interpolate, midpoint)
 
+
 # a table whose nine values all differ
 INDEX_1 = [1.0, 2.0, 4.0]
 INDEX_2 = [10.0, 20.0, 40.0]
@@ -49,7 +50,8 @@ def test_table_that_does_not_fit_its_index_fails():
 
 def test_midpoint_in_the_square_root():
     assert midpoint(1.0, 4.0) == 2.25
-    assert midpoint(0.0186, 0.51636) == pytest.approx(((math.sqrt(0.0186) + math.sqrt(0.51636)) / 2) ** 2, rel=1e-4)
+    # roots 0.136382 and 0.718582, mean 0.427482, squared 0.182741
+    assert midpoint(0.0186, 0.51636) == 0.18274
     assert midpoint(1.00001, 1.00002) == pytest.approx(1.000015)
     with pytest.raises(RefineError, match="not positive and rising"):
         midpoint(4.0, 1.0)
@@ -135,10 +137,12 @@ def sqrt_curve(scale):
 
 
 def test_square_root_curve_closes_within_four_rounds():
-    # 0.4 ns a root ns over the kit's slew grid misses by about 40 ps at first, a quarter of that each round
+    # 0.4 ns a root ns over the kit's slew grid: a midpoint from root a to root b lies 0.4 (b - a)^2 / (4 (a + b))
+    # above the chord, so the first interval (roots 0.13638 to 0.71858) misses by 39.6 ps, its left halves by 15.0,
+    # 5.1 and 1.5 ps, and the third round is the last
     item = Refinement("setup", [0.0186, 0.51636, 1.263, 2.5074], None, DENSE, constraint_limit)
     run(item, function=sqrt_curve(0.4))
-    assert item.status == "done" and 2 <= item.rounds <= refine.MAX_ROUNDS
+    assert item.status == "done" and item.rounds == 3
     left = item.largest_left()
     assert left.share <= 1.0
     assert set(item.kit_1) <= set(item.index[0])
@@ -147,9 +151,70 @@ def test_square_root_curve_closes_within_four_rounds():
 def test_curve_that_still_misses_after_four_rounds_fails_with_its_error():
     item = Refinement("setup", [0.0186, 0.51636, 1.263, 2.5074], None, DENSE, constraint_limit)
     run(item, function=sqrt_curve(20.0))
-    assert item.status == "failed" and item.rounds == refine.MAX_ROUNDS
+    assert item.status == "failed" and item.rounds == 4
     assert item.misses and item.misses[0].share > 1
     assert item.misses[0].share >= max(miss.share for miss in item.misses)
+
+
+# From x = 1 to 4 the curve s root(x) is s u on u = root(x), and a midpoint from u = a to b lies
+# s (b - a)^2 / (4 (a + b)) above the chord. Every round halves the intervals that miss, so the fifth pass (after four
+# rounds) sees s / 2112 at u = 1 to 1.0625, which is 2.5 ps at s = 5.28 ns a root ns. The points added are
+# (1 + k / 16)^2 to five digits.
+SIXTEENTHS = [1.1289, 1.2656, 1.4101, 1.5625, 1.7226, 1.8906, 2.0664, 2.25, 2.4414, 2.6406, 2.8476, 3.0625, 3.2851,
+              3.5156, 3.7539]
+
+
+def test_curve_that_closes_in_exactly_four_rounds():
+    item = Refinement("pulse", [1.0, 4.0], None, DENSE, constraint_limit)
+    run(item, function=sqrt_curve(5.28 * 0.996))
+    assert item.status == "done" and item.rounds == 4
+    assert [entry["misses"] for entry in item.log] == [1, 2, 4, 8, 0]
+    assert item.added(0) == SIXTEENTHS
+    assert item.largest_left().share == pytest.approx(0.996, abs=0.001)
+
+
+def test_curve_that_needs_a_fifth_round_fails_after_four(monkeypatch):
+    item = Refinement("pulse", [1.0, 4.0], None, DENSE, constraint_limit)
+    run(item, function=sqrt_curve(5.28 * 1.004))
+    assert item.status == "failed" and item.rounds == 4
+    assert item.added(0) == SIXTEENTHS
+    assert [(miss.point, miss.table) for miss in item.misses] == [((1.0635, None), "table")]
+    assert item.misses[0].share == pytest.approx(1.004, abs=0.001)
+    # with a fifth round allowed it closes at (1 + 1 / 32)^2
+    monkeypatch.setattr(refine, "MAX_ROUNDS", 5)
+    item = Refinement("pulse", [1.0, 4.0], None, DENSE, constraint_limit)
+    run(item, function=sqrt_curve(5.28 * 1.004))
+    assert item.status == "done" and item.rounds == 5
+    assert item.added(0) == sorted(SIXTEENTHS + [1.0635])
+
+
+class Stalled:
+    """A stand-in refinement that needs no points and finishes at its given step."""
+
+    def __init__(self, steps):
+        self.name = "stalled"
+        self.steps = steps
+        self.done = False
+
+    def needed(self):
+        return []
+
+    def step(self):
+        self.steps -= 1
+        self.done = self.steps == 0
+
+
+def test_pass_cap_of_ten():
+    # four rounds and the closing pass, each after at most one pass that fetches a centre's own midpoints
+    assert refine.refine([Stalled(10)], lambda wanted: {})[0].done
+    with pytest.raises(RefineError, match="refinement did not settle within its passes"):
+        refine.refine([Stalled(11)], lambda wanted: {})
+
+
+def test_interval_too_narrow_for_fifteen_digits_fails():
+    assert midpoint(1.0, 1.0000000000001) == 1.00000000000005
+    with pytest.raises(RefineError, match=r"interval 1\.0 to 1\.00000000000001 has no point between its ends"):
+        midpoint(1.0, 1.00000000000001)
 
 
 def test_a_pass_before_its_points_are_known_fails():
@@ -303,6 +368,32 @@ def test_placed_check_points_split_as_values_do(offset, added):
     # a point that joined the grid was asked for again and holds its value now
     assert all(refine.exact(item.values[point]) for point in item.grid_points())
     assert item.placed() == len(set(item.values) - set(item.grid_points()))
+
+
+# a flat table of 0 ns, so the interpolation is exactly 0 and the band exactly -2.5 to +2.5 ps
+@pytest.mark.parametrize("offset, added", [(0.0025, []), (0.0025 * 1.004, [2.25]), (-0.0025, []),
+                                           (-0.0025 * 1.004, [2.25])])
+def test_placed_check_point_at_the_band_edge_and_just_past(offset, added):
+    item = Refinement("constraint", [1.0, 4.0], [16.0, 36.0], refine.CheckSet("lines", "all", False),
+                      constraint_limit)
+    run_placed(item, {(2.25, 16.0): offset}, function=lambda x, y: 0.0)
+    assert item.added(0) == added and item.added(1) == []
+    assert item.status == "done"
+
+
+@pytest.mark.parametrize("bound, error, share", [
+    (refine.Bound(0.0025, math.inf), None, None),
+    (refine.Bound(0.00251, math.inf), 0.00251, 1.004),
+    (refine.Bound(-math.inf, -0.0025), None, None),
+    (refine.Bound(-math.inf, -0.00251), -0.00251, 1.004),
+    (refine.Bound(-0.0025, 0.0025), None, None),
+])
+def test_placed_value_against_the_band(bound, error, share):
+    item = Refinement("constraint", [1.0, 4.0], None, DENSE, constraint_limit)
+    item.supply({(1.0, None): {"table": 0.0}, (4.0, None): {"table": 0.0}, (2.25, None): {"table": bound}})
+    [miss] = item.errors([(2.25, None)], item.tables())[(2.25, None)]
+    assert miss.error == (None if error is None else pytest.approx(error))
+    assert miss.share == (None if share is None else pytest.approx(share))
 
 
 def test_grid_point_without_a_value_fails():

@@ -49,7 +49,7 @@ def test_missing_or_garbled_report_fails(tmp_path):
 
 
 def test_zero_ngspice_delay_fails():
-    with pytest.raises(ReportError):
+    with pytest.raises(ReportError, match="c/k/delay/D-Q/rise: ngspice gives 0 ps"):
         arc_errors(report([item("c/k/delay/D-Q/rise", 1.0, [0.0])]))
 
 

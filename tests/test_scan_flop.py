@@ -136,10 +136,27 @@ def test_clear_preset_vars_that_cannot_be_written_fail(both, voltages, message):
         clear_preset_vars(context, context.states)
 
 
-def test_missing_both_asserted_state_fails(both):
+@pytest.mark.parametrize("kept, message", [
+    (1, r"no state deck result for clear and preset asserted after RESET_B=0 SET_B=1 \(RESET_B=0 SET_B=1, SET_B=0\)"),
+    (0, r"no state deck result for clear and preset asserted after RESET_B=1 SET_B=0 \(RESET_B=1 SET_B=0, RESET_B=0\)"),
+])
+def test_missing_both_asserted_state_fails(both, kept, message):
     context = both(((VDD, 0.0), (VDD, 0.0)))
-    with pytest.raises(KeyError):
+    with pytest.raises(CharacteriseError, match=r"sg13g2_sdfbbp_1 at slow_1p08V_125C: no state deck result"):
         clear_preset_vars(context, {})
+    # one of the two present, in both orders
+    key = list(context.states)[kept]
+    with pytest.raises(CharacteriseError, match=message):
+        clear_preset_vars(context, {key: context.states[key]})
+
+
+def test_both_asserted_state_without_an_output_node_fails(both):
+    context = both(((VDD, 0.0), (VDD, 0.0)))
+    states = {key: dict(value) for key, value in context.states.items()}
+    del states["RESET_B=1 SET_B=0, RESET_B=0"]["n_q_n_1"]
+    with pytest.raises(CharacteriseError, match="the state deck with clear and preset asserted after RESET_B=1 SET_B=0 "
+                                                "has no n_q_n_1"):
+        clear_preset_vars(context, states)
 
 
 def test_clear_preset_var_in_cells_toml_fails(kit, tmp_path):

@@ -56,7 +56,7 @@ def test_beyond_eight_doublings_fails_with_both_results():
     bisection = Bisection(-10 * PS, 10 * PS)
     run_to_end(bisection, 100.0)
     assert bisection.phase == "failed"
-    assert bisection.doublings == search.MAX_DOUBLINGS
+    assert bisection.doublings == 8
     assert "no bracket after 8 doublings" in bisection.error
     assert "relaxed end" in bisection.error and "ns fail" in bisection.error
     assert "tight end" in bisection.error
@@ -74,7 +74,8 @@ def test_eight_doublings_are_enough_just_inside():
 def test_wide_bracket_ends_on_the_lattice():
     bisection = Bisection(-100.0, 100.0)
     run_to_end(bisection, 12.3451)
-    assert bisection.phase == "done" and bisection.steps <= search.MAX_STEPS
+    # 200 ns is 400000 steps of 0.5 ps, each bisection halves the width rounded either way, and 2^18 < 400000 <= 2^19
+    assert bisection.phase == "done" and 18 <= bisection.steps <= 19
     assert bisection.value == pytest.approx(12.3455)
 
 
@@ -91,7 +92,7 @@ def test_two_starts_end_on_the_same_lattice_point():
     for low, high in ((-1.0, 1.0), (0.2372, 0.2518), (0.3001, 0.4003), (-0.0507, 0.0109)):
         bisection = Bisection(low, high)
         tried = run_to_end(bisection, 0.24021)
-        assert all(abs(offset / search.LATTICE_NS - round(offset / search.LATTICE_NS)) < 1e-9 for offset in tried)
+        assert all(abs(offset / 0.0005 - round(offset / 0.0005)) < 1e-9 for offset in tried)
         ends.append(bisection.value)
     assert ends == pytest.approx([0.2405] * 4, abs=1e-12)
 
@@ -135,7 +136,8 @@ def test_search_beside_known_verdicts_ends_on_the_boundary(known, boundary, firs
     bisection = Bisection.beside(known, 0.0025)
     tried = run_to_end(bisection, boundary)
     assert tried[0] == pytest.approx(first)
-    assert bisection.value == pytest.approx(math.ceil(boundary / search.LATTICE_NS - 1e-9) * search.LATTICE_NS)
+    # the lattice point at or above the boundary
+    assert bisection.value == pytest.approx({0.2081: 0.2085, 0.2123: 0.2125, 0.1900: 0.1900, 0.2300: 0.2300}[boundary])
 
 
 def test_search_beside_adjacent_verdicts_is_done():
@@ -150,7 +152,7 @@ def test_search_beside_nothing_or_a_contradiction():
     # a pass at the pulse floor leaves nothing below it: the ordinary start takes the entry
     assert Bisection.beside([(1, "pass")], 0.0025, floor=search.PULSE_FLOOR_NS) is None
     floored = Bisection.beside([(3, "pass")], 0.0025, floor=search.PULSE_FLOOR_NS)
-    assert floored.offset() == pytest.approx(search.PULSE_FLOOR_NS)
+    assert floored.offset() == pytest.approx(0.0005)
 
 
 def test_pulse_that_passes_at_the_floor_fails():
@@ -193,19 +195,19 @@ INDEX = [0.0186, 0.51636, 1.263, 2.5074]
 
 
 def test_first_entry_takes_the_wide_bracket():
-    assert start_bracket("setup", (0, 0), {}, INDEX, INDEX) == search.WIDE_NS["setup"]
-    assert start_bracket("pulse", (0, 0), {}, INDEX, None) == search.WIDE_NS["pulse"]
+    assert start_bracket("setup", (0, 0), {}, INDEX, INDEX) == (-1.0, 1.0)
+    assert start_bracket("pulse", (0, 0), {}, INDEX, None) == (0.001, 1.0)
 
 
 def test_one_neighbour_then_extrapolation_along_the_first_row():
     low, high = start_bracket("setup", (0, 1), {(0, 0): 0.30}, INDEX, INDEX)
-    assert (low, high) == pytest.approx((0.30 - search.ONE_NEIGHBOUR_NS, 0.30 + search.ONE_NEIGHBOUR_NS))
+    assert (low, high) == pytest.approx((0.275, 0.325))
     # along index_2 against the square root of the slew: 0.20 + (0.20 - 0.30) * (sqrt(1.263) - sqrt(0.51636))
     # / (sqrt(0.51636) - sqrt(0.0186))
     guess = 0.20 - 0.10 * (1.263 ** 0.5 - 0.51636 ** 0.5) / (0.51636 ** 0.5 - 0.0186 ** 0.5)
     low, high = start_bracket("setup", (0, 2), {(0, 0): 0.30, (0, 1): 0.20}, INDEX, INDEX)
     assert (low + high) / 2 == pytest.approx(guess)
-    assert high - low == pytest.approx(2 * search.EXTRAPOLATED_NS)
+    assert high - low == pytest.approx(0.020)
 
 
 def test_extrapolation_down_the_first_column_in_the_last_interval():
@@ -222,7 +224,7 @@ def test_inner_entry_takes_the_step_of_the_row_above():
     done = {(2, 2): 0.31, (1, 3): 0.52, (1, 2): 0.47}
     low, high = start_bracket("setup", (2, 3), done, INDEX, INDEX)
     assert (low + high) / 2 == pytest.approx(0.31 + 0.52 - 0.47)
-    assert high - low == pytest.approx(2 * search.EXTRAPOLATED_NS)
+    assert high - low == pytest.approx(0.020)
 
 
 def test_waits_for_its_neighbours():
@@ -568,7 +570,7 @@ def test_setup_takes_the_larger_history_in_either_order(dfrbp, monkeypatch, sear
     assert result["escalated"] == (larger != searched)
 
     # the other history's first trial is at the boundary of the searched one
-    searched_boundary = math.ceil(boundaries[searched] / search.LATTICE_NS - 1e-9) * search.LATTICE_NS
+    searched_boundary = {0.2103: 0.2105, 0.1952: 0.1955}[boundaries[searched]]
     tried = [deck_offset(deck) for deck in decks
              if not deck.name.endswith("reference") and ("-recent-" in deck.name) == (other == "recent")]
     assert tried[0] == pytest.approx(searched_boundary)

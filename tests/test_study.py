@@ -163,8 +163,8 @@ def test_point_without_a_committed_value(dlhq, monkeypatch, fresh):
         return
     rows = study.constraint_study(dlhq, [constraint], grids, {}, committed, fresh=True)
     first = (constraint.name, constraint.edges[0], points[0])
-    assert all(call["brackets"][first] == study.search.WIDE_NS[constraint.kind] and first not in call["committed"]
-               for call in calls)
+    # a setup's wide bracket runs from -1 ns to +1 ns
+    assert all(call["brackets"][first] == (-1.0, 1.0) and first not in call["committed"] for call in calls)
     assert all((constraint.name, constraint.edges[0], points[1]) in call["brackets"] for call in calls)
     assert len(rows) == len(constraint.edges)
 

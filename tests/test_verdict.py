@@ -91,6 +91,22 @@ def test_a_kit_point_the_table_lacks_fails_naming_file_and_table():
         verdict_of(kit_index=kit_index)
 
 
+@pytest.mark.parametrize("odd, message", [
+    ("slow_1p08V_150C", "at slow_1p08V_150C differs from the one at slow_1p08V_m40C"),
+    ("slow_1p08V_m40C", "at slow_1p08V_125C differs from the one at slow_1p08V_m40C"),
+])
+def test_a_kit_index_that_differs_between_temperatures_fails(odd, message):
+    # the written tables hold the load 0.0468, so every file reads and the index check is reached
+    def kit_index(cell_name, corner_name):
+        grids = small_kit_index(cell_name, corner_name)
+        if corner_name == odd:
+            grids["CLK-Q"] = ([0.0186, 2.5074], [0.001, 0.0468, 0.6])
+        return grids
+    with pytest.raises(VerdictError, match=rf"sg13g2_dfrbp_2 CLK-Q: the kit's index {message}, so the "
+                                           "temperatures share no entries"):
+        verdict_of(kit_index=kit_index)
+
+
 def test_tie_just_inside_and_just_outside_half_a_picosecond():
     slew = table(supply_named(verdict_of(), "slow 1.08 V"), "CLK-Q", "fall_transition")
     inside, outside = slew.entries[0], slew.entries[1]
@@ -154,6 +170,46 @@ def test_fastest_temperature_and_an_entry_inside_the_history_difference():
         "| 150 °C (extrapolated) at 3 of 4, withheld at 1 of 4 (history difference 3.00) |")
 
 
+@pytest.mark.parametrize("values, fastest", [
+    ({-40: 110.0, 125: 103.0, 150: 100.0}, {150}),
+    ({-40: 110.0, 125: 100.0, 150: 103.0}, {125}),
+    ({-40: 110.0, 125: 102.99, 150: 100.0}, None),
+    ({-40: 110.0, 125: 100.0, 150: 102.99}, None),
+])
+def test_fastest_temperature_at_the_history_difference_and_just_inside_it(values, fastest):
+    assert Entry((1.0, None), values).fastest(3.0) == fastest
+
+
+def test_fastest_temperatures_that_tie():
+    # 0.5 ps apart and a history difference of 0.5 ps: given, and a tie under the 0.5 ps rule
+    assert Entry((1.0, None), {-40: 100.5, 125: 100.0, 150: 104.0}).fastest(0.5) == {-40, 125}
+    assert Entry((1.0, None), {-40: 100.0, 125: 100.5, 150: 104.0}).fastest(0.5) == {-40, 125}
+    assert Entry((1.0, None), {-40: 100.51, 125: 100.0, 150: 104.0}).fastest(0.5) == {125}
+
+
+# RESET_B to Q fall at slew 0.0186 and load 0.6 in the plain tables, whose history difference is 3.00 ps. Read in ns
+# and scaled, 0.62328 and 0.62028 come out 2.9999999999998863 ps apart.
+@pytest.mark.parametrize("warm, hot, fastest, counts", [
+    ("0.62328", "0.62028", {150}, ({150: 4}, 0)),
+    ("0.62028", "0.62328", {125}, ({150: 3, 125: 1}, 0)),
+    ("0.62327", "0.62028", None, ({150: 3}, 1)),
+    ("0.62028", "0.62327", None, ({150: 3}, 1)),
+])
+def test_fastest_temperature_of_written_values_exactly_the_history_difference_apart(tmp_path, warm, hot, fastest,
+                                                                                    counts):
+    liberty = tmp_path / "liberty"
+    shutil.copytree(VERDICT / "liberty", liberty)
+    for corner, old, value in (("slow_1p08V_125C", "0.62231", warm), ("slow_1p08V_150C", "0.62045", hot)):
+        path = liberty / corner / "sg13g2_dfrbp_2.lib"
+        # the first of the two rows is the plain table's, the other a state's
+        path.write_text(path.read_text().replace(old, value, 1))
+    plain = table(supply_named(verdict_of(liberty=liberty), "slow 1.08 V"), "RESET_B-Q", "cell_fall")
+    entry = plain.entries[1]
+    assert entry.point == (0.0186, 0.6)
+    assert entry.fastest(plain.history) == fastest
+    assert plain.fastest_counts() == counts
+
+
 def test_a_table_without_a_history_row_gives_no_fastest_temperature():
     low = supply_named(verdict_of(), "slow 1.08 V")
     assert table(low, "CLK-Q", "cell_rise").history is None
@@ -185,6 +241,46 @@ def test_a_history_study_that_is_missing_or_does_not_read_fails(tmp_path):
     headless.write_text(text.replace("| worse |", "| worst |", 1))
     with pytest.raises(VerdictError, match="has no table headed"):
         load_history(headless)
+
+
+def history_text(*rows):
+    header = "| " + " | ".join(["cell", "corner", "group", "table", "recent - settled (ps)", "(%)",
+                                "recent 0.2 ns - recent (ps)", "worse"]) + " |"
+    return "\n".join(["# History study", "", header, "|---|---|---|---|---|---|---|---|", *rows, ""]) + "\n"
+
+
+def test_a_history_table_without_its_rule_line_or_rows_fails(tmp_path):
+    text = (VERDICT / "history-study.md").read_text()
+    ruleless = tmp_path / "ruleless.md"
+    ruleless.write_text(text.replace("|---|---|---|---|---|---|---|---|\n", ""))
+    with pytest.raises(VerdictError, match=r"ruleless\.md line 7: the table's rule line is missing"):
+        load_history(ruleless)
+    last = tmp_path / "last.md"
+    last.write_text(text[:text.index("|---|")])
+    with pytest.raises(VerdictError, match=r"last\.md line 7: the table's rule line is missing"):
+        load_history(last)
+    empty = tmp_path / "empty.md"
+    empty.write_text(history_text())
+    with pytest.raises(VerdictError, match=r"empty\.md: the table of differences has no row"):
+        load_history(empty)
+    short = tmp_path / "short.md"
+    short.write_text(history_text("| sg13g2_dfrbp_2 | slow_1p08V_125C | arc CLK-Q | cell_fall | +1.62 |"))
+    with pytest.raises(VerdictError, match=r"short\.md line 5 does not read \(not a row of the table\)"):
+        load_history(short)
+
+
+@pytest.mark.parametrize("first, second", [("+3.00", "-8.00"), ("-8.00", "+3.00"), ("+8.00", "-3.00"),
+                                           ("-3.00", "+8.00")])
+def test_a_table_studied_at_two_corners_takes_the_larger_size_in_either_order(tmp_path, first, second):
+    # the key has no corner, so the rows of slow_1p08V_125C and typ_1p20V_25C give one difference, the larger size,
+    # which is the largest of the cell, group and table in the study that the report names
+    path = tmp_path / "history-study.md"
+    path.write_text(history_text(
+        f"| sg13g2_dfrbp_2 | slow_1p08V_125C | arc CLK-Q | cell_fall | {first} | +0.63 |  | recent |",
+        f"| sg13g2_dfrbp_2 | typ_1p20V_25C | arc CLK-Q | cell_fall | {second} | +0.63 |  | recent |",
+        "| sg13g2_dfrbp_2 | typ_1p20V_25C | arc CLK-Q | fall_transition | +0.08 | +0.30 |  | recent |"))
+    assert load_history(path) == {("sg13g2_dfrbp_2", "arc CLK-Q", "cell_fall"): 8.0,
+                                  ("sg13g2_dfrbp_2", "arc CLK-Q", "fall_transition"): 0.08}
 
 
 # what cannot be judged

@@ -2,18 +2,50 @@
 
 emberlib characterises IHP SG13G2 sequential cells with ngspice at operating points the kit's Liberty does not ship (150 °C over the shipped supplies, and the low-supply edge at -40 °C), and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs of the kit's transistor netlists. The shipped Liberty is read only for its header, its index vectors and, in reports, for comparison.
 
-Four of the five cells of the first release are written, each at slow_1p08V_125C (a shipped corner, so the kit comparison applies) and slow_1p08V_150C (extrapolated beyond the models): the latch sg13g2_dlhq_1 and the flip-flop with reset sg13g2_dfrbp_2 (the CI sample), the latch with a negative enable and reset sg13g2_dllrq_1, and the integrated clock gate sg13g2_lgcp_1 (a `statetable` with the `clock_gate` pin attributes). The scan flip-flop with reset and set sg13g2_sdfbbp_1 (with its `test_cell` group) is out of the library until its release build on refined indices lands (`signoff/pending`, `emberlib:liberty:sg13g2_sdfbbp_1/.../present`). The other eleven corners are not built yet. Their files hold delay and slew tables, setup, hold, recovery, removal and pulse width found by bisection on a 0.5 ps lattice, pin capacitance and leakage per state. Every table keeps the kit's index points and gains the points between them that its own check points needed, so that OpenSTA's bilinear reading stays within the specification's bounds between grid points. The refined index of every table is committed beside its Liberty (`liberty/<corner>/<cell>.index.toml`), and every build other than the release build simulates exactly that index. Every delay, slew and constraint entry is taken over two histories, settled (the DC point at the pre-edge inputs) and recent (every node as the set-up transient left it just before the edge), because floating nodes inside the cells keep the charge of a recent data edge: delay and slew write the larger, a constraint the smallest offset at which both pass. The design is in `doc/method.rst`, and `doc/design_review.rst` keeps the review of it.
+The first release covers five cells. Each written file holds delay and slew tables, setup, hold, recovery, removal and pulse width found by bisection on a 0.5 ps lattice, pin capacitance and leakage per state. Every table keeps the kit's index points and gains the points between them that its own check points needed, so that OpenSTA's bilinear reading stays within the specification's bounds between grid points. The refined index of every table is committed beside its Liberty (`liberty/<corner>/<cell>.index.toml`), and every build other than the release build simulates exactly that index. Every delay, slew and constraint entry is taken over two histories, settled (the DC point at the pre-edge inputs) and recent (every node as the set-up transient left it just before the edge), because floating nodes inside the cells keep the charge of a recent data edge: delay and slew write the larger, a constraint the smallest offset at which both pass. The design is in `doc/method.rst`, and `doc/design_review.rst` keeps the review of it.
+
+| cell | kind | slow_1p08V_125C (shipped) | slow_1p08V_150C (extrapolated) | other eleven corners |
+|---|---|---|---|---|
+| sg13g2_dlhq_1 | latch, CI sample | written | written, rebuilt in CI | not built |
+| sg13g2_dfrbp_2 | flip-flop with reset, CI sample | written | written | not built |
+| sg13g2_dllrq_1 | latch with negative enable and reset | written | written | not built |
+| sg13g2_lgcp_1 | integrated clock gate (`statetable`, `clock_gate` pin attributes) | written | written | not built |
+| sg13g2_sdfbbp_1 | scan flip-flop with reset and set (`test_cell` group) | not in the library until its release build on refined indices lands | as at 125 °C | not built |
+
+Everything not built stands in `signoff/pending`.
 
 ## Setting up and running
 
 On a fresh machine, two commands do everything:
 
-    make         # characterise sg13g2_dlhq_1 at slow_1p08V_150C into liberty/, and print a summary
+    make         # characterise sg13g2_dlhq_1 at slow_1p08V_150C into build/liberty/, and print a summary
     make test    # what CI runs: unit tests, the sample built afresh, own checks, the pending list, signoff
 
 `make` creates a virtual environment under `build/venv` and installs the Python packages listed in `pyproject.toml` into it. CI calls `.ci/run`, which installs the Debian packages first and then runs `make test`. Simulated decks are cached under `build/cache`, keyed by a hash of the deck and every file it reads. Set `EMBERLIB_CACHE` to a folder outside the work tree for a long build, so that a build stopped midway resumes from another checkout.
 
-Other targets are `make liberty` (the release build: the committed per-cell files at both sample corners, each table's committed index checked once more between its points, or refined from the kit's where none is committed, and written beside it), `make sample` (the CI sample on the committed index under `build/`: sg13g2_dlhq_1 built afresh at slow_1p08V_150C, with the committed files of the other three sample cells and corners copied beside it unchanged, design review R47, and merged into `build/lib/<corner>/emberlib_<corner>.lib`), `make check` (the own checks of pin capacitance and of constraints against a second search, on and between grid points, and one constraint table a sample cell searched from the ordinary start against its committed lattice values), `make map` (Yosys maps `designs/latch_stage.v` onto each merged library), `make signoff` and `make report` (a summary of the last signoff run into `reports/signoff-sample.md`). Several targets work on the committed files of every cell built so far and are not part of CI: `make release-check` (both own checks, into `reports/release-*-check.md`), `make release-signoff` (`signoff run signoff/emberlib.toml` and its summary in `reports/signoff-emberlib.md`), `make refinement-report` (`reports/index-refinement.md`), `make history-study` (both histories at the grid corners and centre of every table at slow_1p08V_125C, on the kit's own index for a cell that has no release build yet, `reports/history-study.md`), `make held-out` (delay and slew at the review's points between grid points, `reports/held-out.md`), `make verdict` (the worst temperature of every table at each supply, compared at the kit's index points over the temperatures built there, `reports/verdict.md`, with a picture a supply under `build/reports/`), `make kit-comparison` (after `make release-signoff`, our tables against the kit's shipped Liberty per arc class from signoff's reference table, `reports/kit-comparison.md`, with a picture a corner under `build/reports/`), `python -m emberlib report-search` (decks a constraint entry at the kit's grid points, per table, from a build's stored tables under `build/tables/`) and `make refinement-study` (every interval midpoint and cell centre of sg13g2_dfrbp_2 and sg13g2_dlhq_1 at slow_1p08V_125C, recorded in `tests/cases/refinement/`). Long runs print how many decks, constraint entries or refinement points are done of the total as they go.
+The other targets:
+
+| target | what it does | what it writes | in CI |
+|---|---|---|---|
+| `make liberty` | the release build: every cell built so far at both sample corners, each table's committed index checked once more between its points (refined from the kit's where none is committed) | `liberty/<corner>/<cell>.lib` and `.index.toml` | no |
+| `make sample` | the CI sample on the committed index: sg13g2_dlhq_1 built afresh at slow_1p08V_150C, the committed files of the other three sample cells and corners copied beside it unchanged (design review R47), and merged | `build/liberty/`, `build/lib/<corner>/emberlib_<corner>.lib` | yes |
+| `make check` | the own checks of pin capacitance and of constraints against a second search, on and between grid points, and one constraint table a sample cell searched from the ordinary start against its committed lattice values | `build/reports/*-check.md` | yes |
+| `make map` | Yosys maps `designs/latch_stage.v` and `designs/reset_register.v` onto each merged sample library | nothing | yes |
+| `make signoff` | `signoff run signoff/sample.toml`, whole, with its planted faults | `build/signoff/sample/` | yes |
+| `make report` | a summary of the last sample signoff run | `reports/signoff-sample.md` | no |
+| `make release-check` | both own checks on the committed files of every cell in the library | `reports/release-*-check.md` | no |
+| `make release-signoff` | `signoff run signoff/emberlib.toml` on the committed files, and its summary | `reports/signoff-emberlib.md` | no |
+| `make refinement-report` | the points every table's index gained and the largest miss left | `reports/index-refinement.md` | no |
+| `make refinement-study` | every interval midpoint and cell centre of sg13g2_dfrbp_2 and sg13g2_dlhq_1 at slow_1p08V_125C | `tests/cases/refinement/` | no |
+| `make history-study` | both histories at the grid corners and centre of every table at slow_1p08V_125C (on the kit's own index for a cell without a release build) | `reports/history-study.md` | no |
+| `make held-out` | delay and slew at the review's points between grid points | `reports/held-out.md` | no |
+| `make verdict` | the worst temperature of every table at each supply, compared at the kit's index points over the temperatures built there | `reports/verdict.md`, a picture a supply under `build/reports/` | no |
+| `make kit-comparison` | after `make release-signoff`, our tables against the kit's shipped Liberty per arc class, from signoff's reference table | `reports/kit-comparison.md`, a picture a corner under `build/reports/` | no |
+| `make step-study` | the time-step study: every deck of `tests/cases/timestep-study.toml` at the four extreme corners, at the 0.1 ps reference, the fixed 1.9 ps step and the capped one | `reports/timestep-study.md` | no |
+| `make bench-step` | the study's decks at the fixed and the capped step, alternating in one run with an empty cache, and the ratio of their core-seconds per template | `build/reports/bench-step.txt` | no |
+| `python -m emberlib report-search` | decks a constraint entry at the kit's grid points, per table, from a build's stored tables under `build/tables/` | standard output | no |
+
+Long runs print how many decks, constraint entries or refinement points are done of the total as they go.
 
 ## What the project needs
 
