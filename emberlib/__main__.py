@@ -8,6 +8,7 @@ from pathlib import Path
 
 from . import EmberError
 from .cells import load_cells
+from .changes import changes_report, commit_of, compare as compare_changes, differs_from_head, text_at
 from .characterise import Context, characterise, plain_table, refinement_method
 from .comparison import (compare, comparison_report, draw as draw_comparison, read_reference, reference_path,
                          report_cells)
@@ -226,6 +227,24 @@ def command_report_search(arguments):
             arguments.out)
 
 
+def command_report_changes(arguments):
+    cells = load_cells(find_kit(), "cells.toml", arguments.cell)
+    old, head = commit_of(arguments.old), commit_of("HEAD")
+    rows, differing = [], []
+    for cell_name in arguments.cell:
+        for corner_name in arguments.corner:
+            path = Path(arguments.liberty) / corner_name / f"{cell_name}.lib"
+            rows.append((corner_name, compare_changes(text_at(arguments.old, path), path, cells[cell_name])))
+            if differs_from_head(path):
+                differing.append(path)
+    command = "python -m emberlib report-changes " + " ".join(
+        [f"--cell {cell}" for cell in arguments.cell] + [f"--corner {corner}" for corner in arguments.corner]
+        + [f"--old {arguments.old}", f"--liberty {arguments.liberty}"])
+    label = old if arguments.old.lower().startswith(old) or old.startswith(arguments.old.lower()) \
+        else f"{arguments.old} ({old})"
+    publish(changes_report(rows, command, label, head, differing), arguments.out)
+
+
 def command_history_study(arguments):
     for cell_name in arguments.cell:
         for corner_name in arguments.corner:
@@ -432,6 +451,16 @@ def main(argv=None):
     cost.add_argument("--run", required=True, help="the build that stored them, as the report names it")
     cost.add_argument("--out")
     cost.set_defaults(handler=command_report_search)
+
+    changed = commands.add_parser("report-changes", help="the largest change of every table kind against the files "
+                                  "committed at a revision, at the index points both hold")
+    changed.add_argument("--cell", action="append", required=True)
+    changed.add_argument("--corner", action="append", required=True)
+    changed.add_argument("--old", required=True, help="the revision whose files are replaced, read with git show")
+    changed.add_argument("--liberty", default="liberty", help="folder of the per-cell Liberty files, in the working "
+                         "tree and at the revision")
+    changed.add_argument("--out")
+    changed.set_defaults(handler=command_report_changes)
 
     study = commands.add_parser("history-study", help="every table at its grid corners and centre in the settled and "
                                 "the recent history, and the floating nodes of the set-ups")
