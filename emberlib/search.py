@@ -551,7 +551,9 @@ def classify(result, plan, vdd, reference_ns=None, tag=""):
     if delay is None:
         return "fail", f"{plan.output} did not cross its threshold after the edge"
     if plan.returns:
-        short = abs(result["ext"] - plan.after * vdd)
+        # signed toward the far rail, so an overshoot past it (GCLK at 1.224 V on a 1.08 V supply at -40 C) is no
+        # shortfall
+        short = plan.after * vdd - result["ext"] if plan.after == 1 else result["ext"] - plan.after * vdd
         if short > GLITCH * vdd:
             return "fail", f"{plan.output} came {short:.3f} V short of its rail before returning"
     elif result["bck"] is not None:

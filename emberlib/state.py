@@ -38,14 +38,18 @@ class TimeStep:
         return ".options reltol=1e-6 trtol=1" if self.tight else ""
 
 
-# the first design's fixed step, the candidate, and the reference the time-step study compares both with
+# the first design's fixed step, the candidate, the smaller caps the study tried where the candidate missed, and the
+# reference the study compares them with
 FIXED = TimeStep("fixed", "1.9p", tight=False)
 CAPPED = TimeStep("capped", "10p")
+CAPPED2 = TimeStep("capped2", "2p")
+CAPPED1 = TimeStep("capped1", "1p")
 REFERENCE = TimeStep("reference", "0.1p", print_step="0.1p")
-SETTINGS = {step.name: step for step in (FIXED, CAPPED, REFERENCE)}
+SETTINGS = {step.name: step for step in (FIXED, CAPPED, CAPPED2, CAPPED1, REFERENCE)}
 
-# the setting of each template, as the time-step study adopted it (doc/method.rst, "Time step")
-STEPS = {"delay": CAPPED, "constraint": CAPPED, "capacitance": CAPPED, "charge": CAPPED, "state": CAPPED}
+# the setting of each template, as the time-step study adopted it (doc/method.rst, "Time step"); a constraint trial
+# at the largest slews moved its boundary by 0.14 ps at the 10 ps cap, so the constraint template takes 1 ps
+STEPS = {"delay": CAPPED, "constraint": CAPPED1, "capacitance": CAPPED, "charge": CAPPED, "state": CAPPED}
 
 
 @dataclass(frozen=True)

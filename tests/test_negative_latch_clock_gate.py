@@ -164,6 +164,9 @@ FOLLOW = Plan("GCLK", 0, 1, cause=0, returns=True)
 @pytest.mark.parametrize("result, verdict, reason", [
     ({"lvl": 0.0, "ext": 0.91 * VDD, "dly": 320e-12, "bck": 0.6e-9}, "pass", "delay 320.0 ps"),
     ({"lvl": 0.0, "ext": 0.89 * VDD, "dly": 320e-12, "bck": 0.6e-9}, "fail", "came 0.119 V short"),
+    # an overshoot past the far rail is no shortfall: GCLK peaked at 1.224 V on 1.08 V at slow_1p08V_m40C
+    ({"lvl": 0.0, "ext": 1.224, "dly": 320e-12, "bck": 0.6e-9}, "pass", "delay 320.0 ps"),
+    ({"lvl": 0.0, "ext": 1.11 * VDD, "dly": 320e-12, "bck": 0.6e-9}, "pass", "delay 320.0 ps"),
     ({"lvl": 0.0, "ext": VDD, "dly": 331e-12, "bck": 0.6e-9}, "fail", "delay 331.0 ps over 330.0 ps"),
     ({"lvl": VDD, "ext": VDD, "dly": 250e-12, "bck": None}, "fail", "the other rail"),
     ({"lvl": 0.0, "ext": 0.02, "dly": None, "bck": None}, "fail", "did not cross"),
@@ -171,6 +174,15 @@ FOLLOW = Plan("GCLK", 0, 1, cause=0, returns=True)
 def test_follow_rule(result, verdict, reason):
     got, text = classify(result, FOLLOW, VDD, reference_ns=0.300)
     assert got == verdict and reason in text
+
+
+@pytest.mark.parametrize("ext, verdict", [(0.09 * VDD, "pass"), (0.11 * VDD, "fail"), (-0.2, "pass")])
+def test_follow_of_a_low_pulse_comes_within_ten_percent_of_ground(ext, verdict):
+    # a pulse that the output follows down: the extreme is its minimum, and an undershoot below ground is no
+    # shortfall
+    plan = Plan("GCLK", 1, 0, cause=0, returns=True)
+    got, _ = classify({"lvl": VDD, "ext": ext, "dly": 320e-12, "bck": 0.6e-9}, plan, VDD, reference_ns=0.300)
+    assert got == verdict
 
 
 def test_follow_result_without_its_extreme_fails():

@@ -575,8 +575,10 @@ def test_lattice_refuses_a_table_without_the_kit_points(lattice, tmp_path, table
 
 
 def test_lattice_pass_and_miss_one_step_apart(lattice, monkeypatch):
-    from conftest import ROOT
-    # committed GATE-min_pulse_width rise at the kit's points: 121.5, 352.5, 532.5 and 697.0 ps
+    from conftest import CASES
+    # a frozen copy of the committed sg13g2_dlhq_1 file of e2be75b, whose GATE-min_pulse_width rise at the kit's
+    # points reads 121.5, 352.5, 532.5 and 697.0 ps
+    frozen = CASES / "lattice"
     searched = {(0.0186, None): (0.1215, 7), (0.51636, None): (0.3530, 9), (1.263, None): (0.5320, 6),
                 (2.5074, None): (0.697, 8)}
     asked = []
@@ -588,8 +590,7 @@ def test_lattice_pass_and_miss_one_step_apart(lattice, monkeypatch):
 
     monkeypatch.setattr(lattice, "run_states", lambda *arguments, **options: {})
     monkeypatch.setattr(lattice, "run_tables", run_tables)
-    rows = lattice.check_lattice(*LATCH_125, "GATE-min_pulse_width", "rise", ROOT / "liberty",
-                                 index_folder=ROOT / "liberty")
+    rows = lattice.check_lattice(*LATCH_125, "GATE-min_pulse_width", "rise", frozen, index_folder=frozen)
     assert asked == list(searched)
     assert [(row.position, row.committed_ps, row.searched_ps, row.passed) for row in rows] == [
         ((0, 0), pytest.approx(121.5), pytest.approx(121.5), True),
