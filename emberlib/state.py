@@ -47,9 +47,10 @@ CAPPED1 = TimeStep("capped1", "1p")
 REFERENCE = TimeStep("reference", "0.1p", print_step="0.1p")
 SETTINGS = {step.name: step for step in (FIXED, CAPPED, CAPPED2, CAPPED1, REFERENCE)}
 
-# the setting of each template, as the time-step study adopted it (doc/method.rst, "Time step"); a constraint trial
-# at the largest slews moved its boundary by 0.14 ps at the 10 ps cap, so the constraint template takes 1 ps
-STEPS = {"delay": CAPPED, "constraint": CAPPED1, "capacitance": CAPPED, "charge": CAPPED, "state": CAPPED}
+# the setting of each template, as the time-step study adopted it (doc/method.rst, "Time step"): at the 10 ps cap a
+# 1 fF slew came 0.13 ps off, a state node read 0.2 ns after an edge 0.19% of the supply, and a constraint trial at
+# the largest slews moved its boundary by 0.14 ps, so those templates take the smaller caps that passed
+STEPS = {"delay": CAPPED2, "constraint": CAPPED1, "capacitance": CAPPED, "charge": CAPPED, "state": CAPPED2}
 
 
 @dataclass(frozen=True)

@@ -14,11 +14,13 @@ from .characterise import Context, capacitance_deck, capacitance_values, delay_d
 from .owncheck import charge_deck, second_capacitance
 from .runner import Deck, RunStats, run
 from .cells import sequence_text as state_setup_text
-from .state import CAPPED, FIXED, REFERENCE, SETTINGS, node_measure, state_deck, state_nodes
+from .state import CAPPED, CAPPED1, CAPPED2, FIXED, REFERENCE, SETTINGS, node_measure, state_deck, state_nodes
 
 STUDY_CORNERS = ("fast_1p65V_m40C", "fast_1p65V_150C", "slow_1p08V_m40C", "slow_1p08V_150C")
 SWEEP_CORNER = "fast_1p65V_m40C"
-COMPARED = (FIXED, CAPPED)
+COMPARED = (FIXED, CAPPED, CAPPED2, CAPPED1)
+# the trials whose crossings miss most at the capped setting, swept as well at their own corner and slews
+WORST_SWEEPS = 12
 TEMPLATES = ("delay", "constraint", "capacitance", "charge", "state")
 ENDS = ("smallest", "largest")
 
@@ -419,7 +421,8 @@ class Study:
 
     def run_trials(self):
         """Each constraint rule's boundary at the capped setting on the 0.5 ps lattice, then the trial there and its
-        reference at every setting, and at SWEEP_CORNER the fine sweep of the items marked for it."""
+        reference at every setting, and the fine sweep of the items marked for it at SWEEP_CORNER and of the
+        WORST_SWEEPS trials whose crossings missed most at the capped setting, each at its own corner and slews."""
         self.prefetch(("constraint",))
         found = []
         for corner in self.corners:
@@ -473,12 +476,18 @@ class Study:
                                    if name.startswith(("dly", "bck"))})
                 if row.error is None:
                     row.time_ps, row.where = largest_difference(ours, theirs, sorted(theirs), 1e12)
+                if setting is CAPPED:
+                    probe.missed = row.time_ps
         sweeps = [probe for probe in found if probe.item.sweep and probe.context.corner.name == SWEEP_CORNER]
+        worst = sorted((probe for probe in found if probe.missed is not None and probe.missed > TIME_PS
+                        and probe not in sweeps), key=lambda probe: -probe.missed)[:WORST_SWEEPS]
+        sweeps += worst
         for setting in (REFERENCE,) + COMPARED:
             self.sweep([probe for probe in sweeps if not probe.error], setting)
         for probe in sweeps:
             for setting in COMPARED:
-                row = Sweep(probe.item.cell, SWEEP_CORNER, probe.item.name, setting.name)
+                where = f" at the {probe.item.end} index" if probe in worst else ""
+                row = Sweep(probe.item.cell, probe.context.corner.name, probe.item.name + where, setting.name)
                 if probe.error:
                     row.error = probe.error
                 else:
@@ -620,6 +629,7 @@ class Probe:
     references: dict = field(default_factory=dict)
     fine: dict = field(default_factory=dict)
     fine_error: dict = field(default_factory=dict)
+    missed: float = None
 
     @property
     def label(self):
@@ -693,7 +703,9 @@ def report(record, command, commit):
              f"{CAPPED.cap}). A setting holds a template where every delay, slew and crossing time is within "
              f"{TIME_PS:g} ps of the reference, every capacitance within {CAPACITANCE_PERCENT:g}%, every state node "
              f"within {VOLTAGE_SHARE * 100:g}% of the supply, no run stops with timestep too small, and each fine "
-             f"sweep ({FINE_NS * 1e3:g} ps, at {SWEEP_CORNER}, smallest slews) moves its boundary by less than "
+             f"sweep ({FINE_NS * 1e3:g} ps, at {SWEEP_CORNER} at the smallest slews, and at the {WORST_SWEEPS} "
+             "entries whose crossings missed most at the capped setting, each at its own corner and slews) moves "
+             "its boundary by less than "
              f"{BOUNDARY_PS:g} ps.", "",
              "| template | setting | decks | worst time (ps) | worst capacitance (%) | worst node (% of supply) | "
              "largest boundary shift (ps) | retried | failed | core-s | core-s at the reference | holds |",
