@@ -14,7 +14,7 @@ from .characterise import Context, capacitance_deck, capacitance_values, delay_d
 from .owncheck import charge_deck, second_capacitance
 from .runner import Deck, RunStats, run
 from .cells import sequence_text as state_setup_text
-from .state import CAPPED, CAPPED1, CAPPED2, FIXED, REFERENCE, SETTINGS, node_measure, state_deck, state_nodes
+from .state import CAPPED, CAPPED1, CAPPED2, FIXED, REFERENCE, SETTINGS, STEPS, node_measure, state_deck, state_nodes
 
 STUDY_CORNERS = ("fast_1p65V_m40C", "fast_1p65V_150C", "slow_1p08V_m40C", "slow_1p08V_150C")
 SWEEP_CORNER = "fast_1p65V_m40C"
@@ -691,16 +691,18 @@ def load_record(path):
 
 
 def report(record, command, commit):
-    """The study's table: per template and setting the worst error, the fine sweeps and the core-seconds, and what
-    is adopted."""
+    """The study's table: per template and setting the worst error and the fine sweeps, whether the setting holds, and
+    which setting the decks use. Core-seconds are left to the bench, because a study resumed from the cache does not
+    run its settings side by side."""
     comparisons, sweeps = rows_of(record)
     verdicts = judge(comparisons, sweeps)
     lines = ["# Time-step study", "",
              f"Made by `{command}` on {commit}: {record['decks']} decks, {record['simulated']} simulated, "
              f"{record['core_seconds']:.0f} core-seconds. Every deck of `tests/cases/timestep-study.toml` runs at "
              f"{', '.join(STUDY_CORNERS)} at the 0.1 ps reference ({REFERENCE.options}, cap {REFERENCE.cap}), at the "
-             f"fixed step (cap {FIXED.cap}, default tolerances) and at the capped one ({CAPPED.options}, cap "
-             f"{CAPPED.cap}). A setting holds a template where every delay, slew and crossing time is within "
+             f"fixed step (cap {FIXED.cap}, default tolerances) and under {CAPPED.options} at caps of "
+             f"{', '.join(setting.cap for setting in COMPARED if setting.tight)} ("
+             f"{', '.join(setting.name for setting in COMPARED if setting.tight)}). A setting holds a template where every delay, slew and crossing time is within "
              f"{TIME_PS:g} ps of the reference, every capacitance within {CAPACITANCE_PERCENT:g}%, every state node "
              f"within {VOLTAGE_SHARE * 100:g}% of the supply, no run stops with timestep too small, and each fine "
              f"sweep ({FINE_NS * 1e3:g} ps, at {SWEEP_CORNER} at the smallest slews, and at the {WORST_SWEEPS} "
@@ -708,8 +710,8 @@ def report(record, command, commit):
              "its boundary by less than "
              f"{BOUNDARY_PS:g} ps.", "",
              "| template | setting | decks | worst time (ps) | worst capacitance (%) | worst node (% of supply) | "
-             "largest boundary shift (ps) | retried | failed | core-s | core-s at the reference | holds |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "largest boundary shift (ps) | retried | failed | holds | used |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for template in TEMPLATES:
         for setting in COMPARED:
             rows = [row for row in comparisons if row.template == template and row.setting == setting.name]
@@ -726,12 +728,21 @@ def report(record, command, commit):
                 f"| {template} | {setting.name} | {len(rows)} | {figure(rows, 'time_ps', 3)} | "
                 f"{figure(rows, 'capacitance_percent', 3)} | {figure(rows, 'voltage', 3, 100)} | |")
             lines[-1] += (f" {sum(1 for row in rows if row.retried)} | {sum(1 for row in rows if row.error)} | "
-                          f"{sum(row.core_seconds for row in rows):.0f} | "
-                          f"{sum(row.reference_seconds for row in rows):.0f} | {'yes' if not reasons else 'no'} |")
+                          f"{'yes' if not reasons else 'no'} | {'yes' if STEPS[template] is setting else ''} |")
     misses = [(template, setting, reason) for (template, setting), reasons in sorted(verdicts.items())
               for reason in reasons]
-    lines += ["", "## Misses", ""]
-    lines += [f"- {template}, {setting}: {reason}" for template, setting, reason in misses] or ["None."]
+    used = [(template, setting, reason) for template, setting, reason in misses
+            if STEPS[template].name == setting]
+    lines += ["", "## Misses of the settings used", ""]
+    lines += [f"- {template}, {setting}: {reason}" for template, setting, reason in used] or ["None."]
+    counts = {}
+    for template, setting, _ in misses:
+        counts[(template, setting)] = counts.get((template, setting), 0) + 1
+    lines += ["", "## Misses of the other settings", "",
+              "| template | setting | misses | first |", "|---|---|---|---|"]
+    lines += [f"| {template} | {setting} | {count} | "
+              f"{next(reason for name, step, reason in misses if (name, step) == (template, setting))} |"
+              for (template, setting), count in sorted(counts.items()) if STEPS[template].name != setting]
     worst = sorted(comparisons, key=lambda row: -(row.time_ps or 0))[:10]
     lines += ["", "## Largest time errors", "", "| template | setting | cell | corner | deck | value | error (ps) |",
               "|---|---|---|---|---|---|---|"]
@@ -745,16 +756,18 @@ def figure(rows, name, places, scale=1):
     return f"{max(values) * scale:.{places}f}" if values else ""
 
 
-def bench_decks(items, corners, settings):
-    """The study's decks at each setting, alternating, with the template of each: the delay, capacitance, charge and
-    state decks as studied, a trial deck 1 ns on the relaxed side of zero, and each switching trial's reference."""
+def bench_decks(items, corners, steps=None):
+    """The study's decks at the fixed step and at each template's adopted setting, alternating, with the template of
+    each: the delay, capacitance, charge and state decks as studied, a trial deck 1 ns on the relaxed side of zero,
+    and each switching trial's reference."""
+    steps = steps or STEPS
     runner = Study(items, corners, progress=False)
     runner.prefetch(TEMPLATES)
     decks = []
     for corner in corners:
         for item in items:
             context = runner.context(item.cell, corner)
-            for setting in settings:
+            for setting in (FIXED, steps[item.template]):
                 if item.template != "constraint":
                     decks.append((item.template, runner.deck(context, item, setting)[0]))
                     continue
@@ -771,10 +784,12 @@ def bench_decks(items, corners, settings):
     return decks
 
 
-def bench(items, corners, settings=(FIXED, CAPPED), workers=None, cache=None, runs="build/runs"):
-    """Core-seconds per template and setting of the study's decks, all simulated afresh in one run with the settings
-    alternating, so that both see the same load: {template: {setting: core-seconds}}, and the decks run."""
-    decks = bench_decks(items, corners, settings)
+def bench(items, corners, steps=None, workers=None, cache=None, runs="build/runs"):
+    """Core-seconds per template of the study's decks at the fixed step and at the adopted setting, all simulated
+    afresh in one run with the two alternating, so that both see the same load: {template: {"fixed": core-s,
+    "adopted": core-s}}, and the decks run."""
+    steps = steps or STEPS
+    decks = bench_decks(items, corners, steps)
     stats = RunStats()
     run([deck for _, deck in decks], workers=workers, cache=cache, runs=runs, stats=stats)
     missing = [deck.name for _, deck in decks if deck.name not in stats.simulations]
@@ -782,23 +797,24 @@ def bench(items, corners, settings=(FIXED, CAPPED), workers=None, cache=None, ru
         raise StudyError(f"{len(missing)} bench decks came from the cache instead of running, first {missing[0]}")
     seconds = {}
     for template, deck in decks:
-        setting = deck.name.rsplit("@", 1)[1]
-        entry = seconds.setdefault(template, {}).setdefault(setting, 0.0)
-        seconds[template][setting] = entry + stats.simulations[deck.name]["core_seconds"]
+        side = "fixed" if deck.name.rsplit("@", 1)[1] == FIXED.name else "adopted"
+        entry = seconds.setdefault(template, {}).setdefault(side, 0.0)
+        seconds[template][side] = entry + stats.simulations[deck.name]["core_seconds"]
     return seconds, len(decks)
 
 
-def bench_report(seconds, decks, command, load):
-    lines = [f"{command}: {decks} decks simulated, the settings alternating, {load}",
-             "template      fixed core-s  capped core-s  fixed over capped"]
+def bench_report(seconds, decks, command, load, steps=None):
+    steps = steps or STEPS
+    lines = [f"{command}: {decks} decks simulated, the fixed step and the adopted setting alternating, {load}",
+             "template      adopted   fixed core-s  adopted core-s  fixed over adopted"]
     for template in TEMPLATES:
         if template not in seconds:
             continue
-        fixed, capped = seconds[template].get(FIXED.name), seconds[template].get(CAPPED.name)
-        if not fixed or not capped:
+        fixed, adopted = seconds[template].get("fixed"), seconds[template].get("adopted")
+        if not fixed or not adopted:
             raise StudyError(f"the bench has no {template} decks at one of the settings")
-        lines.append(f"{template:<13} {fixed:12.1f} {capped:14.1f} {fixed / capped:18.2f}")
-    fixed = sum(entry[FIXED.name] for entry in seconds.values())
-    capped = sum(entry[CAPPED.name] for entry in seconds.values())
-    lines.append(f"{'all':<13} {fixed:12.1f} {capped:14.1f} {fixed / capped:18.2f}")
+        lines.append(f"{template:<13} {steps[template].name:<9} {fixed:12.1f} {adopted:15.1f} {fixed / adopted:19.2f}")
+    fixed = sum(entry["fixed"] for entry in seconds.values())
+    adopted = sum(entry["adopted"] for entry in seconds.values())
+    lines.append(f"{'all':<13} {'':<9} {fixed:12.1f} {adopted:15.1f} {fixed / adopted:19.2f}")
     return "\n".join(lines) + "\n"

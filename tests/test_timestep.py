@@ -7,7 +7,7 @@ import pytest
 from emberlib import characterise, owncheck, search
 from emberlib.characterise import Context
 from emberlib.runner import RunStats
-from emberlib.state import CAPPED, REFERENCE, STEPS, node_measure, state_deck, state_nodes
+from emberlib.state import CAPPED, CAPPED2, REFERENCE, STEPS, node_measure, state_deck, state_nodes
 from emberlib.timestep import (Comparison, Item, Study, StudyError, Sweep, arc_of, bench_report, judge,
                                largest_difference, largest_share, list_items, load_items, report, trial_of,
                                write_items)
@@ -264,23 +264,26 @@ def test_report_table_and_misses():
               "core_seconds": 40.0, "decks": 24, "simulated": 20}
     lines = report(record, "python -m emberlib report-step", "abc1234").splitlines()
 
-    table = [line for line in lines[:lines.index("## Misses")] if line.split(" | ")[1:2] in (["fixed"], ["capped"])]
+    table = [line for line in lines[:lines.index("## Misses of the settings used")]
+             if line.split(" | ")[1:2] in (["fixed"], ["capped"])]
     assert table == [
-        "| delay | fixed | 2 | 0.101 |  |  | | 0 | 0 | 3 | 13 | no |",
-        "| delay | capped | 2 | 0.080 |  |  | | 0 | 0 | 3 | 12 | yes |",
-        "| constraint | fixed | 1 |  |  |  | 0.120 | 0 | 1 | 0 | 0 | no |",
-        "| constraint | capped | 1 | 0.040 |  |  | 0.050 | 0 | 0 | 1 | 4 | yes |",
-        "| capacitance | capped | 2 |  | 0.070 |  | | 0 | 0 | 2 | 6 | yes |",
-        "| charge | capped | 2 |  | 0.090 |  | | 0 | 0 | 4 | 8 | yes |",
-        "| state | capped | 2 |  |  | 0.090 | | 1 | 0 | 2 | 4 | no |",
+        "| delay | fixed | 2 | 0.101 |  |  | | 0 | 0 | no |  |",
+        "| delay | capped | 2 | 0.080 |  |  | | 0 | 0 | yes |  |",
+        "| constraint | fixed | 1 |  |  |  | 0.120 | 0 | 1 | no |  |",
+        "| constraint | capped | 1 | 0.040 |  |  | 0.050 | 0 | 0 | yes |  |",
+        "| capacitance | capped | 2 |  | 0.070 |  | | 0 | 0 | yes | yes |",
+        "| charge | capped | 2 |  | 0.090 |  | | 0 | 0 | yes | yes |",
+        "| state | capped | 2 |  |  | 0.090 | | 1 | 0 | no |  |",
     ]
-    misses = lines[lines.index("## Misses") + 2:lines.index("## Largest time errors") - 1]
-    assert misses == [
-        f"- constraint, fixed: {CELL} D-setup_falling/rise/switch at {CORNER}: ngspice exited with status 1",
-        f"- constraint, fixed: {SWEPT}: boundary +0.120 ps from the reference's",
-        f"- delay, fixed: {DECK}: cell_rise load 0.5 0.101 ps from the reference",
-        f"- state, capped: {CELL} GATE-Q/fall at {CORNER}: stopped with timestep too small and ran again with a "
-        "halved step",
+    # capacitance and charge use the capped setting, which holds; the misses are all of settings not used
+    used = lines[lines.index("## Misses of the settings used") + 2]
+    assert used == "None."
+    others = lines[lines.index("## Misses of the other settings") + 4:lines.index("## Largest time errors") - 1]
+    assert others == [
+        f"| constraint | fixed | 2 | {CELL} D-setup_falling/rise/switch at {CORNER}: ngspice exited with status 1 |",
+        f"| delay | fixed | 1 | {DECK}: cell_rise load 0.5 0.101 ps from the reference |",
+        f"| state | capped | 1 | {CELL} GATE-Q/fall at {CORNER}: stopped with timestep too small and ran again with a "
+        "halved step |",
     ]
     largest = lines[lines.index("## Largest time errors") + 4]
     assert largest == f"| delay | fixed | {CELL} | {CORNER} | GATE-Q | cell_rise load 0.5 | 0.101 |"
@@ -288,18 +291,21 @@ def test_report_table_and_misses():
 
 # the bench
 
-def test_bench_ratio_is_fixed_over_capped():
-    lines = bench_report({"delay": {"fixed": 3.0, "capped": 1.2}, "state": {"fixed": 0.5, "capped": 2.0}}, 12,
-                         "python -m emberlib bench-step", "load average 2.0").splitlines()
-    assert lines[0] == "python -m emberlib bench-step: 12 decks simulated, the settings alternating, load average 2.0"
-    assert [line.split() for line in lines[2:]] == [["delay", "3.0", "1.2", "2.50"], ["state", "0.5", "2.0", "0.25"],
+def test_bench_ratio_is_fixed_over_adopted():
+    steps = {"delay": CAPPED2, "state": CAPPED}
+    lines = bench_report({"delay": {"fixed": 3.0, "adopted": 1.2}, "state": {"fixed": 0.5, "adopted": 2.0}}, 12,
+                         "python -m emberlib bench-step", "load average 2.0", steps).splitlines()
+    assert lines[0] == ("python -m emberlib bench-step: 12 decks simulated, the fixed step and the adopted setting "
+                        "alternating, load average 2.0")
+    assert [line.split() for line in lines[2:]] == [["delay", "capped2", "3.0", "1.2", "2.50"],
+                                                    ["state", "capped", "0.5", "2.0", "0.25"],
                                                     ["all", "3.5", "3.2", "1.09"]]
 
 
-@pytest.mark.parametrize("seconds", [{"fixed": 3.0}, {"capped": 1.2}])
+@pytest.mark.parametrize("seconds", [{"fixed": 3.0}, {"adopted": 1.2}])
 def test_bench_without_one_setting_fails(seconds):
     with pytest.raises(StudyError, match="the bench has no delay decks at one of the settings"):
-        bench_report({"delay": seconds, "state": {"fixed": 0.5, "capped": 2.0}}, 3, "bench", "")
+        bench_report({"delay": seconds, "state": {"fixed": 0.5, "adopted": 2.0}}, 3, "bench", "")
 
 
 # the adopted settings against the 0.1 ps reference, sg13g2_dlhq_1 at slow_1p08V_150C
