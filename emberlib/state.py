@@ -44,13 +44,18 @@ FIXED = TimeStep("fixed", "1.9p", tight=False)
 CAPPED = TimeStep("capped", "10p")
 CAPPED2 = TimeStep("capped2", "2p")
 CAPPED1 = TimeStep("capped1", "1p")
+# some caps stop a deck with "timestep too small" at a PWL corner after a quiet stretch, and which decks they stop
+# changes erratically with the cap: of 81 reference decks of sg13g2_dfrbp_2 that 1 ps stopped (0.5 ps on the retry
+# too), 0.9 ps stopped 17, 0.8 ps 24, and 0.95 ps and 1.9 ps none
+CAPPED19 = TimeStep("capped1.9", "1.9p")
+CAPPED095 = TimeStep("capped0.95", "0.95p")
 REFERENCE = TimeStep("reference", "0.1p", print_step="0.1p")
-SETTINGS = {step.name: step for step in (FIXED, CAPPED, CAPPED2, CAPPED1, REFERENCE)}
+SETTINGS = {step.name: step for step in (FIXED, CAPPED, CAPPED2, CAPPED19, CAPPED1, CAPPED095, REFERENCE)}
 
 # the setting of each template, as the time-step study adopted it (doc/method.rst, "Time step"): at the 10 ps cap a
 # 1 fF slew came 0.13 ps off, a state node read 0.2 ns after an edge 0.19% of the supply, and a constraint trial at
 # the largest slews moved its boundary by 0.14 ps, so those templates take the smaller caps that passed
-STEPS = {"delay": CAPPED2, "constraint": CAPPED1, "capacitance": CAPPED, "charge": CAPPED, "state": CAPPED2}
+STEPS = {"delay": CAPPED19, "constraint": CAPPED095, "capacitance": CAPPED, "charge": CAPPED, "state": CAPPED19}
 
 
 @dataclass(frozen=True)

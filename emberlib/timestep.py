@@ -14,11 +14,11 @@ from .characterise import Context, capacitance_deck, capacitance_values, delay_d
 from .owncheck import charge_deck, second_capacitance
 from .runner import Deck, RunStats, run
 from .cells import sequence_text as state_setup_text
-from .state import CAPPED, CAPPED1, CAPPED2, FIXED, REFERENCE, SETTINGS, STEPS, node_measure, state_deck, state_nodes
+from .state import CAPPED, CAPPED095, CAPPED1, CAPPED19, CAPPED2, FIXED, REFERENCE, SETTINGS, STEPS, node_measure, state_deck, state_nodes
 
 STUDY_CORNERS = ("fast_1p65V_m40C", "fast_1p65V_150C", "slow_1p08V_m40C", "slow_1p08V_150C")
 SWEEP_CORNER = "fast_1p65V_m40C"
-COMPARED = (FIXED, CAPPED, CAPPED2, CAPPED1)
+COMPARED = (FIXED, CAPPED, CAPPED2, CAPPED19, CAPPED1, CAPPED095)
 # the trials whose crossings miss most at the capped setting, swept as well at their own corner and slews
 WORST_SWEEPS = 12
 TEMPLATES = ("delay", "constraint", "capacitance", "charge", "state")
