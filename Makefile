@@ -9,7 +9,7 @@ SAMPLE_CELLS := sg13g2_dlhq_1 sg13g2_dfrbp_2
 SAMPLE_CORNERS := slow_1p08V_125C slow_1p08V_150C
 # CI builds the latch afresh at the extrapolated corner and judges the committed files of the other three sample
 # pairs as they are (design review R47)
-FRESH_CELL := sg13g2_dlhq_1
+FRESH_CELLS ?= sg13g2_dlhq_1
 FRESH_CORNER := slow_1p08V_150C
 # the cells built so far, all at the two sample corners; the CI sample is the first two
 RELEASE_CELLS := $(SAMPLE_CELLS) sg13g2_dllrq_1 sg13g2_lgcp_1 sg13g2_sdfbbp_1
@@ -69,8 +69,8 @@ step-study: setup
 	$(EMBERLIB) report-step --record build/step-study/decks.json --record build/step-study/trials.json \
 	    --commit $$(git rev-parse --short HEAD) --out reports/timestep-study.md
 
-# the study's decks at the fixed and the capped step, alternating in one run with an empty cache, and the ratio of
-# their core-seconds per template; not part of CI
+# the study's decks at the fixed step and at each template's adopted setting, alternating in one run with an empty
+# cache, and the ratio of their core-seconds per template; not part of CI
 bench-step: setup
 	$(EMBERLIB) bench-step --out build/reports/bench-step.txt
 
@@ -88,11 +88,11 @@ refinement-report: setup
 held-out: setup
 	$(EMBERLIB) probe --points tests/cases/held-out-points.toml --liberty liberty --report reports/held-out.md
 
-# the CI sample: FRESH_CELL built afresh under build/ at FRESH_CORNER, and the committed files of every other
+# the CI sample: FRESH_CELLS built afresh under build/ at FRESH_CORNER, and the committed files of every other
 # sample cell and corner copied beside it unchanged, so that signoff and the own checks judge all four
 sample: setup
 	rm -rf build/liberty build/lib build/tables
-	$(EMBERLIB) characterise --cell $(FRESH_CELL) --corner $(FRESH_CORNER) --out build/liberty
+	$(EMBERLIB) characterise $(call cells,$(FRESH_CELLS)) --corner $(FRESH_CORNER) --out build/liberty
 	@for corner in $(SAMPLE_CORNERS); do for cell in $(SAMPLE_CELLS); do \
 	    if [ ! -e build/liberty/$$corner/$$cell.lib ]; then \
 	        echo "copied, not rebuilt: liberty/$$corner/$$cell.lib"; \

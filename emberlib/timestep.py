@@ -756,12 +756,12 @@ def figure(rows, name, places, scale=1):
     return f"{max(values) * scale:.{places}f}" if values else ""
 
 
-def bench_decks(items, corners, steps=None):
+def bench_decks(items, corners, steps=None, workers=None, cache=None, runs="build/runs"):
     """The study's decks at the fixed step and at each template's adopted setting, alternating, with the template of
     each: the delay, capacitance, charge and state decks as studied, a trial deck 1 ns on the relaxed side of zero,
-    and each switching trial's reference."""
+    and each switching trial's reference. The set-ups they start from run with the bench's workers and cache."""
     steps = steps or STEPS
-    runner = Study(items, corners, progress=False)
+    runner = Study(items, corners, workers=workers, cache=cache, runs=runs, progress=False)
     runner.prefetch(TEMPLATES)
     decks = []
     for corner in corners:
@@ -789,7 +789,7 @@ def bench(items, corners, steps=None, workers=None, cache=None, runs="build/runs
     afresh in one run with the two alternating, so that both see the same load: {template: {"fixed": core-s,
     "adopted": core-s}}, and the decks run."""
     steps = steps or STEPS
-    decks = bench_decks(items, corners, steps)
+    decks = bench_decks(items, corners, steps, workers=workers, cache=cache, runs=runs)
     stats = RunStats()
     run([deck for _, deck in decks], workers=workers, cache=cache, runs=runs, stats=stats)
     missing = [deck.name for _, deck in decks if deck.name not in stats.simulations]

@@ -301,7 +301,7 @@ def test_capture_hold_at_the_largest_slews(kit, tmp_path):
     moved = {}
     for name, by_edge in variations.items():
         moved[name] = {edge: Boundary(f"{edge} {name}", watches, lattice_point(
-            (HISTORY_PS["settled"][edge] + (MOVES_PS[name][edge] or 0.0)) / 1e3), half=1)
+            (HISTORY_PS["settled"][edge] + MOVES_PS[name][edge]) / 1e3), half=1)
             for edge, watches in by_edge.items()}
     boundaries = list(combined.values()) + [boundary for by_edge in moved.values() for boundary in by_edge.values()]
     search_all(context, boundaries, states, runs)
@@ -322,5 +322,4 @@ def test_capture_hold_at_the_largest_slews(kit, tmp_path):
         assert figures[edge]["method"] == max(figures[edge][label] for label in histories), summary
         assert figures[edge]["with quiet"] == figures[edge]["method"], summary
         for name in moved:
-            assert MOVES_PS[name][edge] is not None, summary
             assert abs(figures[edge][name] - MOVES_PS[name][edge]) <= MOVE_TOLERANCE_PS, summary

@@ -4,7 +4,7 @@ from dataclasses import asdict, replace
 
 import pytest
 
-from emberlib import characterise, owncheck, search
+from emberlib import characterise, owncheck, search, timestep
 from emberlib.characterise import Context
 from emberlib.runner import RunStats
 from emberlib.state import CAPPED, CAPPED2, REFERENCE, STEPS, node_measure, state_deck, state_nodes
@@ -302,6 +302,23 @@ def test_bench_ratio_is_fixed_over_adopted():
                                                     ["all", "3.5", "3.2", "1.09"]]
 
 
+def test_bench_set_ups_run_with_its_workers_and_cache(monkeypatch):
+    # the set-ups the bench decks start from run in the bench's own pool and cache, not in one of all cores
+    made = {}
+
+    class Stop(Exception):
+        pass
+
+    def fake_study(items, corners, **options):
+        made.update(options)
+        raise Stop
+
+    monkeypatch.setattr(timestep, "Study", fake_study)
+    with pytest.raises(Stop):
+        timestep.bench([], ("slow_1p08V_150C",), workers=2, cache="build/bench-cache", runs="build/bench-runs")
+    assert made == {"workers": 2, "cache": "build/bench-cache", "runs": "build/bench-runs", "progress": False}
+
+
 @pytest.mark.parametrize("seconds", [{"fixed": 3.0}, {"adopted": 1.2}])
 def test_bench_without_one_setting_fails(seconds):
     with pytest.raises(StudyError, match="the bench has no delay decks at one of the settings"):
@@ -434,7 +451,7 @@ def constraint_verdicts(context, compared, setting):
 
 @pytest.mark.slow
 def test_adopted_constraint_step_keeps_crossings_and_verdicts(context_150, compared):
-    assert compared["written"] == pytest.approx(0.1515)
+    assert compared["written"] == pytest.approx(0.1510)
 
     # crossing times of the trial and its reference
     for kind in ("written", "early", "reference"):
@@ -451,11 +468,6 @@ def test_adopted_constraint_step_keeps_crossings_and_verdicts(context_150, compa
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="listed miss: the committed D-setup_falling rise entry at the smallest slews "
-                   "(slow_1p08V_150C, 0.1515 ns) is the fixed step's boundary. 0.5 ps below it, at 0.1510 ns, the "
-                   "trial passes at the capped step (delay 283.069 ps against the 283.087 ps limit) and at the "
-                   "0.1 ps reference (283.036 against 283.070), and fails only at the fixed step (283.064 against "
-                   "283.062)")
 def test_adopted_constraint_step_fails_half_a_picosecond_below_the_written_value(context_150, compared):
     assert constraint_verdicts(context_150, compared, "adopted")["early"] == "fail"
 

@@ -53,3 +53,47 @@ table = "D-hold_rising"
 edge = "rise"
 at = [1.3731, 0.9991]
 review = [-310.4, -300.3]
+
+# the clock gate's enable setup of the review's H3 (design review R59), at grid points of the committed refined
+# index: written value against a second bisection whose reference is the trial itself with GATE rising 3.5 ns before
+# CLK, in the settled history (outputs at 1 fF, push-out 10%)
+[[point]]
+cell = "sg13g2_lgcp_1"
+corner = "slow_1p08V_125C"
+table = "GATE-setup_rising"
+edge = "rise"
+at = [1.263, 0.84862]
+review = [360.0, 366.6]
+
+[[point]]
+cell = "sg13g2_lgcp_1"
+corner = "slow_1p08V_125C"
+table = "GATE-setup_rising"
+edge = "rise"
+at = [1.263, 1.263]
+review = [360.5, 367.7]
+
+[[point]]
+cell = "sg13g2_lgcp_1"
+corner = "slow_1p08V_125C"
+table = "GATE-setup_rising"
+edge = "rise"
+at = [1.8324, 0.84862]
+review = [440.5, 445.7]
+
+[[point]]
+cell = "sg13g2_lgcp_1"
+corner = "slow_1p08V_125C"
+table = "GATE-setup_rising"
+edge = "rise"
+at = [1.8324, 1.263]
+review = [440.0, 446.0]
+
+# the point of design review H2 between grid points, where the two-history tables still read 457.7 ps
+[[point]]
+cell = "sg13g2_lgcp_1"
+corner = "slow_1p08V_125C"
+table = "GATE-setup_rising"
+edge = "rise"
+at = [1.9709, 1.3969]
+review = [457.7, 464.0]

@@ -41,8 +41,8 @@ The other targets:
 | `make held-out` | delay and slew at the review's points between grid points | `reports/held-out.md` | no |
 | `make verdict` | the worst temperature of every table at each supply, compared at the kit's index points over the temperatures built there | `reports/verdict.md`, a picture a supply under `build/reports/` | no |
 | `make kit-comparison` | after `make release-signoff`, our tables against the kit's shipped Liberty per arc class, from signoff's reference table | `reports/kit-comparison.md`, a picture a corner under `build/reports/` | no |
-| `make step-study` | the time-step study: every deck of `tests/cases/timestep-study.toml` at the four extreme corners, at the 0.1 ps reference, the fixed 1.9 ps step and the capped one | `reports/timestep-study.md` | no |
-| `make bench-step` | the study's decks at the fixed and the capped step, alternating in one run with an empty cache, and the ratio of their core-seconds per template | `build/reports/bench-step.txt` | no |
+| `make step-study` | the time-step study: every deck of `tests/cases/timestep-study.toml` at the four extreme corners, at the 0.1 ps reference, the fixed 1.9 ps step and the tightened tolerances at each studied cap | `reports/timestep-study.md` | no |
+| `make bench-step` | the study's decks at the fixed step and at each template's adopted setting, alternating in one run with an empty cache, and the ratio of their core-seconds per template | `build/reports/bench-step.txt` | no |
 | `python -m emberlib report-search` | decks a constraint entry at the kit's grid points, per table, from a build's stored tables under `build/tables/` | standard output | no |
 
 Long runs print how many decks, constraint entries or refinement points are done of the total as they go.
