@@ -688,3 +688,105 @@ the two-history change by one reviewer (its rows N1 to N5), and R55 from our own
        entries against hand values, waiting for neighbours, and a whole table carried with a smooth change and
        with 40 ps jumps, which ends on the same lattice points as the ordinary search; the decks an entry of the
        slow_1p08V_m40C build in ``reports/performance.md``.
+
+Time step and references
+------------------------
+
+These rows come from one reviewer who read the specification and the changed plan (time step, per-entry reference,
+performance) and ran the project's sg13g2_dlhq_1 decks moved to slow_1p08V_m40C, fast_1p65V_m40C and
+fast_1p65V_150C (the review's rows H3, T1 and P1 to P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R59
+     - high
+     - The fix of R49 (the review's H2) covered the recent history only. In the settled history the enable setup
+       of sg13g2_lgcp_1 was judged against a reference from the DC point with GATE held high, while the trial's
+       GATE rises from a settled low, so ``net5`` in the GCLK stack had crept to its DC value in the reference
+       and not in the trial. At slow_1p08V_125C a second bisection whose reference is the trial itself with GATE
+       rising 3.5 ns before CLK gives 366.6, 367.7, 445.7 and 446.0 ps at the grid points with GATE slews of
+       1.263 and 1.8324 ns and CLK slews of 0.84862 and 1.263 ns, against the written 360.0, 360.5, 440.5 and
+       440.0 ps (the review's H3).
+     - A switching trial's reference is the trial itself at a relaxed offset, in the same history and at the
+       same slews, so every entry and history has its own reference deck (``relaxed_offset`` and
+       ``classify_reference`` in ``emberlib/search.py``). The clock gate is rebuilt at both sample corners.
+     - The four grid points and the point (1.9709, 1.3969 ns) at 464.0 ps as cases in
+       ``tests/cases/between-points.toml``, judged by the own constraint check in ``make release-check`` and by
+       ``test_committed_enable_setup_meets_the_review_second_bisection`` in ``tests/test_history_cases.py``;
+       ``tests/test_reference.py`` (a trial and its reference differ only in the constrained edge's time, per
+       kind, at the smallest and largest slews).
+   * - R60
+     - high (cost)
+     - A corner of the five cells on refined indices and two histories took about a day of an eight-core machine
+       (sg13g2_dfrbp_2 alone 30,729 decks at slow_1p08V_125C, the scan flop unfinished in a session), because
+       every deck stepped at 1.9 ps over its whole length, also where nothing moves (the review's T1).
+     - ngspice's own error control tightened to ``reltol=1e-6`` and ``trtol=1`` with a cap per template, each
+       adopted after the time-step study over every template and cell at the four extreme corners: 10 ps for the
+       capacitance and charge decks, where it held; the delay, state and constraint decks missed at 10 ps and
+       take 1.9 ps and 0.95 ps, just below the 2 ps and 1 ps that held (``doc/method.rst``, "Time step"). The
+       cost is not halved but raised. In ``make bench-step`` (every deck of the study, both settings
+       alternating in one run) a trial at 0.95 ps took 2.2 times the core-seconds of the same trial at the fixed
+       step, a delay deck at 1.9 ps 1.14 times, and all decks together 1.64 times; only the capacitance and
+       charge decks at 10 ps are cheaper. The per-entry reference adds a deck an entry and history. This row's
+       cost finding stays open: the caps that hold leave no saving to the step.
+     - The time-step study (``reports/timestep-study.md``, ``doc/method.rst`` "Time step"); the comparison per
+       template in ``tests/test_timestep.py``; ``make bench-step``; the rebuild's decks and core-seconds in
+       ``reports/performance.md``.
+   * - R61
+     - high
+     - At the fast corners neither setting passed 0.1 ps: a 20 ps cap put the GATE to Q fall slew at 174 ps
+       input slew and 180 fF (fast_1p65V_150C) 0.170 ps off, and the 1.9 ps cap the 1 fF fall slew at
+       fast_1p65V_m40C 0.191 ps off, which a study at the slow corners alone would not see (the review's P1).
+     - The study at the four extreme corners including both fast ones. The 10 ps cap missed there for the
+       delay (0.132 ps), constraint (2.237 ps) and state templates, which take smaller caps by name (R60).
+     - The study's table at the four corners; ``test_time_error_past_a_tenth_of_a_picosecond_rejects_its_template_only``
+       and the other checks of the study in ``tests/test_timestep.py``.
+   * - R62
+     - high
+     - The committed-start proof was planned to need the searched history to fail at ``L - 0.5 ps``; where
+       another history set ``L`` the searched one passes there, and every such entry would be searched again on
+       every rebuild. About 9 decks an entry of the flop's holds ran in histories not searched, and an
+       escalated hold entry took 45 to 77 decks (the review's P2).
+     - The proof fails the combined verdict at ``L - 0.5 ps`` (as R52 has it), and a flop's holds run every
+       history at each bisection step (``every_history`` and ``table_trials`` in ``emberlib/search.py``), so
+       they are never escalated.
+     - ``test_committed_setup_set_by_the_other_history_is_proven_not_searched``,
+       ``test_committed_hold_proven_whichever_rule_sets_it`` and
+       ``test_quiet_hold_waits_for_the_capture_value_and_probes_it`` in ``tests/test_search.py``; the decks an
+       entry of the rebuild in ``reports/performance.md``.
+   * - R63
+     - medium
+     - "The constrained ramp ends 2 ns before the related ramp" is a setup geometry. For the flop's capture hold
+       D changing before CLK is captured and Q never switches, and for the clock gate's disable hold GATE falling
+       before CLK keeps GCLK low, so every reference of those entries would fail the logic check (the review's
+       P3).
+     - Relaxed is defined per kind: setup and recovery, and a pulse that switches on its second edge, as
+       before; a capture hold, a disable hold and a pulse that switches on its first edge start the second ramp
+       2 ns after the settle time, and the reference checks that the output has settled by then.
+     - ``test_reference_is_the_trial_at_a_relaxed_offset`` and ``test_relaxed_offsets_by_hand`` in
+       ``tests/test_reference.py``, and the tests of ``classify_reference`` there.
+   * - R64
+     - medium
+     - The step moves boundaries by 0.10 to 0.17 ps, so a fifth to a third of the entries cross a lattice point,
+       and the new reference moves settled setups by several ps. CI's rebuilt comparison, check-lattice's exact
+       values and the release record's hashes would then fail, and "the same verdict" is no criterion near a
+       boundary (the review's P4).
+     - The change lands with the committed files of the four library cells rebuilt at both sample corners and
+       ``make release-check`` and ``make release-signoff`` run again; the study checks a boundary shift under
+       0.1 ps by a fine sweep at one entry per trial template.
+     - The rebuild (``reports/performance.md``), the fine sweeps of the study, CI on a clean clone.
+   * - R65
+     - medium (cost)
+     - A corner rebuilt from committed values was estimated at 16,000 to 20,000 core-seconds for the four cells,
+       and a first corner at a supply, without committed or carried starts, at about 3.5 hours of eight cores
+       (the review's P5).
+     - Two targets: 2 hours for a corner started from a built one at its supply, 4 hours for a first corner,
+       measured from the builds' own summaries before the remaining corners are sized.
+     - The rebuild's summary in ``reports/performance.md``; a first corner at a supply is not built yet.

@@ -323,17 +323,83 @@ read from the cache is held to the same check.
 Time step
 ~~~~~~~~~
 
-The transient runs with ``.tran 1.9p STOP 0 1.9p``. We first tried a maximum step of 20 ps, as the architecture
-proposed, on a D to Q trial deck at slow_1p08V_150C (1 fF and 300 fF loads, 31 ps input ramp) and compared it
-with a run at 0.1 ps. At the 1 fF load the output edge is only 26 ps (20% to 80%) wide, and linear interpolation
-between 20 ps points put the rise slew 5.7 ps (22%) high. At 5 ps the worst difference was still 0.29 ps, and at
-2 ps it was 0.06 ps (fall slew at 1 fF). On the GATE to Q deck at the largest slew, 1.9 ps gave 0.06 ps at worst.
-``tests/test_timestep.py`` keeps that comparison within 0.1 ps for the delay and capacitance templates.
+Each template has its own transient setting, ``STEPS`` in ``emberlib/state.py``. The delay, state and constraint
+templates run under ngspice's error control tightened to ``.options reltol=1e-6 trtol=1`` with a cap on the step,
+so the simulator takes long steps where nothing moves and is held at the cap where edges are fast:
 
-The step is 1.9 ps rather than 2 ps because of an ngspice hazard we have not traced to its cause. With a 2 ps step,
-a run sometimes stopped with "timestep too small" (a step of 2.5e-24 s) exactly at a PWL corner, at 16.179 ns on
-that GATE to Q deck and at 6 ns on a sg13g2_dfrbp_2 trial, and both ran through at 1.9 ps. A run that still does
-not converge is run once more with the step halved, and the summary counts such retries.
+============================  ==========================================  ====================================
+template                      setting                                     ``.tran``
+============================  ==========================================  ====================================
+delay, state                  reltol 1e-6, trtol 1, 1.9 ps cap            ``.tran 1.9p STOP 0 1.9p``
+                              (capped1.9)
+constraint (every trial)      reltol 1e-6, trtol 1, 0.95 ps cap           ``.tran 1.9p STOP 0 0.95p``
+                              (capped0.95)
+capacitance, charge           reltol 1e-6, trtol 1, 10 ps cap (capped)    ``.tran 1.9p STOP 0 10p``
+============================  ==========================================  ====================================
+
+The settings come from the time-step study (``python -m emberlib step-study``, ``make step-study``). It runs a fixed
+list of decks, ``tests/cases/timestep-study.toml``, written from ``cells.toml`` by ``step-study --list``: for all
+five cells, every arc's first side state at the smallest and largest slew with the smallest and largest load in
+one deck, the set-up of each of those edges, every pin's capacitance and second capacitance deck, and every
+constraint rule at the smallest and the largest slews of its index. Each runs at fast_1p65V_m40C,
+fast_1p65V_150C, slow_1p08V_m40C and slow_1p08V_150C, at a 0.1 ps reference (``reltol=1e-6 trtol=1``, 0.1 ps
+cap), at the fixed 1.9 ps step of the first design and under the tightened tolerances at caps of 10, 2 and 1 ps.
+A constraint rule's decks are the trial at its boundary, found on the 0.5 ps lattice at the 10 ps cap, and its
+reference. A setting holds a template where every delay, slew and crossing time is within 0.1 ps of the reference,
+every capacitance within 0.1%, every node of a state deck within 0.1% of the supply, no run stopped with
+"timestep too small", and a fine sweep of the trial's boundary (0.01 ps) moves it by less than 0.1 ps. The sweeps
+run at one entry per trial rule (fast_1p65V_m40C, smallest slews) and at the twelve entries whose crossings missed
+most at the 10 ps cap, each at its own corner and slews. The set-ups that the studied decks start from are the same
+at every setting, so only the deck under study changes.
+
+==========  ========  ===========  =============  ============  =============  ==========
+template    setting   worst time   worst          worst node    largest        holds
+                      (ps)         capacitance    (% of         boundary
+                                   (%)            supply)       shift (ps)
+==========  ========  ===========  =============  ============  =============  ==========
+delay       fixed     0.206                                                    no
+delay       capped    0.132                                                    no
+delay       capped2   0.056                                                    yes
+constraint  fixed     0.774                                     0.060          no
+constraint  capped    2.237                                     0.140          no
+constraint  capped2   0.336                                     0.010          no
+constraint  capped1   0.087                                     0.010          yes
+capacitance fixed                  0.198                                       no
+capacitance capped                 0.066                                       yes
+charge      capped                 0.021                                       yes
+state       fixed                                0.047                         yes
+state       capped                               0.194                         no
+state       capped2                              0.025                         yes
+==========  ========  ===========  =============  ============  =============  ==========
+
+The table is that of ``reports/timestep-study.md`` (the records of the two runs on 41927a6, 16,800 decks). No run
+at any setting stopped with "timestep too small". The 10 ps cap, which the first review measured on a few decks of
+sg13g2_dlhq_1, misses where it is tested more widely. A 1 fF slew comes up to 0.132 ps off (SET_B to Q_N of
+sg13g2_sdfbbp_1 at slow_1p08V_150C), and node ``net4`` of sg13g2_dfrbp_2, read 0.2 ns after the set-up's last
+edge while it still moves, 2.1 mV off at slow_1p08V_m40C. The worst case is a trial at its boundary at the
+largest slews, whose output sits on the steep part of its delay curve. There a small error is amplified into its
+crossing time (2.2 ps on the CLK low pulse of sg13g2_sdfbbp_1 at slow_1p08V_m40C), and at the largest slews the
+10 ps cap moves the capture-hold boundaries of the scan flop (slow_1p08V_m40C and slow_1p08V_150C) and the disable
+hold of the clock gate (slow_1p08V_150C) by up to 0.14 ps. The fixed 1.9 ps step misses there too, by up to 0.77 ps in a crossing
+and 0.2 ps in a 1 fF slew. The cost of each setting against the fixed step, measured with both in one run, is in
+``reports/performance.md`` (``make bench-step``).
+
+The study was run at caps of 10, 2 and 1 ps, and the first rebuild of the four library cells used the caps that held
+in it, 2 ps for the delay and state decks and 1 ps for the trials. At the 1 ps cap ngspice stopped 40 of the first
+2208 constraint decks of sg13g2_dfrbp_2 (its release rebuild at slow_1p08V_125C on 41927a6) with "timestep too
+small" at a PWL corner after a quiet stretch, and the retry at 0.5 ps stopped as well. The hazard does not shrink
+with the cap: of 81 such decks run at other caps (a short script, not committed, on one worker each), 0.9 ps stopped
+17, 0.8 ps 24 and 0.7 ps 16 or 17 (two runs), while 0.95 ps and 1.9 ps stopped none. So the delay and state decks
+take 1.9 ps and the trials 0.95 ps, each just below the cap that held in the study. The study has not been run again
+at these two caps. Under the same tolerances a smaller cap only shortens the steps that were longer than it, and the
+study's worst errors of the delay, constraint and state templates fell at each smaller cap, but the figures of the
+table are those of 2 ps and 1 ps, not of the caps in use.
+
+The tests in ``tests/test_timestep.py`` keep the comparison per template on sg13g2_dlhq_1 at slow_1p08V_150C (one
+deck of each template at its setting against the reference) and test the study's own check at each limit. A
+changed step moves constraint boundaries across lattice points, so every committed file is rebuilt with it.
+
+A run that does not converge is run once more with its cap halved, and the summary counts such retries.
 
 Measurement
 -----------
@@ -557,11 +623,30 @@ related edge, ``rise_quiet`` and ``fall_quiet`` keep the output quiet in a setup
 ``fall_follow`` follow a pulse. The logic model checks each against what the output does, and a rule that differs
 from its timing type's usual one is named in the Liberty comment.
 
-The reference of a switching trial is the same copy with every edge before the switching one long settled: its
-set-up takes those edges as steps, and the deck holds the switching edge alone. For a flop's setup that is the clock
-to output delay with the data already at its new level, for a latch's setup the data to output delay through the
-open latch, and for a pulse the delay of a long pulse. ``p`` is a property of the library, written in every Liberty
-comment, and it is never tuned to make a check pass. An unresolved trial is run again with the settle time 2 ns
+The reference of a switching trial is the trial itself at a relaxed offset: the same deck, set-up, history and
+slews, with only the time of the constrained edge changed, so the reference has every edge the trial has. Relaxed
+means that the constrained edge no longer moves the output:
+
+===========================================  ====================================================================
+trial                                        relaxed offset
+===========================================  ====================================================================
+setup, recovery, and a pulse whose output    the first ramp ends 2 ns before the second begins, and at least 3.5 ns
+switches on its second edge                  before the second edge's threshold crossing
+capture hold, the clock gate's disable       the second ramp begins 2 ns after the output has settled, which we
+hold, and a pulse whose output switches on   take as the settle time (2 ns after the first ramp ends)
+its first edge
+===========================================  ====================================================================
+
+Where the first edge switches the output, the reference deck also reads the output when the second ramp begins and
+fails unless it has settled at its new level within 10% of the supply. Each entry and history therefore has its
+own reference deck. The reference used to be the copy with every edge before the switching one long settled, taken
+from a set-up and shared by the entries with the same switching slew. For the clock gate's enable setup that put a
+DC point with GATE held high under the settled trial, whose GATE rises from a settled low, and the node ``net5`` in
+the GCLK stack creeps toward its DC value over microseconds after GATE rises, so the reference was 1.6 ps shorter
+and the written setup 5.2 to 7.2 ps optimistic at the grid points of design review H3. For a flop's setup the
+reference is the clock to output delay with the data changed more than 3.5 ns before the clock, for a latch's setup
+the data to output delay through the open latch, and for a pulse the delay under a long pulse. ``p`` is a property
+of the library, written in every Liberty comment, and it is never tuned to make a check pass. An unresolved trial is run again with the settle time 2 ns
 later, and a second unresolved result fails the entry with the deck named.
 
 A flop's hold is searched under two trials, and the written value is the larger. In the quiet trial the flop already
@@ -572,6 +657,11 @@ before the clock edge, just above the quiet boundary) Q stays low while the mast
 ``net4`` spend 472 ps and 372 ps between 30% and 70% of the supply, and from the opposite state Q does not take the
 old data at all (``tests/test_constraint_decks.py``). A latch cannot hold the opposite state before it closes,
 so a latch's hold keeps the quiet trial.
+
+The histories of a flop's hold disagree so often that each bisection step runs the trial in every history at once
+(three for the holds of sg13g2_dfrbp_2), and the entry passes only where all pass. A search in one history,
+confirmed in the others at its boundary, failed the confirmation at every entry of the own check and then took 45
+to 77 decks an entry searching on with all of them.
 
 In a search from the ordinary start the quiet trial of a flop's hold is searched in full at the first entry of each
 table. Elsewhere it is first tried at the capture value: where it passes there, its own boundary lies lower and the
@@ -692,9 +782,10 @@ already inside its limit. The trial deck measures both outputs, so this costs no
 Capture reference
 ~~~~~~~~~~~~~~~~~
 
-The reference delay of a flop's capture trial is the CLK to output delay of the same copy with D long settled at
-the old data. The reference deck starts from the capture set-up in the history of its trial and holds the CLK edge
-alone. Like every trial it is judged 2 ns after the last ramp ends (the settle time).
+The reference delay of a flop's capture trial is the CLK to output delay of the trial itself with D changing 2 ns
+after the output has settled (section "Constraints"), in the history of its trial. Like every trial it is judged
+2 ns after the last ramp ends (the settle time). Before that the reference was the same copy with D long settled at
+the old data, a deck that held the CLK edge alone, and the study below was made with it.
 
 Design review M4 found that a second bisection put the hold of sg13g2_dfrbp_2 at slow_1p08V_125C 10.4 ps and 11.2 ps
 later than our table at the largest slews. That bisection set its state by a transient and took its reference with D

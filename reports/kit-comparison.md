@@ -6,10 +6,10 @@ It read these files of the signoff run `emberlib` (signoff 1.6c, verdict OPEN):
 
 | file read | SHA-256 | read from it |
 |---|---|---|
-| `build/signoff/emberlib/report.json` | c6a7829a0457d604 | figures, the reference check's item and notes, 358 arcs items |
-| `build/signoff/emberlib/models/reference.slow_1p08V_125C.csv` | ddd1ff588ed4afc0 | 6049 entries at slow_1p08V_125C |
+| `build/signoff/emberlib/report.json` | 39d560e72b9176a9 | figures, the reference check's item and notes, 358 arcs items |
+| `build/signoff/emberlib/models/reference.slow_1p08V_125C.csv` | 8a3bdf11988e952e | 6117 entries at slow_1p08V_125C |
 
-The run lists 8 files under its inputs. All hold the same bytes as the files of those names in this work tree (last committed in c4bbc34).
+The run lists 8 files under its inputs. All hold the same bytes as the files of those names in this work tree (last committed in 57d47b8 and c4bbc34, changed since).
 
 No other file of the run was read, and nothing was simulated.
 
@@ -23,25 +23,25 @@ Note that our constraint definitions differ from the kit's. We accept a switchin
 
 | figure in report.json | value | how signoff uses it | recomputed from the reference table |
 |---|---|---|---|
-| `kit_median_error_slow_1p08V_125C_plain_pct` | 1.7836% | bounded; its item reads "1.7836 % (at most 25), the median of 3836 entries; sg13g2_dfrbp_2 is furthest, at 2.4%" | 1.7836% over 3836 entries |
-| `kit_median_error_slow_1p08V_125C_constraints_pct` | 9.1356% | reported, not bounded | 9.1354% over 2213 entries |
+| `kit_median_error_slow_1p08V_125C_plain_pct` | 1.7862% | bounded; its item reads "1.7862 % (at most 25), the median of 3836 entries; sg13g2_dfrbp_2 is furthest, at 2.4%" | 1.7862% over 3836 entries |
+| `kit_median_error_slow_1p08V_125C_constraints_pct` | 9.0850% | reported, not bounded | 9.0852% over 2281 entries |
 
 | class | tables | entries | median | median size | 90th percentile size | worst | worst entry |
 |---|---|---|---|---|---|---|---|
-| clock to output | delay and transition | 1596 | -1.21% | 1.67% | 5.75% | -11.74% | sg13g2_dfrbp_2 CLK-Q fall_transition at index 5 0 |
+| clock to output | delay and transition | 1596 | -1.21% | 1.67% | 5.75% | -11.76% | sg13g2_dfrbp_2 CLK-Q fall_transition at index 4 0 |
 | clock to output | delay | 798 | -1.50% | 2.28% | 5.77% | -11.61% | sg13g2_dfrbp_2 CLK-Q_N cell_rise at index 1 0 |
-| clock to output | transition | 798 | -0.99% | 1.22% | 5.72% | -11.74% | sg13g2_dfrbp_2 CLK-Q fall_transition at index 5 0 |
-| set or reset to output | delay and transition | 1820 | -1.17% | 1.94% | 8.25% | +41.63% | sg13g2_dfrbp_2 RESET_B-Q_N rise_transition at index 0 1 |
+| clock to output | transition | 798 | -0.99% | 1.22% | 5.73% | -11.76% | sg13g2_dfrbp_2 CLK-Q fall_transition at index 4 0 |
+| set or reset to output | delay and transition | 1820 | -1.17% | 1.94% | 8.24% | +41.63% | sg13g2_dfrbp_2 RESET_B-Q_N rise_transition at index 0 1 |
 | set or reset to output | delay | 910 | -1.17% | 2.41% | 6.65% | -17.70% | sg13g2_dfrbp_2 RESET_B-Q_N@!CLK&D cell_rise at index 6 0 |
 | set or reset to output | transition | 910 | -1.13% | 1.74% | 11.44% | +41.63% | sg13g2_dfrbp_2 RESET_B-Q_N rise_transition at index 0 1 |
-| data to output through the latch | delay and transition | 420 | -1.45% | 1.45% | 4.91% | -7.66% | sg13g2_dllrq_1 D-Q rise_transition at index 6 0 |
+| data to output through the latch | delay and transition | 420 | -1.45% | 1.45% | 4.91% | -7.63% | sg13g2_dllrq_1 D-Q rise_transition at index 6 0 |
 | data to output through the latch | delay | 210 | -2.16% | 2.16% | 4.23% | -6.57% | sg13g2_dlhq_1 D-Q cell_fall at index 1 0 |
-| data to output through the latch | transition | 210 | -0.72% | 0.72% | 5.05% | -7.66% | sg13g2_dllrq_1 D-Q rise_transition at index 6 0 |
-| setup | rise and fall constraint | 784 | +8.19 ps | 14.41 ps | 39.60 ps | +145.49 ps | sg13g2_dlhq_1 GATE-D rise_constraint at index 0 9 |
-| hold | rise and fall constraint | 988 | +3.74 ps | 20.75 ps | 75.72 ps | +173.43 ps | sg13g2_dfrbp_2 CLK-D fall_constraint at index 15 0 |
-| recovery | rise and fall constraint | 164 | +22.25 ps | 22.25 ps | 42.02 ps | +77.72 ps | sg13g2_dfrbp_2 CLK-RESET_B rise_constraint at index 9 0 |
-| removal | rise and fall constraint | 162 | -13.32 ps | 14.49 ps | 31.02 ps | -39.41 ps | sg13g2_dllrq_1 GATE_N-RESET_B rise_constraint at index 2 7 |
-| pulse width | rise and fall constraint | 115 | -499.55 ps | 499.55 ps | 2723.04 ps | -3472.68 ps | sg13g2_dfrbp_2 CLK-CLK fall_constraint at index 13 |
+| data to output through the latch | transition | 210 | -0.72% | 0.72% | 5.05% | -7.63% | sg13g2_dllrq_1 D-Q rise_transition at index 6 0 |
+| setup | rise and fall constraint | 824 | +8.05 ps | 13.77 ps | 39.70 ps | +144.99 ps | sg13g2_dlhq_1 GATE-D rise_constraint at index 0 9 |
+| hold | rise and fall constraint | 1010 | +2.91 ps | 21.14 ps | 75.68 ps | +173.43 ps | sg13g2_dfrbp_2 CLK-D fall_constraint at index 15 0 |
+| recovery | rise and fall constraint | 164 | +21.82 ps | 21.82 ps | 40.78 ps | +74.22 ps | sg13g2_dfrbp_2 CLK-RESET_B rise_constraint at index 9 0 |
+| removal | rise and fall constraint | 162 | -13.44 ps | 14.49 ps | 31.02 ps | -39.41 ps | sg13g2_dllrq_1 GATE_N-RESET_B rise_constraint at index 2 7 |
+| pulse width | rise and fall constraint | 121 | -501.55 ps | 501.55 ps | 2701.54 ps | -3472.68 ps | sg13g2_dfrbp_2 CLK-CLK fall_constraint at index 13 |
 
 ### clock to output
 
@@ -51,10 +51,10 @@ Bins of 2%, each holding its lower edge, over delay and transition entries alike
 -12 to -10%  33 ##
  -10 to -8%  30 ##
   -8 to -6%  55 ###
-  -6 to -4% 142 #######
+  -6 to -4% 142 ########
   -4 to -2% 307 ################
-   -2 to 0% 758 ########################################
-    0 to 2% 133 #######
+   -2 to 0% 757 ########################################
+    0 to 2% 134 #######
     2 to 4%  83 ####
     4 to 6%  26 #
     6 to 8%  27 #
@@ -115,18 +115,18 @@ Bins of 10 ps, each holding its lower edge.
 
 ```
 -40 to -30 ps   1 #
--30 to -20 ps  38 ##########
--20 to -10 ps  87 ########################
-  -10 to 0 ps 142 #######################################
-   0 to 10 ps 147 ########################################
-  10 to 20 ps 129 ###################################
-  20 to 30 ps  93 #########################
-  30 to 40 ps  72 ####################
-  40 to 50 ps  36 ##########
-  50 to 60 ps  14 ####
-  60 to 70 ps  10 ###
-  70 to 80 ps   3 #
-  80 to 90 ps   3 #
+-30 to -20 ps  39 ##########
+-20 to -10 ps  91 #######################
+  -10 to 0 ps 156 ########################################
+   0 to 10 ps 157 ########################################
+  10 to 20 ps 136 ###################################
+  20 to 30 ps  85 ######################
+  30 to 40 ps  80 ####################
+  40 to 50 ps  39 ##########
+  50 to 60 ps  16 ####
+  60 to 70 ps   9 ##
+  70 to 80 ps   4 #
+  80 to 90 ps   2 #
  90 to 100 ps   3 #
 100 to 110 ps   2 #
 110 to 120 ps   1 #
@@ -141,13 +141,13 @@ Bins of 10 ps, each holding its lower edge.
 
 ```
 -100 to -90 ps   2 #
- -90 to -80 ps   9 ##
- -80 to -70 ps  14 ####
- -70 to -60 ps  17 ####
- -60 to -50 ps  23 ######
- -50 to -40 ps  39 ##########
- -40 to -30 ps  45 ############
- -30 to -20 ps  75 ####################
+ -90 to -80 ps  10 ###
+ -80 to -70 ps  15 ####
+ -70 to -60 ps  20 #####
+ -60 to -50 ps  26 #######
+ -50 to -40 ps  44 ############
+ -40 to -30 ps  50 #############
+ -30 to -20 ps  79 #####################
  -20 to -10 ps 105 ###########################
    -10 to 0 ps 111 #############################
     0 to 10 ps 153 ########################################
@@ -175,13 +175,13 @@ Bins of 10 ps, each holding its lower edge.
 Bins of 10 ps, each holding its lower edge.
 
 ```
--10 to 0 ps  6 ######
- 0 to 10 ps 31 ################################
-10 to 20 ps 39 ########################################
-20 to 30 ps 39 ########################################
-30 to 40 ps 28 #############################
-40 to 50 ps 15 ###############
-50 to 60 ps  4 ####
+-10 to 0 ps  7 #######
+ 0 to 10 ps 32 ##############################
+10 to 20 ps 38 ####################################
+20 to 30 ps 42 ########################################
+30 to 40 ps 27 ##########################
+40 to 50 ps 14 #############
+50 to 60 ps  2 ##
 60 to 70 ps  1 #
 70 to 80 ps  1 #
 ```
@@ -206,14 +206,14 @@ Bins of 100 ps, each holding its lower edge.
 
 ```
    below -2000 ps 21 ########################################
--2000 to -1900 ps  3 ######
+-2000 to -1900 ps  5 ##########
 -1900 to -1800 ps  1 ##
 -1800 to -1700 ps  1 ##
 -1700 to -1600 ps  0
 -1600 to -1500 ps  6 ###########
 -1500 to -1400 ps  2 ####
 -1400 to -1300 ps  0
--1300 to -1200 ps  3 ######
+-1300 to -1200 ps  5 ##########
 -1200 to -1100 ps  2 ####
 -1100 to -1000 ps  0
  -1000 to -900 ps  6 ###########
@@ -223,9 +223,9 @@ Bins of 100 ps, each holding its lower edge.
   -600 to -500 ps  2 ####
   -500 to -400 ps  7 #############
   -400 to -300 ps 10 ###################
-  -300 to -200 ps 14 ###########################
+  -300 to -200 ps 15 #############################
   -200 to -100 ps 13 #########################
-     -100 to 0 ps  8 ###############
+     -100 to 0 ps  9 #################
       0 to 100 ps  6 ###########
 ```
 
@@ -245,9 +245,9 @@ signoff's arcs check simulates chosen entries of our tables again in ngspice, at
 | slow_1p08V_125C | recovery | 2 | 2 | 0 | 0 | 0 |  |
 | slow_1p08V_125C | removal | 2 | 2 | 0 | 0 | 0 |  |
 | slow_1p08V_125C | pulse width | 7 | 7 | 0 | 0 | 0 |  |
-| slow_1p08V_150C | clock to output | 52 | 52 | 0 | 0 | 52 | 0.31% |
+| slow_1p08V_150C | clock to output | 52 | 52 | 0 | 0 | 52 | 0.29% |
 | slow_1p08V_150C | set or reset to output | 60 | 60 | 0 | 0 | 60 | 0.34% |
-| slow_1p08V_150C | data to output through the latch | 16 | 16 | 0 | 0 | 16 | 0.35% |
+| slow_1p08V_150C | data to output through the latch | 16 | 16 | 0 | 0 | 16 | 0.32% |
 | slow_1p08V_150C | setup | 8 | 8 | 0 | 0 | 0 |  |
 | slow_1p08V_150C | hold | 8 | 8 | 0 | 0 | 0 |  |
 | slow_1p08V_150C | recovery | 2 | 2 | 0 | 0 | 0 |  |

@@ -363,3 +363,167 @@ of sg13g2_sdfbbp_1 ran on the other six cores (three workers each, load average 
 (capacitance 1 m 58 s, constraints 11 m 48 s, check-lattice 8 m 47 s), signoff 8 m 48 s (faults 447 s). So on
 this machine CI keeps within 60 minutes on two cores only while the other cores are idle; under the load of two
 release builds beside it, it does not.
+
+## The adopted time steps and per-entry references
+
+The four cells of the library were rebuilt at both sample corners at the adopted time steps (delay and state decks
+at a 1.9 ps cap, constraint trials at 0.95 ps, both under `reltol=1e-6 trtol=1`; `doc/method.rst`, "Time step"),
+each switching trial against its own reference and the flop's holds in every history at each step. Each ran as
+`python -m emberlib characterise --cell CELL --corner CORNER --index liberty --out liberty --workers 4`, on the
+refined indices in `liberty/` as they stand, with the deck cache outside the work tree, on 2026-12-22 from 13:11 to
+16:18. Two builds ran at a time on the eight cores, with `make bench-step` (two workers, from 13:31) and from
+15:06 to 16:03 the CI run below beside them, held to cores 2 to 7 while it ran; the load average was 8 to 12
+throughout. The indices are those of the rebuild at the 10 ps cap on 877c2da, which checked each interval of every
+table once more under the per-entry references (`--refine production --from-index`) and added eleven points in
+nine constraint groups; that rebuild's values were not committed, and this one simulated exactly those points without checking
+the intervals again. The own check's points between grid points (`make release-check`, below) passed on every
+group, so no group was refined again.
+
+The old figures are those of the release build on both histories (section "Two histories"), which checked every
+interval as well, so its decks include its check points and are not a like-for-like ratio; the decks an entry of
+the constraint tables are. The delay and state decks of sg13g2_dfrbp_2 came from the cache of a refinement run at
+the same settings that was stopped when this plan was chosen, so its core-seconds are those of the constraint,
+capacitance and leakage decks alone. The build of sg13g2_dfrbp_2 at slow_1p08V_125C was stopped at 13:51, after 1767 of its
+first 2208 constraint decks, to give its cores to the latches, and started again at 15:04; its row is the second
+run, which took 3438 decks from the cache. The builds of sg13g2_dllrq_1 ran at nice 10 from 15:07. No deck of any
+build was retried with a halved step.
+
+| cell | corner | decks | simulated | core-seconds | wall | old: decks, core-seconds of the run that wrote it |
+|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | slow_1p08V_125C | 1686 | 1660 | 2002 | 679 s | 4462, 5342 |
+| sg13g2_dlhq_1 | slow_1p08V_150C | 1893 | 1862 | 2263 | 775 s | 4762, 5863 |
+| sg13g2_dfrbp_2 | slow_1p08V_125C | 11346 | 7908 | 15642 | 4444 s | 30729, 23858 |
+| sg13g2_dfrbp_2 | slow_1p08V_150C | 10649 | 9466 | 20273 | 6479 s | 29354, 21479 |
+| sg13g2_dllrq_1 | slow_1p08V_125C | 2601 | 2580 | 3679 | 2500 s | 6617, 9849 |
+| sg13g2_dllrq_1 | slow_1p08V_150C | 2883 | 2847 | 3713 | 1871 s | 6981, 10282 |
+| sg13g2_lgcp_1 | slow_1p08V_125C | 2638 | 2574 | 3364 | 1121 s | 6581, 9065 |
+| sg13g2_lgcp_1 | slow_1p08V_150C | 2416 | 2352 | 3039 | 1042 s | 6276, 8825 |
+
+Decks an entry of each constraint table kind, the least and the largest over the rise and fall tables of the kind,
+as each build's summary prints them (references included):
+
+| cell | corner | setup | hold | recovery | removal | pulse width |
+|---|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | slow_1p08V_125C | 5.3 to 6.0 | 3.1 to 3.5 | | | 6.4 |
+| sg13g2_dlhq_1 | slow_1p08V_150C | 5.6 to 5.8 | 3.2 to 3.8 | | | 5.4 |
+| sg13g2_dfrbp_2 | slow_1p08V_125C | 5.3 to 5.8 | 15.0 to 20.0 | 5.5 | 3.9 | 5.3 to 5.7 |
+| sg13g2_dfrbp_2 | slow_1p08V_150C | 5.4 to 5.5 | 14.4 to 19.3 | 5.8 | 3.5 | 5.6 to 5.8 |
+| sg13g2_dllrq_1 | slow_1p08V_125C | 5.3 | 3.1 to 3.4 | 5.3 | 3.4 | 5.0 to 5.9 |
+| sg13g2_dllrq_1 | slow_1p08V_150C | 5.3 to 5.4 | 3.5 to 3.6 | 5.4 | 3.6 | 5.5 to 6.6 |
+| sg13g2_lgcp_1 | slow_1p08V_125C | 4.5 to 6.7 | 4.1 to 5.7 | | | 5.0 |
+| sg13g2_lgcp_1 | slow_1p08V_150C | 5.0 to 6.7 | 3.8 to 5.6 | | | 5.0 |
+
+A setup or pulse-width entry proven at its start takes two trials a history and its own reference; the holds of
+sg13g2_dfrbp_2 run three histories at each step, and no entry was escalated. The builds started from the values
+of the 10 ps rebuild. At slow_1p08V_150C the first round of sg13g2_dfrbp_2, which tries every entry's start, took
+2088 decks for its 901 entries, and the build 9904 constraint decks in all, so most of its decks went to entries
+whose start no longer held.
+
+The largest change of any entry against the files replaced (those of e2be75b), from `python -m emberlib
+report-changes --cell CELL --corner slow_1p08V_125C --corner slow_1p08V_150C --old e2be75b`, compared at the index
+points both files hold:
+
+| cell | corner | table kind | entries compared | largest change | entry |
+|---|---|---|---|---|---|
+| sg13g2_dlhq_1 | slow_1p08V_125C | delay | 224 | +0.006% | Q from GATE cell_rise at index_1 0.0186, index_2 0.001: 226.573 to 226.587 ps |
+| sg13g2_dlhq_1 | slow_1p08V_125C | slew | 224 | -0.104% | Q from D rise_transition at index_1 0.0186, index_2 0.001: 25.354 to 25.328 ps |
+| sg13g2_dlhq_1 | slow_1p08V_125C | setup_falling | 160 | -0.500 ps | D from GATE rise_constraint at index_1 0.0186, index_2 2.5074: 332.500 to 332.000 ps |
+| sg13g2_dlhq_1 | slow_1p08V_125C | hold_falling | 160 | +0.500 ps | D from GATE rise_constraint at index_1 0.0186, index_2 0.84862: -77.000 to -76.500 ps |
+| sg13g2_dlhq_1 | slow_1p08V_125C | min_pulse_width | 16 | 0.000 ps | no entry changed |
+| sg13g2_dlhq_1 | slow_1p08V_150C | delay | 224 | +0.005% | Q from GATE cell_rise at index_1 0.0186, index_2 0.001: 224.671 to 224.683 ps |
+| sg13g2_dlhq_1 | slow_1p08V_150C | slew | 224 | -0.106% | Q from D fall_transition at index_1 0.0186, index_2 0.001: 23.723 to 23.698 ps |
+| sg13g2_dlhq_1 | slow_1p08V_150C | setup_falling | 180 | -0.500 ps | D from GATE rise_constraint at index_1 0.0186, index_2 0.0186: 151.500 to 151.000 ps |
+| sg13g2_dlhq_1 | slow_1p08V_150C | hold_falling | 162 | +0.500 ps | D from GATE rise_constraint at index_1 0.0186, index_2 1.263: -70.500 to -70.000 ps |
+| sg13g2_dlhq_1 | slow_1p08V_150C | min_pulse_width | 16 | 0.000 ps | no entry changed |
+| sg13g2_dfrbp_2 | slow_1p08V_125C | delay | 833 | +0.006% | Q_N from CLK cell_rise at index_1 0.0186, index_2 0.001: 195.732 to 195.743 ps |
+| sg13g2_dfrbp_2 | slow_1p08V_125C | slew | 833 | -0.054% | Q from CLK fall_transition at index_1 0.6408, index_2 0.001: 26.731 to 26.716 ps |
+| sg13g2_dfrbp_2 | slow_1p08V_125C | setup_rising | 264 | -4.000 ps | D from CLK rise_constraint at index_1 2.5074, index_2 0.0186: 848.000 to 844.000 ps |
+| sg13g2_dfrbp_2 | slow_1p08V_125C | hold_rising | 448 | +0.500 ps | D from CLK rise_constraint at index_1 0.079485, index_2 0.12582: -36.500 to -36.000 ps |
+| sg13g2_dfrbp_2 | slow_1p08V_125C | recovery_rising | 100 | -3.500 ps | RESET_B from CLK rise_constraint at index_1 2.5074, index_2 0.0186: 881.000 to 877.500 ps |
+| sg13g2_dfrbp_2 | slow_1p08V_125C | removal_rising | 90 | +0.500 ps | RESET_B from CLK rise_constraint at index_1 0.18274, index_2 0.51636: -153.000 to -152.500 ps |
+| sg13g2_dfrbp_2 | slow_1p08V_125C | min_pulse_width | 44 | -2.000 ps | CLK fall_constraint at index_1 0.0186: 232.000 to 230.000 ps |
+| sg13g2_dfrbp_2 | slow_1p08V_150C | delay | 833 | +0.005% | Q_N from CLK cell_rise at index_1 0.0186, index_2 0.001: 194.601 to 194.611 ps |
+| sg13g2_dfrbp_2 | slow_1p08V_150C | slew | 833 | -0.076% | Q from RESET_B fall_transition when CLK&D at index_1 0.174, index_2 0.001: 26.708 to 26.688 ps |
+| sg13g2_dfrbp_2 | slow_1p08V_150C | setup_rising | 240 | -3.500 ps | D from CLK rise_constraint at index_1 2.5074, index_2 0.0186: 817.500 to 814.000 ps |
+| sg13g2_dfrbp_2 | slow_1p08V_150C | hold_rising | 420 | +0.500 ps | D from CLK rise_constraint at index_1 0.0186, index_2 0.0186: -34.000 to -33.500 ps |
+| sg13g2_dfrbp_2 | slow_1p08V_150C | recovery_rising | 80 | -3.000 ps | RESET_B from CLK rise_constraint at index_1 2.5074, index_2 0.0186: 855.000 to 852.000 ps |
+| sg13g2_dfrbp_2 | slow_1p08V_150C | removal_rising | 81 | +0.500 ps | RESET_B from CLK rise_constraint at index_1 0.32837, index_2 2.5074: -110.500 to -110.000 ps |
+| sg13g2_dfrbp_2 | slow_1p08V_150C | min_pulse_width | 42 | -1.500 ps | CLK fall_constraint at index_1 0.0186: 231.500 to 230.000 ps |
+| sg13g2_dllrq_1 | slow_1p08V_125C | delay | 511 | +0.008% | Q from RESET_B cell_rise at index_1 0.0186, index_2 0.001: 124.276 to 124.286 ps |
+| sg13g2_dllrq_1 | slow_1p08V_125C | slew | 511 | -0.073% | Q from GATE_N fall_transition at index_1 0.0186, index_2 0.001: 26.302 to 26.282 ps |
+| sg13g2_dllrq_1 | slow_1p08V_125C | setup_rising | 160 | -0.500 ps | D from GATE_N rise_constraint at index_1 0.51636, index_2 1.263: 38.000 to 37.500 ps |
+| sg13g2_dllrq_1 | slow_1p08V_125C | hold_rising | 160 | +0.500 ps | D from GATE_N rise_constraint at index_1 0.18274, index_2 0.0186: -173.000 to -172.500 ps |
+| sg13g2_dllrq_1 | slow_1p08V_125C | recovery_rising | 64 | +0.500 ps | RESET_B from GATE_N rise_constraint at index_1 1.263, index_2 0.51636: -20.000 to -19.500 ps |
+| sg13g2_dllrq_1 | slow_1p08V_125C | removal_rising | 72 | +0.500 ps | RESET_B from GATE_N rise_constraint at index_1 0.51636, index_2 0.0186: -33.000 to -32.500 ps |
+| sg13g2_dllrq_1 | slow_1p08V_125C | min_pulse_width | 27 | 0.000 ps | no entry changed |
+| sg13g2_dllrq_1 | slow_1p08V_150C | delay | 511 | +0.007% | Q from RESET_B cell_rise at index_1 0.0186, index_2 0.001: 124.134 to 124.143 ps |
+| sg13g2_dllrq_1 | slow_1p08V_150C | slew | 511 | +0.083% | Q from RESET_B rise_transition at index_1 0.0186, index_2 0.001: 31.995 to 32.022 ps |
+| sg13g2_dllrq_1 | slow_1p08V_150C | setup_rising | 198 | -0.500 ps | D from GATE_N rise_constraint at index_1 1.8324, index_2 0.0186: 432.500 to 432.000 ps |
+| sg13g2_dllrq_1 | slow_1p08V_150C | hold_rising | 162 | +0.500 ps | D from GATE_N rise_constraint at index_1 0.32837, index_2 0.84862: -28.500 to -28.000 ps |
+| sg13g2_dllrq_1 | slow_1p08V_150C | recovery_rising | 64 | +0.500 ps | RESET_B from GATE_N rise_constraint at index_1 2.5074, index_2 0.51636: 44.500 to 45.000 ps |
+| sg13g2_dllrq_1 | slow_1p08V_150C | removal_rising | 72 | -0.500 ps | RESET_B from GATE_N rise_constraint at index_1 0.0186, index_2 0.0186: 67.000 to 66.500 ps |
+| sg13g2_dllrq_1 | slow_1p08V_150C | min_pulse_width | 24 | 0.000 ps | no entry changed |
+| sg13g2_lgcp_1 | slow_1p08V_125C | delay | 350 | +0.013% | GCLK from CLK cell_fall at index_1 0.0186, index_2 0.001: 90.458 to 90.470 ps |
+| sg13g2_lgcp_1 | slow_1p08V_125C | slew | 350 | -0.092% | GCLK from CLK fall_transition at index_1 0.0186, index_2 0.001: 24.231 to 24.209 ps |
+| sg13g2_lgcp_1 | slow_1p08V_125C | setup_rising | 200 | +7.000 ps | GATE from CLK rise_constraint at index_1 1.263, index_2 1.263: 360.500 to 367.500 ps |
+| sg13g2_lgcp_1 | slow_1p08V_125C | hold_rising | 220 | +0.500 ps | GATE from CLK rise_constraint at index_1 0.0186, index_2 0.51636: -46.000 to -45.500 ps |
+| sg13g2_lgcp_1 | slow_1p08V_125C | min_pulse_width | 28 | -0.500 ps | CLK fall_constraint at index_1 0.0186: 184.000 to 183.500 ps |
+| sg13g2_lgcp_1 | slow_1p08V_150C | delay | 350 | +0.013% | GCLK from CLK cell_fall at index_1 0.0186, index_2 0.001: 89.641 to 89.652 ps |
+| sg13g2_lgcp_1 | slow_1p08V_150C | slew | 350 | -0.089% | GCLK from CLK fall_transition when GATE at index_1 0.0966, index_2 0.001: 24.727 to 24.705 ps |
+| sg13g2_lgcp_1 | slow_1p08V_150C | setup_rising | 200 | +5.000 ps | GATE from CLK rise_constraint at index_1 0.51636, index_2 0.84862: 227.500 to 232.500 ps |
+| sg13g2_lgcp_1 | slow_1p08V_150C | hold_rising | 198 | +0.500 ps | GATE from CLK rise_constraint at index_1 0.079485, index_2 1.263: -70.000 to -69.500 ps |
+| sg13g2_lgcp_1 | slow_1p08V_150C | min_pulse_width | 28 | -0.500 ps | CLK fall_constraint at index_1 0.0186: 182.000 to 181.500 ps |
+
+Delay and slew moved by at most 0.106% and constraints by at most 0.5 ps, except where the reference and the step
+changed together at the largest data slew of the flop (setup -4.0 ps, recovery -3.5 ps, the CLK low pulse -2.0
+ps), which these runs do not separate, and the clock gate's enable setup (+7.0 ps at slow_1p08V_125C), the fix of
+design review R59.
+
+### The bench
+
+`python -m emberlib bench-step --decks tests/cases/timestep-study.toml --workers 2` (what `make bench-step` runs,
+with two workers) ran every deck of the study at its four corners (2400 decks, the fixed step and the adopted
+setting alternating, an empty cache) from 13:31 to 16:18 beside the builds above, at nice 10 from
+15:07 (load average 8 to 12; 2.0 at its end):
+
+| template | adopted | fixed core-s | adopted core-s | fixed over adopted |
+|---|---|---|---|---|
+| delay | capped1.9 | 1039.8 | 1176.4 | 0.88 |
+| constraint | capped0.95 | 1834.6 | 3949.0 | 0.46 |
+| capacitance | capped | 173.2 | 129.4 | 1.34 |
+| charge | capped | 197.6 | 127.7 | 1.55 |
+| state | capped1.9 | 98.5 | 111.6 | 0.88 |
+| all | | 3343.7 | 5494.2 | 0.61 |
+
+So the adopted settings cost more than the fixed step, not half of it: a trial deck at the 0.95 ps cap takes 2.2
+times the core-seconds of the same deck at the fixed 1.9 ps step, and the delay and state decks at the 1.9 ps cap
+1.14 times. Only the capacitance and charge decks, which keep the 10 ps cap, are cheaper. The tightened tolerances
+make each step dearer, and the caps that the study showed to hold leave the simulator no long steps where edges are
+fast, which is where these decks spend their time. The per-entry reference adds one deck an entry and history
+besides.
+
+### CI on two cores
+
+`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a clean clone of 57d47b8 (the code of this change, with the
+files of sg13g2_dlhq_1, sg13g2_lgcp_1 and sg13g2_dfrbp_2 at slow_1p08V_150C rebuilt, and those of sg13g2_dfrbp_2 at
+slow_1p08V_125C still of e2be75b), the cache empty, started 15:06:09 while the builds above and the bench ran on
+cores 2 to 7 (load average 10 to 12). It passed (SIGNOFF PASS) in 57 m 14 s:
+
+| stage | wall time |
+|---|---|
+| virtual environment, Python packages and the pending list | 20 s |
+| unit tests (846 passed, 6 listed misses; 430 s as pytest reports it) | 7 m 14 s |
+| sample: sg13g2_dlhq_1 afresh at slow_1p08V_150C (1671 decks, 2163 core-seconds, 1120 s), three files copied | 18 m 42 s |
+| own checks of capacitance and constraints, and check-lattice (623 decks for its 20 entries of sg13g2_dfrbp_2, 20 of 20 on the committed point) | 27 m 00 s |
+| Yosys mapping | 2 s |
+| signoff | 3 m 56 s |
+| whole `.ci/run` | 57 m 14 s |
+
+It stays within the specification's 60 minutes under that load with 2 m 46 s to spare. The same sg13g2_dlhq_1
+build took 1293 decks and 1539 core-seconds in the run on 46ce6be (other cores idle) and 1671 decks and 2163
+core-seconds here, under a heavier load, so the ratio is not a measured one. With sg13g2_dfrbp_2 also rebuilt at
+slow_1p08V_150C, CI would add that build. From the starts of the 10 ps rebuild it took 9904 constraint decks and
+20,273 core-seconds above; from its committed values it would take fewer, which was not measured. At the decks an
+entry of a start that holds in the latch's CI build (about 4) and three times that for the flop's holds, which run
+three histories, its 901 entries come to over 6000 decks, more than an hour and a half on two cores at this run's
+rate. So it stays out of CI, and the row `emberlib-own:ci-rebuild` stays in `signoff/pending`.

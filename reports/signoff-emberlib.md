@@ -1,6 +1,6 @@
 # Signoff of the release configuration
 
-Made by `python -m emberlib report-signoff --report build/signoff/emberlib/report.json` on commit d8767bd (the working tree of the change that commits the rebuilt files), from signoff's report.json of `signoff run signoff/emberlib.toml`.
+Made by `python -m emberlib report-signoff --report build/signoff/emberlib/report.json` on commit 57d47b8 (the working tree of the change that commits the rebuilt files), from signoff's report.json of `signoff run signoff/emberlib.toml`.
 
 Verdict: SIGNOFF OPEN.
 
@@ -18,24 +18,24 @@ Verdict: SIGNOFF OPEN.
 
 ## Figures
 
-- `kit_median_error_slow_1p08V_125C_constraints_pct` = 9.14
-- `kit_median_error_slow_1p08V_125C_plain_pct` = 1.78
+- `kit_median_error_slow_1p08V_125C_constraints_pct` = 9.08
+- `kit_median_error_slow_1p08V_125C_plain_pct` = 1.79
 
 ## Delay and slew against signoff's ngspice runs
 
 | items | count | worst error | worst item |
 |---|---|---|---|
 | delay between points | 64 | +3.27% | `sg13g2_dfrbp_2/slow_1p08V_125C/delay/CLK-Q/fall/between` |
-| delay on the grid | 64 | +4.74% | `sg13g2_dfrbp_2/slow_1p08V_125C/delay/RESET_B-Q@!CLK&D/fall` |
+| delay on the grid | 64 | +4.73% | `sg13g2_dfrbp_2/slow_1p08V_125C/delay/RESET_B-Q@!CLK&D/fall` |
 | slew between points | 64 | -6.03% | `sg13g2_dfrbp_2/slow_1p08V_125C/slew/RESET_B-Q/fall/between` |
-| slew on the grid | 64 | -3.03% | `sg13g2_dfrbp_2/slow_1p08V_150C/slew/CLK-Q/rise` |
+| slew on the grid | 64 | -3.02% | `sg13g2_dfrbp_2/slow_1p08V_150C/slew/CLK-Q/rise` |
 
 ## Items not passed
 
 | check | item | status | signoff's text | pending reason |
 |---|---|---|---|---|
-| liberty | `sg13g2_sdfbbp_1/slow_1p08V_150C/present` | fail | sg13g2_sdfbbp_1 is not in the lib of corner slow_1p08V_150C | sg13g2_sdfbbp_1 is out of the written library until its release build on refined indices and on both histories lands (design review R46 and R48): its files on the kit's index took each plain transition from the state of the slowest delay, judged its constraints on Q alone and started every edge from the DC point; its history study at slow_1p08V_125C waits for the same build |
-| liberty | `sg13g2_sdfbbp_1/slow_1p08V_125C/present` | fail | sg13g2_sdfbbp_1 is not in the lib of corner slow_1p08V_125C | sg13g2_sdfbbp_1 is out of the written library until its release build on refined indices and on both histories lands (design review R46 and R48): its files on the kit's index took each plain transition from the state of the slowest delay, judged its constraints on Q alone and started every edge from the DC point; its history study at slow_1p08V_125C waits for the same build |
+| liberty | `sg13g2_sdfbbp_1/slow_1p08V_150C/present` | fail | sg13g2_sdfbbp_1 is not in the lib of corner slow_1p08V_150C | sg13g2_sdfbbp_1 is out of the written library until its release build on refined indices and on both histories lands (design review R46 and R48): its files on the kit's index took each plain transition from the state of the slowest delay, judged its constraints on Q alone and started every edge from the DC point; its history study at slow_1p08V_125C ran on the kit's index, and its holds run the settled and the 2 ns recent history alone, because the 0.2 ns read of R55 puts the old data within its own setup at the smallest slews (SCD hold rise +13.5 ps against -189.0 ps) and the rule that bounds that read by the old edge's setup is not built |
+| liberty | `sg13g2_sdfbbp_1/slow_1p08V_125C/present` | fail | sg13g2_sdfbbp_1 is not in the lib of corner slow_1p08V_125C | sg13g2_sdfbbp_1 is out of the written library until its release build on refined indices and on both histories lands (design review R46 and R48): its files on the kit's index took each plain transition from the state of the slowest delay, judged its constraints on Q alone and started every edge from the DC point; its history study at slow_1p08V_125C ran on the kit's index, and its holds run the settled and the 2 ns recent history alone, because the 0.2 ns read of R55 puts the old data within its own setup at the smallest slews (SCD hold rise +13.5 ps against -189.0 ps) and the rule that bounds that read by the old edge's setup is not built |
 | liberty | `typ_1p20V_150C/present` | fail | corner typ_1p20V_150C has no lib, so nothing is judged at it | corner not characterised yet |
 | liberty | `fast_1p32V_150C/present` | fail | corner fast_1p32V_150C has no lib, so nothing is judged at it | corner not characterised yet |
 | liberty | `slow_1p35V_150C/present` | fail | corner slow_1p35V_150C has no lib, so nothing is judged at it | corner not characterised yet |
