@@ -527,3 +527,21 @@ slow_1p08V_150C, CI would add that build. From the starts of the 10 ps rebuild i
 entry of a start that holds in the latch's CI build (about 4) and three times that for the flop's holds, which run
 three histories, its 901 entries come to over 6000 decks, more than an hour and a half on two cores at this run's
 rate. So it stays out of CI, and the row `emberlib-own:ci-rebuild` stays in `signoff/pending`.
+
+The same command on a clean clone of 01d1f55 (all eight files rebuilt), the cache empty, started 16:27:31 with the
+other six cores idle (load average 0.6 at its start, about 2 from the run itself), passed (SIGNOFF PASS) in
+55 m 59 s:
+
+| stage | wall time |
+|---|---|
+| virtual environment, Python packages and the pending list | 25 s |
+| unit tests (846 passed, 6 listed misses; 455 s as pytest reports it) | 7 m 37 s |
+| sample: sg13g2_dlhq_1 afresh at slow_1p08V_150C (1671 decks, 2194 core-seconds, 1131 s), three files copied | 18 m 54 s |
+| own checks of capacitance and constraints, and check-lattice (623 decks, 20 of 20 on the committed point) | 25 m 08 s |
+| Yosys mapping | 2 s |
+| signoff | 3 m 53 s |
+| whole `.ci/run` | 55 m 59 s |
+
+The latch's build took the same decks and about the same core-seconds as under load (2194 against 2163), so on
+this machine CI keeps within the specification's 60 minutes by 4 minutes, and any growth of the sample or of the
+own checks would take it past them.
