@@ -36,8 +36,7 @@ def written_at(point):
     path = ROOT / "liberty" / point["corner"] / f"{point['cell']}.lib"
     group = readback.read_library(path, point["cell"])
     pin, _, timing_type = point["table"].partition("-")
-    related = "CLK"
-    index_1, index_2, values = readback.constraint_table(group, path, pin, related, timing_type, point["edge"])
+    index_1, index_2, values = readback.constraint_table(group, path, pin, "CLK", timing_type, point["edge"])
     return interpolate(index_1, index_2, values, *point["at"]) * 1e3
 
 
