@@ -550,7 +550,8 @@ Two histories
 -------------
 
 These rows come from the held-out probes run at review on main 4799d96 (its rows H1 and H2) and from the review of
-the two-history change by one reviewer (its rows N1 to N5), and R55 from our own history study.
+the two-history change by one reviewer (its rows N1 to N5), R55 from our own history study, and R66 from a review of
+the documents.
 
 .. list-table::
    :header-rows: 1
@@ -688,6 +689,12 @@ the two-history change by one reviewer (its rows N1 to N5), and R55 from our own
        entries against hand values, waiting for neighbours, and a whole table carried with a smooth change and
        with 40 ps jumps, which ends on the same lattice points as the ordinary search; the decks an entry of the
        slow_1p08V_m40C build in ``reports/performance.md``.
+   * - R66
+     - low
+     - The README and "Characterisation method", "State before the edge", said every constraint entry is taken
+       in two histories; the D holds of sg13g2_dfrbp_2 take three, and the 0.2 ns read sets most entries.
+     - Both summaries name the third history.
+     - The two summaries.
 
 Time step and references
 ------------------------

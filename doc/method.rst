@@ -126,11 +126,12 @@ which a late D is already pulling down, so the capture of the old data is slower
 capture trial at slow_1p08V_125C (D slew 0.4219 ns, CLK slew 0.0669 ns, 1 fF on Q and Q_N) holds at -171.5 ps
 settled and -156.0 ps recent, the figures of the review's second bisection (design review R48).
 
-So every delay, slew and constraint entry is taken in both histories. A delay or slew entry writes the larger of
-the two. A constraint entry writes the smallest lattice point at which both pass. A trial and its reference share
-a history, and the recent reference starts 2 ns after the last set-up edge before its measured edge, which for a
-flop's setup is the constrained edge. Leakage and pin capacitance are steady figures and keep the settled history
-alone (design review R51).
+So every delay, slew and constraint entry is taken in both histories, and the D holds of sg13g2_dfrbp_2 also in a
+recent history read 0.2 ns after the set-up's last edge, which sets most of their entries (section "History study"
+below). A delay or slew entry writes the larger of the two. A constraint entry writes the smallest lattice point at
+which all its histories pass. A trial and its reference share a history, and the recent reference starts 2 ns after
+the last set-up edge before its measured edge, which for a flop's setup is the constrained edge. Leakage and pin
+capacitance are steady figures and keep the settled history alone (design review R51).
 
 The recent history only differs from the settled one when the set-up ends with an edge. Every set-up of a delay
 arc or a constraint trial therefore ends with an edge of a data input (D, SCD, or GATE of the clock gate) to its

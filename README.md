@@ -2,7 +2,7 @@
 
 emberlib characterises IHP SG13G2 sequential cells with ngspice at operating points the kit's Liberty does not ship (150 °C over the shipped supplies, and the low-supply edge at -40 °C), and writes Liberty that OpenSTA and Yosys read. Every table comes from our own ngspice runs of the kit's transistor netlists. The shipped Liberty is read only for its header, its index vectors and, in reports, for comparison.
 
-The first release covers five cells. Each written file holds delay and slew tables, setup, hold, recovery, removal and pulse width found by bisection on a 0.5 ps lattice, pin capacitance and leakage per state. Every table keeps the kit's index points and gains the points between them that its own check points needed, so that OpenSTA's bilinear reading stays within the specification's bounds between grid points. The refined index of every table is committed beside its Liberty (`liberty/<corner>/<cell>.index.toml`), and every build other than the release build simulates exactly that index. Every delay, slew and constraint entry is taken over two histories, settled (the DC point at the pre-edge inputs) and recent (every node as the set-up transient left it just before the edge), because floating nodes inside the cells keep the charge of a recent data edge: delay and slew write the larger, a constraint the smallest offset at which both pass. The design is in `doc/method.rst`, and `doc/design_review.rst` keeps the review of it.
+The first release covers five cells. Each written file holds delay and slew tables, setup, hold, recovery, removal and pulse width found by bisection on a 0.5 ps lattice, pin capacitance and leakage per state. Every table keeps the kit's index points and gains the points between them that its own check points needed, so that OpenSTA's bilinear reading stays within the specification's bounds between grid points. The refined index of every table is committed beside its Liberty (`liberty/<corner>/<cell>.index.toml`), and every build other than the release build simulates exactly that index. Every delay, slew and constraint entry is taken over two histories, settled (the DC point at the pre-edge inputs) and recent (every node as the set-up transient left it 2 ns after its last edge), because floating nodes inside the cells keep the charge of a recent data edge; the D holds of sg13g2_dfrbp_2 are also taken in a third, a recent history read 0.2 ns after the set-up's last edge, which sets most of their entries. Delay and slew write the larger, a constraint the smallest offset at which every history passes. The design is in `doc/method.rst`, and `doc/design_review.rst` keeps the review of it.
 
 | cell | kind | slow_1p08V_125C (shipped) | slow_1p08V_150C (extrapolated) | other eleven corners |
 |---|---|---|---|---|
