@@ -353,25 +353,25 @@ run at one entry per trial rule (fast_1p65V_m40C, smallest slews) and at the twe
 most at the 10 ps cap, each at its own corner and slews. The set-ups that the studied decks start from are the same
 at every setting, so only the deck under study changes.
 
-==========  ========  ===========  =============  ============  =============  ==========
-template    setting   worst time   worst          worst node    largest        holds
-                      (ps)         capacitance    (% of         boundary
-                                   (%)            supply)       shift (ps)
-==========  ========  ===========  =============  ============  =============  ==========
-delay       fixed     0.206                                                    no
-delay       capped    0.132                                                    no
-delay       capped2   0.056                                                    yes
-constraint  fixed     0.774                                     0.060          no
-constraint  capped    2.237                                     0.140          no
-constraint  capped2   0.336                                     0.010          no
-constraint  capped1   0.087                                     0.010          yes
-capacitance fixed                  0.198                                       no
-capacitance capped                 0.066                                       yes
-charge      capped                 0.021                                       yes
-state       fixed                                0.047                         yes
-state       capped                               0.194                         no
-state       capped2                              0.025                         yes
-==========  ========  ===========  =============  ============  =============  ==========
+============  ========  ===========  =============  ============  =============  ==========
+template      setting   worst time   worst          worst node    largest        holds
+                        (ps)         capacitance    (% of         boundary
+                                     (%)            supply)       shift (ps)
+============  ========  ===========  =============  ============  =============  ==========
+delay         fixed     0.206                                                    no
+delay         capped    0.132                                                    no
+delay         capped2   0.056                                                    yes
+constraint    fixed     0.774                                     0.060          no
+constraint    capped    2.237                                     0.140          no
+constraint    capped2   0.336                                     0.010          no
+constraint    capped1   0.087                                     0.010          yes
+capacitance   fixed                  0.198                                       no
+capacitance   capped                 0.066                                       yes
+charge        capped                 0.021                                       yes
+state         fixed                                 0.047                        yes
+state         capped                                0.194                        no
+state         capped2                               0.025                        yes
+============  ========  ===========  =============  ============  =============  ==========
 
 The table is that of ``reports/timestep-study.md`` (the records of the two runs on 41927a6, 16,800 decks). No run
 at any setting stopped with "timestep too small". The 10 ps cap, which the first review measured on a few decks of
